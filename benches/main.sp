@@ -1,0 +1,36 @@
+trimamp main: the whole macro in a closed loop of gain -10 around the bridge
+* Hand-written bench. The bridge (own supply) drives 22.5 kOhm input
+* resistors (25 kOhm with its 2.5 kOhm Thevenin), 250 kOhm feedback from
+* each output to the opposite input: ideal gain -10. Supplies ramp from 0 to
+* vdd in 10 us; the bridge steps to +5 mV at 150 us and to -5 mV at 250 us
+* (1 us edges, a sensor signal through its own source resistance). 5 pF on
+* each output; trim code 64.
+.include cells/trimamp.sp
+.include benches/lib/rig.sp
+.param rbtyp=10.66k
+vdd vdd 0 pwl(0 0 10u {vdd})
+vbr vbr 0 pwl(0 0 10u {vdd})
+vdig vdig 0 pwl(0 0 10u {vdd})
+xbr vbr bp bn bridge
+vsp bp bps pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
+vsn bn bns pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)
+rin1 bps inn 22.5k
+rin2 bns inp 22.5k
+rf1 outp inn 250k
+rf2 outn inp 250k
+xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
+xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
+cl1 outp 0 5p
+cl2 outn 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 350u
+let vin = v(bps)-v(bns)
+let vod = v(outp)-v(outn)
+let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
+let ib = v(xdut.xbias.nr)/rbtyp
+linearize vin vod vocm ib
+wrdata main_t.txt vin vod vocm ib
+.endc
+.end

@@ -1,0 +1,140 @@
+"""Figures of trimamp's benches from the tables their decks wrote.
+
+Run by signoff after each run of a deck (``post = "python3 benches/post.py
+BENCH"``) in the project's root, with the run's folder in $SIGNOFF_DIR; it
+prints ``name = number`` lines. Any missing or garbled table is an error
+(exit status 1), never a figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import MeasureError, figures, loop, table  # noqa: E402
+
+
+def say(name, value):
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def ac(d):
+    t = table.read(d / "ac_h.txt", complex_names=("h",))
+    f, h = table.column(t, "frequency"), table.column(t, "h")
+    say("gain_db", loop.gain_db(f, h))
+    say("ugf_mhz", loop.unity_crossing(f, h)[0] / 1e6)
+    say("pm_deg", loop.phase_margin(f, h))
+
+
+def cmloop(d):
+    tv = table.read(d / "cm_v.txt", complex_names=("vx", "vy"))
+    ti = table.read(d / "cm_i.txt", complex_names=("ix", "iy"))
+    f = table.column(tv, "frequency")
+    if not np.array_equal(f, table.column(ti, "frequency")):
+        raise MeasureError("the two injection runs have different frequencies")
+    t = loop.return_ratio(tv["vx"], tv["vy"], ti["ix"], ti["iy"])
+    say("loop_gain_db", loop.gain_db(f, t))
+    say("ugf_mhz", loop.unity_crossing(f, t)[0] / 1e6)
+    say("pm_deg", loop.phase_margin(f, t))
+
+
+def _at(f, y, f0):
+    """Log-log interpolation of a spectral density at f0 (inside the sweep)."""
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasureError(f"{f0} Hz lies outside the sweep")
+    return float(10 ** np.interp(np.log10(f0), np.log10(f), np.log10(y)))
+
+
+def noise(d):
+    a = table.read(d / "noise_a.txt")
+    b = table.read(d / "noise_b.txt")
+    fa, ea = table.column(a, "frequency"), table.column(a, "en")
+    fb, eb = table.column(b, "frequency"), table.column(b, "en")
+    if np.any(ea <= 0) or np.any(eb <= 0):
+        raise MeasureError("a noise density is zero or negative")
+    say("en_100k_nv", _at(fa, ea, 1e5) * 1e9)
+    say("en_1k_nv", _at(fa, ea, 1e3) * 1e9)
+    say("en_100k_amp_nv", _at(fb, eb, 1e5) * 1e9)
+    say("en_1k_amp_nv", _at(fb, eb, 1e3) * 1e9)
+
+
+def _window(t, x, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise MeasureError(f"no samples between {t0} and {t1} s")
+    return x[m]
+
+
+def supply(d):
+    s = table.read(d / "supply_t.txt")
+    t = table.column(s, "time")
+    say("idd_ma", float(np.mean(_window(t, s["idd"], 150e-6, 200e-6))) * 1e3)
+    say("vod_mv", float(np.max(np.abs(_window(t, s["vod"], 150e-6, 200e-6)))) * 1e3)
+    say("vocm_mv", float(np.max(np.abs(_window(t, s["vocm"], 150e-6, 200e-6)))) * 1e3)
+    say("ib_ua", float(np.min(_window(t, s["ib"], 150e-6, 200e-6))) * 1e6)
+
+
+def main_loop(d):
+    s = table.read(d / "main_t.txt")
+    t = table.column(s, "time")
+    # settled levels: the last 20 us before each step
+    vin_p = np.mean(_window(t, s["vin"], 230e-6, 250e-6))
+    vod_p = np.mean(_window(t, s["vod"], 230e-6, 250e-6))
+    vin_n = np.mean(_window(t, s["vin"], 330e-6, 350e-6))
+    vod_n = np.mean(_window(t, s["vod"], 330e-6, 350e-6))
+    say("gain_err_pct", figures.gain_error_pct(vod_p, vod_n, vin_p, vin_n, -10.0))
+    cm = np.concatenate([_window(t, s["vocm"], 130e-6, 150e-6),
+                         _window(t, s["vocm"], 230e-6, 250e-6),
+                         _window(t, s["vocm"], 330e-6, 350e-6)])
+    say("vocm_err_mv", float(np.max(np.abs(cm))) * 1e3)
+    say("ib_ua", float(np.min(_window(t, s["ib"], 130e-6, 350e-6))) * 1e6)
+
+
+def startup(d):
+    ibop = float(table.column(table.read(d / "startup_op.txt"), "ibop")[0])
+    worst = []
+    for name, tramp in (("startup_1us.txt", 1e-6), ("startup_1ms.txt", 1e-3)):
+        s = table.read(d / name)
+        t = table.column(s, "time")
+        ok = (np.abs(s["vocm"]) <= 30e-3) & (np.abs(s["ib"] / ibop - 1) <= 0.02)
+        ts = figures.settle_time(t, ok, tramp)
+        say("settle_" + ("1us" if tramp < 1e-5 else "1ms") + "_us", ts * 1e6)
+        worst.append(ts)
+    say("settle_us", max(worst) * 1e6)
+
+
+def dac(d):
+    t = table.read(d / "dac_vos.txt")
+    v = table.column(t, "vos")
+    rng, step = figures.trim_range_step(v)
+    say("range_mv", rng * 1e3)
+    say("step_uv", step * 1e6)
+    say("lsb_uv", abs(v[127] - v[0]) / 127 * 1e6)
+
+
+BENCHES = {"ac": ac, "cmloop": cmloop, "noise": noise, "supply": supply,
+           "main": main_loop, "startup": startup, "dac": dac}
+
+
+def run(bench, folder):
+    if bench not in BENCHES:
+        raise SystemExit(f"post.py: no bench {bench!r}")
+    BENCHES[bench](Path(folder))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: post.py BENCH")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("post.py: SIGNOFF_DIR is not set")
+    try:
+        run(sys.argv[1], folder)
+    except MeasureError as err:
+        print(f"post.py {sys.argv[1]}: {err}", file=sys.stderr)
+        sys.exit(1)

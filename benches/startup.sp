@@ -1,0 +1,46 @@
+trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
+* Hand-written bench. First an operating point at the full supply gives the
+* bias's end value at this corner (it must itself be at least half the
+* design value, judged as ib_ua). Then two transients from 0 V: a 1 us ramp
+* (run to 200 us) and a 1 ms ramp (run to 1.2 ms). The clock starts when vdd
+* reaches its final value; vocm is judged against the instantaneous vdd/2;
+* the bias must be within 2% of the operating point's value; both must hold
+* to the end of the run, or the run has no figure.
+.include cells/trimamp.sp
+.include benches/lib/rig.sp
+.param rbtyp=10.66k
+.param tramp=1u
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vbr vbr 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vdig vdig 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xbr vbr bp bn bridge
+rin1 bp inn 22.5k
+rin2 bn inp 22.5k
+rf1 outp inn 250k
+rf2 outn inp 250k
+xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
+xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
+cl1 outp 0 5p
+cl2 outn 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let ibop = v(xdut.xbias.nr)/rbtyp
+let ib_ua = ibop*1e6
+echo "ib_ua = $&ib_ua"
+wrdata startup_op.txt ibop
+tran 20n 200u
+let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
+let ib = v(xdut.xbias.nr)/rbtyp
+let vsup = v(vdd)
+wrdata startup_1us.txt vocm ib vsup
+alterparam tramp=1m
+reset
+tran 1u 1.2m
+let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
+let ib = v(xdut.xbias.nr)/rbtyp
+let vsup = v(vdd)
+wrdata startup_1ms.txt vocm ib vsup
+.endc
+.end

@@ -1,0 +1,32 @@
+trimamp supply: current of the macro's vdd pin alone, idle, from a transient
+* Hand-written bench. The macro in its gain -10 loop around the balanced
+* bridge (as in main), supplies ramped from 0 in 10 us; the bridge and the
+* trim code have their own sources, so the figure is the macro's pin alone.
+* Averaged from 150 us to 200 us.
+.include cells/trimamp.sp
+.include benches/lib/rig.sp
+.param rbtyp=10.66k
+vdd vdd 0 pwl(0 0 10u {vdd})
+vbr vbr 0 pwl(0 0 10u {vdd})
+vdig vdig 0 pwl(0 0 10u {vdd})
+xbr vbr bp bn bridge
+rin1 bp inn 22.5k
+rin2 bn inp 22.5k
+rf1 outp inn 250k
+rf2 outn inp 250k
+xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
+xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
+cl1 outp 0 5p
+cl2 outn 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 200u
+let idd = -i(vdd)
+let vod = v(outp)-v(outn)
+let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
+let ib = v(xdut.xbias.nr)/rbtyp
+linearize idd vod vocm ib
+wrdata supply_t.txt idd vod vocm ib
+.endc
+.end

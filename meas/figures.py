@@ -1,0 +1,56 @@
+"""Figures that the time-domain and code-sweep benches print."""
+
+import numpy as np
+
+from . import MeasureError
+
+
+def settle_time(t, ok, t_start):
+    """Time from t_start until ``ok`` becomes true and stays true to the end.
+
+    ``ok`` is a boolean per time point. Raises if ok is false at the last
+    point (it never settled, or fell out again) or if no point lies after
+    t_start."""
+    t = np.asarray(t, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if t.shape != ok.shape or len(t) < 2:
+        raise MeasureError("settle_time needs matching time and flag arrays")
+    if t[-1] <= t_start:
+        raise MeasureError("the run ends before the clock starts")
+    if not ok[-1]:
+        raise MeasureError("the condition does not hold at the end of the run")
+    bad = np.nonzero(~ok)[0]
+    if len(bad) == 0:
+        return 0.0
+    k = bad[-1] + 1
+    return max(0.0, t[k] - t_start)
+
+
+def trim_range_step(offsets):
+    """Trim range each direction and largest step, from the input-referred
+    offset at each of the 128 codes (volts, index = code).
+
+    The range each direction is the smaller of the distances from the
+    DAC's middle (halfway between codes 63 and 64) to the two end codes; the
+    step is the largest |offset(c+1) - offset(c)|. Returns (range, step) in
+    volts."""
+    v = np.asarray(offsets, dtype=float)
+    if v.shape != (128,):
+        raise MeasureError(f"need the offsets of 128 codes, got {v.shape}")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("an offset is not finite")
+    mid = 0.5 * (v[63] + v[64])
+    rng = min(abs(v[0] - mid), abs(v[127] - mid))
+    step = float(np.max(np.abs(np.diff(v))))
+    return float(rng), step
+
+
+def gain_error_pct(vout_a, vout_b, vin_a, vin_b, ideal):
+    """Closed-loop gain error in percent: |(Δvout/Δvin)/ideal - 1|·100."""
+    dvin = vin_a - vin_b
+    if dvin == 0:
+        raise MeasureError("the two input levels are equal")
+    if ideal == 0:
+        raise MeasureError("the ideal gain is zero")
+    gain = (vout_a - vout_b) / dvin
+    return abs(gain / ideal - 1.0) * 100.0

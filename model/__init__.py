@@ -1,0 +1,1 @@
+"""trimamp's error-and-noise model and the trim procedure a tester runs."""

@@ -1,0 +1,180 @@
+"""Tests of the project's own measurements (meas/): signals with known
+answers, worst-case picks in both orders, and garbled inputs that must fail."""
+
+import numpy as np
+import pytest
+
+from meas import MeasureError
+from meas import figures, loop, table
+
+
+def two_pole(f, a0, p1, p2):
+    s = 1j * f
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+F = np.logspace(-1, 9, 2001)
+
+
+def test_single_pole_gain_ugf_pm():
+    h = 1e4 / (1 + 1j * F / 1e3)
+    assert loop.gain_db(F, h) == pytest.approx(80.0, abs=0.01)
+    fu, _ = loop.unity_crossing(F, h)
+    assert fu == pytest.approx(1e7, rel=0.01)
+    assert loop.phase_margin(F, h) == pytest.approx(90.0, abs=0.5)
+
+
+def test_two_pole_pm_matches_brute_force():
+    a0, p1, p2 = 3e4, 500.0, 20e6
+    h = two_pole(F, a0, p1, p2)
+    fine = np.logspace(6, 8, 200001)
+    hf = two_pole(fine, a0, p1, p2)
+    k = np.argmin(abs(abs(hf) - 1))
+    pm_true = 180 + np.degrees(np.angle(hf[k]))
+    assert loop.unity_crossing(F, h)[0] == pytest.approx(fine[k], rel=0.005)
+    assert loop.phase_margin(F, h) == pytest.approx(pm_true, abs=0.3)
+    # a margin near 55 degrees, not 90: this is the case that matters
+    assert 40 < pm_true < 70
+
+
+def test_inverted_loop_is_refused():
+    h = -two_pole(F, 3e4, 500.0, 20e6)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(F, h)
+
+
+def test_no_crossing_and_bad_sweeps_fail():
+    h = 1e4 / (1 + 1j * F / 1e3)
+    with pytest.raises(MeasureError):
+        loop.unity_crossing(F[:200], h[:200])  # sweep ends before 0 dB
+    with pytest.raises(MeasureError):
+        loop.unity_crossing(F, 0.5 * np.ones_like(h))  # starts below 0 dB
+    with pytest.raises(MeasureError):
+        loop.gain_db(F[::-1], h)  # falling frequencies
+    with pytest.raises(MeasureError):
+        loop.gain_db(F, np.where(F > 1e5, np.nan, h))
+
+
+def _injections(a, ro, zi):
+    """A loop of gain -a with output impedance ro into a load zi, broken
+    between the driver (y) and the load (x), solved by nodal analysis."""
+    m = np.array([[1, -1], [1 / zi + a / ro, 1 / ro]], dtype=complex)
+    vx, vy = np.linalg.solve(m, np.array([1, 0], dtype=complex))
+    v = 1 / (1 / zi + (1 + a) / ro)
+    return vx, vy, v / zi, (v + a * v) / ro
+
+
+def test_return_ratio_matches_a_known_loop():
+    rng = np.random.default_rng(7)
+    for _ in range(20):
+        a = complex(rng.uniform(2, 300), rng.uniform(-100, 100))
+        ro = complex(rng.uniform(0.1, 10), rng.uniform(-2, 2))
+        zi = complex(rng.uniform(0.1, 10), rng.uniform(-2, 2))
+        t = loop.return_ratio(*[np.array([x]) for x in _injections(a, ro, zi)])
+        assert t[0] == pytest.approx(a * zi / (ro + zi), rel=1e-9)
+
+
+def test_return_ratio_catches_swapped_sides():
+    vx, vy, ix, iy = _injections(50.0, 3.0, 1.0)
+    right = loop.return_ratio([vx], [vy], [ix], [iy])[0]
+    wrong = loop.return_ratio([vy], [vx], [iy], [ix])[0]
+    assert abs(right - 50.0 * 1.0 / 4.0) < 1e-9
+    assert abs(wrong - right) > 1.0
+    with pytest.raises(MeasureError):
+        loop.return_ratio([vx, vx], [vy], [ix], [iy])
+
+
+def test_settle_time_known_edge():
+    t = np.linspace(0, 100e-6, 1001)
+    ok = t >= 30e-6
+    assert figures.settle_time(t, ok, 10e-6) == pytest.approx(20e-6, abs=0.2e-6)
+    # settled before the clock starts: zero
+    assert figures.settle_time(t, t >= 5e-6, 10e-6) == 0.0
+
+
+def test_settle_time_must_hold_to_the_end():
+    t = np.linspace(0, 100e-6, 1001)
+    ok = (t >= 30e-6) & (t < 90e-6)
+    with pytest.raises(MeasureError):
+        figures.settle_time(t, ok, 10e-6)
+    with pytest.raises(MeasureError):
+        figures.settle_time(t, np.zeros_like(ok), 10e-6)
+    # a glitch after settling moves the settle time to after the glitch
+    ok2 = (t >= 30e-6) & ~((t > 60e-6) & (t < 61e-6))
+    assert figures.settle_time(t, ok2, 10e-6) == pytest.approx(51e-6, abs=0.2e-6)
+
+
+def test_trim_range_and_step_ideal():
+    lsb = 64e-6
+    v = 2e-3 - lsb * np.arange(128)  # a larger code moves the offset down
+    rng, step = figures.trim_range_step(v)
+    assert rng == pytest.approx(63.5 * lsb, rel=1e-9)
+    assert step == pytest.approx(lsb, rel=1e-9)
+    rng2, step2 = figures.trim_range_step(-v)  # the other sign gives the same
+    assert (rng2, step2) == pytest.approx((rng, step))
+
+
+def test_trim_step_finds_the_carry_and_range_the_short_side():
+    lsb = 64e-6
+    v = -lsb * np.arange(128.0)
+    v[64:] -= 30e-6  # a large mid-scale carry
+    _, step = figures.trim_range_step(v)
+    assert step == pytest.approx(94e-6, rel=1e-9)
+    # short on the low side, then on the high side: the smaller is the range
+    w = -lsb * np.arange(128.0)
+    w[:10] -= 2 * lsb * np.arange(10)[::-1] / 10  # squeeze the low end
+    low = figures.trim_range_step(w)[0]
+    high = figures.trim_range_step(-w[::-1])[0]
+    assert low == pytest.approx(high)
+    assert low < 63.5 * lsb
+
+
+def test_trim_range_step_needs_128_finite_codes():
+    with pytest.raises(MeasureError):
+        figures.trim_range_step(np.zeros(127))
+    v = np.zeros(128)
+    v[5] = np.nan
+    with pytest.raises(MeasureError):
+        figures.trim_range_step(v)
+
+
+def test_gain_error():
+    assert figures.gain_error_pct(-50e-3, 50e-3, 5e-3, -5e-3, -10) == pytest.approx(0.0, abs=1e-9)
+    assert figures.gain_error_pct(-49.9e-3, 49.9e-3, 5e-3, -5e-3, -10) == pytest.approx(0.2, rel=1e-6)
+    # a swapped sign is a 200% error, not a pass
+    assert figures.gain_error_pct(50e-3, -50e-3, 5e-3, -5e-3, -10) == pytest.approx(200.0)
+    with pytest.raises(MeasureError):
+        figures.gain_error_pct(1, 2, 3e-3, 3e-3, -10)
+
+
+def test_table_reads_real_and_complex(tmp_path):
+    p = tmp_path / "t.txt"
+    p.write_text(" frequency h h x\n 1 2 3 4\n 10 5 6 7\n")
+    t = table.read(p, complex_names=("h",))
+    assert list(t["h"]) == [2 + 3j, 5 + 6j]
+    assert list(t["x"]) == [4, 7]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                   # empty
+    " a b\n",                             # no rows
+    " a b\n 1 2\n 3\n",                   # short row
+    " a b\n 1 zz\n",                      # not a number
+    " a b\n 1 nan\n",                     # not finite
+])
+def test_table_garbled_fails(tmp_path, text):
+    p = tmp_path / "t.txt"
+    p.write_text(text)
+    with pytest.raises(MeasureError):
+        table.read(p)
+
+
+def test_table_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError):
+        table.read(tmp_path / "none.txt")
+    p = tmp_path / "t.txt"
+    p.write_text(" a b\n 1 2\n")
+    with pytest.raises(MeasureError):
+        table.read(p, complex_names=("c",))
+    with pytest.raises(MeasureError):
+        table.column(table.read(p), "c")
