@@ -4,15 +4,15 @@ trimamp ac: open-loop differential response of the whole macro, DC servo
 * at DC, open above 1e-6 Hz); 5 pF on each output; trim code 64.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-.param rbtyp=10.66k
+* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 vdd vdd 0 {vdd}
 vbr vbr 0 {vdd}
 vdig vdig 0 {vdd}
 xbr vbr bp bn bridge
 * the test signal: +-0.5 V AC on the two sides, 1 V differential
-vsp bp bps dc 0 ac 0.5
-vsn bn bns dc 0 ac 0.5 180
-xsv outp outn bps bns inp inn servo ks=1000
+vsp bps bp dc 0 ac 0.5
+vsn bns bn dc 0 ac 0.5 180
+xsv outp outn bps bns inp inn servo ks=1
 xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
 xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
 cl1 outp 0 5p
@@ -24,7 +24,7 @@ op
 * the operating point: differential output (DR1) and bias current (from the
 * voltage across Rb at its typical value)
 let vod_mv = abs(v(outp)-v(outn))*1e3
-let ib_ua = v(xdut.xbias.nr)/rbtyp*1e6
+let ib_ua = v(xdut.xbias.nr)/10.66e3*1e6
 let vocm_mv = abs((v(outp)+v(outn))/2-v(vdd)/2)*1e3
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"

@@ -6,13 +6,13 @@ trimamp cmloop: common-mode loop return ratio by double injection at vcmfb
 * node; Middlebrook's formula gives the return ratio. The DC servo holds the
 * differential output; trim code 64; 5 pF on each output.
 .include benches/lib/rig.sp
-.param rbtyp=10.66k
+* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 .param vi=1 ii=0
 vdd vdd 0 {vdd}
 vbr vbr 0 {vdd}
 vdig vdig 0 {vdd}
 xbr vbr bp bn bridge
-xsv outp outn bp bn inp inn servo ks=1000
+xsv outp outn bp bn inp inn servo ks=1
 xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
 xbias  vdd 0 pbias nbias bias
 xcore  vdd 0 inp inn x1p x1n pbias nbias vcmx outp outn vcms core
@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let vod_mv = abs(v(outp)-v(outn))*1e3
-let ib_ua = v(xbias.nr)/rbtyp*1e6
+let ib_ua = v(xbias.nr)/10.66e3*1e6
 let vocm_mv = abs((v(outp)+v(outn))/2-v(vdd)/2)*1e3
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"

@@ -7,13 +7,13 @@ trimamp main: the whole macro in a closed loop of gain -10 around the bridge
 * each output; trim code 64.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-.param rbtyp=10.66k
+* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 vdd vdd 0 pwl(0 0 10u {vdd})
 vbr vbr 0 pwl(0 0 10u {vdd})
 vdig vdig 0 pwl(0 0 10u {vdd})
 xbr vbr bp bn bridge
-vsp bp bps pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
-vsn bn bns pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)
+vsp bps bp pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
+vsn bns bn pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)
 rin1 bps inn 22.5k
 rin2 bns inp 22.5k
 rf1 outp inn 250k
@@ -26,10 +26,11 @@ cl2 outn 0 5p
 set wr_singlescale
 set wr_vecnames
 tran 0.1u 350u
-let vin = v(bps)-v(bns)
+* the sensor signal: the open-circuit difference the two series sources add
+let vin = (v(bps)-v(bp))-(v(bns)-v(bn))
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
-let ib = v(xdut.xbias.nr)/rbtyp
+let ib = v(xdut.xbias.nr)/10.66e3
 linearize vin vod vocm ib
 wrdata main_t.txt vin vod vocm ib
 .endc

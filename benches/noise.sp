@@ -6,22 +6,22 @@ trimamp noise: input noise from .noise, trim DAC at full scale, DC servo
 * only ideal supplies, so neither adds noise to the other. Code 127.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-.param rbtyp=10.66k
+* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 vdd vdd 0 {vdd}
 vbr vbr 0 {vdd}
 vdig vdig 0 {vdd}
 xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=127
 * copy a: noisy bridge
 xbra vbr bpa bna bridge
-vsa bpa bpsa dc 0 ac 1
-xsva outpa outna bpsa bna inpa inna servo ks=1000
+vsa bpsa bpa dc 0 ac 1
+xsva outpa outna bpsa bna inpa inna servo ks=1
 xduta vdd 0 inpa inna outpa outna t0 t1 t2 t3 t4 t5 t6 trimamp
 cla1 outpa 0 5p
 cla2 outna 0 5p
 * copy b: noiseless bridge
 xbrb vbr bpb bnb bridge_quiet
-vsb bpb bpsb dc 0 ac 1
-xsvb outpb outnb bpsb bnb inpb innb servo ks=1000
+vsb bpsb bpb dc 0 ac 1
+xsvb outpb outnb bpsb bnb inpb innb servo ks=1
 xdutb vdd 0 inpb innb outpb outnb t0 t1 t2 t3 t4 t5 t6 trimamp
 clb1 outpb 0 5p
 clb2 outnb 0 5p
@@ -30,13 +30,17 @@ set wr_singlescale
 set wr_vecnames
 op
 let vod_mv = max(abs(v(outpa)-v(outna)), abs(v(outpb)-v(outnb)))*1e3
-let ib_ua = min(v(xduta.xbias.nr), v(xdutb.xbias.nr))/rbtyp*1e6
+let ib_ua = min(v(xduta.xbias.nr), v(xdutb.xbias.nr))/10.66e3*1e6
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"
+* each .noise run leaves two plots: the spectrum (noise1, then noise3) and
+* the totals; the densities are read from the spectra by name
 noise v(outpa,outna) vsa dec 10 10 1meg
+noise v(outpb,outnb) vsb dec 10 10 1meg
+setplot noise1
 let en = inoise_spectrum
 wrdata noise_a.txt en
-noise v(outpb,outnb) vsb dec 10 10 1meg
+setplot noise3
 let en = inoise_spectrum
 wrdata noise_b.txt en
 .endc

@@ -109,8 +109,7 @@ def startup(d):
 
 
 def dac(d):
-    t = table.read(d / "dac_vos.txt")
-    v = table.column(t, "vos")
+    v = figures.code_offsets((d / "run.log").read_text() if (d / "run.log").is_file() else "")
     rng, step = figures.trim_range_step(v)
     say("range_mv", rng * 1e3)
     say("step_uv", step * 1e6)

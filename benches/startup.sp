@@ -8,7 +8,7 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 * to the end of the run, or the run has no figure.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-.param rbtyp=10.66k
+* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 .param tramp=1u
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vbr vbr 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -26,20 +26,20 @@ cl2 outn 0 5p
 set wr_singlescale
 set wr_vecnames
 op
-let ibop = v(xdut.xbias.nr)/rbtyp
+let ibop = v(xdut.xbias.nr)/10.66e3
 let ib_ua = ibop*1e6
 echo "ib_ua = $&ib_ua"
 wrdata startup_op.txt ibop
 tran 20n 200u
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
-let ib = v(xdut.xbias.nr)/rbtyp
+let ib = v(xdut.xbias.nr)/10.66e3
 let vsup = v(vdd)
 wrdata startup_1us.txt vocm ib vsup
 alterparam tramp=1m
 reset
 tran 1u 1.2m
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
-let ib = v(xdut.xbias.nr)/rbtyp
+let ib = v(xdut.xbias.nr)/10.66e3
 let vsup = v(vdd)
 wrdata startup_1ms.txt vocm ib vsup
 .endc

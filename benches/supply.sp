@@ -5,7 +5,7 @@ trimamp supply: current of the macro's vdd pin alone, idle, from a transient
 * Averaged from 150 us to 200 us.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-.param rbtyp=10.66k
+* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 vdd vdd 0 pwl(0 0 10u {vdd})
 vbr vbr 0 pwl(0 0 10u {vdd})
 vdig vdig 0 pwl(0 0 10u {vdd})
@@ -25,7 +25,7 @@ tran 0.1u 200u
 let idd = -i(vdd)
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
-let ib = v(xdut.xbias.nr)/rbtyp
+let ib = v(xdut.xbias.nr)/10.66e3
 linearize idd vod vocm ib
 wrdata supply_t.txt idd vod vocm ib
 .endc

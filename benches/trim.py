@@ -31,7 +31,7 @@ from model.trim import sar_trim  # noqa: E402
 
 IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA
 RB_TYP = 10.66e3      # Rb at its typical value: the bias current is v(nr)/Rb
-SERVO_GAIN = 1000
+SERVO_GAIN = 1
 
 DECK = """trimamp trim search, one sample
 .include {header}
@@ -39,7 +39,7 @@ DECK = """trimamp trim search, one sample
 .include {root}/cells/trimamp.sp
 .include {root}/benches/lib/rig.sp
 .param code=64 ks=0
-.options reltol=1e-6 vntol=1e-10 abstol=1e-16
+.options reltol=1e-5 vntol=1e-9
 vdd vdd 0 {{vdd}}
 vbr vbr 0 {{vdd}}
 vdig vdig 0 {{vdd}}

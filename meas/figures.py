@@ -45,6 +45,28 @@ def trim_range_step(offsets):
     return float(rng), step
 
 
+def code_offsets(log):
+    """The 128 offsets that the dac bench prints as lines "dac_vos CODE VOLTS",
+    as an array indexed by code. Each code must appear exactly once."""
+    got = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != "dac_vos":
+            continue
+        if len(words) != 3:
+            raise MeasureError(f"garbled line: {line!r}")
+        try:
+            code, value = int(float(words[1])), float(words[2])
+        except ValueError:
+            raise MeasureError(f"garbled line: {line!r}") from None
+        if code in got:
+            raise MeasureError(f"code {code} printed twice")
+        got[code] = value
+    if sorted(got) != list(range(128)):
+        raise MeasureError(f"{len(got)} of the 128 codes printed")
+    return np.array([got[c] for c in range(128)])
+
+
 def gain_error_pct(vout_a, vout_b, vin_a, vin_b, ideal):
     """Closed-loop gain error in percent: |(Δvout/Δvin)/ideal - 1|·100."""
     dvin = vin_a - vin_b

@@ -178,3 +178,24 @@ def test_table_missing_file_and_column(tmp_path):
         table.read(p, complex_names=("c",))
     with pytest.raises(MeasureError):
         table.column(table.read(p), "c")
+
+
+def test_code_offsets_reads_all_codes_in_any_order():
+    lines = [f"dac_vos {c} {1e-3 - 64e-6 * c:.9e}" for c in range(128)][::-1]
+    v = figures.code_offsets("noise\n" + "\n".join(lines) + "\nvod_mv = 1\n")
+    assert v[0] == pytest.approx(1e-3) and v[127] == pytest.approx(1e-3 - 127 * 64e-6)
+
+
+@pytest.mark.parametrize("broken", ["missing", "twice", "garbled", "empty"])
+def test_code_offsets_refuses_incomplete_logs(broken):
+    lines = [f"dac_vos {c} {c * 1e-6:.6e}" for c in range(128)]
+    if broken == "missing":
+        lines = lines[:-1]
+    elif broken == "twice":
+        lines.append("dac_vos 5 1e-6")
+    elif broken == "garbled":
+        lines[7] = "dac_vos 7 x"
+    else:
+        lines = []
+    with pytest.raises(MeasureError):
+        figures.code_offsets("\n".join(lines))

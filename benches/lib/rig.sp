@@ -41,10 +41,14 @@ rt6 t6s t6 1k
 * DC servo of the open-loop benches: the differential output, low-passed at
 * 1.6e-10 Hz (1 GOhm, 1 F), is fed back with gain -ks as a differential
 * voltage in series with the inputs (ip = bp - ks/2·lp, in = bn + ks/2·lp).
-* At DC it holds v(outp) - v(outn) near offset/ks; above 1e-6 Hz its loop is
-* open (loop crossover ks·A·1.6e-10 Hz, about 2e-3 Hz), so AC and noise see
-* the open-loop amplifier. It makes no noise.
-.subckt servo outp outn bp bn ip in ks=1000
+* At DC, with ks = 1, it is a unity-gain loop: v(outp) - v(outn) settles at
+* the input offset (A/(1+A) of it) and the input then carries minus the
+* offset, to 1/A. A gain of 1 rather than 1000 keeps the operating point
+* solvable from scratch after each reset (at 1000 some codes fell back to a
+* transient operating point). Above 1e-6 Hz its loop is open (crossover
+* A·1.6e-10 Hz, about 1e-5 Hz), so AC and noise see the open-loop amplifier.
+* It makes no noise.
+.subckt servo outp outn bp bn ip in ks=1
 elp lpi 0 outp outn 1
 rlp lpi lp 1g noisy=0
 clp lp 0 1
