@@ -10,6 +10,11 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 .include benches/lib/rig.sp
 * bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 .param tramp=1u
+* gear integration and reltol 1e-4: with the defaults the 1 ms ramp stalled
+* (timestep too small) at ff_cold near vdd = 1.2 V, where the outputs snap
+* from the common mode to the rail as the CMFB loses its headroom; they come
+* back by vdd = 1.8 V, long before the ramp ends
+.options method=gear reltol=1e-4
 vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vbr vbr 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vdig vdig 0 dc {vdd} pwl(0 0 {tramp} {vdd})

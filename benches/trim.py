@@ -7,6 +7,10 @@ drives a single ngspice process through it in pipe mode: `alterparam` and
 `reset` change the trim code, the servo and the supply, and keep the
 sample's mismatch. Every operating point that the search reads also reads
 the bias current; a dead bias ends the run with an error (model.trim).
+The search reads the sign of v(outp) - v(outn) with the bridge balanced, the
+DC servo at a gain of 1/1000 (the output offset amplified about 1000 times,
+not railed); offsets are measured with the servo at unity gain, where the
+input carries minus the offset.
 
 Printed figures (27 C and 3.3 V unless named):
   offset_uv      |input offset| after the trim, servo on
@@ -31,7 +35,13 @@ from model.trim import sar_trim  # noqa: E402
 
 IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA
 RB_TYP = 10.66e3      # Rb at its typical value: the bias current is v(nr)/Rb
-SERVO_GAIN = 1
+SERVO_GAIN = 1       # offset measurements: a unity-gain DC loop, the input carries -offset
+# Sign readings: the servo at a gain of 1/1000 leaves a loop gain of about
+# A/1000 ~ 100, so v(outp) - v(outn) is the output offset amplified about
+# 1000 times, with the offset's sign, and not railed. With the loop fully
+# open the operating point of a railed output failed every stepping method in
+# one of 40 samples (tt, sample 24, code 76) and fell back to a transient one.
+SIGN_GAIN = 1e-3
 
 DECK = """trimamp trim search, one sample
 .include {header}
@@ -52,7 +62,12 @@ cl2 outn 0 5p
 .end
 """
 
-ERROR = re.compile(r"error|aborted|too small|singular|no such|not found|cannot|undefined", re.I)
+# ngspice lines that void a reading. "singular matrix" alone is a warning that
+# gmin stepping then resolves; a fall-back to a transient operating point is
+# not a solved operating point (a self-biased circuit may sit dead in it), so
+# it counts as a failure here.
+ERROR = re.compile(r"\berror\b|aborted|too small|no such|cannot|undefined|unable|"
+                   r"interrupted|transient op started", re.I)
 MARK = "@@done@@"
 
 
@@ -121,9 +136,9 @@ class Sample:
         self.vdd = vdd
         self.ibmin = float("inf")
 
-    def op(self, code, servo, vdd=None, temp=None):
+    def op(self, code, ks, vdd=None, temp=None):
         self.s.cmd(f"alterparam code={code}")
-        self.s.cmd(f"alterparam ks={SERVO_GAIN if servo else 0}")
+        self.s.cmd(f"alterparam ks={ks}")
         self.s.cmd(f"alterparam vdd={vdd or self.vdd}")
         self.s.cmd("reset")
         if temp is not None:
@@ -137,12 +152,12 @@ class Sample:
         return v
 
     def sign_read(self, code):
-        v = self.op(code, servo=False)
+        v = self.op(code, ks=SIGN_GAIN)
         return v["vod"], v["ib"]
 
     def offset(self, code, **kw):
         """Input-referred offset: the input the servo needs for a null output."""
-        return -self.op(code, servo=True, **kw)["vin"]
+        return -self.op(code, ks=SERVO_GAIN, **kw)["vin"]
 
 
 def main():

@@ -9,7 +9,7 @@ important ones are repeated beside the devices in the output.
 
 Circuit (all sg13_hv, IHP SG13G2):
 
-  pbias -> XMR (PMOS, L=2u, source at vdd): Iref = 10 uA * WREF/16u  ~ 2.87 uA
+  pbias -> XMR (PMOS, L=2u, source at vdd): Iref = 10 uA * WREF/16u  ~ 2.8 uA
         -> NMOS 4:1 mirror (4 diode units : 1 sink unit)       ~ 0.72 uA
         -> diode array of NREF = 32 unit PMOS (node vr)  : 22.4 nA per unit
         -> rhigh string (14 serpentines) + cmim to vdd: RC low-pass (node vg)
@@ -34,18 +34,24 @@ NREF = 32             # unit PMOS in the reference diode array
 # NMOS mirrors sit at a higher VDS than their diodes), so WREF = 4.48u, which
 # measures 22.41 nA at tt. Retune this when gm1 moves:
 # Iu scales linearly with WREF.
-WREF = 4.48
+# In the whole macro (the dac bench at 27 C, 3.3 V) 4.48u gave an LSB of
+# 66.51 uV at tt, 64.77 ss and 68.70 ff: gm1 there is below 0.7 mS. 4.31u
+# puts tt at 64 uV, the middle of the 63.0..65.0 window; ss and ff stay
+# 2.6% below and 3.3% above it, since this first cut mirrors Iu from the
+# bias (LSB proportional to Vov1, as the architecture says).
+WREF = 4.31
 
 # Unit PMOS source, W/L = 0.4u/45u, its own instance each (own mismatch draw).
 #  - current density 22.4 nA/(W/L=0.0089) = 2.5 uA/sq: strong inversion,
 #    gm/Id ~ 4.8 (measured), which keeps the thermal current noise of all 127
-#    units at code 127 near 0.47 pA/rtHz at 100 kHz (target <= 0.5), a
-#    weak-inversion unit would give ~sqrt(2qI) = 0.95 pA/rtHz;
+#    units at code 127 at 0.46 pA/rtHz at 100 kHz (dac_noise, tt; target
+#    <= 0.5), where a weak-inversion unit would give ~sqrt(2qI) = 0.95;
 #  - area 18 um^2: sigma(VT) = 4.5 mV*um/sqrt(18) = 1.06 mV, times gm/Id 4.8
-#    gives sigma(I)/I ~ 0.5 % (budget 2 %): mid-scale carry sigma ~ 0.06 LSB;
+#    gives sigma(I)/I ~ 0.5 % from VT alone; the 10-sample carry sigma of
+#    0.087 LSB (dac_codes, tt) implies ~0.8 % (budget 2 %);
 #  - L = 45u puts ro*Id in the 1e4 V range: full-scale current moves ~0.01 %
-#    for x1 from 0.7 to 1.0 V; VSG ~ 1.05 V, Vdsat ~ 0.45 V, drain sits at
-#    the steering node (x1 + switch VSG drop), VSD >= 1.3 V at ss_cold;
+#    for x1 from 0.7 to 1.0 V; VSG ~ 1.05 V, Vdsat ~ 0.45 V; the drain sits
+#    at the steering node (about the on switch's VT), VSD >= 1.5 V at ss_cold;
 #  - gate area 127*18 um^2 adds ~8 pF of gate capacitance to the filter node.
 WU, LU = 0.4, 45.0
 
@@ -57,8 +63,9 @@ WN, LN = 2.0, 20.0
 
 # Steering switches: sg13_hv_pmos w=1u l=0.5u, bulk at vdd (one n-well for
 # the whole PMOS array). On: gate at 0 V, source (steering node) rises to
-# about VT (with body effect) + a little, in saturation: acts as a cascode,
-# its noise and mismatch do not reach x1. Off: gate at vdd, VSG < -1.9 V.
+# about VT (with body effect) + a little (1.3..1.5 V at ss_cold): acts as a
+# cascode, its noise and mismatch do not reach x1. Off: gate at vdd,
+# VSG <= -1.5 V. Units keep VSD >= 1.5 V at ss_cold, far above Vdsat.
 WSW, LSW = 1.0, 0.5
 
 # Bit inverter (static levels, no speed needed): PMOS w=1u l=0.4u (minimum L)
@@ -81,11 +88,14 @@ WIN, LIN = 0.5, 0.45
 #  - cmim: 4 plates of 70u x 70u (MIM.g: max 5625 um^2 a device), 7.35 pF
 #    each, 29.4 pF, from vg to vdd so VSG of the units holds when vdd moves
 #    and the units start off (VSG = 0) at power-up rather than fully on.
-#  - plus the units' gate capacitance (~8 pF, measured with the ac bench).
-#  corner f = 1/(2 pi R C) ~ 1/(2 pi * 53.8M * 37.5p) ~ 79 Hz at tt;
-#  ~57 Hz at ss_cold, ~140 Hz at ff_hot (rhigh -25 %/-23 % at bcs/125 C).
-#  Time constant ~2 ms: the DAC current reaches its value some 10 ms after
-#  start-up (see the report).
+#  - plus the units' gate capacitance (~8 pF: a scratch ac run gave 56 fF
+#    for one 0.4u/40u unit in saturation, 3.5 fF/um^2).
+#  corner f = 1/(2 pi R C) ~ 1/(2 pi * 54M * 37.5p) ~ 79 Hz on paper;
+#  measured 70 Hz at tt, 45 Hz ss_cold, 126 Hz ff_hot (rhigh -25 % at bcs and
+#  -23 % at 125 C). The architecture asks for < 100 Hz: met at tt, not at
+#  ff_cold/ff_hot; a lower corner costs more than this ~141 um square.
+#  Time constant 2.3 ms: the DAC current is within 1 % some 13.5 ms after a
+#  supply ramp (units start off, vg follows vdd through the cmim).
 NSEG, BENDS, WBAR, LBAR = 14, 9, 0.5, 130.0
 NBAR = NSEG * (BENDS + 1)
 NCAP, WCAP, LCAP = 4, 70.0, 70.0
@@ -114,8 +124,10 @@ def main():
     w("* so I(x1p)+I(x1n) = 127*Iu for every code and I(x1p)-I(x1n) = (2c-127)*Iu.")
     iref = 10e-6 * WREF / 16.0
     w(f"* Iu = 10 uA * (WREF/16u) / ({KN}*{NREF}); WREF = {WREF:g}u (XMR) is the ONE size")
-    w(f"* that sets Iu: {iref*1e6:.3f} uA / {KN*NREF} = {iref/(KN*NREF)*1e9:.2f} nA nominal;"
-      " tuned in benches/blocks/dac_codes.sp to 22.4 nA at tt.")
+    w(f"* that sets Iu: {iref*1e6:.3f} uA / {KN*NREF} = {iref/(KN*NREF)*1e9:.2f} nA on paper; 4.48u"
+      " measured 22.41 nA at tt in")
+    w("* benches/blocks/dac_codes.sp (the mirrors' outputs sit at a higher VDS than"
+      " their diodes). Iu scales with WREF.")
     rbar = 1360.0 * LBAR / (WBAR - 0.04)
     # kit: leff = (b+1)*l + (2/kappa*weff + ps)*b, kappa 1.85, ps 0.18u
     lseg = (BENDS + 1) * LBAR + (2 / 1.85 * (WBAR - 0.04) + 0.18) * BENDS
@@ -126,11 +138,13 @@ def main():
     fc = 1 / (2 * 3.141592653589793 * rtot * (ccap + cg))
     w(f"* Gate line filter: {NBAR} rhigh bars in {NSEG} serpentines ({rtot/1e6:.1f} MOhm) and {NCAP} cmim plates"
       f" ({ccap*1e12:.1f} pF) plus ~{cg*1e12:.0f} pF of unit gates:")
-    w(f"* corner ~{fc:.0f} Hz at tt (~57 Hz ss_cold, ~140 Hz ff_hot); time constant ~{1/(2*3.14159*fc)*1e3:.1f} ms.")
+    w(f"* estimated corner ~{fc:.0f} Hz; MEASURED (dac_noise fc_hz): 70 Hz tt, 45 ss_cold, 66 ss_hot,")
+    w("* 86 ff_cold, 126 ff_hot. Time constant 2.3 ms at tt: after a 10 us supply ramp the")
+    w("* full-scale current is within 1 % at 13.5 ms and within 0.1 LSB at 17.7 ms.")
     w("* nbias is not used by this cut: the reference is taken from pbias, whose PMOS")
-    w("* L=2u mirror at 2.9 uA matches better (4.5 mV*um, gm/Id ~8) than an NMOS")
-    w("* L=2u mirror of nbias at the same current (7 mV*um, gm/Id ~10). The port is")
-    w("* kept for the architecture's interface.")
+    w("* L=2u mirror at 2.8 uA matches better (A_VT 4.5 mV*um) than an NMOS L=2u")
+    w("* mirror of nbias at the same current (7 mV*um). The port is kept for the")
+    w("* architecture's interface.")
     w(".subckt trimdac vdd vss t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias")
     w("")
     w("* ---- reference: pbias -> Iref -> NMOS 4:1 -> 32-unit PMOS diode array (vr)")
@@ -167,7 +181,7 @@ def main():
     w("* ---- steering pairs (t_k = 1: group k to x1p) and bit inverters")
     for k in range(7):
         w(f"XSP{k} x1p t{k}b s{k} vdd sg13_hv_pmos w={fmt(WSW)} l={fmt(LSW)}"
-          f" ; to x1p when t{k} high; saturated cascode when on, VSG<-1.9 V when off")
+          f" ; to x1p when t{k} high; on: gate 0 V, acts as a cascode; off: VSG <= -1.5 V")
         w(f"XSN{k} x1n t{k} s{k} vdd sg13_hv_pmos w={fmt(WSW)} l={fmt(LSW)}"
           f" ; to x1n when t{k} low")
         w(f"XIP{k} t{k}b t{k} vdd vdd sg13_hv_pmos w={fmt(WIP)} l={fmt(LIP)}"
@@ -183,7 +197,7 @@ def main():
     w(f"CWNR nr vss {C_NR:g}f ; * wire-load estimate (NMOS mirror gate strap)")
     for k in range(7):
         cs = 0.2 * (2**k * PITCH_U + 5.0)
-        w(f"CWS{k} s{k} vss {cs:.1f}f ; * wire-load estimate (steering node strap, {2**k} units)")
+        w(f"CWS{k} s{k} vss {cs:.1f}f ; * wire-load estimate (steering node strap, {2**k} unit(s))")
     for k in range(7):
         w(f"CWT{k} t{k} vss {C_T:g}f ; * wire-load estimate (bit line)")
         w(f"CWTB{k} t{k}b vss {C_T:g}f ; * wire-load estimate (inverted bit line)")

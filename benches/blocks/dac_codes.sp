@@ -20,6 +20,11 @@ dac_codes: trim DAC currents at all 128 codes, x1p and x1n held at 0.85 V
 * fed from their own supply source so that Vdd carries the DAC alone.
 .include cells/trimdac.sp
 
+* The gate line hangs on 54 MOhm: with the default reltol (1e-3) an
+* operating point can stop with the DAC current 0.09 % off (seen at ff_hot,
+* mismatch: I(x1p)+I(x1n) jumped between codes). Tight tolerances here.
+.options reltol=1e-5 abstol=1e-15
+
 Vdd vdd 0 {vdd}
 Vbb vb 0 {vdd}
 XMPB pbias pbias vb vb sg13_hv_pmos w=16u l=2u

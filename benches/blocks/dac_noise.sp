@@ -14,6 +14,11 @@ dac_noise: current noise of the trim DAC into x1p at code 127, and its gate-line
 * (and .noise input) source between the PMOS diode and the DAC's pbias.
 .include cells/trimdac.sp
 
+* The gate line hangs on 54 MOhm: with the default reltol (1e-3) an
+* operating point can stop with the DAC current 0.09 % off (seen at ff_hot,
+* mismatch: I(x1p)+I(x1n) jumped between codes). Tight tolerances here.
+.options reltol=1e-5 abstol=1e-15
+
 Vdd vdd 0 {vdd}
 Vbb vb 0 {vdd}
 XMPB pbd pbd vb vb sg13_hv_pmos w=16u l=2u

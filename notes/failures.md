@@ -43,3 +43,24 @@ Each entry: what failed, in which run; the cause; the fix.
   servo's gain of 1000 made a loop gain of 1e8 to solve from scratch after
   each reset. Fix: a unity-gain servo (loop gain A) and reltol 1e-5, vntol
   1 nV; codes 0..7 then solve directly.
+- startup, ff_cold: the 1 ms ramp stopped with "timestep too small" at
+  337 us (vdd 1.2 V). The outputs snap to the rail there, as the CMFB has no
+  headroom yet, and return to vdd/2 by vdd = 1.8 V; the trapezoidal rule
+  could not follow the snap. Fix: gear integration with reltol 1e-4 in the
+  startup bench. The low-supply excursion itself is left as it is: it ends
+  long before the ramp does, and the row clocks from the ramp's end.
+
+## trimdac
+- 140 series rhigh bars with no DC current made the operating point nearly
+  singular: gmin stepping at every op, 9 s an op, one ss_cold sample over
+  20 min. Fix: 14 meanders of 10 bars (b=9): 0.14 s an op.
+- With the default reltol of 1e-3 the 54 MOhm gate line let the DAC current
+  settle up to 0.09% off in some ff_hot samples, showing as false jumps of
+  the common-mode current and a wrong DNL. Fix: reltol 1e-5 in the benches
+  that need DAC precision.
+- WREF = 4.59u from the 10 uA per 16 um ratio gave Iu = 22.95 nA (+2.5%): the
+  mirrors' outputs sit at a higher VDS than their diodes. Fix: 4.48u, 22.41 nA.
+- In the whole macro 4.48u gave a trim step of 66.5 uV at tt (68.7 ff), over
+  the 65 uV row: gm1 is below the 0.7 mS the DAC was sized for. Fix: 4.31u,
+  64.05 uV at tt. The spread over process (mirrored Iu, LSB proportional to
+  Vov1) is not fixed by this: it needs the replica reference.
