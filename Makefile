@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest pending crossings clean
+.PHONY: all signoff test pytest pending clean
 
 all: signoff
 
@@ -21,12 +21,6 @@ test: pytest
 
 pending:
 	@cat signoff/pending
-
-# Corner crossings outside CI (the specification's ranges allow them): each
-# block's shortest bench at ss/3.6 V, ff/3.0 V hot and the passives swapped.
-# Results are written to runs/crossings.md, failures too.
-crossings:
-	$(PYTHON) benches/crossings.py > runs/crossings.md
 
 clean:
 	rm -rf build spec
