@@ -96,14 +96,21 @@ def main_loop(d):
 
 
 def startup(d):
+    """Both ramps against the bias's operating-point value at the corner. A
+    ramp that ends unsettled prints its whole window after the ramp (199 us
+    and 200 us, both beyond the 100 us row) with settled_* = 0: a lower
+    bound that fails the row, not a settle time."""
     ibop = float(table.column(table.read(d / "startup_op.txt"), "ibop")[0])
+    if not ibop > 0:
+        raise MeasureError(f"the operating point's bias current is {ibop:g} A")
     worst = []
-    for name, tramp in (("startup_1us.txt", 1e-6), ("startup_1ms.txt", 1e-3)):
+    for name, tag, tramp in (("startup_1us.txt", "1us", 1e-6), ("startup_1ms.txt", "1ms", 1e-3)):
         s = table.read(d / name)
         t = table.column(s, "time")
         ok = (np.abs(s["vocm"]) <= 30e-3) & (np.abs(s["ib"] / ibop - 1) <= 0.02)
-        ts = figures.settle_time(t, ok, tramp)
-        say("settle_" + ("1us" if tramp < 1e-5 else "1ms") + "_us", ts * 1e6)
+        ts, settled = figures.settle_or_window(t, ok, tramp)
+        say(f"settle_{tag}_us", ts * 1e6)
+        say(f"settled_{tag}", 1.0 if settled else 0.0)
         worst.append(ts)
     say("settle_us", max(worst) * 1e6)
 

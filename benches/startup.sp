@@ -5,7 +5,9 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 * (run to 200 us) and a 1 ms ramp (run to 1.2 ms). The clock starts when vdd
 * reaches its final value; vocm is judged against the instantaneous vdd/2;
 * the bias must be within 2% of the operating point's value; both must hold
-* to the end of the run, or the run has no figure.
+* to the end of the run. A ramp that ends unsettled prints its whole window
+* after the ramp (199 or 200 us, a lower bound beyond the 100 us row) and
+* settled_1us or settled_1ms = 0.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
 * bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm

@@ -26,6 +26,22 @@ def settle_time(t, ok, t_start):
     return max(0.0, t[k] - t_start)
 
 
+def settle_or_window(t, ok, t_start):
+    """Like settle_time, but a run that ends unsettled gives (t_end - t_start,
+    False): the whole window after the clock's start, a lower bound of the
+    settle time, which fails any bound shorter than the window. A settled
+    run gives (settle time, True)."""
+    t = np.asarray(t, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if t.shape != ok.shape or len(t) < 2:
+        raise MeasureError("settle_or_window needs matching time and flag arrays")
+    if t[-1] <= t_start:
+        raise MeasureError("the run ends before the clock starts")
+    if not ok[-1]:
+        return float(t[-1] - t_start), False
+    return settle_time(t, ok, t_start), True
+
+
 def trim_range_step(offsets):
     """Trim range each direction and largest step, from the input-referred
     offset at each of the 128 codes (volts, index = code).

@@ -199,3 +199,40 @@ def test_code_offsets_refuses_incomplete_logs(broken):
         lines = []
     with pytest.raises(MeasureError):
         figures.code_offsets("\n".join(lines))
+
+
+def test_settle_or_window():
+    t = np.linspace(0, 200e-6, 2001)
+    assert figures.settle_or_window(t, t >= 30e-6, 1e-6) == pytest.approx((29e-6, True), abs=0.2e-6)
+    # never settles: the whole window after the clock, flagged unsettled
+    ts, settled = figures.settle_or_window(t, np.zeros_like(t, dtype=bool), 1e-6)
+    assert ts == pytest.approx(199e-6) and settled is False
+    # settles, then falls out before the end: unsettled too
+    ts, settled = figures.settle_or_window(t, (t > 30e-6) & (t < 150e-6), 1e-6)
+    assert settled is False
+    with pytest.raises(MeasureError):
+        figures.settle_or_window(t[:1], np.ones(1, dtype=bool), 0.0)
+
+
+def test_startup_post_takes_the_worse_ramp_in_both_orders(tmp_path):
+    """The startup post prints the worse of the two ramps, whichever it is."""
+    import io
+    import contextlib
+    from benches import post
+
+    def write(name, t, settle_at, ib=10e-6):
+        ok_ib = np.where(t >= settle_at, ib, 0.0)
+        rows = "\n".join(f" {a:.9e} {0.0:.9e} {b:.9e} {3.3:.9e}" for a, b in zip(t, ok_ib))
+        (tmp_path / name).write_text(" time vocm ib vsup\n" + rows + "\n")
+
+    (tmp_path / "startup_op.txt").write_text(" a ibop\n 0 1e-05\n")
+    t1 = np.linspace(0, 200e-6, 2001)
+    t2 = np.linspace(0, 1.2e-3, 2401)
+    for fast, slow, worst in ((21e-6, 0.0, 20.0), (5e-6, 1.05e-3, 50.0)):
+        write("startup_1us.txt", t1, fast)
+        write("startup_1ms.txt", t2, slow)
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            post.startup(tmp_path)
+        got = dict(line.split(" = ") for line in out.getvalue().splitlines())
+        assert float(got["settle_us"]) == pytest.approx(worst, abs=0.6)

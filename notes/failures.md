@@ -64,3 +64,8 @@ Each entry: what failed, in which run; the cause; the fix.
   the 65 uV row: gm1 is below the 0.7 mS the DAC was sized for. Fix: 4.31u,
   64.05 uV at tt. The spread over process (mirrored Iu, LSB proportional to
   Vov1) is not fixed by this: it needs the replica reference.
+- startup: the planted fault bias_startup_open was not counted as caught:
+  the bench gave no figure for a bias that never started (its post exited
+  with an error), and a run with no value is an error, not a failed row.
+  Fix: an unsettled ramp prints its whole window after the ramp (a lower
+  bound beyond the 100 us row) and a settled flag of 0.
