@@ -81,9 +81,9 @@ Figures the same run printed beside the rows (the benches' logs):
 - the trim step at 27 C, 3.3 V: 64.05 uV at tt, 62.37 at ss, 66.16 at ff
   (`dac.lsb_uv`).
 
-Known limits of this first cut, from design-time block benches
-(`benches/blocks/`, run with `signoff sim` on the block alone; not sign-off
-figures):
+Known limits of this first cut, from the blocks' design-time benches
+(`benches/blocks/`, `signoff sim` on the block alone) and scratch runs of the
+blocks made while designing them; these are not sign-off figures:
 - the trim step follows the process (Iu is mirrored from the bias): the
   replica reference of the architecture is the fix (pending);
 - the DAC's gate-line filter (54 MOhm, about 37 pF) has a 2.3 ms time
