@@ -5,18 +5,25 @@ import numpy as np
 from . import MeasureError
 
 
+def _time_flags(t, ok, t_start):
+    """Times and flags as arrays, checked: matching, two points at least, and
+    the run reaching past the clock's start."""
+    t = np.asarray(t, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if t.shape != ok.shape or len(t) < 2:
+        raise MeasureError("a settle time needs matching time and flag arrays")
+    if t[-1] <= t_start:
+        raise MeasureError("the run ends before the clock starts")
+    return t, ok
+
+
 def settle_time(t, ok, t_start):
     """Time from t_start until ``ok`` becomes true and stays true to the end.
 
     ``ok`` is a boolean per time point. Raises if ok is false at the last
     point (it never settled, or fell out again) or if no point lies after
     t_start."""
-    t = np.asarray(t, dtype=float)
-    ok = np.asarray(ok, dtype=bool)
-    if t.shape != ok.shape or len(t) < 2:
-        raise MeasureError("settle_time needs matching time and flag arrays")
-    if t[-1] <= t_start:
-        raise MeasureError("the run ends before the clock starts")
+    t, ok = _time_flags(t, ok, t_start)
     if not ok[-1]:
         raise MeasureError("the condition does not hold at the end of the run")
     bad = np.nonzero(~ok)[0]
@@ -31,12 +38,7 @@ def settle_or_window(t, ok, t_start):
     False): the whole window after the clock's start, a lower bound of the
     settle time, which fails any bound shorter than the window. A settled
     run gives (settle time, True)."""
-    t = np.asarray(t, dtype=float)
-    ok = np.asarray(ok, dtype=bool)
-    if t.shape != ok.shape or len(t) < 2:
-        raise MeasureError("settle_or_window needs matching time and flag arrays")
-    if t[-1] <= t_start:
-        raise MeasureError("the run ends before the clock starts")
+    t, ok = _time_flags(t, ok, t_start)
     if not ok[-1]:
         return float(t[-1] - t_start), False
     return settle_time(t, ok, t_start), True
