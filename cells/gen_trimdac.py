@@ -83,7 +83,7 @@ WIN, LIN = 0.5, 0.45
 #    meander form), not as 140 b=0 instances: 140 zero-current instances left
 #    the operating point near-singular (gmin stepping at every op, 9 s an op
 #    at ss_cold with mismatch). If this block is ever drawn, mind the PCell
-#    trap of the kit noted in the project's tool notes (segments that overlap) and check the
+#    trap in "Traps of the tools and the kit" (segments that overlap) and check the
 #    meander, or draw b=0 bars joined in metal.
 #  - cmim: 4 plates of 70u x 70u (MIM.g: max 5625 um^2 a device), 7.35 pF
 #    each, 29.4 pF, from vg to vdd so VSG of the units holds when vdd moves
