@@ -72,6 +72,13 @@ reason.
 | startup: the bias's end value at the full supply, against which both ramps are judged | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
 | trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.5763 | uA | tt sample 13 | 8.5763 | 9.4908 | met on the schematic |
 
+![open-loop response](docs/img/ac.png)
+![trim DAC](docs/img/dac.png)
+
+The two plots are drawn by `docs/plots.py` from the tables of the same run
+(open-loop response at each corner; input-referred offset against the trim
+code at 27 C and 3.3 V, no mismatch): schematic figures.
+
 Figures the same run printed beside the rows (the benches' logs):
 - amplifier alone at 100 kHz (bridge noiseless, `noise.en_100k_amp_nv`):
   8.3 nV/rtHz at tt, 10.6 at ss_hot (budget 14);
