@@ -34,7 +34,8 @@ transistors from their SPICE netlists with the kit's models, no layout drawn
 or extracted yet (the rows marked "extracted core" are judged on the
 schematic until the core is drawn). Source: the run `signoff run
 signoff/trimamp.toml` that `.ci/run` made on commit 79c3adc (a fresh clone,
-2026-12-25, 5 min 50 s on 8 cores): corners tt, ss_cold, ss_hot, ff_cold,
+2026-12-25, 5 min 50 s on 8 cores; repeated on 91c3006, 5 min 27 s, the
+same table): corners tt, ss_cold, ss_hot, ff_cold,
 ff_hot; the trim rows on 40 fixed-seed mismatch samples at tt. Its verdict
 was SIGNOFF OPEN: the two trim-DAC rows below miss at the ss and ff
 corners, and the model is not built; `signoff/pending` lists each with its
