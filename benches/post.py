@@ -116,7 +116,10 @@ def startup(d):
 
 
 def dac(d):
-    v = figures.code_offsets((d / "run.log").read_text() if (d / "run.log").is_file() else "")
+    log = d / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such log")
+    v = figures.code_offsets(log.read_text())
     rng, step = figures.trim_range_step(v)
     say("range_mv", rng * 1e3)
     say("step_uv", step * 1e6)
