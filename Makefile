@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest pending clean
+.PHONY: all signoff test pytest pending crossings clean
 
 all: signoff
 
@@ -18,6 +18,9 @@ pytest:
 
 test: pytest
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 pending:
 	@cat signoff/pending

@@ -4,7 +4,9 @@ trimamp main: the whole macro in a closed loop of gain -10 around the bridge
 * each output to the opposite input: ideal gain -10. Supplies ramp from 0 to
 * vdd in 10 us; the bridge steps to +5 mV at 150 us and to -5 mV at 250 us
 * (1 us edges, a sensor signal through its own source resistance). 5 pF on
-* each output; trim code 64.
+* each output; trim code 127 (full scale), so the run shows the correction
+* acting: at zero input the output carries the correction times the noise
+* gain 11 (trim_mv, referred to the input).
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
 * bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
@@ -19,7 +21,7 @@ rin2 bns inp 22.5k
 rf1 outp inn 250k
 rf2 outn inp 250k
 xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
+xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=127
 cl1 outp 0 5p
 cl2 outn 0 5p
 .control

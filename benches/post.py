@@ -63,6 +63,18 @@ def noise(d):
     say("en_1k_amp_nv", _at(fb, eb, 1e3) * 1e9)
 
 
+def psrr(d):
+    ts = table.read(d / "psrr_s.txt", complex_names=("sa", "sb"))
+    tg = table.read(d / "psrr_g.txt", complex_names=("ga", "gb"))
+    f = table.column(ts, "frequency")
+    if not np.array_equal(f, table.column(tg, "frequency")):
+        raise MeasureError("the two runs have different frequencies")
+    for tag, code in (("a", 64), ("b", 127)):
+        r = figures.rejection_db(f, tg[f"g{tag}"], ts[f"s{tag}"], (1.0, 1e4))
+        say(f"psrr_dc_c{code}_db", r[0])
+        say(f"psrr_10k_c{code}_db", r[1])
+
+
 def _window(t, x, t0, t1):
     m = (t >= t0) & (t <= t1)
     if m.sum() < 2:
@@ -79,6 +91,13 @@ def supply(d):
     say("ib_ua", float(np.min(_window(t, s["ib"], 150e-6, 200e-6))) * 1e6)
 
 
+# The gain -10 loop of main and startup: 22.5 kOhm + the bridge's 2.5 kOhm in,
+# 250 kOhm back, so an input-referred offset reaches the output times 11.
+NOISE_GAIN = 1.0 + 250e3 / 25e3
+# Half a trim step at the centre of the 63.0..65.0 uV window, at the input.
+HALF_LSB = 0.5 * 64e-6
+
+
 def main_loop(d):
     s = table.read(d / "main_t.txt")
     t = table.column(s, "time")
@@ -93,26 +112,41 @@ def main_loop(d):
                          _window(t, s["vocm"], 330e-6, 350e-6)])
     say("vocm_err_mv", float(np.max(np.abs(cm))) * 1e3)
     say("ib_ua", float(np.min(_window(t, s["ib"], 130e-6, 350e-6))) * 1e6)
+    # the trim correction at code 127: the output at zero input, last 20 us
+    # before the first step, referred to the input
+    vod_0 = float(np.mean(_window(t, s["vod"], 130e-6, 150e-6)))
+    say("trim_mv", figures.input_referred(vod_0, NOISE_GAIN) * 1e3)
 
 
 def startup(d):
-    """Both ramps against the bias's operating-point value at the corner. A
+    """Both ramps against the operating point at the corner: the bias within
+    2% of its value there, vocm within 30 mV of the instantaneous vdd/2, and
+    the differential output (code 127: the trim correction through the loop)
+    within half a trim step, referred to the input, of its value there. A
     ramp that ends unsettled prints its whole window after the ramp (199 us
     and 200 us, both beyond the 100 us row) with settled_* = 0: a lower
-    bound that fails the row, not a settle time."""
-    ibop = float(table.column(table.read(d / "startup_op.txt"), "ibop")[0])
+    bound that fails the row, not a settle time. trim_settle_* is the time
+    of the output condition alone, for the record."""
+    op = table.read(d / "startup_op.txt")
+    ibop = float(table.column(op, "ibop")[0])
+    vodop = float(table.column(op, "vodop")[0])
     if not ibop > 0:
         raise MeasureError(f"the operating point's bias current is {ibop:g} A")
+    band = HALF_LSB * NOISE_GAIN
     worst = []
     for name, tag, tramp in (("startup_1us.txt", "1us", 1e-6), ("startup_1ms.txt", "1ms", 1e-3)):
         s = table.read(d / name)
         t = table.column(s, "time")
-        ok = (np.abs(s["vocm"]) <= 30e-3) & (np.abs(s["ib"] / ibop - 1) <= 0.02)
+        trim_ok = np.abs(table.column(s, "vod") - vodop) <= band
+        ok = (np.abs(s["vocm"]) <= 30e-3) & (np.abs(s["ib"] / ibop - 1) <= 0.02) & trim_ok
         ts, settled = figures.settle_or_window(t, ok, tramp)
+        tt, _ = figures.settle_or_window(t, trim_ok, tramp)
         say(f"settle_{tag}_us", ts * 1e6)
         say(f"settled_{tag}", 1.0 if settled else 0.0)
+        say(f"trim_settle_{tag}_us", tt * 1e6)
         worst.append(ts)
     say("settle_us", max(worst) * 1e6)
+    say("trim_op_mv", figures.input_referred(vodop, NOISE_GAIN) * 1e3)
 
 
 def dac(d):
@@ -127,7 +161,7 @@ def dac(d):
 
 
 BENCHES = {"ac": ac, "cmloop": cmloop, "noise": noise, "supply": supply,
-           "main": main_loop, "startup": startup, "dac": dac}
+           "main": main_loop, "startup": startup, "dac": dac, "psrr": psrr}
 
 
 def run(bench, folder):

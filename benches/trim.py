@@ -18,6 +18,12 @@ Printed figures (27 C and 3.3 V unless named):
                  and 64), signed
   offset_3v0_uv, offset_3v6_uv   |offset| with the trimmed code at 3.0 and 3.6 V
   drift_uvc      (max - min)/165 C of the trimmed offset at -40, 27, 125 C
+  lsb_uv         the sample's own trim step: |offset(127) - offset(0)| / 127
+  step_uv, range_mv   the sample's largest step and its range each
+                 direction, from the offsets at code 0 and at each single-bit
+                 code by superposition (each binary group steers its own
+                 current); superposition_uv is the largest difference between
+                 that sum and the offsets measured at codes 63 and 127
   code           the code the search stopped on
   ib_ua          the least bias current of all operating points read
 """
@@ -31,6 +37,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
 from model.trim import sar_trim  # noqa: E402
 
 IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA
@@ -172,12 +179,18 @@ def main():
         chip = Sample(spice, vdd)
         code, trail = sar_trim(chip.sign_read, IBIAS_MIN)
         trimmed = chip.offset(code)
-        untrimmed = 0.5 * (chip.offset(63) + chip.offset(64))
+        v63, v64 = chip.offset(63), chip.offset(64)
+        untrimmed = 0.5 * (v63 + v64)
+        v0, v127 = chip.offset(0), chip.offset(127)
+        vbits = [chip.offset(1 << k) for k in range(6)] + [v64]
         v30 = chip.offset(code, vdd=3.0)
         v36 = chip.offset(code, vdd=3.6)
         over_t = [chip.offset(code, temp=t) for t in (-40.0, temp, 125.0)]
     finally:
         spice.close()
+    dac = dac_by_superposition(v0, vbits)
+    rng, step = trim_range_step(dac)
+    sup_err = max(abs(dac[63] - v63), abs(dac[127] - v127))
     print(f"code = {code}")
     print("search: " + " ".join(f"{c}:{'+' if v > 0 else '-'}" for c, v in trail))
     print(f"offset_uv = {abs(trimmed) * 1e6:.6g}")
@@ -185,6 +198,10 @@ def main():
     print(f"offset_3v0_uv = {abs(v30) * 1e6:.6g}")
     print(f"offset_3v6_uv = {abs(v36) * 1e6:.6g}")
     print(f"drift_uvc = {(max(over_t) - min(over_t)) / 165.0 * 1e6:.6g}")
+    print(f"lsb_uv = {abs(v127 - v0) / 127 * 1e6:.6g}")
+    print(f"step_uv = {step * 1e6:.6g}")
+    print(f"range_mv = {rng * 1e3:.6g}")
+    print(f"superposition_uv = {sup_err * 1e6:.6g}")
     print(f"ib_ua = {chip.ibmin * 1e6:.6g}")
 
 

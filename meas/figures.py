@@ -94,3 +94,49 @@ def gain_error_pct(vout_a, vout_b, vin_a, vin_b, ideal):
         raise MeasureError("the ideal gain is zero")
     gain = (vout_a - vout_b) / dvin
     return abs(gain / ideal - 1.0) * 100.0
+
+
+def input_referred(vout, noise_gain):
+    """Magnitude of an output offset referred to the input of a loop whose
+    noise gain (1 + Rf/Rin) is given: |vout| / noise_gain."""
+    if not noise_gain >= 1:
+        raise MeasureError(f"a noise gain of {noise_gain} is below 1")
+    if not np.isfinite(vout):
+        raise MeasureError("the output offset is not finite")
+    return abs(float(vout)) / noise_gain
+
+
+def dac_by_superposition(v0, vbits):
+    """The input-referred offsets at all 128 codes from the offset at code 0
+    and at each single-bit code 1, 2, 4, ..., 64 (volts): each binary group
+    steers its own current, so code c's offset is v0 plus the change of each
+    bit that c sets. Returns an array indexed by code."""
+    vbits = np.asarray(vbits, dtype=float)
+    if vbits.shape != (7,):
+        raise MeasureError(f"need the offsets of the 7 single-bit codes, got {vbits.shape}")
+    if not (np.isfinite(v0) and np.all(np.isfinite(vbits))):
+        raise MeasureError("an offset is not finite")
+    w = vbits - v0
+    codes = np.arange(128)
+    bits = (codes[:, None] >> np.arange(7)[None, :]) & 1
+    return v0 + bits @ w
+
+
+def rejection_db(f, gain, leak, at):
+    """Rejection referred to the input, 20*log10(|gain| / |leak|), at each
+    frequency of ``at`` (log interpolation inside the sweep): ``gain`` the
+    wanted transfer (output over differential input), ``leak`` the output
+    over the disturbance (supply or common mode)."""
+    f = np.asarray(f, dtype=float)
+    g, x = np.abs(np.asarray(gain)), np.abs(np.asarray(leak))
+    if f.shape != g.shape or f.shape != x.shape or len(f) < 2 or np.any(np.diff(f) <= 0):
+        raise MeasureError("a rejection needs one rising sweep with both transfers")
+    if not (np.all(np.isfinite(g)) and np.all(np.isfinite(x))) or np.any(g <= 0) or np.any(x <= 0):
+        raise MeasureError("a transfer is zero, negative or not finite")
+    r = 20 * np.log10(g / x)
+    out = []
+    for f0 in at:
+        if not f[0] <= f0 <= f[-1]:
+            raise MeasureError(f"{f0} Hz lies outside the sweep")
+        out.append(float(np.interp(np.log10(f0), np.log10(f), r)))
+    return out

@@ -214,25 +214,134 @@ def test_settle_or_window():
         figures.settle_or_window(t[:1], np.ones(1, dtype=bool), 0.0)
 
 
-def test_startup_post_takes_the_worse_ramp_in_both_orders(tmp_path):
-    """The startup post prints the worse of the two ramps, whichever it is."""
+def _startup_tables(tmp_path, ramps, vodop=-44.7e-3):
+    """Tables of the startup deck: for each ramp (file, t, bias settles at,
+    output settles at, output's end value)."""
+    (tmp_path / "startup_op.txt").write_text(f" a ibop vodop\n 0 1e-05 {vodop:.9e}\n")
+    for name, t, ib_at, vod_at, vod_end in ramps:
+        ib = np.where(t >= ib_at, 10e-6, 0.0)
+        vod = np.where(t >= vod_at, vod_end, 0.0)
+        rows = "\n".join(f" {a:.9e} {0.0:.9e} {b:.9e} {3.3:.9e} {c:.9e}"
+                         for a, b, c in zip(t, ib, vod))
+        (tmp_path / name).write_text(" time vocm ib vsup vod\n" + rows + "\n")
+
+
+def _startup_post(tmp_path):
     import io
     import contextlib
     from benches import post
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        post.startup(tmp_path)
+    return {k: float(v) for k, v in (line.split(" = ") for line in out.getvalue().splitlines())}
 
-    def write(name, t, settle_at, ib=10e-6):
-        ok_ib = np.where(t >= settle_at, ib, 0.0)
-        rows = "\n".join(f" {a:.9e} {0.0:.9e} {b:.9e} {3.3:.9e}" for a, b in zip(t, ok_ib))
-        (tmp_path / name).write_text(" time vocm ib vsup\n" + rows + "\n")
 
-    (tmp_path / "startup_op.txt").write_text(" a ibop\n 0 1e-05\n")
-    t1 = np.linspace(0, 200e-6, 2001)
-    t2 = np.linspace(0, 1.2e-3, 2401)
+T1 = np.linspace(0, 200e-6, 2001)
+T2 = np.linspace(0, 1.2e-3, 2401)
+
+
+def test_startup_post_takes_the_worse_ramp_in_both_orders(tmp_path):
+    """The startup post prints the worse of the two ramps, whichever it is."""
+    v = -44.7e-3
     for fast, slow, worst in ((21e-6, 0.0, 20.0), (5e-6, 1.05e-3, 50.0)):
-        write("startup_1us.txt", t1, fast)
-        write("startup_1ms.txt", t2, slow)
-        out = io.StringIO()
-        with contextlib.redirect_stdout(out):
-            post.startup(tmp_path)
-        got = dict(line.split(" = ") for line in out.getvalue().splitlines())
-        assert float(got["settle_us"]) == pytest.approx(worst, abs=0.6)
+        _startup_tables(tmp_path, [("startup_1us.txt", T1, fast, 0.0, v),
+                                   ("startup_1ms.txt", T2, slow, 0.0, v)])
+        got = _startup_post(tmp_path)
+        assert got["settle_us"] == pytest.approx(worst, abs=0.6)
+
+
+def test_startup_post_waits_for_the_trim_correction(tmp_path):
+    """The bias settles at once; the output reaches its operating-point value
+    30 us after the 1 us ramp: the row reads 30 us, not 0."""
+    v = -44.7e-3
+    _startup_tables(tmp_path, [("startup_1us.txt", T1, 0.0, 31e-6, v),
+                               ("startup_1ms.txt", T2, 0.0, 0.0, v)])
+    got = _startup_post(tmp_path)
+    assert got["settle_us"] == pytest.approx(30.0, abs=0.2)
+    assert got["trim_settle_1us_us"] == pytest.approx(30.0, abs=0.2)
+    assert got["trim_op_mv"] == pytest.approx(44.7 / 11, rel=1e-6)
+
+
+def test_startup_post_band_is_half_a_step_at_the_input(tmp_path):
+    """0.5 LSB x 11 = 352 uV at the output: 300 uV off settles, 400 uV off and
+    the correction of the wrong sign do not (the window is printed)."""
+    v = -44.7e-3
+    for end, settled in ((v + 300e-6, 1.0), (v - 400e-6, 0.0), (-v, 0.0)):
+        _startup_tables(tmp_path, [("startup_1us.txt", T1, 0.0, 0.0, end),
+                                   ("startup_1ms.txt", T2, 0.0, 0.0, v)])
+        got = _startup_post(tmp_path)
+        assert got["settled_1us"] == settled
+        if not settled:
+            assert got["settle_us"] == pytest.approx(199.0, abs=0.01)
+
+
+def test_startup_post_needs_the_output_column(tmp_path):
+    _startup_tables(tmp_path, [("startup_1us.txt", T1, 0.0, 0.0, -44.7e-3),
+                               ("startup_1ms.txt", T2, 0.0, 0.0, -44.7e-3)])
+    text = (tmp_path / "startup_1ms.txt").read_text().replace(" vod\n", "\n", 1)
+    (tmp_path / "startup_1ms.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        _startup_post(tmp_path)
+
+
+def test_input_referred_divides_by_the_noise_gain():
+    assert figures.input_referred(-44.0e-3, 11.0) == pytest.approx(4.0e-3, rel=1e-12)
+    assert figures.input_referred(44.0e-3, 11.0) == pytest.approx(4.0e-3, rel=1e-12)
+    with pytest.raises(MeasureError):
+        figures.input_referred(1e-3, 0.5)
+    with pytest.raises(MeasureError):
+        figures.input_referred(float("nan"), 11.0)
+
+
+def test_superposition_rebuilds_a_binary_dac_with_a_carry_error():
+    # unit 64 uV, bit 6 one unit short: the step at 63 -> 64 is 0 uV; the
+    # rest are one unit; the signs are those of the macro (code up, offset down)
+    lsb = 64e-6
+    weights = -lsb * np.array([1, 2, 4, 8, 16, 32, 63.0])
+    v0 = 4.0e-3
+    vbits = v0 + weights
+    v = figures.dac_by_superposition(v0, vbits)
+    assert v.shape == (128,)
+    assert v[0] == pytest.approx(v0)
+    assert v[5] == pytest.approx(v0 - 5 * lsb)
+    assert v[127] == pytest.approx(v0 - 126 * lsb)
+    steps = np.diff(v)
+    assert steps[63] == pytest.approx(0.0, abs=1e-12)
+    assert np.all(np.abs(np.delete(steps, [63])) == pytest.approx(lsb))
+    rng, step = figures.trim_range_step(v)
+    assert step == pytest.approx(lsb)          # the largest step: one unit
+    # the middle is (v[63] + v[64]) / 2 = v[63]: code 0 sits 63 units away
+    assert rng == pytest.approx(63 * lsb)
+
+
+def test_superposition_refuses_wrong_or_garbled_input():
+    with pytest.raises(MeasureError):
+        figures.dac_by_superposition(0.0, [1e-6] * 6)
+    with pytest.raises(MeasureError):
+        figures.dac_by_superposition(float("nan"), [1e-6] * 7)
+    with pytest.raises(MeasureError):
+        figures.dac_by_superposition(0.0, [1e-6] * 6 + [float("inf")])
+
+
+def test_rejection_of_a_known_leak():
+    f = np.logspace(-1, 6, 71)
+    gain = 3e4 / (1 + 1j * f / 500.0)        # the amplifier, pole at 500 Hz
+    leak = 3e4 * 1e-3 * np.ones_like(f)      # flat leak: 60 dB at DC
+    dc, at10k = figures.rejection_db(f, gain, leak, (1.0, 1e4))
+    assert dc == pytest.approx(60.0, abs=0.01)
+    assert at10k == pytest.approx(60.0 - 20 * np.log10(np.hypot(1, 20.0)), abs=0.05)
+    # gain and leak swapped gives the negative: the order is not symmetric
+    assert figures.rejection_db(f, leak, gain, (1.0,))[0] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_rejection_refuses_bad_input():
+    f = np.logspace(0, 5, 51)
+    g = np.ones_like(f)
+    with pytest.raises(MeasureError):
+        figures.rejection_db(f, g, np.zeros_like(f), (10.0,))
+    with pytest.raises(MeasureError):
+        figures.rejection_db(f, g, g, (1e6,))            # outside the sweep
+    with pytest.raises(MeasureError):
+        figures.rejection_db(f[::-1], g, g, (10.0,))     # falling sweep
+    with pytest.raises(MeasureError):
+        figures.rejection_db(f, g[:-1], g, (10.0,))

@@ -1,8 +1,8 @@
 """Draw the README's plots from the tables a sign-off run left behind.
 
-Usage: python3 docs/plots.py BUILD_SPEC_FOLDER   (e.g. build/signoff/trimamp/spec)
-Writes docs/img/ac.png (open-loop differential response at each corner) and
-docs/img/dac.png (input-referred offset against trim code at 27 C, 3.3 V,
+Usage: python3 doc/plots.py BUILD_SPEC_FOLDER   (e.g. build/signoff/trimamp/spec)
+Writes doc/img/ac.png (open-loop differential response at each corner) and
+doc/img/dac.png (input-referred offset against trim code at 27 C, 3.3 V,
 each corner's process). Needs matplotlib (not used by CI)."""
 
 import sys
