@@ -1,3 +1,6 @@
+# =============================================================================
+# Makefile - build, layout and sign-off targets of trimamp
+# =============================================================================
 # trimamp: build and sign-off targets. `make` signs off the macro and prints
 # its results table; `make test` is the project's test command (pytest, then
 # signoff run on each configuration in signoff/).

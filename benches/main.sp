@@ -1,4 +1,7 @@
 trimamp main: the whole macro in a closed loop of gain -10 around the bridge
+* =============================================================================
+* main.sp - whole macro in a gain -10 loop, code 127
+* =============================================================================
 * Hand-written bench. The bridge (own supply) drives 22.5 kOhm input
 * resistors (25 kOhm with its 2.5 kOhm Thevenin), 250 kOhm feedback from
 * each output to the opposite input: ideal gain -10. Supplies ramp from 0 to

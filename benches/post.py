@@ -1,3 +1,6 @@
+# =============================================================================
+# post.py - figures from the tables the decks wrote
+# =============================================================================
 """Figures of trimamp's benches from the tables their decks wrote.
 
 Run by signoff after each run of a deck (``post = "python3 benches/post.py

@@ -1,4 +1,7 @@
 trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
+* =============================================================================
+* startup.sp - settling after 1 us and 1 ms supply ramps
+* =============================================================================
 * Hand-written bench, trim code 127 (full scale). First an operating point
 * at the full supply gives the bias's end value and the differential output
 * (the trim correction through the loop) at this corner; the bias must

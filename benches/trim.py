@@ -1,3 +1,6 @@
+# =============================================================================
+# trim.py - production trim on the transistors, one sample
+# =============================================================================
 """trimamp trim: the production trim on the transistors, one mismatch sample.
 
 A signoff command bench (run once for each corner and sample, in the

@@ -1,3 +1,6 @@
+# =============================================================================
+# figures.py - figures of the time-domain and code-sweep benches
+# =============================================================================
 """Figures that the time-domain and code-sweep benches print."""
 
 import numpy as np

@@ -1,3 +1,6 @@
+# =============================================================================
+# test_meas.py - tests of the project's measurements
+# =============================================================================
 """Tests of the project's own measurements (meas/): signals with known
 answers, worst-case picks in both orders, and garbled inputs that must fail."""
 
