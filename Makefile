@@ -6,6 +6,7 @@
 # signoff run on each configuration in signoff/).
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all signoff test pytest pending crossings clean
@@ -24,6 +25,14 @@ test: pytest
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# the drawn core: layout/core.py writes build/gds/core.gds; its PNG is doc/img/core.png
+.PHONY: layout layout-png
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
 
 pending:
 	@cat signoff/pending

@@ -3,7 +3,7 @@
 # ============================================================================
 """The project's own measurement of two of the kit's rules on any GDS.
 
-    python3 layout/rules.py GDS [--cell TOP]
+    python3 layout/rules.py GDS [--cell TOP] [--netlist SPICE]
 
 reads the GDS, takes its only top cell (or --cell), flattens it and prints
 one line `name = number` for each count below, then exits 0. A missing or
@@ -66,6 +66,7 @@ import argparse
 import math
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -259,14 +260,33 @@ def measure(path, cell_name=None):
     return counts
 
 
+def check_netlist(path, cell_name):
+    """The netlist that the sign-off simulates must hold a subcircuit of the
+    measured cell's name, so the counts belong to that cell's layout."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise RulesError(f"{path}: cannot read the netlist ({err})") from None
+    names = {ln.split()[1].lower() for ln in text.splitlines()
+             if ln.lower().startswith(".subckt") and len(ln.split()) > 1}
+    if cell_name.lower() not in names:
+        raise RulesError(f"{path}: no subcircuit {cell_name}; the layout "
+                         "measured is not the netlist's")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="LU.b and wide-line spacing counts of a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only "
                         "top cell)")
+    parser.add_argument("--netlist", help="the netlist the sign-off "
+                        "simulates: it must hold a subcircuit of the cell")
     args = parser.parse_args(argv)
     try:
+        if args.netlist:
+            layout, cell = load(args.gds, args.cell)
+            check_netlist(args.netlist, cell.name)
         counts = measure(args.gds, args.cell)
     except RulesError as err:
         print(f"rules.py: {err}", file=sys.stderr)

@@ -411,3 +411,17 @@ def test_command_fails_on_two_top_cells(tmp_path):
     done = run(path)
     assert (done.returncode != 0, done.stdout) == (True, "")
     assert run(path, "--cell", "A").returncode == 0
+
+
+def test_command_checks_the_netlist_names_the_cell(tmp_path):
+    path = write(tmp_path, TIE + [nplus(5, 0)])
+    good = tmp_path / "good.spice"
+    good.write_text("* extracted\n.subckt TOP a b\nR1 a b 1k\n.ends TOP\n")
+    other = tmp_path / "other.spice"
+    other.write_text("* extracted\n.subckt core a b\nR1 a b 1k\n.ends core\n")
+    assert run(path, "--netlist", str(good)).returncode == 0
+    done = run(path, "--netlist", str(other))
+    assert (done.returncode != 0, done.stdout) == (True, "")
+    assert "no subcircuit TOP" in done.stderr
+    done = run(path, "--netlist", str(tmp_path / "absent.spice"))
+    assert (done.returncode != 0, done.stdout) == (True, "")

@@ -1,0 +1,266 @@
+# ============================================================================
+# core.py - layout of the core from the kit's PCells
+# ============================================================================
+"""Builds cell `core` (cells/core.sp) and writes build/gds/core.gds.
+
+Run by $PYTHON_EXE (klayout.db and the kit's sg13g2_pycell_lib). Units are
+um. Every transistor gets the same wiring: Metal1 on each source/drain
+strip, a Metal2 strip over it, a poly bar under the fingers with a contact
+and a Metal2 strip on each finger; Metal3 buses run across each row of
+devices and take a Via2 from the strips of their net. Metal2 trunks at the
+sides join the rows. Floorplan, bottom to top: the degeneration resistors
+RS3/RS4 and a substrate-tie strip; the loads, mirrored about the array's
+axis; the 4 x 6 input pair with an n-tap strip under and over every row;
+the tail M0 on the axis; Ccm above it. The four Rcm units stand on the
+right, full height; a substrate-tie ring runs around it all.
+"""
+import os
+import sys
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(PDK, "python"),
+             os.path.join(PDK, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db          # noqa: E402
+import sg13g2_pycell_lib         # noqa: E402,F401  registers library SG13_dev
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "core.gds")
+
+# ---- layers ----------------------------------------------------------------
+LAYER = {"activ": 1, "gatpoly": 5, "cont": 6, "nwell": 31, "tgo": 44,
+         "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126,
+         "via1": 19, "via2": 29, "via3": 49, "via4": 66, "topvia1": 125}
+METAL = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+# cut between METAL[i] and METAL[i+1]: layer, size, space, enclosure
+CUT = [("via1", 0.19, 0.22, 0.05), ("via2", 0.19, 0.22, 0.05), ("via3", 0.19, 0.22, 0.05),
+       ("via4", 0.19, 0.22, 0.05), ("topvia1", 0.42, 0.42, 0.42)]
+LABEL = 25                       # datatype of a net label on a metal
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("core")
+
+
+def nm(v):
+    return int(round(v * 1000))
+
+
+# ---- helpers ---------------------------------------------------------------
+def rect(layer, x0, y0, x1, y1):
+    """A box on a drawing layer: wires are boxes."""
+    top.shapes(ly.layer(LAYER[layer], 0)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+
+def label(metal, text, x, y):
+    """A port label on a metal of the top cell."""
+    top.shapes(ly.layer(LAYER[metal], LABEL)).insert(db.Text(text, nm(x), nm(y)))
+
+
+def cuts(layer, size, space, enc, x0, y0, x1, y1):
+    """An array of cuts of one layer, centred in a box."""
+    def count(d, space):
+        return max(1, int((d - 2 * enc + space) // (size + space) + 1e-6))
+    if min(count(x1 - x0, space), count(y1 - y0, space)) > 3 and size < 0.4:
+        space = 0.29                                      # V*.b1: arrays over 3 x 3
+    nx, ny = count(x1 - x0, space), count(y1 - y0, space)
+    sx = (x0 + x1 - nx * size - (nx - 1) * space) / 2
+    sy = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = sx + i * (size + space), sy + j * (size + space)
+            rect(layer, cx, cy, cx + size, cy + size)
+
+
+def via(lo, hi, x0, y0, x1, y1):
+    """A via stack over a box, from metal lo up to metal hi, with its pads."""
+    a, b = METAL.index(lo), METAL.index(hi)
+    for i in range(a, b + 1):
+        rect(METAL[i], x0, y0, x1, y1)
+    for i in range(a, b):
+        cuts(*CUT[i], x0, y0, x1, y1)
+
+
+def pcell(name, x, y, rot=0, **params):
+    """A kit PCell (library SG13_dev) placed with its origin at (x, y)."""
+    cell = ly.create_cell(name, "SG13_dev", params)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, False, nm(x), nm(y))))
+    return cell
+
+
+def mos(model, x, y, w, l, ng, d, s, g, bands):
+    """A multi-finger MOS at (x, y) with its strips and gate bar; bands maps
+    a net to its Metal3 buses [(y0, y1), ...] relative to y."""
+    pcell(model, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
+    pitch, fw = l + 0.38, w / ng
+    for k in range(ng + 1):                               # source/drain strips
+        xs = x + pitch * k
+        net = s if k % 2 == 0 else d
+        rect("m1", xs, y, xs + 0.3, y + fw)
+        cuts("via1", 0.19, 0.22, 0.05, xs, y + 0.2, xs + 0.3, y + fw - 0.2)
+        rect("m2", xs, y, xs + 0.3, y + fw)
+        for b0, b1 in bands[net]:
+            via("m2", "m3", xs, y + b0, xs + 0.3, y + b1)
+    x0, x1 = x + 0.34, x + 0.34 + pitch * (ng - 1) + l   # gate bar under the fingers
+    rect("gatpoly", x0, y - 0.9, x1, y - 0.18)
+    top_g = max(b1 for _, b1 in bands[g])
+    for i in range(ng):
+        xg = x + 0.34 + pitch * i + l / 2
+        rect("cont", xg - 0.08, y - 0.70, xg + 0.08, y - 0.54)
+        via("m1", "m2", xg - 0.25, y - 0.9, xg + 0.25, y - 0.34)
+        rect("m2", xg - 0.25, y - 0.9, xg + 0.25, y + max(fw, top_g))   # full height: p, n alike
+        for b0, b1 in bands[g]:
+            via("m2", "m3", xg - 0.25, y + b0, xg + 0.25, y + b1)
+
+
+def bus(bands, y, x0, x1, net, trunk=None, tw=1.0):
+    """The Metal3 buses of a net across a row at y, each with a Via2 to the
+    net's Metal2 trunk (tw wide) at x = trunk."""
+    for b0, b1 in bands[net]:
+        rect("m3", x0, y + b0, x1, y + b1)
+        if trunk is not None:
+            via("m2", "m3", trunk, y + b0, trunk + tw, y + b1)
+
+
+# ---- floorplan -------------------------------------------------------------
+AXIS = 32.41                     # vertical axis of the pair array and the loads
+PX, PY = 11.0, 24.0              # pitch of the pair units
+PATTERN = ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]   # top row first, as the netlist
+BAND = [(0.45 + 2.85 * k, 2.25 + 2.85 * k) for k in range(7)]
+PAIR_BANDS = {"vdd": [BAND[0], BAND[6]], "x1p": [BAND[1]], "inp": [BAND[2]], "tail": [BAND[3]],
+              "inn": [BAND[4]], "x1n": [BAND[5]]}          # mirror order: p and n see alike
+UNIT = {"A": ("x1p", "inp"), "B": ("x1n", "inn"), "D": ("tail", "vdd")}   # drain, gate
+XL, XR = -8.5, 73.3              # ends of the array's buses (over the trunks)
+TRUNK = {"tail": -8.0, "inp": -6.0, "x1p": -4.0, "x1n": 67.8, "inn": 69.8, "vdd": 71.8}
+
+# ---- input pair: 4 x 6 units w=80u l=2u ng=4, ABBA over BAAB, dummy ring ---
+for r, row in enumerate(PATTERN):
+    y = (3 - r) * PY
+    for c, kind in enumerate(row):
+        drain, gate = UNIT[kind]
+        mos("pmosHV", c * PX, y, 80, 2, 4, drain, "tail", gate, PAIR_BANDS)
+    for net in (PAIR_BANDS if "A" in row else ("tail", "vdd")):
+        bus(PAIR_BANDS, y, XL, XR, net, TRUNK[net])
+for r in range(5):                                         # n-taps at tail, under and over each row
+    y = r * PY - 2.4
+    pcell("ntap1", -0.6, y, w="66u", l="1u")
+    rect("m1", -8.0, y + 0.1, 0.0, y + 0.9)
+    via("m1", "m2", TRUNK["tail"], y + 0.1, TRUNK["tail"] + 1.0, y + 0.9)
+rect("nwell", -1.3, -3.2, 66.1, 95.4)                     # the pair's own well, at tail
+rect("tgo", -1.3, -3.2, 66.1, 95.4)
+
+# ---- tail M0 on the axis, in its own well at vdd ---------------------------
+M0_BANDS = {"tail": [(1.0, 4.0)], "pbias": [(6.0, 9.0)], "vdd": [(11.0, 14.0)]}
+X0, Y0, W0 = AXIS - (14 * 2.38 + 0.3) / 2, 101.0, 14 * 2.38 + 0.3
+mos("pmosHV", X0, Y0, 224, 2, 14, "tail", "vdd", "pbias", M0_BANDS)
+bus(M0_BANDS, Y0, XL, X0 + W0, "tail", TRUNK["tail"])
+bus(M0_BANDS, Y0, -12.0, X0 + W0, "pbias")                # to the port
+bus(M0_BANDS, Y0, X0, XR, "vdd", TRUNK["vdd"])
+for yt in (Y0 - 2.4, Y0 + 17.4):                           # n-taps at vdd
+    pcell("ntap1", X0 - 0.3, yt, w=f"{W0 + 0.6:.2f}u", l="1u")
+    rect("m1", X0 + W0, yt + 0.1, TRUNK["vdd"] + 1.0, yt + 0.9)
+    via("m1", "m2", TRUNK["vdd"], yt + 0.1, TRUNK["vdd"] + 1.0, yt + 0.9)
+rect("nwell", X0 - 1.2, Y0 - 3.2, X0 + W0 + 1.2, Y0 + 19.2)
+rect("tgo", X0 - 1.2, Y0 - 3.2, X0 + W0 + 1.2, Y0 + 19.2)
+
+# ---- trunks (Metal2) at the array's sides ----------------------------------
+YL = -26.0                       # the loads' row
+rect("m2", TRUNK["tail"], -2.4, TRUNK["tail"] + 1.0, Y0 + 4.0)
+rect("m2", TRUNK["vdd"], BAND[0][0], TRUNK["vdd"] + 1.0, Y0 + 18.4)
+rect("m2", TRUNK["inp"], PY + BAND[2][0], TRUNK["inp"] + 1.0, 2 * PY + BAND[2][1])
+rect("m2", TRUNK["inn"], PY + BAND[4][0], TRUNK["inn"] + 1.0, 2 * PY + BAND[4][1])
+for net in ("x1p", "x1n"):
+    rect("m2", TRUNK[net], YL + 2.9, TRUNK[net] + 1.0, 2 * PY + BAND[5][1])
+
+# ---- loads, mirrored about the axis; substrate ties over and under them ----
+LOAD_BANDS = {"vss": [(0.5, 2.1)], "x1p": [(2.9, 4.5)], "x1n": [(2.9, 4.5)],
+              "s3": [(5.3, 6.9)], "s4": [(5.3, 6.9)], "nbias": [(7.7, 9.3)],
+              "vcmfb": [(10.1, 11.7)]}
+for side, sgn in (("p", -1), ("n", 1)):
+    xa = AXIS + 1.2 if sgn > 0 else AXIS - 1.2 - 17.06     # M3A / M4A: nbias, w=34u l=8u
+    xb = AXIS + 20.26 if sgn > 0 else AXIS - 20.26 - 9.82  # M3B / M4B: vcmfb, w=48u l=2u
+    x1, s = "x1" + side, "s3" if side == "p" else "s4"
+    mos("nmosHV", xa, YL, 34, 8, 2, x1, "vss", "nbias", LOAD_BANDS)
+    mos("nmosHV", xb, YL, 48, 2, 4, x1, s, "vcmfb", LOAD_BANDS)
+    inner = AXIS - 0.81 if sgn < 0 else AXIS + 0.41        # RS3 / RS4 inner end, to s3 / s4
+    xt, xm = TRUNK[x1], AXIS + sgn * 0.9                   # x1 bus: trunk to the axis
+    bus(LOAD_BANDS, YL, min(xt, xm), max(xt + 1.0, xm), x1, TRUNK[x1])
+    bus(LOAD_BANDS, YL, min(xb, inner), max(xb + 9.82, inner + 0.4), s, inner, 0.4)
+    xr = AXIS + 1.19 if sgn > 0 else AXIS - 1.19 - 35.0    # rppd w=2u l=35u, horizontal
+    pcell("rppd", xr, -31.0, 3, w="2u", l="35u", b="0")
+    xi = xr if sgn > 0 else xr + 35.0                      # inner end of the body
+    rect("m1", min(xi, inner), -32.5, max(xi, inner + 0.4), -31.5)
+    via("m1", "m2", inner, -32.5, inner + 0.4, -31.5)
+    rect("m2", inner, -32.5, inner + 0.4, YL + LOAD_BANDS[s][0][1])
+    xo = xr + 35.0 if sgn > 0 else xr - 0.4                # outer end, to vss
+    rect("m1", xo, -32.5, xo + 0.4, -28.5)
+bus(LOAD_BANDS, YL, -10.0, 75.0, "vss")
+bus(LOAD_BANDS, YL, -12.0, TRUNK["x1n"] + 1.5, "nbias")   # both cross both x1 trunks
+bus(LOAD_BANDS, YL, -12.0, TRUNK["x1n"] + 1.5, "vcmfb")
+rect("tgo", 1.8, YL - 1.4, 63.0, YL + 17.4)
+for yt in (-6.0, -29.0):                                   # substrate-tie strips, vss
+    pcell("ptap1", -10.5, yt, w="86u", l="1u")
+for xs in (-10.0, 74.0):                                   # join them and the vss bus
+    rect("m2", xs, -29.0, xs + 1.0, -5.0)
+    via("m1", "m2", xs, -29.0, xs + 1.0, -28.0)
+    via("m1", "m2", xs, -6.0, xs + 1.0, -5.0)
+    via("m2", "m3", xs, YL + 0.5, xs + 1.0, YL + 2.1)
+
+# ---- Rcm: four rhigh w=1u l=200u on the right, P2 N2 N1 P1 from the array --
+XRC = [80.0, 83.0, 86.0, 89.0]                             # P2, N2, N1, P1
+YR0, YR1 = -33.0, 167.0
+for xk in XRC:
+    pcell("rhigh", xk, YR0, w="1u", l="200u", b="0")
+rect("m1", XRC[1] + 0.1, YR0 - 1.6, XRC[2] + 0.9, YR0 - 0.2)   # rcn: N2 and N1, bottom
+for xk in (XRC[0], XRC[3]):                                # rcp: P2 and P1, bottom
+    rect("m1", xk + 0.1, YR0 - 3.0, xk + 0.9, YR0 - 0.2)
+    via("m1", "m2", xk - 0.1, YR0 - 3.0, xk + 1.1, YR0 - 2.0)
+rect("m2", XRC[0] - 0.1, YR0 - 3.0, XRC[3] + 1.1, YR0 - 2.0)
+rect("m1", 77.5, YR1 + 0.2, XRC[1] + 0.9, YR1 + 1.7)       # vcms: P2 and N2, top
+via("m1", "tm1", 77.5, YR1, 79.2, YR1 + 1.7)
+rect("m1", XRC[2] + 0.1, YR1 + 0.2, XRC[2] + 0.9, YR1 + 3.8)   # outn: N1, top
+via("m1", "m3", XRC[2] - 0.1, YR1 + 2.8, XRC[2] + 1.1, YR1 + 3.8)
+rect("m3", 46.0, YR1 + 2.8, XRC[2] + 1.1, YR1 + 3.8)
+rect("m1", XRC[3] + 0.1, YR1 + 0.2, XRC[3] + 0.9, YR1 + 5.5)   # outp: P1, top
+via("m1", "m2", XRC[3] - 0.1, YR1 + 4.5, XRC[3] + 1.1, YR1 + 5.5)
+rect("m2", 62.0, YR1 + 4.5, XRC[3] + 1.1, YR1 + 5.5)
+
+# ---- Ccm: two cmim 18.3u x 18.3u above M0, top plates at vcms --------------
+pcell("cmim", 37.0, 140.0, w="18.3u", l="18.3u")           # XCCMN (outn)
+pcell("cmim", 59.0, 140.0, w="18.3u", l="18.3u")           # XCCMP (outp)
+rect("tm1", 54.5, 148.0, 59.8, 150.0)                      # joins the top plates
+rect("tm1", 70.0, 157.5, 79.2, YR1 + 1.7)                  # to the vcms stack
+rect("m5", 46.0, 158.5, 48.0, YR1 + 3.8)                   # outn tab
+via("m3", "m5", 46.0, YR1 + 2.8, 48.0, YR1 + 3.8)
+rect("m5", 62.0, 158.5, 64.0, YR1 + 5.5)                   # outp tab
+via("m2", "m5", 62.0, YR1 + 4.5, 64.0, YR1 + 5.5)
+
+# ---- substrate-tie ring, vss -----------------------------------------------
+RX0, RX1, RY0, RY1 = -15.0, 94.0, -39.0, 175.0
+pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
+pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
+pcell("ptap1", RX0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
+pcell("ptap1", RX1 - 1.0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
+for xs in (RX0, RX1 - 1.0):                                # corners, in Metal1
+    rect("m1", xs + 0.1, RY0 + 0.5, xs + 0.9, RY0 + 2.5)
+    rect("m1", xs + 0.1, RY1 - 1.5, xs + 0.9, RY1 + 0.5)
+rect("m1", RX0 + 0.5, -29.0 + 0.1, -10.0, -29.0 + 0.9)    # ring to the loads' tie strip
+
+# ---- port labels -----------------------------------------------------------
+label("m2", "vdd", TRUNK["vdd"] + 0.5, 60.0)
+label("m1", "vss", RX0 + 0.5, 0.0)
+label("m2", "inp", TRUNK["inp"] + 0.5, 44.0)
+label("m2", "inn", TRUNK["inn"] + 0.5, 44.0)
+label("m2", "x1p", TRUNK["x1p"] + 0.5, 10.0)
+label("m2", "x1n", TRUNK["x1n"] + 0.5, 10.0)
+label("m3", "pbias", -11.5, Y0 + 7.5)
+label("m3", "nbias", -11.5, YL + 8.5)
+label("m3", "vcmfb", -11.5, YL + 10.9)
+label("m2", "outp", 70.0, YR1 + 5.0)
+label("m3", "outn", 70.0, YR1 + 3.3)
+label("tm1", "vcms", 75.0, 162.0)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+box = top.dbbox()
+print(f"core.py: wrote {os.path.normpath(OUT)}, {box.width():.1f} x {box.height():.1f} um")
