@@ -1,41 +1,203 @@
-trimamp: cases from the second review of the plan
-==================================================
+.. ===========================================================================
+.. design_review.rst - the review table of trimamp
+.. ===========================================================================
 
-The second review read the plan and the specification; nothing was
-simulated in it. Each case that held for the plan is entered here in short,
-with the simulation that showed it and what was done. The review table of
-the first review is in "trimamp: the project's review table".
+trimamp: the review table
+=========================
 
-1. A bias that never starts can pass the start-up bench
---------------------------------------------------------
+Every finding of every review of trimamp, in one table: the failing case,
+its severity, the fix or the reason for none, the test or run that covers
+it, and its status. The findings DR1 to DR14 are those of "trimamp: design
+review of the plan" (its first round, DR1 to DR10, held on the plan before
+any circuit; its second round, DR11 to DR14, held on the revised plan after
+the first cut). R2.1 is the case of the second review of the plan.
 
-Case. If the start-up works on the 1 us ramp but not on the 1 ms ramp, the
-bias stays near zero; the gain -10 feedback then ties the outputs to the
-bridge's common mode, so vocm can sit within 30 mV, and a bias judged
-against its own end value is "within 2%" of a dead current. The settle time
-comes out small and the row passes.
+A run names a bench of ``signoff/trimamp.toml`` (or ``signoff/core.toml``)
+and the run whose figures the README's table gives; a status says only what
+was run. "Bench built" means the check exists and runs in CI, not that the
+row it serves is met. Severity: high (a locked row can pass on a broken
+circuit, or fails), medium (a target or a figure of the datasheet is
+wrong), low (a document or a margin).
 
-Shown by. The ``startup`` bench on a copy of the project with the bias's
-start-up injector cut (its gate wired to vss: the planted fault
-``bias_startup_open``), at tt: both ramps ended with the bias at 3 pA
-against its 10.4 uA operating point; the bench printed settle_us = 200 (the
-whole window after the ramp, a lower bound) with settled_1us = settled_1ms
-= 0, and the row missed. In that run the outputs also fell to 0 V, so vocm alone would
-have caught this copy too; the bias check does not rely on it.
+---- First round (the plan) -------------------------------------------------
 
-What the bench does (it held for the plan, so the bench was built this way
-from the start). An operating point at the full supply gives the bias's
-value at that corner, and that value must itself be at least half the
-10 uA design value (the row ``startup_bias``). Each ramp's transient is
-judged against that value, not against its own end; the settle time is the
-time after the ramp's end from which vocm is within 30 mV of the
-instantaneous vdd/2 and the bias within 2%, both holding until the run
-ends; a ramp that ends outside the band prints its whole window after the
-ramp (199 us or 200 us, beyond the 100 us row) and a settled flag of 0.
-Both ramps, 1 us and 1 ms, run at every corner, and ``settle_us`` is the
-worse of the two. The planted fault is run by CI at every corner; at
-ff_hot the copy without start-up started by itself (67 us after the 1 us
-ramp, in the first CI run of the fault), at the other four it stayed dead.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
 
-Status: fixed in the bench (built so), and kept as the fault
-``bias_startup_open`` of the sign-off configuration.
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - DR1
+     - Open-loop benches sit at a railed operating point (code 127 puts
+       4 mV on the input; 80 to 100 dB rails the outputs), so noise and the
+       CM loop are measured on a collapsed amplifier.
+     - high
+     - Every open-loop bench holds the differential DC with the bench servo
+       of ``benches/lib/rig.sp`` (1 GOhm, 1 F, unity gain at DC, open above
+       1e-5 Hz), prints its operating point's differential output and fails
+       above 20 mV.
+     - ``ac``, ``cmloop``, ``noise`` (code 127), ``dac``, ``psrr``; the
+       project's rows ``ac_vod``, ``cmloop_vod``, ``noise_vod``,
+       ``dac_vod``, ``psrr_vod``
+     - fixed; the rows are met at every corner in the README's run
+   * - DR2
+     - The noise row counts the bridge (10.5 nV/rtHz at 125 C), leaving no
+       margin to an amplifier budgeted at 15.
+     - high
+     - The row is judged with the bridge noisy; the amplifier alone is
+       budgeted at 14 nV/rtHz at ss_hot and printed beside it.
+     - ``noise``: copy a with the noisy bridge (``en_100k_nv``, the row),
+       copy b noiseless (``en_100k_amp_nv``)
+     - fixed
+   * - DR3
+     - The supply bench counts the bridge's 0.66 mA.
+     - high
+     - The bridge and the trim code have their own sources; ``idd_ma`` is
+       the macro's pin alone.
+     - ``supply``
+     - fixed
+   * - DR4
+     - The sign-only search leaves [0, 1 LSB) plus the DNL, not +-LSB/2;
+       4 % units put the 3 sigma bound at 151 uV.
+     - high
+     - One full step plus DNL budgeted; unit sigma(I)/I <= 2 %; the
+       quantisation is one-sided.
+     - ``tests/test_trim.py`` (known offsets of both signs land on the last
+       positive code; a carry error); ``trim``'s worst sample of 40
+     - fixed; ``offset_trimmed`` met on 40 samples
+   * - DR5
+     - gm1 does not track 1/Rb with the pair in weak inversion; Ccm loads
+       each output for differential signals.
+     - high
+     - NMOS K-pair at M6's density; M1 in strong inversion (gm/Id <= 12);
+       UGF target >= 13 MHz at tt; the PM rule counts Ccm.
+     - ``ac`` at every corner; gm1·Rb and gm6·Rb are to be printed by the
+       ``model`` bench
+     - ``ac`` met; the model is not built yet (pending)
+   * - DR6
+     - A trim step proportional to vdd moves a correction C by +-9 % of C
+       at 3.0 and 3.6 V, while every row judges 3.3 V.
+     - medium
+     - The cost is stated; ``trim`` prints the trimmed offset at 3.0 and
+       3.6 V for every sample; a supply-independent dV is the first step
+       beyond the specification.
+     - ``trim`` (``offset_3v0_uv``, ``offset_3v6_uv``)
+     - accepted and reported
+   * - DR7
+     - The core-alone row measures a first stage whose x1 common mode is
+       set by nothing.
+     - high
+     - The core bench closes the CM loop with a bench servo on vcmfb (open
+       at AC), loads x1 with the second stage's input, holds the
+       detector's inputs at vdd/2.
+     - ``benches/core.sp`` in ``signoff/core.toml`` (rows ``gain``,
+       ``tail``, ``x1d`` on the extracted core)
+     - fixed
+   * - DR8
+     - Start-up timed from 90 % of a 1 ms ramp measures the ramp.
+     - high
+     - The clock starts when vdd reaches its final value; vocm against the
+       instantaneous vdd/2; the bias against its operating-point value.
+     - ``startup``, both ramps, every corner; ``tests/test_meas.py``
+       (settle tests)
+     - fixed
+   * - DR9
+     - A ``reset`` inside the trim search can land on the zero-current
+       state, and a bit flips silently.
+     - high
+     - Every operating point that ``sign()`` reads checks the bias current.
+     - ``tests/test_trim.py`` (a dead source raises, also at a later
+       trial); ``trim`` (row ``trim_bias``)
+     - fixed
+   * - DR10
+     - The CM loop shares p2: an error-amp pole at 3x the CM UGF and a CM
+       UGF near the differential UGF leave about 50 degrees.
+     - high
+     - CM UGF <= 0.3·p2, error-amp pole >= 3x the CM UGF, a flat detector
+       (Ccm).
+     - ``cmloop`` (double injection at vcmfb) at every corner
+     - fixed; ``cmfb_pm`` met at every corner
+
+---- Second round (the ratio step, the trim's start-up) ---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - DR11
+     - A filter bypass released when the bias starts cannot settle the trim:
+       dV follows vdd through the 1 ms ramp and a 2 ms pole lags it by tens
+       of percent; the start-up row breaks 35 to 80 times and ``main`` reads
+       the correction low.
+     - high
+     - DR11_FIX
+     - ``startup`` at code 127 judging the differential output (0.5 LSB at
+       the input) on both ramps at every corner; ``main.trim_mv`` (row
+       ``main_trim``); ``noise`` at code 127
+     - DR11_STATUS
+   * - DR12
+     - The replica's own offset scales every unit (sigma_LSB =
+       sigma(Vos_r)/dV): at 1.5 % about 30 % of parts miss the step or the
+       range.
+     - high
+     - DR12_FIX
+     - ``trim`` per sample (``lsb_uv``, ``step_uv``, ``range_mv``);
+       ``dac`` at the corners and crossings
+     - DR12_STATUS
+   * - DR13
+     - The replica pair compresses by sqrt(1 - x²), x = dV/(2·Vov1):
+       2.7 % at 106 mV, 170 ppm/K over temperature.
+     - medium
+     - DR13_FIX
+     - ``dac`` at the corners and crossings; the compression and gm_r/gm1
+       are to be printed by the ``model`` bench
+     - DR13_STATUS
+   * - DR14
+     - The ratio step makes the correction a fraction of vdd: a trimmed
+       part's DC PSRR is 20·log(3.3 V/C), 58 dB at full scale.
+     - medium
+     - Accepted for the specification, which has no PSRR row; reported for
+       the datasheet at codes 64 and 127; a supply-independent dV is the
+       first step beyond the specification.
+     - ``psrr`` (``psrr_dc_c64_db``, ``psrr_10k_c64_db``,
+       ``psrr_dc_c127_db``, ``psrr_10k_c127_db``) at every corner
+     - DR14_STATUS
+
+---- Second review of the plan -----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - R2.1
+     - A bias that never starts can pass the start-up bench: the gain -10
+       loop ties the outputs to the bridge's common mode, and a bias judged
+       against its own end value is "within 2 %" of a dead current.
+     - high
+     - Built so from the start: an operating point at the full supply gives
+       the bias's value at the corner (itself held to half the design value,
+       row ``startup_bias``); each ramp is judged against it, and vocm and
+       the bias must hold to the end of the run; a ramp that ends unsettled
+       prints its whole window (a failing lower bound).
+     - the planted fault ``bias_startup_open`` (the start-up injector's
+       gate at vss), run by CI at every corner: on the first cut's run at
+       tt both ramps ended with the bias at 3 pA and the row missed at
+       200 us; at ff_hot the copy started by itself 67 us after the 1 us
+       ramp
+     - fixed; the fault is caught

@@ -69,3 +69,37 @@ Each entry: what failed, in which run; the cause; the fix.
   with an error), and a run with no value is an error, not a failed row.
   Fix: an unsettled ramp prints its whole window after the ramp (a lower
   bound beyond the 100 us row) and a settled flag of 0.
+
+## core layout (layout/core.py)
+- DRC V1.b1 to V4.b1: the 1.7 um vcms via stack held a 4 x 4 cut array at
+  0.22 um spacing; arrays above 3 x 3 need 0.29 um. Fix: the cut helper
+  spaces cuts 0.29 um when both counts exceed 3.
+- DRC NW.e1: n-taps inside ThickGateOx need 0.62 um of NWell around them;
+  0.60 um was drawn. Fix: 0.8 um.
+- DRC TM1.b and an open Ccm top plate: the TopMetal1 bar joining the two
+  plates stopped 0.03 um short of one. Fix: the bar overlaps both plates.
+- LVS, RS4 shorted: its connector via to the s4 bus took the trunk's 1.0 um
+  width, and its Metal2 pad touched M4A's source strip at vss. Fix: a width
+  argument on the bus via, 0.4 um there.
+- Unequal x1 coupling: the first bus order put x1p beside tail and x1n
+  beside vdd, and the B units' gate strips were longer than the A units';
+  extracted tail-x1p 27.7 fF against tail-x1n 20.5 fF, inn-x1p 6.4 fF
+  against inp-x1n 3.6 fF. Fix: the mirrored band order vdd x1p inp tail inn
+  x1n vdd and full-height gate strips: 17.4 against 16.3 fF, 5.53 against
+  5.52 fF.
+- Area: Rcm laid horizontally across the top gave 217 x 177 um. Fix: the
+  four rhigh units stand on the right side: 109 x 215 um.
+
+## own rule script (layout/rules.py)
+- The shielded check between a wide part and its own layer found nothing:
+  the wide part's edges lie on the layer's own edges and shield each other.
+  Fix: the layer's own space check, keeping the pairs whose wide-edge run is
+  long enough.
+- The first LU.b test cases placed shapes by their near edge, 2 um off: the
+  rule binds the farthest part of an N+ area. Fix: distances to the
+  farthest part.
+- A run limit written with >= instead of > passed every test: no case had a
+  wide part running exactly 1.0 um. Fix: that case was added.
+- signoff refused the rule counts as a command bench: a command must read
+  $SIGNOFF_NETLIST. Fix: rules.py takes --netlist and requires a subcircuit
+  of the measured cell's name in it.
