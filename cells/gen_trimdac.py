@@ -1,209 +1,295 @@
 #!/usr/bin/env python3
-"""Type out cells/trimdac.sp, the 7-bit offset-binary current trim DAC of trimamp.
+# ============================================================================
+# gen_trimdac.py - types out the trim DAC netlist cells/trimdac.sp
+# ============================================================================
+"""Type out cells/trimdac.sp, the 7-bit offset-binary current trim DAC.
 
-Run from the project root:  python3 cells/gen_trimdac.py  (writes cells/trimdac.sp)
+Run from the project root:  python3 cells/gen_trimdac.py
 
-The netlist is regular (127 unit sources, 32 reference units, 14 resistor
-serpentines), so this script writes it; the reasons for the sizes are here, and the
-important ones are repeated beside the devices in the output.
+The netlist is regular (127 unit sources, a divider of bars, replica and
+mirror units), so this script writes it. The reasons for the sizes are
+here; the main ones are repeated beside the devices in the output.
 
-Circuit (all sg13_hv, IHP SG13G2):
+Circuit (sg13_hv MOS, rppd and rhigh of IHP SG13G2):
 
-  pbias -> XMR (PMOS, L=2u, source at vdd): Iref = 10 uA * WREF/16u  ~ 2.8 uA
-        -> NMOS 4:1 mirror (4 diode units : 1 sink unit)       ~ 0.72 uA
-        -> diode array of NREF = 32 unit PMOS (node vr)  : 22.4 nA per unit
-        -> rhigh string (14 serpentines) + cmim to vdd: RC low-pass (node vg)
-        -> 127 unit PMOS sources (gates on vg), 2^k units per bit k
-        -> per bit a PMOS steering pair, to x1p (bit set) or x1n (bit clear)
-  t_k -> hv CMOS inverter -> tkb; tkb drives the x1p switch, t_k the x1n one.
+  vdd -> rppd divider -> na = vdd/2 + dV/2, nb = vdd/2 - dV/2
+  replica pair RA (gate na), RB (gate nb): the device, density and
+        inversion level of the core's M1, L=16u, bulk at its source rt
+  replica tail: 3 x 3 series-parallel stack of the pbias unit (16u/2u),
+        Ir = 10 uA = M0/14
+  NMOS mirror NA (diode, I_a) -> NB (I_a at db); dI = I_b - I_a -> ND
+  ND -> NS (1:1) pulls dI out of vr: a diode of 128 unit fingers
+  vr -> rhigh Rf -> vg: gate line, corner 62 kHz tt, 37 kHz ss_cold,
+        100 kHz ss_hot (rhigh falls 23 % at 125 C)
+  vg -> 127 unit PMOS sources, 2^k units for bit k, each its own instance
+  bit k: hv CMOS inverter, PMOS steering pair to x1p (bit set) or x1n
 
-  Iu = 10 uA * (WREF / 16 um) / (KN * NREF)   with KN * NREF = 128.
-  WREF is the ONE size that sets Iu (and so the trim LSB 2*Iu/gm1).
+Step, with r the replica's gm/Id over M1's at the same density:
+
+  dI  = gm_r * dV * c,   gm_r = r * (gm1/I1) * Ir/2,   c = sqrt(1 - x^2)
+  Iu  = dI / NREF,       LSB = 2*Iu/gm1 = r * c * (Ir/I1) * dV / NREF
+  x   = dV / (2*Vov1) = dV * (gm/Id)_r / 4
+
+so the LSB is a fraction of vdd times device ratios: Vov1 cancels. The
+replica's offset scales every unit (sigma_LSB = sigma(Vos_r)/dV): its
+matching comes from area at M1's density (L=16u), not from dV.
+
+Measured (schematic DAC; dac_lsb is benches/blocks/dac_lsb.sp; 27 C, 3.3 V):
+  LSB       64.035 uV tt (dac_lsb); the macro's dac bench: 64.11 tt,
+            64.07 ss, 64.15 ff, crossings 64.24 ss_bcs, 63.97 ff_wcs,
+            64.10 sf, 64.12 fs; largest step 63.98..64.26 uV
+  TC        +56 ppm/K (dac_lsb tt, -40..125 C), +72 ppm/K (dac bench tt:
+            63.74, 64.11, 64.50 uV at -40, 27, 125 C)
+  settling  trim within 0.5 LSB 27.5 us (tt), 36.6 us (ss_cold) after a
+            1 us ramp, 0 us after a 1 ms ramp (the macro's startup bench)
+  noise     1.27 nV/rtHz at 100 kHz referred to the input, code 127
+            (dac_noise tt); noise bench tt 12.34 -> 12.38 nV/rtHz
+  sigma     dac_lsb tt, 40 samples: 0.32 % (area budget below: 0.30 %)
+  current   17.6 uA (dac_lsb idd_ua tt): tail 10.1, divider 2.0,
+            diodes 2.8, units 2.8
+Mismatch budget (kit: A_VT 4.5 mV*um PMOS, 7 mV*um NMOS; rppd 1.5 %*um):
+  replica Vos    0.117 mV / 59.4 mV       0.20 %
+  tail stack     0.17 % x 0.6             0.10 %
+  M0 (core)      0.14 % x 0.6             0.08 %
+  NA/NB          0.094 % x I_a/dI 1.29    0.12 %
+  ND/NS          0.106 %                  0.11 %
+  diode / units  0.045 %, 0.07 %          0.08 %
+  R_mid          2 bars of 230 um^2       0.07 %
+  sum (rss)                               0.30 %
 """
 
 import pathlib
 
-# ---------------------------------------------------------------- sizes ----
-# Unit current and the one knob that sets it.
-IU = 22.4e-9          # target unit current: LSB 2*Iu/gm1 = 64 uV at gm1 = 0.7 mS
-KN = 4                # NMOS mirror ratio (4 diode units : 1 sink unit)
-NREF = 32             # unit PMOS in the reference diode array
-# WREF: width of the pbias mirror (L=2u like the bias diode w=16u at 10 uA).
-# Iu = 10 uA * WREF/16u / (KN*NREF): 4.59u would give 2.87 uA -> 22.4 nA on
-# paper; the dac_codes bench measured 22.95 nA with 4.59u at tt (the XMR and
-# NMOS mirrors sit at a higher VDS than their diodes), so WREF = 4.48u, which
-# measures 22.41 nA at tt. Retune this when gm1 moves:
-# Iu scales linearly with WREF.
-# In the whole macro (the dac bench at 27 C, 3.3 V) 4.48u gave an LSB of
-# 66.51 uV at tt, 64.77 ss and 68.70 ff: gm1 there is below 0.7 mS. 4.31u
-# puts tt at 64 uV, the middle of the 63.0..65.0 window; ss and ff stay
-# 2.6% below and 3.3% above it, since this first cut mirrors Iu from the
-# bias (LSB proportional to Vov1, as the architecture says).
-WREF = 4.31
+# ---- step ------------------------------------------------------------------
+# LSB = r * c * (Ir/I1) * dV / NREF; Ir/I1 = 10 uA / 70 uA (tail 1/7 of M1's
+# side current, both from the pbias unit); r = 0.9711 for L=16u against 2u
+# (gm/Id sweep at M1's 0.437 uA/sq, VSD 1.2 and 1.6 V: 0.9709..0.9721 over
+# tt ss ff sf fs and -40..125 C); c = 0.99 at tt.
+# dV = 64 uV * NREF * 7 / (0.9711 * 0.99) = 59.6 mV on paper; 59.4 mV
+# measured for 64.0 uV (dac_lsb tt). x = 0.141 tt 27 C; 0.17 at ff -40 C.
+NREF     = 128          # reference diode fingers: Iu = dI / NREF
+IU_NA    = 22.0         # unit current: 2*Iu/gm1 = 64 uV at 0.686 mS
 
-# Unit PMOS source, W/L = 0.4u/45u, its own instance each (own mismatch draw).
-#  - current density 22.4 nA/(W/L=0.0089) = 2.5 uA/sq: strong inversion,
-#    gm/Id ~ 4.8 (measured), which keeps the thermal current noise of all 127
-#    units at code 127 at 0.46 pA/rtHz at 100 kHz (dac_noise, tt; target
-#    <= 0.5), where a weak-inversion unit would give ~sqrt(2qI) = 0.95;
-#  - area 18 um^2: sigma(VT) = 4.5 mV*um/sqrt(18) = 1.06 mV, times gm/Id 4.8
-#    gives sigma(I)/I ~ 0.5 % from VT alone; the 10-sample carry sigma of
-#    0.087 LSB (dac_codes, tt) implies ~0.8 % (budget 2 %);
-#  - L = 45u puts ro*Id in the 1e4 V range: full-scale current moves ~0.01 %
-#    for x1 from 0.7 to 1.0 V; VSG ~ 1.05 V, Vdsat ~ 0.45 V; the drain sits
-#    at the steering node (about the on switch's VT), VSD >= 1.5 V at ss_cold;
-#  - gate area 127*18 um^2 adds ~8 pF of gate capacitance to the filter node.
+# ---- divider (rppd) --------------------------------------------------------
+# 2 uA at 3.3 V: R_tot ~ 1.65 MOhm. dV/vdd = R_mid/R_tot, so the ratio holds
+# over rsh corners and temperature (one material, tc1 170 ppm/K for all).
+# R_mid: 2 bars w=2u (area 2 x 230 um^2): sigma(rsh) 1.5 %*um/sqrt(WL) per
+# bar gives 0.07 % for the pair, 0.07 % of the LSB. R_top = R_bot: bars of
+# w=0.5u (area is spent where the ratio is made); their mismatch averages
+# over NTOP bars. LTOP is the knob for dV (continuous): 197u gave 64.87 uV
+# (dac_lsb tt), 199.7u gives 64.04 uV.
+WMID, LMID, NMID = 2.0, 115.0, 2
+WTOP, LTOP, NTOP = 0.5, 199.7, 8
+
+# ---- replica pair ----------------------------------------------------------
+# M1: 320u/2u a side at 70 uA = 0.437 uA/sq. Replica: 5 uA a side at the same
+# density -> W/L = 11.5 a side: 2 cross-quad units w=92u l=16u ng=4 each.
+# Area 2944 um^2 a side: sigma(VT) = 4.5/sqrt(2944) = 0.083 mV a side,
+# sigma(Vos_r) = 0.117 mV = 0.20 % of dV (budget 0.5 % in all).
+# Gate area ~13 pF a side on the divider taps (R ~ 410 kOhm): a 5 us pole,
+# which also filters the divider's noise.
+WR, LR, NGR = 92.0, 16.0, 4
+
+# ---- replica tail ----------------------------------------------------------
+# 3 x 3 series-parallel stack of the pbias unit 16u/2u: W/L as one unit, so
+# Ir = 10 uA; area 9 x 32 um^2. Tail over M0/14, both at M1's VSD (sweep,
+# tt ss ff sf fs, -40..125 C): 1.0056..1.0075, where one L=4u device reads
+# 0.924..0.953. sigma(Ir) ~ 0.27 mV * 6.5 = 0.17 %, x 0.6 into the LSB
+# (gm ~ I^0.6 at M1's inversion level).
+TAIL_N   = 3
+
+# ---- NMOS mirror forming dI = I_b - I_a ------------------------------------
+# I_a 3.63 uA, I_b 6.43 uA, dI 2.81 uA (dac_lsb tt). L=80u at 15 uA/sq:
+# gm/Id ~ 3.7, VGS ~ 1.14 V (replica VSD ~ 1.3 V, M1's ~ 1.6 V: r moves
+# 0.02 %). Its error is amplified by I_a/dI ~ 1.3: NA/NB 2 units w=9.6u
+# l=80u each (1536 um^2 a side): sigma(eps) 0.094 %. ND/NS at NA's density
+# (dI = 0.78 I_a, so VDS(NB) ~ VDS(NA)): 2 units w=7.5u l=80u each.
+WNA, LNA = 9.6, 80.0
+WND, LND = 7.5, 80.0
+
+# ---- unit sources and reference diode --------------------------------------
+# w=0.4u l=45u, each its own instance: 22 nA = 2.5 uA/sq, gm/Id ~ 4.8 (noise),
+# sigma(I)/I ~ 0.8 % a unit (10-sample carry, dac_codes tt, first cut),
+# ro*Id ~ 1e4 V. The reference diode is one device of NREF fingers of the
+# unit (0.4u each, the same narrow-width behaviour): one mismatch draw for
+# its whole area, sigma ~ 0.045 %, and 127 fewer instances to evaluate at
+# each operating point of the macro's benches (128 unit diodes doubled the
+# dac bench's time an operating point).
 WU, LU = 0.4, 45.0
 
-# NMOS 4:1 mirror between Iref and the PMOS reference diode array.
-#  w=2u l=20u: 0.72 uA per unit is 7 uA/sq, Vov ~ 0.4 V (gm/Id ~ 4.5) so the
-#  ratio error is sigma ~ 7/sqrt(40)*4.5 ~ 0.5 % per unit; L=20u keeps the
-#  VDS mismatch (diode ~1.05 V, sink ~2.2 V) error small.
-WN, LN = 2.0, 20.0
+# ---- gate-line filter ------------------------------------------------------
+# vr (1/gm of the diode ~ 74 kOhm) -> Rf -> vg (127 unit gates ~ 8 pF).
+# rhigh w=0.5u, no DC current: no drop, no 1/f noise. Corner (dac_noise
+# fc_hz) and settling after a 1 us ramp (dac_settle, block):
+#   2 bars of 80u: 41 kHz tt, 27 kHz ss_cold; 1.12 nV tt; 49.9 us ss_cold
+#   2 bars of 60u: 62 kHz tt, 37 kHz ss_cold; 1.27 nV tt; 40.2 us ss_cold
+#   2 bars of 40u: 118 kHz tt, 64 kHz ss_cold; 1.48 nV tt; 30.4 us ss_cold
+# 60u: the noise line (3 nV) and the settling target (50 us) both with margin.
+WRF, LRF, NRF = 0.5, 60.0, 2
 
-# Steering switches: sg13_hv_pmos w=1u l=0.5u, bulk at vdd (one n-well for
-# the whole PMOS array). On: gate at 0 V, source (steering node) rises to
-# about VT (with body effect) + a little (1.3..1.5 V at ss_cold): acts as a
-# cascode, its noise and mismatch do not reach x1. Off: gate at vdd,
-# VSG <= -1.5 V. Units keep VSD >= 1.5 V at ss_cold, far above Vdsat.
+# ---- steering switches and bit inverters -----------------------------------
+# switch PMOS w=1u l=0.5u, bulk at vdd: on, it is a cascode of the group;
+# off, VSG <= -1.5 V. Inverter PMOS 1u/0.4u, NMOS 0.5u/0.45u: mid-rail trip.
 WSW, LSW = 1.0, 0.5
-
-# Bit inverter (static levels, no speed needed): PMOS w=1u l=0.4u (minimum L)
-# and NMOS w=0.5u l=0.45u (minimum L); the mobility ratio ~4 puts the trip
-# point near vdd/2 with the PMOS twice as wide.
 WIP, LIP = 1.0, 0.4
 WIN, LIN = 0.5, 0.45
 
-# RC filter of the gate line: rhigh bars under a cmim plate, both in one
-# ~141 um x 141 um footprint (cmim sits on Metal5/TopMetal1 above the poly).
-#  - rhigh w=0.5u (Rhi.a minimum) bars of l=130u, 1360 ohm/sq: 384 kOhm a
-#    bar; 140 bars at a 1 um pitch -> 54 MOhm. No DC current flows in it
-#    (gates only), so it drops no voltage and makes no 1/f noise.
-#  - written as NSEG = 14 serpentines of 10 bars (b = 9 bends, the kit's
-#    meander form), not as 140 b=0 instances: 140 zero-current instances left
-#    the operating point near-singular (gmin stepping at every op, 9 s an op
-#    at ss_cold with mismatch). If this block is ever drawn, mind the PCell
-#    trap in "Traps of the tools and the kit" (segments that overlap) and check the
-#    meander, or draw b=0 bars joined in metal.
-#  - cmim: 4 plates of 70u x 70u (MIM.g: max 5625 um^2 a device), 7.35 pF
-#    each, 29.4 pF, from vg to vdd so VSG of the units holds when vdd moves
-#    and the units start off (VSG = 0) at power-up rather than fully on.
-#  - plus the units' gate capacitance (~8 pF: a scratch ac run gave 56 fF
-#    for one 0.4u/40u unit in saturation, 3.5 fF/um^2).
-#  corner f = 1/(2 pi R C) ~ 1/(2 pi * 54M * 37.5p) ~ 79 Hz on paper;
-#  measured 70 Hz at tt, 45 Hz ss_cold, 126 Hz ff_hot (rhigh -25 % at bcs and
-#  -23 % at 125 C). The architecture asks for < 100 Hz: met at tt, not at
-#  ff_cold/ff_hot; a lower corner costs more than this ~141 um square.
-#  Time constant 2.3 ms: the DAC current is within 1 % some 13.5 ms after a
-#  supply ramp (units start off, vg follows vdd through the cmim).
-NSEG, BENDS, WBAR, LBAR = 14, 9, 0.5, 130.0
-NBAR = NSEG * (BENDS + 1)
-NCAP, WCAP, LCAP = 4, 70.0, 70.0
-
-# Wire-load estimates (fF). 0.2 fF/um of Metal2 routing.
-C_X1 = 30.0           # x1p, x1n: ~150 um from the DAC to the core's load nodes
-C_VG = 40.0           # gate line across the 127 unit columns (~200 um)
-C_VR = 10.0           # reference diode array gate/drain strap (~50 um)
-C_NR = 5.0            # NMOS mirror gate strap
-C_T = 10.0            # each t_k / tkb line (~50 um)
-PITCH_U = 1.2         # um per unit column along the steering node strap
+# ---- wire-load estimates (fF, 0.2 fF/um of Metal2) -------------------------
+C_X1     = 30.0         # x1p, x1n: ~150 um to the core
+C_VG     = 40.0         # gate line across the 127 unit columns (~200 um)
+C_VR     = 30.0         # diode strap (~150 um)
+C_NREF   = 20.0         # replica, mirror and divider nets (~100 um each)
+C_T      = 10.0         # each t_k, tkb line (~50 um)
+PITCH_U  = 1.2          # um per unit column along a steering node
 
 
-def fmt(x):
+def um(x):
     return f"{x:g}u"
 
 
+class Deck:
+    """Lines of the netlist, instance fields in aligned columns."""
+
+    def __init__(self):
+        self.lines = []
+
+    def text(self, s=""):
+        self.lines.append(s)
+
+    def title(self, s):
+        self.lines.append(("* ---- " + s + " ").ljust(78, "-"))
+
+    def dev(self, name, nodes, model, params, note=""):
+        s = f"{name:<9} {' '.join(f'{n:<5}' for n in nodes)} {model:<13} {params}"
+        if note:
+            s = f"{s:<72} ; {note}"
+        self.lines.append(s.rstrip())
+
+
 def main():
-    out = []
-    w = out.append
-    w("* trimdac: 7-bit offset-binary current trim DAC of trimamp (IHP SG13G2, sg13_hv)")
-    w("* GENERATED by cells/gen_trimdac.py -- do not edit; edit the script and rerun it.")
-    w("* The script holds the reasons for the sizes; the main ones are repeated here.")
-    w("*")
-    w("* Code c = t6..t0 puts c units Iu into x1p and 127-c into x1n (offset binary),")
-    w("* so I(x1p)+I(x1n) = 127*Iu for every code and I(x1p)-I(x1n) = (2c-127)*Iu.")
-    iref = 10e-6 * WREF / 16.0
-    w(f"* Iu = 10 uA * (WREF/16u) / ({KN}*{NREF}); WREF = {WREF:g}u (XMR) is the ONE size")
-    w(f"* that sets Iu: {iref*1e6:.3f} uA / {KN*NREF} = {iref/(KN*NREF)*1e9:.2f} nA on paper; 4.48u"
-      " measured 22.41 nA at tt in")
-    w("* benches/blocks/dac_codes.sp (the mirrors' outputs sit at a higher VDS than"
-      " their diodes). Iu scales with WREF.")
-    rbar = 1360.0 * LBAR / (WBAR - 0.04)
-    # kit: leff = (b+1)*l + (2/kappa*weff + ps)*b, kappa 1.85, ps 0.18u
-    lseg = (BENDS + 1) * LBAR + (2 / 1.85 * (WBAR - 0.04) + 0.18) * BENDS
-    rseg = 1360.0 * lseg / (WBAR - 0.04)
-    rtot = NSEG * rseg
-    ccap = NCAP * WCAP * LCAP * 1.5e-15
-    cg = 127 * WU * LU * 3.5e-15
-    fc = 1 / (2 * 3.141592653589793 * rtot * (ccap + cg))
-    w(f"* Gate line filter: {NBAR} rhigh bars in {NSEG} serpentines ({rtot/1e6:.1f} MOhm) and {NCAP} cmim plates"
-      f" ({ccap*1e12:.1f} pF) plus ~{cg*1e12:.0f} pF of unit gates:")
-    w(f"* estimated corner ~{fc:.0f} Hz; MEASURED (dac_noise fc_hz): 70 Hz tt, 45 ss_cold, 66 ss_hot,")
-    w("* 86 ff_cold, 126 ff_hot. Time constant 2.3 ms at tt: after a 10 us supply ramp the")
-    w("* full-scale current is within 1 % at 13.5 ms and within 0.1 LSB at 17.7 ms.")
-    w("* nbias is not used by this cut: the reference is taken from pbias, whose PMOS")
-    w("* L=2u mirror at 2.8 uA matches better (A_VT 4.5 mV*um) than an NMOS L=2u")
-    w("* mirror of nbias at the same current (7 mV*um). The port is kept for the")
-    w("* architecture's interface.")
-    w(".subckt trimdac vdd vss t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias")
-    w("")
-    w("* ---- reference: pbias -> Iref -> NMOS 4:1 -> 32-unit PMOS diode array (vr)")
-    w(f"XMR nr pbias vdd vdd sg13_hv_pmos w={fmt(WREF)} l=2u"
-      f" ; IU KNOB: Iref = 10uA*W/16u = {iref*1e6:.2f} uA; L=2u as the bias diode w=16u at 10 uA")
-    for i in range(1, KN + 1):
-        w(f"XMND{i} nr nr vss vss sg13_hv_nmos w={fmt(WN)} l={fmt(LN)}"
-          f" ; diode unit {i}/{KN} of the 4:1 mirror, 7 uA/sq, gm/Id ~4.5, L=20u for ro")
-    w(f"XMNS vr nr vss vss sg13_hv_nmos w={fmt(WN)} l={fmt(LN)}"
-      " ; sink unit of the 4:1 mirror: Iref/4 into the reference diode array")
-    for i in range(1, NREF + 1):
-        w(f"XMRD{i} vr vr vdd vdd sg13_hv_pmos w={fmt(WU)} l={fmt(LU)}"
-          f" ; reference diode unit {i}/{NREF}: same geometry and density as the sources")
-    w("")
-    w(f"* ---- gate-line RC low-pass: {NSEG} rhigh serpentines of {BENDS+1} bars vr -> vg,"
-      " cmim vg to vdd")
-    nodes = ["vr"] + [f"rf{i}" for i in range(1, NSEG)] + ["vg"]
-    for i in range(NSEG):
-        tail = (f" ; {BENDS+1} bars of {rbar/1e3:.0f} kOhm = {rseg/1e6:.2f} MOhm, w=0.5u (Rhi.a min),"
-                " no DC current: no drop, no 1/f noise" if i == 0 else " ; filter serpentine")
-        w(f"XRF{i+1} {nodes[i]} {nodes[i+1]} vss rhigh w={fmt(WBAR)} l={fmt(LBAR)} b={BENDS}{tail}")
-    for i in range(1, NCAP + 1):
-        w(f"XCF{i} vg vdd cap_cmim w={fmt(WCAP)} l={fmt(LCAP)}"
-          " ; 7.35 pF plate over the rhigh bars (MIM.g max 5625 um^2); to vdd: VSG holds")
-    w("")
-    w("* ---- unit sources: bit k owns 2^k units (own instance each), drains at sk")
-    w(f"* each w={fmt(WU)} l={fmt(LU)}: 2.5 uA/sq, gm/Id ~4.8 (noise), sigma(I)/I ~0.5 %"
-      " (budget 2 %), ro*Id ~1e4 V")
+    d = Deck()
+    rule = "* " + "=" * 76
+    d.text(rule)
+    d.text("* trimdac.sp - 7-bit offset-binary current trim DAC, ratio step")
+    d.text(rule)
+    d.text("* GENERATED by cells/gen_trimdac.py: edit the script and rerun it; the")
+    d.text("* script holds the reasons for the sizes, the main ones are repeated here.")
+    d.text("* Code c = t6..t0: c units into x1p, 127-c into x1n (offset binary).")
+    d.text("* Step: LSB = 2*Iu/gm1 = r*c*(Ir/I1)*dV/NREF, dV a fraction of vdd (rppd")
+    d.text("* divider), r the replica's gm/Id over M1's, c the pair's compression.")
+    d.text("* Schematic figures, 27 C, 3.3 V unless said (benches/blocks/dac_lsb.sp,")
+    d.text("* dac_noise.sp, dac_settle.sp; the macro's dac bench):")
+    d.text("*   LSB      64.04 uV tt (dac_lsb); 63.97..64.24 uV in the dac bench over")
+    d.text("*            tt ss ff and the crossings ss_bcs ff_wcs sf fs")
+    d.text("*   TC       +56 ppm/K, -40..125 C (dac_lsb tt); +72 ppm/K (dac bench tt)")
+    d.text("*   settle   36.6 us after a 1 us ramp at ss_cold, 27.5 us tt (startup)")
+    d.text("*   sigma    0.32 % of the LSB, 40 mismatch samples (dac_lsb tt)")
+    d.text("*   current  17.6 uA from vdd at code 127 (dac_lsb tt)")
+    d.text("*   filter   gate-line corner 62 kHz tt, 37 kHz ss_cold (dac_noise)")
+    d.text("*   noise    1.27 nV/rtHz at 100 kHz at the input, code 127 (dac_noise tt)")
+    d.text("* nbias: not used (the port is the architecture's interface).")
+    d.text(".subckt trimdac vdd vss t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias")
+
+    # ---- divider
+    d.text()
+    d.title("divider: na = vdd/2 + dV/2, nb = vdd/2 - dV/2 (rppd)")
+    top = ["vdd"] + [f"dt{i}" for i in range(1, NTOP)] + ["na"]
+    for i in range(NTOP):
+        d.dev(f"XRDT{i+1}", [top[i], top[i+1], "vss"], "rppd",
+              f"w={um(WTOP)} l={um(LTOP)} b=0",
+              "R_top bar; LTOP sets dV" if i == 0 else "")
+    mid = ["na"] + [f"dm{i}" for i in range(1, NMID)] + ["nb"]
+    for i in range(NMID):
+        d.dev(f"XRDM{i+1}", [mid[i], mid[i+1], "vss"], "rppd",
+              f"w={um(WMID)} l={um(LMID)} b=0",
+              "R_mid bar: sigma(rsh) 0.1 % a bar" if i == 0 else "")
+    bot = ["nb"] + [f"db{i}" for i in range(1, NTOP)] + ["vss"]
+    for i in range(NTOP):
+        d.dev(f"XRDB{i+1}", [bot[i], bot[i+1], "vss"], "rppd",
+              f"w={um(WTOP)} l={um(LTOP)} b=0",
+              "R_bot bar, as R_top" if i == 0 else "")
+
+    # ---- replica
+    d.text()
+    d.title("replica of M1: 0.437 uA/sq, bulk at its source, cross-quad")
+    for name, gate, drain in (("XRA1", "na", "da"), ("XRB1", "nb", "db"),
+                              ("XRB2", "nb", "db"), ("XRA2", "na", "da")):
+        d.dev(name, [drain, gate, "rt", "rt"], "sg13_hv_pmos",
+              f"w={um(WR)} l={um(LR)} ng={NGR}",
+              "5 uA a side; sigma(Vos) 0.117 mV" if name == "XRA1" else "")
+    d.title("replica tail: 3 x 3 stack of the pbias unit, 10 uA")
+    for b in range(1, TAIL_N + 1):
+        nodes = ["vdd"] + [f"tt{b}_{k}" for k in range(1, TAIL_N)] + ["rt"]
+        for k in range(TAIL_N):
+            d.dev(f"XRT{b}{k+1}", [nodes[k+1], "pbias", nodes[k], "vdd"],
+                  "sg13_hv_pmos", "w=16u l=2u",
+                  "pbias unit in a stack: ratio to M0/14 1.006" if b == 1 and k == 0 else "")
+
+    # ---- mirror
+    d.text()
+    d.title("NMOS mirror: dI = I_b - I_a into ND, ND -> NS 1:1 out of vr")
+    for name, drain in (("XNA1", "da"), ("XNB1", "db"), ("XNB2", "db"), ("XNA2", "da")):
+        d.dev(name, [drain, "da", "vss", "vss"], "sg13_hv_nmos",
+              f"w={um(WNA)} l={um(LNA)}",
+              "I_a: 15 uA/sq, gm/Id 3.7, sigma(eps) 0.09 %" if name == "XNA1" else "")
+    for name, drain in (("XND1", "db"), ("XNS1", "vr"), ("XNS2", "vr"), ("XND2", "db")):
+        d.dev(name, [drain, "db", "vss", "vss"], "sg13_hv_nmos",
+              f"w={um(WND)} l={um(LND)}",
+              "dI: density of NA, so VDS(NB) ~ VDS(NA)" if name == "XND1" else "")
+
+    # ---- diodes
+    d.text()
+    d.title(f"reference diodes: {NREF} fingers of the unit at vr, Iu = dI/{NREF}")
+    d.dev("XMRD", ["vr", "vr", "vdd", "vdd"], "sg13_hv_pmos",
+          f"w={um(WU * NREF)} l={um(LU)} ng={NREF}",
+          f"{NREF} fingers of the unit, one draw for their area")
+
+    # ---- filter
+    d.text()
+    d.title("gate-line filter: rhigh vr -> vg, corner near 30 kHz")
+    nodes = ["vr"] + [f"rf{i}" for i in range(1, NRF)] + ["vg"]
+    for i in range(NRF):
+        d.dev(f"XRF{i+1}", [nodes[i], nodes[i+1], "vss"], "rhigh",
+              f"w={um(WRF)} l={um(LRF)} b=0",
+              "no DC current: no drop, no 1/f noise" if i == 0 else "")
+
+    # ---- units
+    d.text()
+    d.title("unit sources: bit k owns 2^k units at sk, each its own instance")
     for k in range(7):
         for i in range(1, 2**k + 1):
-            w(f"XU{k}_{i} s{k} vg vdd vdd sg13_hv_pmos w={fmt(WU)} l={fmt(LU)}"
-              + (" ; unit source, 22.4 nA" if i == 1 else ""))
-    w("")
-    w("* ---- steering pairs (t_k = 1: group k to x1p) and bit inverters")
+            d.dev(f"XU{k}_{i}", [f"s{k}", "vg", "vdd", "vdd"], "sg13_hv_pmos",
+                  f"w={um(WU)} l={um(LU)}",
+                  f"{IU_NA:g} nA, gm/Id 4.8, sigma(I)/I ~0.8 %" if k == 0 else "")
+
+    # ---- switches
+    d.text()
+    d.title("steering pairs (t_k = 1: group k to x1p) and bit inverters")
     for k in range(7):
-        w(f"XSP{k} x1p t{k}b s{k} vdd sg13_hv_pmos w={fmt(WSW)} l={fmt(LSW)}"
-          f" ; to x1p when t{k} high; on: gate 0 V, acts as a cascode; off: VSG <= -1.5 V")
-        w(f"XSN{k} x1n t{k} s{k} vdd sg13_hv_pmos w={fmt(WSW)} l={fmt(LSW)}"
-          f" ; to x1n when t{k} low")
-        w(f"XIP{k} t{k}b t{k} vdd vdd sg13_hv_pmos w={fmt(WIP)} l={fmt(LIP)}"
-          " ; bit inverter, static: minimum L, PMOS 2x wide for a mid-rail trip point")
-        w(f"XIN{k} t{k}b t{k} vss vss sg13_hv_nmos w={fmt(WIN)} l={fmt(LIN)}"
-          " ; bit inverter pull-down")
-    w("")
-    w("* ---- estimated wire loads (0.2 fF/um of Metal2)")
-    w(f"CWX1P x1p vss {C_X1:g}f ; * wire-load estimate (~150 um to the core)")
-    w(f"CWX1N x1n vss {C_X1:g}f ; * wire-load estimate (~150 um to the core)")
-    w(f"CWVG vg vss {C_VG:g}f ; * wire-load estimate (gate line across the array)")
-    w(f"CWVR vr vss {C_VR:g}f ; * wire-load estimate (reference array strap)")
-    w(f"CWNR nr vss {C_NR:g}f ; * wire-load estimate (NMOS mirror gate strap)")
+        d.dev(f"XSP{k}", ["x1p", f"t{k}b", f"s{k}", "vdd"], "sg13_hv_pmos",
+              f"w={um(WSW)} l={um(LSW)}", "on: cascode; off: VSG <= -1.5 V" if k == 0 else "")
+        d.dev(f"XSN{k}", ["x1n", f"t{k}", f"s{k}", "vdd"], "sg13_hv_pmos",
+              f"w={um(WSW)} l={um(LSW)}")
+        d.dev(f"XIP{k}", [f"t{k}b", f"t{k}", "vdd", "vdd"], "sg13_hv_pmos",
+              f"w={um(WIP)} l={um(LIP)}", "inverter: PMOS 2x wide, mid-rail trip" if k == 0 else "")
+        d.dev(f"XIN{k}", [f"t{k}b", f"t{k}", "vss", "vss"], "sg13_hv_nmos",
+              f"w={um(WIN)} l={um(LIN)}")
+
+    # ---- wires
+    d.text()
+    d.title("wire loads: estimates (block not drawn), 0.2 fF/um of Metal2")
+    caps = [("CWX1P", "x1p", C_X1), ("CWX1N", "x1n", C_X1), ("CWVG", "vg", C_VG),
+            ("CWVR", "vr", C_VR), ("CWNA", "na", C_NREF), ("CWNB", "nb", C_NREF),
+            ("CWRT", "rt", C_NREF), ("CWDA", "da", C_NREF), ("CWDB", "db", C_NREF)]
+    caps += [(f"CWS{k}", f"s{k}", round(0.2 * (2**k * PITCH_U + 5.0), 1)) for k in range(7)]
     for k in range(7):
-        cs = 0.2 * (2**k * PITCH_U + 5.0)
-        w(f"CWS{k} s{k} vss {cs:.1f}f ; * wire-load estimate (steering node strap, {2**k} unit(s))")
-    for k in range(7):
-        w(f"CWT{k} t{k} vss {C_T:g}f ; * wire-load estimate (bit line)")
-        w(f"CWTB{k} t{k}b vss {C_T:g}f ; * wire-load estimate (inverted bit line)")
-    w(".ends trimdac")
+        caps += [(f"CWT{k}", f"t{k}", C_T), (f"CWTB{k}", f"t{k}b", C_T)]
+    for name, node, c in caps:
+        d.text(f"{name:<9} {node:<5} vss   {c:g}f ; estimate")
+    d.text(".ends trimdac")
+
     path = pathlib.Path(__file__).resolve().parent / "trimdac.sp"
-    path.write_text("\n".join(out) + "\n")
+    path.write_text("\n".join(d.lines) + "\n")
 
 
 if __name__ == "__main__":

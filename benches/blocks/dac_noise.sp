@@ -1,10 +1,15 @@
 dac_noise: current noise of the trim DAC into x1p at code 127, and its gate-line filter
-* Design-time bench of cells/trimdac.sp (trimamp). Prints, at the corner:
+* ============================================================================
+* dac_noise.sp - DAC and reference noise at code 127, reference bandwidth
+* ============================================================================
+* Design-time bench of cells/trimdac.sp. Prints, at the corner:
 *   in_100k_pa, in_1k_pa, in_10_pa   noise current density into x1p (pA/rtHz)
-*                  at 100 kHz, 1 kHz and 10 Hz, code 127 (all 127 units to x1p)
-*   en_100k_nv     in_100k_pa referred to the input with gm1 = 0.7 mS (nV/rtHz)
+*                  at 100 kHz, 1 kHz and 10 Hz, code 127 (all 127 units to x1p):
+*                  divider, replica, mirrors, diodes, gate-line resistor, units
+*   en_100k_nv     in_100k_pa referred to the input with gm1 = 0.69 mS (nV/rtHz)
 *   fc_hz          -3 dB corner of the reference-to-output transfer: an ac
-*                  signal on pbias, read as the current into x1p
+*                  signal on pbias (the replica's tail), read as the current
+*                  into x1p; the gate line's corner is the lowest pole in it
 *   att_100k_db    that transfer at 100 kHz against its DC value (dB)
 *   ifs_ua         full-scale current into x1p (a dead solution shows here)
 * The current into x1p flows in Vx1p (0 V away from the held 0.85 V); a
@@ -14,11 +19,10 @@ dac_noise: current noise of the trim DAC into x1p at code 127, and its gate-line
 * (and .noise input) source between the PMOS diode and the DAC's pbias.
 .include cells/trimdac.sp
 
-* The gate line hangs on 54 MOhm: with the default reltol (1e-3) an
-* operating point can stop with the DAC current 0.09 % off (seen at ff_hot,
-* mismatch: I(x1p)+I(x1n) jumped between codes). Tight tolerances here.
+* ---- tolerances ------------------------------------------------------------
 .options reltol=1e-5 abstol=1e-15
 
+* ---- supplies and bias stand-in --------------------------------------------
 Vdd vdd 0 {vdd}
 Vbb vb 0 {vdd}
 XMPB pbd pbd vb vb sg13_hv_pmos w=16u l=2u
@@ -27,7 +31,7 @@ Vpac pbias pbd dc 0 ac 1
 XMNB nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
 Inb vb nbias 10u
 
-* code 127: every bit at vdd through 1 kOhm
+* ---- code 127: every bit at vdd through 1 kOhm -----------------------------
 Vt t 0 {vdd}
 Rt0 t t0 1k
 Rt1 t t1 1k
@@ -93,7 +97,7 @@ end
 let in_100k_pa = n100k
 let in_1k_pa = n1k
 let in_10_pa = n10
-let en_100k_nv = in_100k_pa * 1e-12 / 0.7e-3 * 1e9
+let en_100k_nv = in_100k_pa * 1e-12 / 0.69e-3 * 1e9
 echo "in_100k_pa = $&in_100k_pa"
 echo "in_1k_pa = $&in_1k_pa"
 echo "in_10_pa = $&in_10_pa"

@@ -1,0 +1,120 @@
+dac_lsb: trim step of the DAC against a copy of the core's input pair
+* ============================================================================
+* dac_lsb.sp - the DAC's step 2*Iu/gm1 with a copy of M0, M1, M2
+* ============================================================================
+* Design-time bench of cells/trimdac.sp. Beside the DAC sits a copy of the
+* core's tail and pair (M0 14 x the pbias unit, M1/M2 4 units 80u/2u ng=4,
+* bulk at the tail), inputs at vdd/2, drains held at 0.82 V, as in the core.
+* Prints, at the corner:
+*   iu_na        unit current: (Id(127) - Id(0)) / 254, Id = I(x1p) - I(x1n)
+*   gm1_ms       gm of the pair, 2 x M1's current step over a +-0.5 mV input step
+*   lsb_uv       2*Iu/gm1, the step referred to the input
+*   dv_mv        v(na) - v(nb), the divider's dV
+*   ir_ua        replica tail current; ia_ua, ib_ua its two sides
+*   di_ua        I_b - I_a, the reference current of the diode array
+*   x            compression figure dV*(gm/Id)_r/4, (gm/Id)_r = 0.971*gm1/I1
+*   i1_ua        M1's current; idd_ua  the DAC's own vdd current, code 127
+* Bias stand-in: ideal 10 uA into a diode PMOS w=16u l=2u (pbias) and a
+* diode NMOS w=8u l=2u (nbias), on their own supply.
+.include cells/trimdac.sp
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+* ---- supplies and bias stand-in --------------------------------------------
+Vdd   vdd   0     {vdd}
+Vbb   vb    0     {vdd}
+XMPB  pbias pbias vb    vb    sg13_hv_pmos w=16u l=2u
+Ipb   pbias 0     10u
+XMNB  nbias nbias 0     0     sg13_hv_nmos w=8u l=2u
+Inb   vb    nbias 10u
+
+* ---- code: every bit from vcode through 1 kOhm -----------------------------
+Vcode tc    0     {vdd}
+Rt0   tc    t0    1k
+Rt1   tc    t1    1k
+Rt2   tc    t2    1k
+Rt3   tc    t3    1k
+Rt4   tc    t4    1k
+Rt5   tc    t5    1k
+Rt6   tc    t6    1k
+Vx1p  x1p   0     0.82
+Vx1n  x1n   0     0.82
+Xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+
+* ---- copy of the core's tail and pair (its own supply) ---------------------
+Vdc   vc    0     {vdd}
+XM0   tail  pbias vc    vc    sg13_hv_pmos w=224u l=2u ng=14
+Vcm   icm   0     {vdd/2}
+Vdi   inp   icm   0
+XM1U1 d1    inp   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+XM1U2 d1    inp   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+XM1U3 d1    inp   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+XM1U4 d1    inp   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+XM2U1 d2    icm   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+XM2U2 d2    icm   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+XM2U3 d2    icm   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+XM2U4 d2    icm   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
+Vd1   d1    0     0.82
+Vd2   d2    0     0.82
+
+.control
+* ---- code 127 --------------------------------------------------------------
+op
+let tfs = i(vx1p) - i(vx1n)
+let tdd = -i(vdd)
+let tdv = v(xdut.na) - v(xdut.nb)
+let ti1 = abs(i(vd1))
+let tia = abs(@n.xdut.xra1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xra2.nsg13_hv_pmos[ids])
+let tib = abs(@n.xdut.xrb1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xrb2.nsg13_hv_pmos[ids])
+setplot const
+let dfs = op.tfs
+let idd = op.tdd
+let dv = op.tdv
+let i1 = op.ti1
+let ia = op.tia
+let ib = op.tib
+destroy all
+* ---- code 0 ----------------------------------------------------------------
+alter vcode dc = 0
+op
+let tz = i(vx1p) - i(vx1n)
+setplot const
+let dz = op.tz
+destroy all
+* ---- gm1: +-0.5 mV on M1's gate --------------------------------------------
+alter vdi dc = 0.5m
+op
+let tp = i(vd1)
+setplot const
+let ip = op.tp
+destroy all
+alter vdi dc = -0.5m
+op
+let tm = i(vd1)
+setplot const
+let im = op.tm
+destroy all
+let iu_na = (dfs - dz) / 254 * 1e9
+let gm1 = 2 * abs(ip - im) / 1m
+let gm1_ms = gm1 * 1e3
+let lsb_uv = 2 * iu_na * 1e-9 / gm1 * 1e6
+let dv_mv = dv * 1e3
+let i1_ua = i1 * 1e6
+let idd_ua = idd * 1e6
+let ir_ua = (ia + ib) * 1e6
+let ia_ua = ia * 1e6
+let ib_ua = ib * 1e6
+let di_ua = (ib - ia) * 1e6
+let x = dv * 0.971 * gm1 / i1 / 4
+echo "iu_na = $&iu_na"
+echo "gm1_ms = $&gm1_ms"
+echo "lsb_uv = $&lsb_uv"
+echo "dv_mv = $&dv_mv"
+echo "i1_ua = $&i1_ua"
+echo "idd_ua = $&idd_ua"
+echo "ir_ua = $&ir_ua"
+echo "ia_ua = $&ia_ua"
+echo "ib_ua = $&ib_ua"
+echo "di_ua = $&di_ua"
+echo "x = $&x"
+.endc
+.end
