@@ -1,9 +1,10 @@
 # =============================================================================
 # Makefile - build, layout and sign-off targets of trimamp
 # =============================================================================
-# trimamp: build and sign-off targets. `make` signs off the macro and prints
-# its results table; `make test` is the project's test command (pytest, then
-# signoff run on each configuration in signoff/).
+# `make` draws the core and signs off the macro, then prints its results
+# table; `make test` is the project's test command (pytest, the core's
+# layout, then signoff run on each configuration in signoff/); `make
+# crossings` runs the benches at the corner crossings (outside CI).
 SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -13,17 +14,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: signoff
 
-signoff:
+signoff: layout
 	signoff run signoff/trimamp.toml
 	@cat spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: pytest
+test: pytest layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 # the drawn core: layout/core.py writes build/gds/core.gds; its PNG is doc/img/core.png

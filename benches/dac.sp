@@ -9,6 +9,10 @@ trimamp dac: input-referred offset at all 128 trim codes, DC servo
 * bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
 .param code=0
 .options reltol=1e-5 vntol=1e-9
+* noopiter: straight to gmin stepping. Plain Newton from the previous code's
+* solution once settled on a false point of the whole macro at ss (code 5:
+* x1p at 56 V, 81.6 mV read at the input); gmin stepping solves every code.
+.options noopiter
 vdd vdd 0 {vdd}
 vbr vbr 0 {vdd}
 vdig vdig 0 {vdd}

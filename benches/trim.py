@@ -10,6 +10,8 @@ drives a single ngspice process through it in pipe mode: `alterparam` and
 `reset` change the trim code, the servo and the supply, and keep the
 sample's mismatch. Every operating point that the search reads also reads
 the bias current; a dead bias ends the run with an error (model.trim).
+Operating points go straight to gmin stepping (noopiter), as in the dac
+bench, where plain Newton once settled on a false point of the macro.
 The search reads the sign of v(outp) - v(outn) with the bridge balanced, the
 DC servo at a gain of 1/1000 (the output offset amplified about 1000 times,
 not railed); offsets are measured with the servo at unity gain, where the
@@ -60,6 +62,7 @@ DECK = """trimamp trim search, one sample
 .include {root}/benches/lib/rig.sp
 .param code=64 ks=0
 .options reltol=1e-5 vntol=1e-9
+.options noopiter
 vdd vdd 0 {{vdd}}
 vbr vbr 0 {{vdd}}
 vdig vdig 0 {{vdd}}

@@ -103,3 +103,22 @@ Each entry: what failed, in which run; the cause; the fix.
 - signoff refused the rule counts as a command bench: a command must read
   $SIGNOFF_NETLIST. Fix: rules.py takes --netlist and requires a subcircuit
   of the measured cell's name in it.
+
+## trimdac, ratio step (second cut)
+- dac bench, ss, schematic core: code 5 read 81.6 mV (a step of 78 mV).
+  Plain Newton from the previous code's solution settled on a false point of
+  the whole macro (x1p at 56 V, the core's tail at 27 V); the DAC's own
+  nodes were right, and the other codes went through gmin stepping. Fix:
+  `.options noopiter` in the dac bench and the trim bench's deck; the row
+  dac_vod (at most 20 mV) holds such a point out.
+- The dac bench ran twice as slow per code with 128 separate reference
+  diode instances. Fix: one diode of 128 unit fingers (one mismatch draw,
+  sigma about 0.07 %), the same Iu to five digits.
+- After the 1 us ramp the correction settled at 45.3 us at ss_cold, near
+  the 50 us target: the replica's gate capacitance (about 13 pF a side)
+  pulls the divider taps towards vdd during the ramp, so the replica starts
+  late, and the gate line's time constant is 6.8 us with rhigh high at
+  ss_cold. Fix: filter bars of 60 um instead of 80 um: 36.6 us; the DAC's
+  noise at 100 kHz rises from 1.12 to 1.27 nV/rtHz at the input.
+- dac_lsb read gm1 at half its value: M1's current step alone is half the
+  pair's transconductance. Fix: gm1 = 2·dI1/dv.
