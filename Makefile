@@ -16,7 +16,7 @@ all: signoff
 
 signoff: layout
 	signoff run signoff/trimamp.toml
-	@cat spec/table.md
+	@cat build/signoff/trimamp/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q

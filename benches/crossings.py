@@ -5,7 +5,7 @@
 (bias: startup; core and stage2: ac; cmfb: cmloop; trimdac: dac; and the
 whole macro's noise and main) and each crossing corner of
 benches/crossings.toml, one `signoff sim` run with its own output folder under
-build/crossings/, four at a time. runs/crossings.md gets, for every run, the
+build/crossings/, six at a time. runs/crossings.md gets, for every run, the
 lines that signoff sim printed for it (its figures and its rows, met or
 missed, as printed), and the commit and date of the run; a run that fails
 is entered as failed with its last lines. The file is generated: it says so.
@@ -25,7 +25,7 @@ OUT = ROOT / "runs" / "crossings.md"
 BENCHES = [("bias", "startup"), ("core, stage2", "ac"), ("cmfb", "cmloop"),
            ("trimdac", "dac"), ("whole macro", "noise"), ("whole macro", "main")]
 CROSSINGS = ["ss_hv_cold", "ff_lv_hot", "ss_bcs", "ff_wcs", "sf_cold", "fs_hot", "fs_cold"]
-WORKERS = 4
+WORKERS = 6
 
 
 def run(bench, corner):

@@ -140,7 +140,10 @@ wrong), low (a document or a margin).
        of percent; the start-up row breaks 35 to 80 times and ``main`` reads
        the correction low.
      - high
-     - DR11_FIX
+     - No millisecond pole: the gate line is an rhigh filter without a
+       capacitor (corner 62 kHz at tt, 37 kHz at ss_cold); the reference
+       follows the ramp, and the correction settles about 37 us after a
+       1 us ramp at ss_cold.
      - ``startup`` at code 127 judging the differential output (0.5 LSB at
        the input) on both ramps at every corner; ``main.trim_mv`` (row
        ``main_trim``); ``noise`` at code 127
@@ -150,7 +153,13 @@ wrong), low (a document or a margin).
        sigma(Vos_r)/dV): at 1.5 % about 30 % of parts miss the step or the
        range.
      - high
-     - DR12_FIX
+     - Matching from area at M1's inversion level with a longer L: the
+       replica is four cross-quad units w=92u l=16u ng=4 at M1's 0.437
+       uA/sq (sigma(Vos_r) 0.117 mV, 0.20 % of dV); the L=16u to L=2u
+       gm/Id ratio is 0.971 within 0.1 % over tt ss ff sf fs and -40 to
+       125 C (a scratch sweep); the mirror forming I_b - I_a at L=80u.
+       Estimated sigma_LSB 0.30 %; 0.32 % measured on 40 samples of the
+       block bench ``benches/blocks/dac_lsb.sp`` at tt.
      - ``trim`` per sample (``lsb_uv``, ``step_uv``, ``range_mv``);
        ``dac`` at the corners and crossings
      - DR12_STATUS
@@ -158,7 +167,9 @@ wrong), low (a document or a margin).
      - The replica pair compresses by sqrt(1 - x²), x = dV/(2·Vov1):
        2.7 % at 106 mV, 170 ppm/K over temperature.
      - medium
-     - DR13_FIX
+     - dV = 59.4 mV at 3.3 V: x = 0.141 at tt, 0.17 at ff -40 C; the LSB
+       temperature coefficient is +72 ppm/K at tt (the dac bench at -40,
+       27, 125 C: 63.74, 64.11, 64.50 uV).
      - ``dac`` at the corners and crossings; the compression and gm_r/gm1
        are to be printed by the ``model`` bench
      - DR13_STATUS
