@@ -147,7 +147,11 @@ wrong), low (a document or a margin).
      - ``startup`` at code 127 judging the differential output (0.5 LSB at
        the input) on both ramps at every corner; ``main.trim_mv`` (row
        ``main_trim``); ``noise`` at code 127
-     - DR11_STATUS
+     - fixed: on the run of commit 8d9b59b (extracted core) ``startup`` is
+       met at every corner, 36.6 us worst (the correction alone 19 to 37 us
+       after the 1 us ramp, at once after the 1 ms ramp); ``main_trim``
+       3.69 to 4.46 mV; ``noise_100k`` 14.947 nV/rtHz worst (14.944 with
+       the first cut's filter)
    * - DR12
      - The replica's own offset scales every unit (sigma_LSB =
        sigma(Vos_r)/dV): at 1.5 % about 30 % of parts miss the step or the
@@ -162,7 +166,11 @@ wrong), low (a document or a margin).
        block bench ``benches/blocks/dac_lsb.sp`` at tt.
      - ``trim`` per sample (``lsb_uv``, ``step_uv``, ``range_mv``);
        ``dac`` at the corners and crossings
-     - DR12_STATUS
+     - fixed on 40 samples: ``trim.lsb_uv`` 63.74 to 64.74 uV, sigma
+       0.29 %; ``trim.range_mv`` 4.048 mV or more in every sample (run of
+       8d9b59b). A sample's largest single step, ``trim.step_uv`` (64.5 to
+       76.2 uV), includes the unit sources' carry DNL, which no reference
+       removes; the locked step row is judged without mismatch
    * - DR13
      - The replica pair compresses by sqrt(1 - x²), x = dV/(2·Vov1):
        2.7 % at 106 mV, 170 ppm/K over temperature.
@@ -172,7 +180,10 @@ wrong), low (a document or a margin).
        27, 125 C: 63.74, 64.11, 64.50 uV).
      - ``dac`` at the corners and crossings; the compression and gm_r/gm1
        are to be printed by the ``model`` bench
-     - DR13_STATUS
+     - fixed: ``dac.lsb_uv`` 64.07 to 64.15 uV at the five corners (run
+       of 8d9b59b) and 63.97 to 64.26 uV at the seven crossings (scratch
+       runs of the dac bench; ``runs/crossings.md`` holds the record); the
+       model's print of x and gm_r/gm1 is not built yet (pending)
    * - DR14
      - The ratio step makes the correction a fraction of vdd: a trimmed
        part's DC PSRR is 20·log(3.3 V/C), 58 dB at full scale.
@@ -182,7 +193,9 @@ wrong), low (a document or a margin).
        first step beyond the specification.
      - ``psrr`` (``psrr_dc_c64_db``, ``psrr_10k_c64_db``,
        ``psrr_dc_c127_db``, ``psrr_10k_c127_db``) at every corner
-     - DR14_STATUS
+     - accepted and reported: DC rejection 58.3 to 58.6 dB at code 127
+       and 100.4 to 100.7 dB at code 64 over the corners, 10 kHz 58.4 to
+       59.0 and 100.5 to 101.1 dB (run of 8d9b59b, extracted core)
 
 ---- Second review of the plan -----------------------------------------------
 

@@ -1,3 +1,6 @@
+# =============================================================================
+# plots.py - the README's curves from a sign-off run's tables
+# =============================================================================
 """Draw the README's plots from the tables a sign-off run left behind.
 
 Usage: python3 doc/plots.py BUILD_SPEC_FOLDER   (e.g. build/signoff/trimamp/spec)
@@ -36,7 +39,7 @@ def main(spec):
     ax2.set_xlabel("frequency (Hz)")
     ax2.axhline(-180, color="grey", lw=0.5)
     ax1.legend(fontsize=7)
-    ax1.set_title("trimamp open-loop differential response (schematic)", fontsize=9)
+    ax1.set_title("trimamp open-loop differential response (extracted core)", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "ac.png", dpi=80)
 
@@ -47,7 +50,7 @@ def main(spec):
         ax.plot(np.arange(128), v * 1e3, label=c)
     ax.set_xlabel("trim code")
     ax.set_ylabel("input-referred offset (mV)")
-    ax.set_title("trimamp trim DAC at 27 C, 3.3 V (schematic)", fontsize=9)
+    ax.set_title("trimamp trim DAC at 27 C, 3.3 V (extracted core)", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "dac.png", dpi=80)
