@@ -1,4 +1,7 @@
 trimamp dac: input-referred offset at all 128 trim codes, DC servo
+* =============================================================================
+* dac.sp - input-referred offset at all 128 trim codes
+* =============================================================================
 * Hand-written bench. For each code the servo nulls the output; the offset
 * referred to the input is then -(v(inp) - v(inn)) (the bridge is balanced,
 * and the unity-gain servo leaves an error of 1/A of the offset). Run at 27 C and
