@@ -34,12 +34,18 @@ def ac(d):
     say("pm_deg", loop.phase_margin(f, h))
 
 
+def _two_ac_runs(d, first, second):
+    """Two AC tables of one deck, each (file, complex names), on one sweep."""
+    t1 = table.read(d / first[0], complex_names=first[1])
+    t2 = table.read(d / second[0], complex_names=second[1])
+    f = table.column(t1, "frequency")
+    if not np.array_equal(f, table.column(t2, "frequency")):
+        raise MeasureError(f"{first[0]} and {second[0]} have different frequencies")
+    return f, t1, t2
+
+
 def cmloop(d):
-    tv = table.read(d / "cm_v.txt", complex_names=("vx", "vy"))
-    ti = table.read(d / "cm_i.txt", complex_names=("ix", "iy"))
-    f = table.column(tv, "frequency")
-    if not np.array_equal(f, table.column(ti, "frequency")):
-        raise MeasureError("the two injection runs have different frequencies")
+    f, tv, ti = _two_ac_runs(d, ("cm_v.txt", ("vx", "vy")), ("cm_i.txt", ("ix", "iy")))
     t = loop.return_ratio(tv["vx"], tv["vy"], ti["ix"], ti["iy"])
     say("loop_gain_db", loop.gain_db(f, t))
     say("ugf_mhz", loop.unity_crossing(f, t)[0] / 1e6)
@@ -67,11 +73,7 @@ def noise(d):
 
 
 def psrr(d):
-    ts = table.read(d / "psrr_s.txt", complex_names=("sa", "sb"))
-    tg = table.read(d / "psrr_g.txt", complex_names=("ga", "gb"))
-    f = table.column(ts, "frequency")
-    if not np.array_equal(f, table.column(tg, "frequency")):
-        raise MeasureError("the two runs have different frequencies")
+    f, ts, tg = _two_ac_runs(d, ("psrr_s.txt", ("sa", "sb")), ("psrr_g.txt", ("ga", "gb")))
     for tag, code in (("a", 64), ("b", 127)):
         r = figures.rejection_db(f, tg[f"g{tag}"], ts[f"s{tag}"], (1.0, 1e4))
         say(f"psrr_dc_c{code}_db", r[0])
