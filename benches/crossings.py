@@ -34,8 +34,8 @@ def run(bench, corner):
                        cwd=ROOT, capture_output=True, text=True)
     lines = [x for x in p.stdout.splitlines() if x.startswith((f"{bench} ", "row "))]
     if p.returncode != 0 or not lines:
-        tail = (p.stdout + p.stderr).strip().splitlines()[-6:]
-        return False, [f"run failed (exit {p.returncode}):"] + tail
+        tail = p.stderr.strip().splitlines()[-6:]
+        return False, [f"run failed (exit {p.returncode}):"] + lines + tail
     return True, lines
 
 
