@@ -34,3 +34,12 @@ up, vcms up, vcmfb down.
 Code c (t6..t0, offset binary) puts c units Iu into x1p and 127-c into x1n.
 The trim step referred to the input is 2·Iu/gm1; with gm1 ≈ 0.7 mS the
 64 uV target needs Iu ≈ 22.4 nA, 2.85 uA for all 127 units.
+
+The second cut sets Iu by a ratio, not by a mirror of the bias: a replica
+of M1 (sg13_hv_pmos at M1's 0.437 uA/sq, L = 16 um, bulk at its source,
+tail 10 uA from pbias) takes dV = 59.4 mV at 3.3 V from an rppd divider
+(a fixed fraction of vdd) across its gates, and its difference current
+dI = gm_r·dV·sqrt(1 - x²) feeds a diode of 128 unit fingers, so
+Iu = dI/128 and LSB = 2·Iu/gm1 = 0.971·c·(Ir/I1)·dV/128: device ratios
+times a fraction of vdd, with Vov1 cancelled. `cells/gen_trimdac.py` holds
+each size's reason.

@@ -50,6 +50,14 @@ Each entry: what failed, in which run; the cause; the fix.
   startup bench. The low-supply excursion itself is left as it is: it ends
   long before the ramp does, and the row clocks from the ramp's end.
 
+- crossings: main's vocm row was "not measured" at ff_wcs, sf_cold and
+  fs_cold: the CMFB held vocm at 0.24 to 0.78 mV there, and the sign-off
+  takes a figure that far under its limit for one printed without its
+  unit's prefix. Fix: main lists vocm_err_mv in as_printed (it is printed
+  in mV).
+- rules: signoff refused the rule counts as a command bench, since a
+  command must read $SIGNOFF_NETLIST (see the own rule script below).
+
 ## trimdac
 - 140 series rhigh bars with no DC current made the operating point nearly
   singular: gmin stepping at every op, 9 s an op, one ss_cold sample over
