@@ -104,10 +104,15 @@ Figures of the first stage alone (`signoff/core.toml`, extracted core):
 DC gain 49.7 dB worst (ff_hot) against the 46 dB budget line; core area
 23,454 um² (109.1 x 215.1 um); wiring 1.54 pF in all.
 
-Corner crossings (ss at 3.6 V, ff at 3.0 V hot, each process with the
-other passives, sf and fs): `make crossings` runs each block's shortest
-bench there once, outside CI; `runs/crossings.md` holds every run's lines,
-misses too.
+Corner crossings (ss at 3.6 V -40 C, ff at 3.0 V 125 C, ss with bcs and ff
+with wcs passives, sf at 3.0 V -40 C, fs at 3.0 V 125 C and 3.6 V -40 C):
+`make crossings` runs each block's shortest bench there once, outside CI,
+and `runs/crossings.md` holds every run's lines, misses too. On commit
+1d24b5c (extracted core) every row held at all seven: gain 89.3 dB worst,
+UGF 15.9 MHz, phase margin 66.4 deg, CM phase margin 67.6 deg, noise
+14.70 nV/rtHz at 100 kHz, gain error 0.051 %, vocm 5.1 mV, start-up
+36.5 us, trim step 63.97 to 64.26 uV (27 C, 3.3 V), main.trim_mv 3.69 mV
+or more.
 
 ![open-loop response](doc/img/ac.png)
 ![trim DAC](doc/img/dac.png)
