@@ -181,8 +181,8 @@ wrong), low (a document or a margin).
      - ``dac`` at the corners and crossings; the compression and gm_r/gm1
        are to be printed by the ``model`` bench
      - fixed: ``dac.lsb_uv`` 64.07 to 64.15 uV at the five corners (run
-       of 8d9b59b) and 63.97 to 64.26 uV at the seven crossings (scratch
-       runs of the dac bench; ``runs/crossings.md`` holds the record); the
+       of 8d9b59b) and 63.97 to 64.26 uV at the seven crossings (``make
+       crossings`` on 1d24b5c, ``runs/crossings.md``); the
        model's print of x and gm_r/gm1 is not built yet (pending)
    * - DR14
      - The ratio step makes the correction a fraction of vdd: a trimmed
