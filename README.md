@@ -30,10 +30,12 @@ c DAC units into x1p and 127 - c into x1n). Shared interface numbers are in
 
 ## Results
 
-Source: the run `signoff run signoff/trimamp.toml` on commit 8d9b59b
-(2026-12-25, 13 min 47 s on 8 cores), corners tt, ss_cold, ss_hot, ff_cold,
-ff_hot; the trim rows on 40 fixed-seed mismatch samples at tt. Every bench
-simulates the core from its extracted layout (`layout/core.py`, Magic,
+Source: the run `signoff run signoff/trimamp.toml` that `.ci/run` made on
+commit 12b5ba2 (a fresh clone with the shared folder beside it and an empty
+HOME, 2026-12-25; the whole CI took 14 min 22 s on 8 cores), corners tt,
+ss_cold, ss_hot, ff_cold, ff_hot; the trim rows on 40 fixed-seed mismatch
+samples at tt. A run on 8d9b59b, with the same circuits, printed the same
+table. Every bench simulates the core from its extracted layout (`layout/core.py`, Magic,
 capacitance only) and the other four blocks (bias, stage2, cmfb, trimdac)
 as transistors from their SPICE netlists; the table's words "on the
 schematic" are the command's, which says so while any block is undrawn.
@@ -42,7 +44,7 @@ goal being unbuilt (`signoff/pending` lists each with its reason); the
 stretch row of the trimmed drift is missed by 3 of the 40 samples. The core
 alone (`signoff run signoff/core.toml`: the kit's DRC, LVS, extraction, the
 first stage's gain with a CM servo, the project's own LU.b and wide-line
-counts, the planted layout fault) ended SIGNOFF PASS on the same commit.
+counts, the planted layout fault) ended SIGNOFF PASS in the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,8 +81,8 @@ counts, the planted layout fault) ended SIGNOFF PASS on the same commit.
 | startup: the bias's end value at the full supply, against which both ramps are judged | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
 | trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.5763 | uA | tt sample 13 | 8.5763 | 9.4908 | met on the schematic |
 
-Figures the same run printed beside the rows (the benches' logs; extracted
-core):
+Figures the run on 8d9b59b printed beside the rows (the benches' logs;
+extracted core):
 - amplifier alone at 100 kHz (bridge noiseless, `noise.en_100k_amp_nv`):
   10.65 nV/rtHz at ss_hot (budget 14);
 - start-up with the trim at code 127 (`startup.trim_settle_1us_us`): the
