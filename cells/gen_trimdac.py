@@ -166,6 +166,15 @@ class Deck:
         self.lines.append(s.rstrip())
 
 
+def string(d, prefix, inner, a, b, n, model, w, l, note):
+    """n resistor bars in series from a to b, inner nodes inner1..; the
+    first bar carries the note."""
+    nodes = [a] + [f"{inner}{i}" for i in range(1, n)] + [b]
+    for i in range(n):
+        d.dev(f"{prefix}{i+1}", [nodes[i], nodes[i+1], "vss"], model,
+              f"w={um(w)} l={um(l)} b=0", note if i == 0 else "")
+
+
 def main():
     d = Deck()
     rule = "* " + "=" * 76
@@ -193,21 +202,12 @@ def main():
     # ---- divider
     d.text()
     d.title("divider: na = vdd/2 + dV/2, nb = vdd/2 - dV/2 (rppd)")
-    top = ["vdd"] + [f"dt{i}" for i in range(1, NTOP)] + ["na"]
-    for i in range(NTOP):
-        d.dev(f"XRDT{i+1}", [top[i], top[i+1], "vss"], "rppd",
-              f"w={um(WTOP)} l={um(LTOP)} b=0",
-              "R_top bar; LTOP sets dV" if i == 0 else "")
-    mid = ["na"] + [f"dm{i}" for i in range(1, NMID)] + ["nb"]
-    for i in range(NMID):
-        d.dev(f"XRDM{i+1}", [mid[i], mid[i+1], "vss"], "rppd",
-              f"w={um(WMID)} l={um(LMID)} b=0",
-              "R_mid bar: sigma(rsh) 0.1 % a bar" if i == 0 else "")
-    bot = ["nb"] + [f"db{i}" for i in range(1, NTOP)] + ["vss"]
-    for i in range(NTOP):
-        d.dev(f"XRDB{i+1}", [bot[i], bot[i+1], "vss"], "rppd",
-              f"w={um(WTOP)} l={um(LTOP)} b=0",
-              "R_bot bar, as R_top" if i == 0 else "")
+    string(d, "XRDT", "dt", "vdd", "na", NTOP, "rppd", WTOP, LTOP,
+           "R_top bar; LTOP sets dV")
+    string(d, "XRDM", "dm", "na", "nb", NMID, "rppd", WMID, LMID,
+           "R_mid bar: sigma(rsh) 0.1 % a bar")
+    string(d, "XRDB", "db", "nb", "vss", NTOP, "rppd", WTOP, LTOP,
+           "R_bot bar, as R_top")
 
     # ---- replica
     d.text()
@@ -247,11 +247,8 @@ def main():
     # ---- filter
     d.text()
     d.title("gate-line filter: rhigh vr -> vg, corner near 30 kHz")
-    nodes = ["vr"] + [f"rf{i}" for i in range(1, NRF)] + ["vg"]
-    for i in range(NRF):
-        d.dev(f"XRF{i+1}", [nodes[i], nodes[i+1], "vss"], "rhigh",
-              f"w={um(WRF)} l={um(LRF)} b=0",
-              "no DC current: no drop, no 1/f noise" if i == 0 else "")
+    string(d, "XRF", "rf", "vr", "vg", NRF, "rhigh", WRF, LRF,
+           "no DC current: no drop, no 1/f noise")
 
     # ---- units
     d.text()
