@@ -23,6 +23,10 @@ Printed figures (27 C and 3.3 V unless named):
                  and 64), signed
   offset_3v0_uv, offset_3v6_uv   |offset| with the trimmed code at 3.0 and 3.6 V
   drift_uvc      (max - min)/165 C of the trimmed offset at -40, 27, 125 C
+  trimmed_uv, trimmed_m40_uv, trimmed_125_uv, trimmed_3v0_uv, trimmed_3v6_uv
+                 the trimmed offset, signed, at 27 C and 3.3 V, at -40 and
+                 125 C (3.3 V) and at 3.0 and 3.6 V (27 C): the datasheet's
+                 curves against temperature and supply (no row reads them)
   lsb_uv         the sample's own trim step: |offset(127) - offset(0)| / 127
   step_uv, range_mv   the sample's largest step and its range each
                  direction, from the offsets at code 0 and at each single-bit
@@ -204,6 +208,11 @@ def main():
     print(f"offset_3v0_uv = {abs(v30) * 1e6:.6g}")
     print(f"offset_3v6_uv = {abs(v36) * 1e6:.6g}")
     print(f"drift_uvc = {(max(over_t) - min(over_t)) / 165.0 * 1e6:.6g}")
+    print(f"trimmed_uv = {trimmed * 1e6:.6g}")
+    print(f"trimmed_m40_uv = {over_t[0] * 1e6:.6g}")
+    print(f"trimmed_125_uv = {over_t[2] * 1e6:.6g}")
+    print(f"trimmed_3v0_uv = {v30 * 1e6:.6g}")
+    print(f"trimmed_3v6_uv = {v36 * 1e6:.6g}")
     print(f"lsb_uv = {abs(v127 - v0) / 127 * 1e6:.6g}")
     print(f"step_uv = {step * 1e6:.6g}")
     print(f"range_mv = {rng * 1e3:.6g}")
