@@ -38,8 +38,6 @@ Printed figures (27 C and 3.3 V unless named):
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -47,6 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
+from model.spice import Spice, SpiceError, macro_deck  # noqa: E402
 from model.trim import sar_trim  # noqa: E402
 
 IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA
@@ -58,91 +57,6 @@ SERVO_GAIN = 1       # offset measurements: a unity-gain DC loop, the input carr
 # open the operating point of a railed output failed every stepping method in
 # one of 40 samples (tt, sample 24, code 76) and fell back to a transient one.
 SIGN_GAIN = 1e-3
-
-DECK = """trimamp trim search, one sample
-.include {header}
-.include {netlist}
-.include {root}/cells/trimamp.sp
-.include {root}/benches/lib/rig.sp
-.param code=64 ks=0
-.options reltol=1e-5 vntol=1e-9
-.options noopiter
-vdd vdd 0 {{vdd}}
-vbr vbr 0 {{vdd}}
-vdig vdig 0 {{vdd}}
-xbr vbr bp bn bridge
-xsv outp outn bp bn inp inn servo ks={{ks}}
-xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code={{code}}
-cl1 outp 0 5p
-cl2 outn 0 5p
-.end
-"""
-
-# ngspice lines that void a reading. "singular matrix" alone is a warning that
-# gmin stepping then resolves; a fall-back to a transient operating point is
-# not a solved operating point (a self-biased circuit may sit dead in it), so
-# it counts as a failure here.
-ERROR = re.compile(r"\berror\b|aborted|too small|no such|cannot|undefined|unable|"
-                   r"interrupted|transient op started", re.I)
-MARK = "@@done@@"
-
-
-class SpiceError(RuntimeError):
-    """ngspice reported an error, died, or printed something unreadable."""
-
-
-class Spice:
-    """One ngspice process in pipe mode, fed one command at a time."""
-
-    def __init__(self, deck, cwd):
-        self.p = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=cwd, text=True, bufsize=1,
-                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.log = open(Path(cwd) / "trim.log", "w")
-        self.cmd("echo started")
-
-    def cmd(self, line):
-        self.log.write(f"> {line}\n")
-        self.p.stdin.write(f"{line}\necho {MARK}\n")
-        self.p.stdin.flush()
-        out = []
-        for text in self.p.stdout:
-            self.log.write(text)
-            s = text.strip()
-            if s == MARK:
-                bad = [x for x in out if ERROR.search(x)]
-                if bad:
-                    raise SpiceError(f"'{line}': {bad[0].strip()}")
-                return out
-            if not s.startswith("ngspice") or "->" not in s:
-                out.append(s)
-        raise SpiceError(f"ngspice ended during '{line}'")
-
-    def values(self, **exprs):
-        """Evaluate named expressions at the last analysis; each must print as one number."""
-        got = {}
-        for name, expr in exprs.items():
-            self.cmd(f"let {name} = {expr}")
-            lines = self.cmd(f'echo "@@{name} $&{name}"')
-            hits = [x for x in lines if x.startswith(f"@@{name} ")]
-            if len(hits) != 1:
-                raise SpiceError(f"no value for {name}: {lines}")
-            try:
-                got[name] = float(hits[0].split()[1])
-            except (IndexError, ValueError):
-                raise SpiceError(f"unreadable value for {name}: {hits[0]}") from None
-            if got[name] != got[name]:
-                raise SpiceError(f"{name} is not a number")
-        return got
-
-    def close(self):
-        try:
-            self.p.stdin.write("quit\n")
-            self.p.stdin.flush()
-        except BrokenPipeError:
-            pass
-        self.p.wait(timeout=60)
-        self.log.close()
 
 
 class Sample:
@@ -182,7 +96,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     deck = d / "trim.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+    deck.write_text(macro_deck("trimamp trim search, one sample", header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
     spice = Spice(deck, d)
     try:

@@ -16,6 +16,8 @@ its zero-current solution), and the search stops with ``DeadBias`` rather
 than take a bit from it.
 """
 
+import numpy as np
+
 BITS = 7
 FULL_SCALE = (1 << BITS) - 1
 
@@ -42,3 +44,49 @@ def sar_trim(read, ibias_min):
         if vout > 0:
             code = trial
     return code, trail
+
+
+# ---- the model's trim: Monte Carlo of the offset, the search, the residual ---
+# Each sample draws every device's VT and beta once (offset.py, dac.py); its
+# mid-scale offset is A + Vos, its DAC follows (D1) with its own group and
+# LSB errors, and sar_trim (above) reads the sign of its offset at each
+# trial code, exactly as the trim bench reads the transistors.
+
+def draw_index(*term_lists):
+    """{key: column} over every draw of the given terms, in a fixed order."""
+    index = {}
+    for terms in term_lists:
+        for t in terms:
+            for k in t.keys:
+                index.setdefault(k, len(index))
+    return index
+
+
+def linear(term, index, z):
+    """Each sample's value of a term: z[:, its keys] @ its coefficients."""
+    return z[:, [index[k] for k in term.keys]] @ term.coef
+
+
+# 2 b_k - 1 of every code: +1 where bit k steers to x1p, -1 to x1n
+SIGNS = np.array([[2 * ((c >> k) & 1) - 1 for k in range(BITS)] for c in range(FULL_SCALE + 1)], float)
+
+
+def search(a, w, d_k, d_l, ibias=1.0):
+    """Trim one model sample (D1 of dac.py); return (code, residual offset [V])."""
+    step = (w / 2) * (1 + d_k) * (1 + d_l)
+    offsets = a - SIGNS @ step
+
+    def offset(code):
+        return float(offsets[code])
+
+    code, _ = sar_trim(lambda c: (offset(c), ibias), ibias_min=0.5 * ibias)
+    return code, offset(code)
+
+
+def trim_samples(a, w, d_k, d_l):
+    """Codes and residuals of many samples: a (n,), d_k (n, 7), d_l (n,)."""
+    codes = np.empty(len(a), int)
+    res = np.empty(len(a))
+    for s in range(len(a)):
+        codes[s], res[s] = search(a[s], w, d_k[s], d_l[s])
+    return codes, res

@@ -1,10 +1,10 @@
-"""Tests of the trim bench's ngspice driver (benches/trim.py): a deck with a
+"""Tests of the trim bench's ngspice driver (model/spice.py): a deck with a
 known answer, a changed parameter kept across reset, and ngspice output that
 is missing or garbled, which must fail."""
 
 import pytest
 
-from benches.trim import Spice, SpiceError
+from model.spice import Spice, SpiceError
 
 DECK = """divider
 .param rtop=1k

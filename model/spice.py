@@ -1,0 +1,134 @@
+# =============================================================================
+# spice.py - one ngspice process in pipe mode, fed a command at a time
+# =============================================================================
+"""Drive one ngspice process through its standard input (ngspice -p), so
+that `alterparam` and `reset` keep a mismatch sample's draws across
+operating points (the trim search and the model's block simulations).
+Every reply is read up to a marker; any line that reports an error, a
+failed operating point or a fall-back to a transient operating point voids
+the command (SpiceError), never a figure."""
+
+import re
+import subprocess
+from pathlib import Path
+
+# ---- the macro in its DC bench ----------------------------------------------
+# The bridge, the DC servo (ks = 1: a unity-gain loop, the input carries
+# minus the offset; ks = 1e-3: the output offset amplified ~1000 times),
+# the trim code, 5 pF loads. Operating points go straight to gmin stepping
+# (noopiter): plain Newton once settled on a false point of the macro.
+MACRO = """{title}
+.include {header}
+.include {netlist}
+.include {root}/cells/trimamp.sp
+.include {root}/benches/lib/rig.sp
+.param code=64 ks=0
+.options reltol=1e-5 vntol=1e-9
+.options noopiter
+vdd vdd 0 {{vdd}}
+vbr vbr 0 {{vdd}}
+vdig vdig 0 {{vdd}}
+xbr vbr bp bn bridge
+xsv outp outn bp bn inp inn servo ks={{ks}}
+xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
+xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code={{code}}
+cl1 outp 0 5p
+cl2 outn 0 5p
+.end
+"""
+
+
+def macro_deck(title, header, netlist, root):
+    """The deck text: signoff's header and cells, the top, the bench rig."""
+    return MACRO.format(title=title, header=header, netlist=netlist, root=root)
+
+
+# ngspice lines that void a reading. "singular matrix" alone is a warning that
+# gmin stepping then resolves; a fall-back to a transient operating point is
+# not a solved operating point (a self-biased circuit may sit dead in it), so
+# it counts as a failure here.
+ERROR = re.compile(r"\berror\b|aborted|too small|no such|cannot|undefined|unable|"
+                   r"interrupted|transient op started", re.I)
+MARK = "@@done@@"
+
+
+class SpiceError(RuntimeError):
+    """ngspice reported an error, died, or printed something unreadable."""
+
+
+class Spice:
+    """One ngspice process in pipe mode, fed one command at a time."""
+
+    def __init__(self, deck, cwd, log="trim.log"):
+        self.p = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=cwd, text=True, bufsize=1,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.log = open(Path(cwd) / log, "w")
+        self.cmd("echo started")
+
+    def cmd(self, line):
+        self.log.write(f"> {line}\n")
+        self.p.stdin.write(f"{line}\necho {MARK}\n")
+        self.p.stdin.flush()
+        out = []
+        for text in self.p.stdout:
+            self.log.write(text)
+            s = text.strip()
+            if s == MARK:
+                bad = [x for x in out if ERROR.search(x)]
+                if bad:
+                    raise SpiceError(f"'{line}': {bad[0].strip()}")
+                return out
+            if not s.startswith("ngspice") or "->" not in s:
+                out.append(s)
+        raise SpiceError(f"ngspice ended during '{line}'")
+
+    def values(self, **exprs):
+        """Evaluate named expressions at the last analysis; each must print as one number."""
+        got = {}
+        for name, expr in exprs.items():
+            self.cmd(f"let {name} = {expr}")
+            lines = self.cmd(f'echo "@@{name} $&{name}"')
+            hits = [x for x in lines if x.startswith(f"@@{name} ")]
+            if len(hits) != 1:
+                raise SpiceError(f"no value for {name}: {lines}")
+            try:
+                got[name] = float(hits[0].split()[1])
+            except (IndexError, ValueError):
+                raise SpiceError(f"unreadable value for {name}: {hits[0]}") from None
+            if got[name] != got[name]:
+                raise SpiceError(f"{name} is not a number")
+        return got
+
+    def many(self, exprs):
+        """Evaluate many named expressions in one exchange: {name: value}."""
+        if not exprs:
+            return {}
+        lines = []
+        for k, (name, expr) in enumerate(exprs.items()):
+            lines += [f"let q{k} = {expr}", f'echo "@@{k} $&q{k}"']
+        out = self.cmd("\n".join(lines))
+        got = {}
+        for x in out:
+            if x.startswith("@@"):
+                words = x[2:].split()
+                try:
+                    got[int(words[0])] = float(words[1])
+                except (IndexError, ValueError):
+                    raise SpiceError(f"unreadable value line: {x}") from None
+        names = list(exprs)
+        if sorted(got) != list(range(len(names))):
+            lost = [names[k] for k in range(len(names)) if k not in got]
+            raise SpiceError(f"no value for {lost[:5]}")
+        bad = [names[k] for k, v in got.items() if v != v]
+        if bad:
+            raise SpiceError(f"not a number: {bad[:5]}")
+        return {names[k]: v for k, v in got.items()}
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.p.wait(timeout=60)
+        self.log.close()
