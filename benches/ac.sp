@@ -1,34 +1,48 @@
 trimamp ac: open-loop differential response of the whole macro, DC servo
+* ============================================================================
+* ac.sp - open-loop differential response of the macro
+* ============================================================================
 * Hand-written bench. The bridge drives the inputs at vdd/2 through its
 * 2.5 kOhm Thevenin resistance; the servo holds the differential DC (closed
 * at DC, open above 1e-6 Hz); 5 pF on each output; trim code 64.
+* Prints:
+*   vod_mv       |v(outp) - v(outn)| at the operating point (DR1)
+*   ib_ua        bias current, v(nr)/Rb, Rb = 11 rppd segments at their
+*                typical 10.66 kOhm
+*   vocm_mv      |output common mode - vdd/2|
+* Writes ac_h.txt: v(outp) - v(outn) over a 1 V differential input.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
-vdd vdd 0 {vdd}
-vbr vbr 0 {vdd}
-vdig vdig 0 {vdd}
-xbr vbr bp bn bridge
-* the test signal: +-0.5 V AC on the two sides, 1 V differential
-vsp bps bp dc 0 ac 0.5
-vsn bns bn dc 0 ac 0.5 180
-xsv outp outn bps bns inp inn servo ks=1
-xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
-cl1 outp 0 5p
-cl2 outn 0 5p
+
+* ---- supplies --------------------------------------------------------------
+vdd   vdd  0    {vdd}
+vbr   vbr  0    {vdd}
+vdig  vdig 0    {vdd}
+
+* ---- bridge, test signal (+-0.5 V AC on the two sides), servo --------------
+xbr   vbr  bp   bn bridge
+vsp   bps  bp   dc 0 ac 0.5
+vsn   bns  bn   dc 0 ac 0.5 180
+xsv   outp outn bps bns inp inn servo ks=1
+
+* ---- device, trim code, loads ----------------------------------------------
+xdut  vdd  0    inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
+xcode vdig t0   t1 t2 t3 t4 t5 t6 tcode code=64
+cl1   outp 0    5p
+cl2   outn 0    5p
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
-* the operating point: differential output (DR1) and bias current (from the
-* voltage across Rb at its typical value)
+* ---- operating point: differential output (DR1), bias current --------------
 let vod_mv = abs(v(outp)-v(outn))*1e3
 let ib_ua = v(xdut.xbias.nr)/10.66e3*1e6
 let vocm_mv = abs((v(outp)+v(outn))/2-v(vdd)/2)*1e3
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"
 echo "vocm_mv = $&vocm_mv"
+* ---- open-loop response ----------------------------------------------------
 ac dec 20 0.1 1g
 let h = v(outp)-v(outn)
 wrdata ac_h.txt h

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 OUT = ROOT / "runs" / "crossings.md"
 
-# ---- what runs ---------------------------------------------------------------
+# ---- what runs --------------------------------------------------------------
 BENCHES = [("bias", "startup"), ("core, stage2", "ac"), ("cmfb", "cmloop"),
            ("trimdac", "dac"), ("whole macro", "noise"), ("whole macro", "main")]
 CROSSINGS = ["ss_hv_cold", "ff_lv_hot", "ss_bcs", "ff_wcs", "sf_cold", "fs_hot", "fs_cold"]

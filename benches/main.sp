@@ -1,32 +1,42 @@
 trimamp main: the whole macro in a closed loop of gain -10 around the bridge
-* =============================================================================
+* ============================================================================
 * main.sp - whole macro in a gain -10 loop, code 127
-* =============================================================================
+* ============================================================================
 * Hand-written bench. The bridge (own supply) drives 22.5 kOhm input
 * resistors (25 kOhm with its 2.5 kOhm Thevenin), 250 kOhm feedback from
-* each output to the opposite input: ideal gain -10. Supplies ramp from 0 to
-* vdd in 10 us; the bridge steps to +5 mV at 150 us and to -5 mV at 250 us
-* (1 us edges, a sensor signal through its own source resistance). 5 pF on
-* each output; trim code 127 (full scale), so the run shows the correction
-* acting: at zero input the output carries the correction times the noise
-* gain 11 (trim_mv, referred to the input).
+* each output to the opposite input: ideal gain -10. 5 pF on each output.
+* Stimulus:
+*   supplies     ramp from 0 to vdd in 10 us
+*   bridge       steps to +5 mV at 150 us and to -5 mV at 250 us (1 us
+*                edges, a sensor signal through its own source resistance)
+*   trim code    127 (full scale), so the run shows the correction acting:
+*                at zero input the output carries the correction times the
+*                noise gain 11 (trim_mv, referred to the input)
+* Writes main_t.txt: vin (the sensor signal), vod, vocm, ib (bias current,
+* v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm).
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
-vdd vdd 0 pwl(0 0 10u {vdd})
-vbr vbr 0 pwl(0 0 10u {vdd})
-vdig vdig 0 pwl(0 0 10u {vdd})
-xbr vbr bp bn bridge
-vsp bps bp pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
-vsn bns bn pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)
-rin1 bps inn 22.5k
-rin2 bns inp 22.5k
-rf1 outp inn 250k
-rf2 outn inp 250k
-xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=127
-cl1 outp 0 5p
-cl2 outn 0 5p
+
+* ---- supplies, bridge, sensor signal ---------------------------------------
+vdd   vdd  0   pwl(0 0 10u {vdd})
+vbr   vbr  0   pwl(0 0 10u {vdd})
+vdig  vdig 0   pwl(0 0 10u {vdd})
+xbr   vbr  bp  bn bridge
+vsp   bps  bp  pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
+vsn   bns  bn  pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)
+
+* ---- gain -10 loop ---------------------------------------------------------
+rin1  bps  inn 22.5k
+rin2  bns  inp 22.5k
+rf1   outp inn 250k
+rf2   outn inp 250k
+
+* ---- device, trim code, loads ----------------------------------------------
+xdut  vdd  0   inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
+xcode vdig t0  t1 t2 t3 t4 t5 t6 tcode code=127
+cl1   outp 0   5p
+cl2   outn 0   5p
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,23 +1,34 @@
 trimamp supply: current of the macro's vdd pin alone, idle, from a transient
+* ============================================================================
+* supply.sp - idle current of the macro's vdd pin, transient
+* ============================================================================
 * Hand-written bench. The macro in its gain -10 loop around the balanced
 * bridge (as in main), supplies ramped from 0 in 10 us; the bridge and the
 * trim code have their own sources, so the figure is the macro's pin alone.
 * Averaged from 150 us to 200 us.
+* Writes supply_t.txt: idd, vod, vocm, ib (bias current, v(nr)/Rb, Rb = 11
+* rppd segments at their typical 10.66 kOhm).
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
-vdd vdd 0 pwl(0 0 10u {vdd})
-vbr vbr 0 pwl(0 0 10u {vdd})
-vdig vdig 0 pwl(0 0 10u {vdd})
-xbr vbr bp bn bridge
-rin1 bp inn 22.5k
-rin2 bn inp 22.5k
-rf1 outp inn 250k
-rf2 outn inp 250k
-xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code=64
-cl1 outp 0 5p
-cl2 outn 0 5p
+
+* ---- supplies, bridge ------------------------------------------------------
+vdd   vdd  0   pwl(0 0 10u {vdd})
+vbr   vbr  0   pwl(0 0 10u {vdd})
+vdig  vdig 0   pwl(0 0 10u {vdd})
+xbr   vbr  bp  bn bridge
+
+* ---- gain -10 loop ---------------------------------------------------------
+rin1  bp   inn 22.5k
+rin2  bn   inp 22.5k
+rf1   outp inn 250k
+rf2   outn inp 250k
+
+* ---- device, trim code, loads ----------------------------------------------
+xdut  vdd  0   inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
+xcode vdig t0  t1 t2 t3 t4 t5 t6 tcode code=64
+cl1   outp 0   5p
+cl2   outn 0   5p
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,95 +1,117 @@
-* core: first stage of trimamp, with the output common-mode detector
+* ============================================================================
+* core.sp - first stage of trimamp, with the output CM detector
+* ============================================================================
 * IHP SG13G2, sg13_hv MOS only, 3.0-3.6 V, -40..125 C. Hand-written.
-*
-* Ports: vdd vss; inp inn the bridge inputs; x1p x1n the first-stage outputs
-* (second-stage inputs, trim DAC outputs); pbias nbias from bias (diode PMOS
-* w=16u l=2u and diode NMOS w=8u l=2u, 10 uA each); vcmfb from cmfb (gate and
-* drain of its degenerated diode NMOS); outp outn the amplifier outputs,
-* sensed here; vcms the detector's midpoint, to cmfb.
+* Ports:
+*   vdd vss      supplies
+*   inp inn      bridge inputs
+*   x1p x1n      first-stage outputs (second-stage inputs, trim DAC outputs)
+*   pbias nbias  from bias: diode PMOS w=16u l=2u, diode NMOS w=8u l=2u,
+*                10 uA each
+*   vcmfb        from cmfb: gate and drain of its degenerated diode NMOS
+*   outp outn    amplifier outputs, sensed here
+*   vcms         the detector's midpoint, to cmfb
 * Polarity: inp is M1's gate and x1p is M1's drain: inp up lowers M1's
 * current, x1p falls and outp (stage 2 inverts) rises.
-* Currents at tt: tail 140 uA, 70 uA per side; the DAC adds 1.43 uA to each
-* x1, the loads sink 71.4 uA a side: ~12 uA in M3a (nbias), ~60 uA in M3b
-* (vcmfb, set by the CM loop).
-* Figures quoted are at tt from benches/blocks/amp_ac.sp, amp_cm.sp and
-* amp_noise.sp (bias stand-in) unless said. The drawn core carries no
-* wire-load estimates, so there are none in this file.
+* Currents at tt:
+*   tail         140 uA, 70 uA per side
+*   DAC          +1.43 uA into each x1
+*   loads        71.4 uA a side: ~12 uA in M3a (nbias), ~60 uA in M3b
+*                (vcmfb, set by the CM loop)
+* Figures: tt, schematic, benches/blocks/amp_ac.sp, amp_cm.sp and
+* amp_noise.sp (bias stand-in) unless said.
+* Wire loads: none; the drawn core carries no wire-load estimates.
 
 .subckt core vdd vss inp inn x1p x1n pbias nbias vcmfb outp outn vcms
 
-* --- tail ---
-XM0 tail pbias vdd vdd sg13_hv_pmos w=224u l=2u ng=14 ; 14 x the pbias diode (16u fingers, L=2u): 140 uA, stage 1 <= 160 uA; VSD 0.84 V tt, 0.58 V at ss_cold vs Vdsat 0.19 V
+* ---- tail ------------------------------------------------------------------
+* M0           14 x the pbias diode (16u fingers, L=2u): 140 uA, stage 1
+*              <= 160 uA
+* VSD          0.84 V tt, 0.58 V at ss_cold vs Vdsat 0.19 V
+XM0    tail pbias vdd  vdd  sg13_hv_pmos w=224u l=2u ng=14 ; 140 uA: 14 x pbias diode
 
-* --- input pair: 2 x 4 common-centroid units, each its own instance ---
-* Array, 4 rows x 6 columns, A = M1 (inp, drain x1p), B = M2 (inn, drain x1n),
-* D = dummy:   D D D D D D / D A B B A D / D B A A B D / D D D D D D
-* row 1: M1U1 M2U1 M2U2 M1U2; row 2: M2U3 M1U3 M1U4 M2U4.
-* Unit w=80u l=2u at 17.5 uA (0.44 uA/sq): gm/Id 9.8 tt (7.8 ss_hot, 11.8
-* ff_cold, <= 12: strong enough inversion for gm1 to follow the bias),
-* gm1 = 0.69 mS a side. Area 640 um^2 a side (>= 150) for flicker: pair
-* flicker 1.45 nV a side at 100 kHz, sigma(VT) 0.18 mV a side. Bulk at the
-* tail (own n-well): no body effect, |VGS1| 0.79 V tt.
-XM1U1 x1p inp tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 1 (row 1, col 1)
-XM2U1 x1n inn tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 1 (row 1, col 2)
-XM2U2 x1n inn tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 2 (row 1, col 3)
-XM1U2 x1p inp tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 2 (row 1, col 4)
-XM2U3 x1n inn tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 3 (row 2, col 1)
-XM1U3 x1p inp tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 3 (row 2, col 2)
-XM1U4 x1p inp tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 4 (row 2, col 3)
-XM2U4 x1n inn tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 4 (row 2, col 4)
-* dummies, the units' size, tied off: gate at vdd (VSG -0.8 V, off), drain,
-* source and bulk at the tail (the pair's well, so no junction is forward)
-XMDU1 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 0
-XMDU2 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 1
-XMDU3 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 2
-XMDU4 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 3
-XMDU5 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 4
-XMDU6 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 5
-XMDU7 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 1, col 0
-XMDU8 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 1, col 5
-XMDU9 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 2, col 0
-XMDU10 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 2, col 5
-XMDU11 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 0
-XMDU12 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 1
-XMDU13 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 2
-XMDU14 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 3
-XMDU15 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 4
-XMDU16 tail vdd tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 5
+* ---- input pair: 2 x 4 common-centroid units, each its own instance --------
+* array        4 rows x 6 columns, A = M1 (inp, drain x1p), B = M2 (inn,
+*              drain x1n), D = dummy:
+*              D D D D D D / D A B B A D / D B A A B D / D D D D D D
+*              row 1: M1U1 M2U1 M2U2 M1U2; row 2: M2U3 M1U3 M1U4 M2U4
+* unit         w=80u l=2u at 17.5 uA (0.44 uA/sq)
+* gm/Id        9.8 tt (7.8 ss_hot, 11.8 ff_cold), <= 12: strong enough
+*              inversion for gm1 to follow the bias
+* gm1          0.69 mS a side
+* area         640 um^2 a side (>= 150) for flicker
+* flicker      1.45 nV a side at 100 kHz (pair)
+* sigma(VT)    0.18 mV a side
+* bulk         at the tail (own n-well): no body effect, |VGS1| 0.79 V tt
+XM1U1  x1p  inp   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 1 (row 1, col 1)
+XM2U1  x1n  inn   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 1 (row 1, col 2)
+XM2U2  x1n  inn   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 2 (row 1, col 3)
+XM1U2  x1p  inp   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 2 (row 1, col 4)
+XM2U3  x1n  inn   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 3 (row 2, col 1)
+XM1U3  x1p  inp   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 3 (row 2, col 2)
+XM1U4  x1p  inp   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M1 unit 4 (row 2, col 3)
+XM2U4  x1n  inn   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; M2 unit 4 (row 2, col 4)
+* dummies      the units' size, tied off: gate at vdd (VSG -0.8 V, off);
+*              drain, source and bulk at the tail (the pair's well, so no
+*              junction is forward)
+XMDU1  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 0
+XMDU2  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 1
+XMDU3  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 2
+XMDU4  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 3
+XMDU5  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 4
+XMDU6  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 0, col 5
+XMDU7  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 1, col 0
+XMDU8  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 1, col 5
+XMDU9  tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 2, col 0
+XMDU10 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 2, col 5
+XMDU11 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 0
+XMDU12 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 1
+XMDU13 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 2
+XMDU14 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 3
+XMDU15 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 4
+XMDU16 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 5
 
-* --- loads, fixed part: nbias mirror ---
-* Same gate voltage as the nbias diode (2.5 uA/sq): 12.1 uA, gm 88 uS
-* (0.13 of gm1). L=8u for area (272 um^2): flicker 0.55 nV at 100 kHz and
-* 0.13 x 0.6 mV of offset at the input. W sets the share that M3b need not
-* carry: 71.4 - 4 x 15 uA; 34u puts vocm at -0.8..+3.7 mV over the corners
-XM3A x1p nbias vss vss sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1p
-XM4A x1n nbias vss vss sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1n
+* ---- loads, fixed part: nbias mirror ---------------------------------------
+* gate         the nbias diode's voltage (2.5 uA/sq): 12.1 uA, gm 88 uS
+*              (0.13 of gm1)
+* L=8u         for area (272 um^2): flicker 0.55 nV at 100 kHz and 0.13 x
+*              0.6 mV of offset at the input
+* W            sets the share that M3b need not carry: 71.4 - 4 x 15 uA;
+*              34u puts vocm at -0.8..+3.7 mV over the corners
+XM3A   x1p  nbias vss  vss  sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1p
+XM4A   x1n  nbias vss  vss  sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1n
 
-* --- loads, CM-controlled part: vcmfb mirror, source-degenerated ---
-* 4 x cmfb's diode XMD1 (w=12u l=2u, 4.58 kOhm x 4 in its source) with 1/4
-* of its resistance: 4 x 15 uA = 60 uA at the CM balance. Rs = 4.58 kOhm
-* (gm*Rs = 2.15) cuts gm3b from 0.47 mS to 0.15 mS, so gm3/gm1 = 0.35 at tt
-* (0.30..0.40 over the corners) for noise and offset, and the load's
-* flicker by 3. The drop I*Rs = 0.28 V
-* at tt (VDS 0.55 V vs Vdsat 0.22 V) is bounded by the worst headroom,
-* ff_hot with the real bias (+50% current): VDS 0.40 V vs Vdsat 0.30 V. W=48u (1.25 uA/um,
-* 96 um^2) for flicker 1.3 nV; wider loads vcmfb and lowers the CM loop's
-* second pole.
-XM3B x1p vcmfb s3 vss sg13_hv_nmos w=48u l=2u ng=4 ; CM load, x1p (12u fingers as XMD1)
-XM4B x1n vcmfb s4 vss sg13_hv_nmos w=48u l=2u ng=4 ; CM load, x1n
-XRS3 s3 vss vss rppd w=2u l=35u b=0 ; degeneration 4.58 kOhm; w=2u (70 um^2): sigma(R) 0.19%, 0.1 mV at the input
-XRS4 s4 vss vss rppd w=2u l=35u b=0 ; degeneration, x1n side
+* ---- loads, CM-controlled part: vcmfb mirror, source-degenerated -----------
+* ratio        4 x cmfb's diode XMD1 (w=12u l=2u, 4.58 kOhm x 4 in its
+*              source) with 1/4 of its resistance: 4 x 15 uA = 60 uA at
+*              the CM balance
+* Rs           4.58 kOhm (gm*Rs = 2.15): gm3b 0.47 -> 0.15 mS, so gm3/gm1
+*              = 0.35 at tt (0.30..0.40 over the corners) for noise and
+*              offset, and the load's flicker cut by 3
+* headroom     I*Rs = 0.28 V at tt (VDS 0.55 V vs Vdsat 0.22 V), bounded
+*              by the worst headroom, ff_hot with the real bias (+50%
+*              current): VDS 0.40 V vs Vdsat 0.30 V
+* W=48u        1.25 uA/um, 96 um^2, for flicker 1.3 nV; wider loads vcmfb
+*              and lowers the CM loop's second pole
+* Rs area      w=2u (70 um^2): sigma(R) 0.19%, 0.1 mV at the input
+XM3B   x1p  vcmfb s3   vss  sg13_hv_nmos w=48u l=2u  ng=4 ; CM load, x1p (12u fingers as XMD1)
+XM4B   x1n  vcmfb s4   vss  sg13_hv_nmos w=48u l=2u  ng=4 ; CM load, x1n
+XRS3   s3   vss   vss       rppd         w=2u  l=35u b=0  ; Rs 4.58 kOhm, x1p side
+XRS4   s4   vss   vss       rppd         w=2u  l=35u b=0  ; Rs, x1n side
 
-* --- output CM detector: Rcm (rhigh) || Ccm per side to vcms ---
-* Unit rhigh w=1u l=200u (285 kOhm tt), two in series a side: Rcm = 570 kOhm,
-* which loads the differential output less than ro6 || ro8 (~150 kOhm);
-* cmfb's vref divider is two of the same unit. Ccm = 0.5 pF (cmim, top plate
-* at vcms) keeps the detector flat past the CM UGF (vcms node 0.15 pF:
-* -1 dB, -3 deg at 1 MHz) and adds only 0.5 pF to the 5 pF load.
-XRCMP1 outp rcp vss rhigh w=1u l=200u b=0 ; Rcm outp, unit 1
-XRCMP2 rcp vcms vss rhigh w=1u l=200u b=0 ; Rcm outp, unit 2
-XRCMN1 outn rcn vss rhigh w=1u l=200u b=0 ; Rcm outn, unit 1
-XRCMN2 rcn vcms vss rhigh w=1u l=200u b=0 ; Rcm outn, unit 2
-XCCMP vcms outp cap_cmim w=18.3u l=18.3u ; Ccm outp, 0.50 pF
-XCCMN vcms outn cap_cmim w=18.3u l=18.3u ; Ccm outn, 0.50 pF
+* ---- output CM detector: Rcm (rhigh) || Ccm per side to vcms ---------------
+* Rcm          unit rhigh w=1u l=200u (285 kOhm tt), two in series a side:
+*              570 kOhm, which loads the differential output less than
+*              ro6 || ro8 (~150 kOhm); cmfb's vref divider is two of the
+*              same unit
+* Ccm          0.5 pF (cmim, top plate at vcms): detector flat past the CM
+*              UGF (vcms node 0.15 pF: -1 dB, -3 deg at 1 MHz); adds only
+*              0.5 pF to the 5 pF load
+XRCMP1 outp rcp   vss  rhigh    w=1u    l=200u  b=0 ; Rcm outp, unit 1
+XRCMP2 rcp  vcms  vss  rhigh    w=1u    l=200u  b=0 ; Rcm outp, unit 2
+XRCMN1 outn rcn   vss  rhigh    w=1u    l=200u  b=0 ; Rcm outn, unit 1
+XRCMN2 rcn  vcms  vss  rhigh    w=1u    l=200u  b=0 ; Rcm outn, unit 2
+XCCMP  vcms outp       cap_cmim w=18.3u l=18.3u     ; Ccm outp, 0.50 pF
+XCCMN  vcms outn       cap_cmim w=18.3u l=18.3u     ; Ccm outn, 0.50 pF
 
 .ends core

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-# ============================================================================
+# =============================================================================
 # gen_trimdac.py - types out the trim DAC netlist cells/trimdac.sp
-# ============================================================================
+# =============================================================================
 """Type out cells/trimdac.sp, the 7-bit offset-binary current trim DAC.
 
 Run from the project root:  python3 cells/gen_trimdac.py
@@ -60,7 +60,7 @@ Mismatch budget (kit: A_VT 4.5 mV*um PMOS, 7 mV*um NMOS; rppd 1.5 %*um):
 
 import pathlib
 
-# ---- step ------------------------------------------------------------------
+# ---- step -------------------------------------------------------------------
 # LSB = r * c * (Ir/I1) * dV / NREF; Ir/I1 = 10 uA / 70 uA (tail 1/7 of M1's
 # side current, both from the pbias unit); r = 0.9711 for L=16u against 2u
 # (gm/Id sweep at M1's 0.437 uA/sq, VSD 1.2 and 1.6 V: 0.9709..0.9721 over
@@ -70,7 +70,7 @@ import pathlib
 NREF     = 128          # reference diode fingers: Iu = dI / NREF
 IU_NA    = 22.0         # unit current: 2*Iu/gm1 = 64 uV at 0.686 mS
 
-# ---- divider (rppd) --------------------------------------------------------
+# ---- divider (rppd) ---------------------------------------------------------
 # 2 uA at 3.3 V: R_tot ~ 1.65 MOhm. dV/vdd = R_mid/R_tot, so the ratio holds
 # over rsh corners and temperature (one material, tc1 170 ppm/K for all).
 # R_mid: 2 bars w=2u (area 2 x 230 um^2): sigma(rsh) 1.5 %*um/sqrt(WL) per
@@ -81,7 +81,7 @@ IU_NA    = 22.0         # unit current: 2*Iu/gm1 = 64 uV at 0.686 mS
 WMID, LMID, NMID = 2.0, 115.0, 2
 WTOP, LTOP, NTOP = 0.5, 199.7, 8
 
-# ---- replica pair ----------------------------------------------------------
+# ---- replica pair -----------------------------------------------------------
 # M1: 320u/2u a side at 70 uA = 0.437 uA/sq. Replica: 5 uA a side at the same
 # density -> W/L = 11.5 a side: 2 cross-quad units w=92u l=16u ng=4 each.
 # Area 2944 um^2 a side: sigma(VT) = 4.5/sqrt(2944) = 0.083 mV a side,
@@ -90,7 +90,7 @@ WTOP, LTOP, NTOP = 0.5, 199.7, 8
 # which also filters the divider's noise.
 WR, LR, NGR = 92.0, 16.0, 4
 
-# ---- replica tail ----------------------------------------------------------
+# ---- replica tail -----------------------------------------------------------
 # 3 x 3 series-parallel stack of the pbias unit 16u/2u: W/L as one unit, so
 # Ir = 10 uA; area 9 x 32 um^2. Tail over M0/14, both at M1's VSD (sweep,
 # tt ss ff sf fs, -40..125 C): 1.0056..1.0075, where one L=4u device reads
@@ -98,7 +98,7 @@ WR, LR, NGR = 92.0, 16.0, 4
 # (gm ~ I^0.6 at M1's inversion level).
 TAIL_N   = 3
 
-# ---- NMOS mirror forming dI = I_b - I_a ------------------------------------
+# ---- NMOS mirror forming dI = I_b - I_a -------------------------------------
 # I_a 3.63 uA, I_b 6.43 uA, dI 2.81 uA (dac_lsb tt). L=80u at 15 uA/sq:
 # gm/Id ~ 3.7, VGS ~ 1.14 V (replica VSD ~ 1.3 V, M1's ~ 1.6 V: r moves
 # 0.02 %). Its error is amplified by I_a/dI ~ 1.3: NA/NB 2 units w=9.6u
@@ -107,7 +107,7 @@ TAIL_N   = 3
 WNA, LNA = 9.6, 80.0
 WND, LND = 7.5, 80.0
 
-# ---- unit sources and reference diode --------------------------------------
+# ---- unit sources and reference diode ---------------------------------------
 # w=0.4u l=45u, each its own instance: 22 nA = 2.5 uA/sq, gm/Id ~ 4.8 (noise),
 # sigma(I)/I ~ 0.8 % a unit (10-sample carry, dac_codes tt, first cut),
 # ro*Id ~ 1e4 V. The reference diode is one device of NREF fingers of the
@@ -117,7 +117,7 @@ WND, LND = 7.5, 80.0
 # dac bench's time an operating point).
 WU, LU = 0.4, 45.0
 
-# ---- gate-line filter ------------------------------------------------------
+# ---- gate-line filter -------------------------------------------------------
 # vr (1/gm of the diode ~ 74 kOhm) -> Rf -> vg (127 unit gates ~ 8 pF).
 # rhigh w=0.5u, no DC current: no drop, no 1/f noise. Corner (dac_noise
 # fc_hz) and settling after a 1 us ramp (dac_settle, block):
@@ -127,14 +127,14 @@ WU, LU = 0.4, 45.0
 # 60u: the noise line (3 nV) and the settling target (50 us) both with margin.
 WRF, LRF, NRF = 0.5, 60.0, 2
 
-# ---- steering switches and bit inverters -----------------------------------
+# ---- steering switches and bit inverters ------------------------------------
 # switch PMOS w=1u l=0.5u, bulk at vdd: on, it is a cascode of the group;
 # off, VSG <= -1.5 V. Inverter PMOS 1u/0.4u, NMOS 0.5u/0.45u: mid-rail trip.
 WSW, LSW = 1.0, 0.5
 WIP, LIP = 1.0, 0.4
 WIN, LIN = 0.5, 0.45
 
-# ---- wire-load estimates (fF, 0.2 fF/um of Metal2) -------------------------
+# ---- wire-load estimates (fF, 0.2 fF/um of Metal2) --------------------------
 C_X1     = 30.0         # x1p, x1n: ~150 um to the core
 C_VG     = 40.0         # gate line across the 127 unit columns (~200 um)
 C_VR     = 30.0         # diode strap (~150 um)

@@ -19,7 +19,10 @@ row it serves is met. Severity: high (a locked row can pass on a broken
 circuit, or fails), medium (a target or a figure of the datasheet is
 wrong), low (a document or a margin).
 
----- First round (the plan) -------------------------------------------------
+1 First round (the plan)
+------------------------
+
+The findings DR1 to DR10, held on the plan before any circuit:
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +125,10 @@ wrong), low (a document or a margin).
      - ``cmloop`` (double injection at vcmfb) at every corner
      - fixed; ``cmfb_pm`` met at every corner
 
----- Second round (the ratio step, the trim's start-up) ---------------------
+2 Second round (the ratio step, the trim's start-up)
+----------------------------------------------------
+
+The findings DR11 to DR14, held on the revised plan after the first cut:
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +203,10 @@ wrong), low (a document or a margin).
        and 100.4 to 100.7 dB at code 64 over the corners, 10 kHz 58.4 to
        59.0 and 100.5 to 101.1 dB (run of 8d9b59b, extracted core)
 
----- Second review of the plan -----------------------------------------------
+3 Second review of the plan
+---------------------------
+
+The case R2.1 of the second review of the plan:
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
-# ============================================================================
+# =============================================================================
 # core.py - layout of the core from the kit's PCells
-# ============================================================================
+# =============================================================================
 """Builds cell `core` (cells/core.sp) and writes build/gds/core.gds.
 
 Run by $PYTHON_EXE (klayout.db and the kit's sg13g2_pycell_lib). Units are
@@ -26,7 +26,7 @@ import sg13g2_pycell_lib         # noqa: E402,F401  registers library SG13_dev
 
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "core.gds")
 
-# ---- layers ----------------------------------------------------------------
+# ---- layers -----------------------------------------------------------------
 LAYER = {"activ": 1, "gatpoly": 5, "cont": 6, "nwell": 31, "tgo": 44,
          "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126,
          "via1": 19, "via2": 29, "via3": 49, "via4": 66, "topvia1": 125}
@@ -46,7 +46,7 @@ def nm(v):
     return int(round(v * 1000))
 
 
-# ---- helpers ---------------------------------------------------------------
+# ---- helpers ----------------------------------------------------------------
 def rect(layer, x0, y0, x1, y1):
     """A box on a drawing layer: wires are boxes."""
     top.shapes(ly.layer(LAYER[layer], 0)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
@@ -122,7 +122,7 @@ def bus(bands, y, x0, x1, net, trunk=None, tw=1.0):
             via("m2", "m3", trunk, y + b0, trunk + tw, y + b1)
 
 
-# ---- floorplan -------------------------------------------------------------
+# ---- floorplan --------------------------------------------------------------
 AXIS = 32.41                     # vertical axis of the pair array and the loads
 PX, PY = 11.0, 24.0              # pitch of the pair units
 PATTERN = ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]   # top row first, as the netlist
@@ -133,7 +133,7 @@ UNIT = {"A": ("x1p", "inp"), "B": ("x1n", "inn"), "D": ("tail", "vdd")}   # drai
 XL, XR = -8.5, 73.3              # ends of the array's buses (over the trunks)
 TRUNK = {"tail": -8.0, "inp": -6.0, "x1p": -4.0, "x1n": 67.8, "inn": 69.8, "vdd": 71.8}
 
-# ---- input pair: 4 x 6 units w=80u l=2u ng=4, ABBA over BAAB, dummy ring ---
+# ---- input pair: 4 x 6 units w=80u l=2u ng=4, ABBA over BAAB, dummy ring ----
 for r, row in enumerate(PATTERN):
     y = (3 - r) * PY
     for c, kind in enumerate(row):
@@ -149,7 +149,7 @@ for r in range(5):                                         # n-taps at tail, und
 rect("nwell", -1.3, -3.2, 66.1, 95.4)                     # the pair's own well, at tail
 rect("tgo", -1.3, -3.2, 66.1, 95.4)
 
-# ---- tail M0 on the axis, in its own well at vdd ---------------------------
+# ---- tail M0 on the axis, in its own well at vdd ----------------------------
 M0_BANDS = {"tail": [(1.0, 4.0)], "pbias": [(6.0, 9.0)], "vdd": [(11.0, 14.0)]}
 X0, Y0, W0 = AXIS - (14 * 2.38 + 0.3) / 2, 101.0, 14 * 2.38 + 0.3
 mos("pmosHV", X0, Y0, 224, 2, 14, "tail", "vdd", "pbias", M0_BANDS)
@@ -163,7 +163,7 @@ for yt in (Y0 - 2.4, Y0 + 17.4):                           # n-taps at vdd
 rect("nwell", X0 - 1.2, Y0 - 3.2, X0 + W0 + 1.2, Y0 + 19.2)
 rect("tgo", X0 - 1.2, Y0 - 3.2, X0 + W0 + 1.2, Y0 + 19.2)
 
-# ---- trunks (Metal2) at the array's sides ----------------------------------
+# ---- trunks (Metal2) at the array's sides -----------------------------------
 YL = -26.0                       # the loads' row
 rect("m2", TRUNK["tail"], -2.4, TRUNK["tail"] + 1.0, Y0 + 4.0)
 rect("m2", TRUNK["vdd"], BAND[0][0], TRUNK["vdd"] + 1.0, Y0 + 18.4)
@@ -172,7 +172,7 @@ rect("m2", TRUNK["inn"], PY + BAND[4][0], TRUNK["inn"] + 1.0, 2 * PY + BAND[4][1
 for net in ("x1p", "x1n"):
     rect("m2", TRUNK[net], YL + 2.9, TRUNK[net] + 1.0, 2 * PY + BAND[5][1])
 
-# ---- loads, mirrored about the axis; substrate ties over and under them ----
+# ---- loads, mirrored about the axis; substrate ties over and under them -----
 LOAD_BANDS = {"vss": [(0.5, 2.1)], "x1p": [(2.9, 4.5)], "x1n": [(2.9, 4.5)],
               "s3": [(5.3, 6.9)], "s4": [(5.3, 6.9)], "nbias": [(7.7, 9.3)],
               "vcmfb": [(10.1, 11.7)]}
@@ -206,7 +206,7 @@ for xs in (-10.0, 74.0):                                   # join them and the v
     via("m1", "m2", xs, -6.0, xs + 1.0, -5.0)
     via("m2", "m3", xs, YL + 0.5, xs + 1.0, YL + 2.1)
 
-# ---- Rcm: four rhigh w=1u l=200u on the right, P2 N2 N1 P1 from the array --
+# ---- Rcm: four rhigh w=1u l=200u on the right, P2 N2 N1 P1 from the array ---
 XRC = [80.0, 83.0, 86.0, 89.0]                             # P2, N2, N1, P1
 YR0, YR1 = -33.0, 167.0
 for xk in XRC:
@@ -225,7 +225,7 @@ rect("m1", XRC[3] + 0.1, YR1 + 0.2, XRC[3] + 0.9, YR1 + 5.5)   # outp: P1, top
 via("m1", "m2", XRC[3] - 0.1, YR1 + 4.5, XRC[3] + 1.1, YR1 + 5.5)
 rect("m2", 62.0, YR1 + 4.5, XRC[3] + 1.1, YR1 + 5.5)
 
-# ---- Ccm: two cmim 18.3u x 18.3u above M0, top plates at vcms --------------
+# ---- Ccm: two cmim 18.3u x 18.3u above M0, top plates at vcms ---------------
 pcell("cmim", 37.0, 140.0, w="18.3u", l="18.3u")           # XCCMN (outn)
 pcell("cmim", 59.0, 140.0, w="18.3u", l="18.3u")           # XCCMP (outp)
 rect("tm1", 54.5, 148.0, 59.8, 150.0)                      # joins the top plates
@@ -235,7 +235,7 @@ via("m3", "m5", 46.0, YR1 + 2.8, 48.0, YR1 + 3.8)
 rect("m5", 62.0, 158.5, 64.0, YR1 + 5.5)                   # outp tab
 via("m2", "m5", 62.0, YR1 + 4.5, 64.0, YR1 + 5.5)
 
-# ---- substrate-tie ring, vss -----------------------------------------------
+# ---- substrate-tie ring, vss ------------------------------------------------
 RX0, RX1, RY0, RY1 = -15.0, 94.0, -39.0, 175.0
 pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
 pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
@@ -246,7 +246,7 @@ for xs in (RX0, RX1 - 1.0):                                # corners, in Metal1
     rect("m1", xs + 0.1, RY1 - 1.5, xs + 0.9, RY1 + 0.5)
 rect("m1", RX0 + 0.5, -29.0 + 0.1, -10.0, -29.0 + 0.9)    # ring to the loads' tie strip
 
-# ---- port labels -----------------------------------------------------------
+# ---- port labels ------------------------------------------------------------
 label("m2", "vdd", TRUNK["vdd"] + 0.5, 60.0)
 label("m1", "vss", RX0 + 0.5, 0.0)
 label("m2", "inp", TRUNK["inp"] + 0.5, 44.0)

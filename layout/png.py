@@ -1,6 +1,6 @@
-# ============================================================================
+# =============================================================================
 # png.py - picture of the drawn core for the documents
-# ============================================================================
+# =============================================================================
 """Draws build/gds/core.gds into doc/img/core.png with the kit's layer colours.
 
 Run by `make layout-png` (after `make layout`). Only diffusion, poly, the
@@ -18,7 +18,7 @@ PNG = os.path.join(ROOT, "doc", "img", "core.png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                    "tech", "sg13g2.lyp")
 
-# ---- layers shown ----------------------------------------------------------
+# ---- layers shown -----------------------------------------------------------
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0),
          (31, 0), (128, 0)}
 HEIGHT = 1100                    # pixels; the width follows the cell's aspect

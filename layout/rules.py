@@ -1,6 +1,6 @@
-# ============================================================================
+# =============================================================================
 # rules.py - LU.b and wide-line spacing, measured on a GDS
-# ============================================================================
+# =============================================================================
 """The project's own measurement of two of the kit's rules on any GDS.
 
     python3 layout/rules.py GDS [--cell TOP] [--netlist SPICE]
@@ -71,7 +71,7 @@ from pathlib import Path
 import klayout.db as db
 
 
-# ---- layers ----------------------------------------------------------------
+# ---- layers -----------------------------------------------------------------
 # (layer, datatype): "SG13G2 Layout Rules", Rev. 0.4, section 2 "Layer Table"
 ACTIV       = (1, 0)
 NSD         = (7, 0)
@@ -91,7 +91,7 @@ METAL = {
 FEOL = (ACTIV, NSD, NSD_BLOCK, PSD, NWELL, PWELL, PWELL_BLOCK)
 
 
-# ---- rules -----------------------------------------------------------------
+# ---- rules ------------------------------------------------------------------
 LU_B_UM      = 20.0     # LU.b: max. space from N+Activ in PWell to a tie
 CIRCLE_SIDES = 256      # sides of the polygon standing in for the circle
 
@@ -119,7 +119,7 @@ class RulesError(Exception):
     """The GDS cannot be measured: no counts may be printed."""
 
 
-# ---- reading ---------------------------------------------------------------
+# ---- reading ----------------------------------------------------------------
 def load(path, cell_name=None):
     """Layout and the cell to measure: --cell, or the only top cell."""
     if not os.path.isfile(path):
@@ -159,7 +159,7 @@ def dbu_count(um, dbu, what):
     return int(round(n))
 
 
-# ---- LU.b ------------------------------------------------------------------
+# ---- LU.b -------------------------------------------------------------------
 def circle(radius):
     """A polygon of CIRCLE_SIDES sides drawn outside the circle of the radius
     (its sides touch the circle; the two axes cross side middles)."""
@@ -202,7 +202,7 @@ def lub(layout, cell):
     return far.count(), nplus_pw.count(), ties.count()
 
 
-# ---- wide-line spacing -----------------------------------------------------
+# ---- wide-line spacing ------------------------------------------------------
 def run_along(piece, edge):
     """Length of the projection of segment `piece` onto segment `edge`."""
     dx, dy = edge.dx(), edge.dy()
@@ -241,7 +241,7 @@ def wide_space(metal, dbu, wider_um, run_um, space_um, name):
     return count
 
 
-# ---- measurement -----------------------------------------------------------
+# ---- measurement ------------------------------------------------------------
 def measure(path, cell_name=None):
     """Every count, in printing order, as a dict name -> int."""
     layout, cell = load(path, cell_name)

@@ -1,3 +1,6 @@
+# =============================================================================
+# __init__.py - measurements on ngspice's output, and their error
+# =============================================================================
 """Measurements that the benches of trimamp make on ngspice's output.
 
 Each function takes plain arrays (or a file that ngspice's ``wrdata`` wrote)
@@ -7,5 +10,6 @@ failed measurement into a number.
 """
 
 
+# ---- error ------------------------------------------------------------------
 class MeasureError(RuntimeError):
     """A measurement could not be made from what the simulator wrote."""

@@ -1,3 +1,6 @@
+# =============================================================================
+# loop.py - DC gain, unity crossing, phase margin, return ratio
+# =============================================================================
 """Loop figures from a frequency response: DC gain, unity-gain frequency and
 phase margin, and the return ratio of a loop broken by double injection."""
 
@@ -6,6 +9,7 @@ import numpy as np
 from . import MeasureError
 
 
+# ---- input check ------------------------------------------------------------
 def _check(f, h):
     f = np.asarray(f, dtype=float)
     h = np.asarray(h, dtype=complex)
@@ -18,6 +22,7 @@ def _check(f, h):
     return f, h
 
 
+# ---- open-loop figures ------------------------------------------------------
 def gain_db(f, h):
     """Gain at the lowest frequency of the sweep, in dB."""
     f, h = _check(f, h)
@@ -57,6 +62,7 @@ def phase_margin(f, h):
     return 180.0 + (ph - ph0)
 
 
+# ---- double injection -------------------------------------------------------
 def return_ratio(vx, vy, ix, iy):
     """Middlebrook's double injection.
 

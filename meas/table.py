@@ -1,3 +1,6 @@
+# =============================================================================
+# table.py - read ngspice's wrdata tables
+# =============================================================================
 """Read the tables that ngspice's ``wrdata`` writes (with ``wr_singlescale``
 and ``wr_vecnames`` set): one header line of names, then rows of numbers.
 A complex vector takes two columns under the same name (real, imaginary)."""
@@ -10,6 +13,7 @@ import numpy as np
 from . import MeasureError
 
 
+# ---- reading ----------------------------------------------------------------
 def read(path, complex_names=()):
     """Return {name: array} from a wrdata file.
 

@@ -1,6 +1,6 @@
-# ============================================================================
+# =============================================================================
 # test_rules.py - LU.b and wide-line counts on small layouts
-# ============================================================================
+# =============================================================================
 """Tests of layout/rules.py on layouts drawn here with klayout.db and
 written into pytest's tmp_path: each rule at, just inside and just outside
 its limits of space, width and run, on each metal; LU.b by distance, by well
@@ -22,7 +22,7 @@ rules = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(rules)
 
 
-# ---- layers ----------------------------------------------------------------
+# ---- layers -----------------------------------------------------------------
 ACTIV       = (1, 0)
 GATPOLY     = (5, 0)
 NSD         = (7, 0)
@@ -36,7 +36,7 @@ TM1, TM2    = (126, 0), (134, 0)
 METALS_N    = [("m2", M2), ("m3", M3), ("m4", M4), ("m5", M5)]
 
 
-# ---- drawing ---------------------------------------------------------------
+# ---- drawing ----------------------------------------------------------------
 def write(tmp_path, boxes, name="case.gds", children=()):
     """A GDS with one top cell TOP holding `boxes` [(layer, x1, y1, x2, y2)]
     in um, and for each (cell name, boxes, dx, dy) in `children` a cell
@@ -75,7 +75,7 @@ def wide_pair(layer, width, space, run, other=0.2, x0=0.0):
             (layer, x0, width + space, x0 + run, width + space + other)]
 
 
-# ---- Metal1: M1.e (0.22 um beside a line wider than 0.30 um, run > 1 um) ---
+# ---- Metal1: M1.e (0.22 um beside a line wider than 0.30 um, run > 1 um) ----
 def test_m1_wide_at_space_passes(tmp_path):
     assert only(counts(tmp_path, wide_pair(M1, 0.31, 0.22, 2.0)))
 
@@ -144,7 +144,7 @@ def test_m1_run_is_counted_beside_the_wide_part_only(tmp_path):
     assert only(counts(tmp_path, line(1.5)), m1_wide_space=1)
 
 
-# ---- Metal1: M1.f (0.6 um beside a line wider than 10 um, run > 10 um) -----
+# ---- Metal1: M1.f (0.6 um beside a line wider than 10 um, run > 10 um) ------
 def test_m1_wide10_inside_space_fails(tmp_path):
     assert only(counts(tmp_path, wide_pair(M1, 10.01, 0.59, 10.5)),
                 m1_wide10_space=1)
@@ -178,7 +178,7 @@ def test_m1_wide10_gives_both_rules_below_022(tmp_path):
                 m1_wide_space=1, m1_wide10_space=1)
 
 
-# ---- Metal2..5: Mn.e (0.24 um, wider than 0.39 um), Mn.f -------------------
+# ---- Metal2..5: Mn.e (0.24 um, wider than 0.39 um), Mn.f --------------------
 @pytest.mark.parametrize("key,layer", METALS_N)
 def test_mn_wide_at_space_passes(tmp_path, key, layer):
     assert only(counts(tmp_path, wide_pair(layer, 0.40, 0.24, 2.0)))
@@ -216,7 +216,7 @@ def test_mn_wide10(tmp_path, key, layer):
     assert only(counts(tmp_path, wide_pair(layer, 10.0, 0.59, 10.5)))
 
 
-# ---- TopMetal2: TM2.bR (5 um, wider than 5 um, run > 50 um) ----------------
+# ---- TopMetal2: TM2.bR (5 um, wider than 5 um, run > 50 um) -----------------
 def test_tm2_inside_space_fails(tmp_path):
     assert only(counts(tmp_path, wide_pair(TM2, 5.01, 4.9, 51, other=2.0)),
                 tm2_wide_space=1)
@@ -233,7 +233,7 @@ def test_tm2_rule_is_not_read_on_topmetal1(tmp_path):
     assert only(counts(tmp_path, boxes))
 
 
-# ---- LU.b (every part of N+ Activ in PWell within 20 um of a tie) ----------
+# ---- LU.b (every part of N+ Activ in PWell within 20 um of a tie) -----------
 TIE = [(ACTIV, 0, 0, 2, 2), (PSD, -0.2, -0.2, 2.2, 2.2)]
 
 
@@ -324,7 +324,7 @@ def test_lub_reads_the_hierarchy(tmp_path):
         assert lub(result) == want
 
 
-# ---- inputs that must fail -------------------------------------------------
+# ---- inputs that must fail --------------------------------------------------
 def test_missing_file_fails(tmp_path):
     with pytest.raises(rules.RulesError):
         rules.measure(str(tmp_path / "absent.gds"))
@@ -376,7 +376,7 @@ def test_empty_layout_fails(tmp_path):
         rules.measure(str(path))
 
 
-# ---- the command -----------------------------------------------------------
+# ---- the command ------------------------------------------------------------
 def run(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
                           capture_output=True, text=True, timeout=120)

@@ -1,5 +1,9 @@
 amp_ac: open-loop differential AC of trimamp's amplifier (core, stage2, cmfb)
-* Design-time bench of cells/core.sp, stage2.sp and cmfb.sp. Prints, at the corner:
+* ============================================================================
+* amp_ac.sp - open-loop AC of core, stage2 and cmfb
+* ============================================================================
+* Design-time bench of cells/core.sp, stage2.sp and cmfb.sp. Prints, at the
+* corner:
 *   vod_mv        |v(outp) - v(outn)| at the operating point (servo; < 20 mV)
 *   vocm_mv       output common mode minus vdd/2
 *   idd_ua        current of the three blocks' vdd pins (stand-ins excluded),
@@ -18,51 +22,56 @@ amp_ac: open-loop differential AC of trimamp's amplifier (core, stage2, cmfb)
 .include cells/stage2.sp
 .include cells/cmfb.sp
 
-Vdd vdd 0 {vdd}
+* ---- supplies: one ammeter a block, stand-ins apart ------------------------
+Vdd   vdd      0        {vdd}
 * zero-volt ammeters: one supply branch per block
-Vpc vdd vdd_core 0
-Vps vdd vdd_st2 0
-Vpf vdd vdd_cmfb 0
+Vpc   vdd      vdd_core 0
+Vps   vdd      vdd_st2  0
+Vpf   vdd      vdd_cmfb 0
 * supply of the stand-ins, not counted in idd_ua
-Vddb vddb 0 {vdd}
+Vddb  vddb     0        {vdd}
 
+* ---- stand-ins: bias and trim DAC ------------------------------------------
 * stand-in for cells/bias.sp: ideal 10 uA into the diode-connected units
-Inb vddb nbias 10u
-XBN nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
-XBP pbias pbias vddb vddb sg13_hv_pmos w=16u l=2u
-Ipb pbias 0 10u
+Inb   vddb     nbias    10u
+XBN   nbias    nbias    0 0 sg13_hv_nmos w=8u l=2u
+XBP   pbias    pbias    vddb vddb sg13_hv_pmos w=16u l=2u
+Ipb   pbias    0        10u
 * stand-in for the trim DAC: 1.425 uA into each x1
-Idp vddb x1p 1.425u
-Idn vddb x1n 1.425u
+Idp   vddb     x1p      1.425u
+Idn   vddb     x1n      1.425u
 * output test currents, 0 except for the gm6 step
-Itp vddb outp 0
-Itn vddb outn 0
+Itp   vddb     outp     0
+Itn   vddb     outn     0
 
+* ---- bridge, servo, stimulus -----------------------------------------------
 * bridge Thevenin equivalent: 2.5 kOhm from vdd/2 to each input
-Vbcm bcm 0 {vdd/2}
-Rbp bcm bp 2.5k
-Rbn bcm bn 2.5k
+Vbcm  bcm      0        {vdd/2}
+Rbp   bcm      bp       2.5k
+Rbn   bcm      bn       2.5k
 * servo: v(outp) - v(outn) low-passed by 1 GOhm / 1 F, fed back with gain
 * -1000 in series with the inputs (closed at DC, open above ~10 mHz)
-Eod od 0 outp outn 1
-Rlp od vlp 1G
-Csrv vlp 0 1
-Esp sp bp vlp 0 -500
-Esn sn bn vlp 0 500
+Eod   od       0        outp outn 1
+Rlp   od       vlp      1G
+Csrv  vlp      0        1
+Esp   sp       bp       vlp 0 -500
+Esn   sn       bn       vlp 0 500
 * differential AC stimulus, 1 V in all
-Vap inp sp dc 0 ac 0.5
-Van inn sn dc 0 ac 0.5 180
+Vap   inp      sp       dc 0 ac 0.5
+Van   inn      sn       dc 0 ac 0.5 180
 
-Xcore vdd_core 0 inp inn x1p x1n pbias nbias vcmfb outp outn vcms core
-Xst2 vdd_st2 0 x1p x1n outp outn pbias stage2
-Xcmfb vdd_cmfb 0 vcms vcmfb pbias nbias cmfb
-CLp outp 0 5p
-CLn outn 0 5p
+* ---- the three blocks, loads -----------------------------------------------
+Xcore vdd_core 0        inp inn x1p x1n pbias nbias vcmfb outp outn vcms core
+Xst2  vdd_st2  0        x1p x1n outp outn pbias stage2
+Xcmfb vdd_cmfb 0        vcms vcmfb pbias nbias cmfb
+CLp   outp     0        5p
+CLn   outn     0        5p
 
+* ---- Rz replica ------------------------------------------------------------
 * replica of Rz (two rppd unit segments), 1 V across
-Vrz rzt 0 1
-XRZ1 rzt rzm 0 rppd w=1u l=3.5u b=0
-XRZ2 rzm 0 0 rppd w=1u l=3.5u b=0
+Vrz   rzt      0        1
+XRZ1  rzt      rzm      0 rppd w=1u l=3.5u b=0
+XRZ2  rzm      0        0 rppd w=1u l=3.5u b=0
 
 .control
 op

@@ -1,58 +1,68 @@
 amp_cm: CM loop return ratio of trimamp's amplifier, double injection at vcmfb
+* ============================================================================
+* amp_cm.sp - CM loop return ratio, double injection at vcmfb
+* ============================================================================
 * Design-time bench of cells/core.sp, stage2.sp and cmfb.sp. The loop is
 * broken at vcmfb, between cmfb's diode (x = vcmfb) and the core's M3b/M4b
 * gates (y = vcmfb_y), with the differential servo closed. Middlebrook's
 * double injection: run 1, a series voltage Vt (ac 1): Tv = -v(x)/v(y);
 * run 2, a shunt current It (ac 1) into y: Ti = i(x side)/i(y side), with
 * i(x side) = i(Vt); T = (Tv Ti - 1)/(Tv + Ti + 2), positive at low frequency.
-* Prints, at the corner: vod_mv, vocm_mv, idd_ua (operating point, as amp_ac),
-* cm_gain_db (|T| at 10 Hz), cm_ugf_mhz (|T| = 1), cm_pm_deg (180 + phase of T there).
+* Prints, at the corner:
+*   vod_mv, vocm_mv, idd_ua   operating point, as amp_ac
+*   cm_gain_db    |T| at 10 Hz
+*   cm_ugf_mhz    |T| = 1
+*   cm_pm_deg     180 + phase of T there
 * Bench-only stand-ins: ideal 10 uA into the bias's diode units and 1.425 uA
 * into each x1 for the DAC.
 .include cells/core.sp
 .include cells/stage2.sp
 .include cells/cmfb.sp
 
-Vdd vdd 0 {vdd}
+* ---- supplies: one ammeter a block, stand-ins apart ------------------------
+Vdd   vdd      0        {vdd}
 * zero-volt ammeters: one supply branch per block
-Vpc vdd vdd_core 0
-Vps vdd vdd_st2 0
-Vpf vdd vdd_cmfb 0
+Vpc   vdd      vdd_core 0
+Vps   vdd      vdd_st2  0
+Vpf   vdd      vdd_cmfb 0
 * supply of the stand-ins, not counted in idd_ua
-Vddb vddb 0 {vdd}
+Vddb  vddb     0        {vdd}
 
+* ---- stand-ins: bias and trim DAC ------------------------------------------
 * stand-in for cells/bias.sp: ideal 10 uA into the diode-connected units
-Inb vddb nbias 10u
-XBN nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
-XBP pbias pbias vddb vddb sg13_hv_pmos w=16u l=2u
-Ipb pbias 0 10u
+Inb   vddb     nbias    10u
+XBN   nbias    nbias    0 0 sg13_hv_nmos w=8u l=2u
+XBP   pbias    pbias    vddb vddb sg13_hv_pmos w=16u l=2u
+Ipb   pbias    0        10u
 * stand-in for the trim DAC: 1.425 uA into each x1
-Idp vddb x1p 1.425u
-Idn vddb x1n 1.425u
+Idp   vddb     x1p      1.425u
+Idn   vddb     x1n      1.425u
 
+* ---- bridge, servo, stimulus -----------------------------------------------
 * bridge Thevenin equivalent: 2.5 kOhm from vdd/2 to each input
-Vbcm bcm 0 {vdd/2}
-Rbp bcm bp 2.5k
-Rbn bcm bn 2.5k
+Vbcm  bcm      0        {vdd/2}
+Rbp   bcm      bp       2.5k
+Rbn   bcm      bn       2.5k
 * servo: v(outp) - v(outn) low-passed by 1 GOhm / 1 F, fed back with gain
 * -1000 in series with the inputs (closed at DC, open above ~10 mHz)
-Eod od 0 outp outn 1
-Rlp od vlp 1G
-Csrv vlp 0 1
-Esp sp bp vlp 0 -500
-Esn sn bn vlp 0 500
+Eod   od       0        outp outn 1
+Rlp   od       vlp      1G
+Csrv  vlp      0        1
+Esp   sp       bp       vlp 0 -500
+Esn   sn       bn       vlp 0 500
 * no differential stimulus: inputs at the servo's output
-Vap inp sp 0
-Van inn sn 0
+Vap   inp      sp       0
+Van   inn      sn       0
 
-Xcore vdd_core 0 inp inn x1p x1n pbias nbias vcmfb_y outp outn vcms core
-Xst2 vdd_st2 0 x1p x1n outp outn pbias stage2
-Xcmfb vdd_cmfb 0 vcms vcmfb pbias nbias cmfb
+* ---- the three blocks, loop break at vcmfb, loads --------------------------
+Xcore vdd_core 0        inp inn x1p x1n pbias nbias vcmfb_y outp outn vcms core
+Xst2  vdd_st2  0        x1p x1n outp outn pbias stage2
+Xcmfb vdd_cmfb 0        vcms vcmfb pbias nbias cmfb
 * loop break at vcmfb: Vt from x (cmfb side) to y (core side), It into y
-Vt vcmfb_y vcmfb dc 0 ac 1
-It 0 vcmfb_y dc 0 ac 0
-CLp outp 0 5p
-CLn outn 0 5p
+Vt    vcmfb_y  vcmfb    dc 0 ac 1
+It    0        vcmfb_y  dc 0 ac 0
+CLp   outp     0        5p
+CLn   outn     0        5p
 
 .control
 op

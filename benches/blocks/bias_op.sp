@@ -1,4 +1,7 @@
 bias_op: operating point of the beta-multiplier bias, loaded by its mirror checks
+* ============================================================================
+* bias_op.sp - operating point of the bias, mirror checks
+* ============================================================================
 * Design-time bench of cells/bias.sp (trimamp). Prints, at the corner:
 *   iref_ua      current of the diode-connected NMOS unit (nbias), from a replica
 *   ik_ua        current of the K = 4 device and Rb, from a replica
@@ -7,6 +10,7 @@ bias_op: operating point of the beta-multiplier bias, loaded by its mirror check
 *   istartup_ua  current the start-up device still injects, from a replica
 *   idd_ua       current of the bias cell's own vdd pin (mirror checks excluded)
 *   gm_us, rb_kohm, gmrb   gm of the unit (ac probe on a replica) times Rb
+*   vnbias_v, vpbias_v, vns_v   the voltages of nbias, pbias and ns
 * Devices inside the cell are renumbered by signoff, so no @device[...] is
 * read: each inner current comes from a replica kit device in this deck whose
 * terminals copy the cell's node voltages through ideal VCVS (bench-side
@@ -14,38 +18,41 @@ bias_op: operating point of the beta-multiplier bias, loaded by its mirror check
 * istartup and gm are of a nominal device at the sample's node voltages.
 .include cells/bias.sp
 
-Vdd vdd 0 {vdd}
+* ---- supply, the cell ------------------------------------------------------
+Vdd   vdd   0     {vdd}
 * ammeter of the cell's own supply pin
-Vidd vdd vddc 0
-Xdut vddc 0 pbias nbias bias
+Vidd  vdd   vddc  0
+Xdut  vddc  0     pbias nbias bias
 
+* ---- mirror checks, gate loads ---------------------------------------------
 * mirror checks and the gate loads the bias will drive
-XMN nd nbias 0 0 sg13_hv_nmos w=8u l=2u
-Vn nd 0 1.0
-XMP pd pbias vdd vdd sg13_hv_pmos w=16u l=2u
-Vp pd 0 1.65
+XMN   nd    nbias 0 0 sg13_hv_nmos w=8u l=2u
+Vn    nd    0     1.0
+XMP   pd    pbias vdd vdd sg13_hv_pmos w=16u l=2u
+Vp    pd    0     1.65
 * PMOS gates load pbias towards their sources (vdd), NMOS gates towards vss
-Cp pbias vdd 5p
-Cn nbias 0 2p
+Cp    pbias vdd   5p
+Cn    nbias 0     2p
 
+* ---- replicas (bench side only) --------------------------------------------
 * replica of the unit: gate and drain copy nbias; ac 1 on the gate only gives gm
-Eu_g ug0 0 nbias 0 1
-Vu_ac ug ug0 dc 0 ac 1
-Eu_d ud0 0 nbias 0 1
-Vu_i ud0 ud 0
-XRU ud ug 0 0 sg13_hv_nmos w=8u l=2u
+Eu_g  ug0   0     nbias 0 1
+Vu_ac ug    ug0   dc 0 ac 1
+Eu_d  ud0   0     nbias 0 1
+Vu_i  ud0   ud    0
+XRU   ud    ug    0 0 sg13_hv_nmos w=8u l=2u
 * replica of the K device: drain pbias, gate nbias, source the top of Rb
-Ek_d kd0 0 pbias 0 1
-Vk_i kd0 kd 0
-Ek_g kg 0 nbias 0 1
-Ek_s ks 0 xdut.nr 0 1
-XRK kd kg ks 0 sg13_hv_nmos w=8u l=2u m=4
+Ek_d  kd0   0     pbias 0 1
+Vk_i  kd0   kd    0
+Ek_g  kg    0     nbias 0 1
+Ek_s  ks    0     xdut.nr 0 1
+XRK   kd    kg    ks 0 sg13_hv_nmos w=8u l=2u m=4
 * replica of the start-up injector: drain pbias, gate ns, source nbias
-Es_d sd0 0 pbias 0 1
-Vs_i sd0 sd 0
-Es_g sg 0 xdut.ns 0 1
-Es_s ss 0 nbias 0 1
-XRS sd sg ss 0 sg13_hv_nmos w=1u l=1u
+Es_d  sd0   0     pbias 0 1
+Vs_i  sd0   sd    0
+Es_g  sg    0     xdut.ns 0 1
+Es_s  ss    0     nbias 0 1
+XRS   sd    sg    ss 0 sg13_hv_nmos w=1u l=1u
 
 .control
 * gm of the unit first: the ac probe on the replica's gate

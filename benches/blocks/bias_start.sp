@@ -1,4 +1,7 @@
 bias_start: start-up of the beta-multiplier bias from vdd = 0, 1 us and 1 ms ramps
+* ============================================================================
+* bias_start.sp - bias start-up after 1 us and 1 ms ramps
+* ============================================================================
 * Design-time bench of cells/bias.sp (trimamp). Two copies of the cell, each
 * with the gate loads it will drive (5 pF on pbias towards vdd, 2 pF on
 * nbias) and the two mirror checks (drains at half their own supply, so that
@@ -11,55 +14,65 @@ bias_start: start-up of the beta-multiplier bias from vdd = 0, 1 us and 1 ms ram
 * from the ramps' value at t = 0, i.e. vdd = 0.
 * Iref of each copy is the current of a replica of the diode unit whose
 * gate and drain copy that copy's nbias (ideal VCVS, bench side only).
-* settle_1us_us / settle_1ms_us: time from the ramp's end until Iref is, and
-* stays to the end of the run (200 us after the slow ramp's end), within 10%
-* of the design value; 1e6 if it is not within 10% at the end.
-* Also printed: the design values, the end value of Iref and of the start-up
-* injection of each copy, and the peak supply current of each ramp.
+* Prints, at the corner:
+*   settle_1us_us, settle_1ms_us   time from the ramp's end until Iref is,
+*                  and stays to the end of the run (200 us after the slow
+*                  ramp's end), within 10% of the design value; 1e6 if it
+*                  is not within 10% at the end
+*   iref_op_1us_ua, iref_op_1ms_ua     the design values
+*   iref_end_1us_ua, iref_end_1ms_ua   the end value of Iref of each copy
+*   istartup_end_1us_ua, istartup_end_1ms_ua   the end value of the
+*                  start-up injection of each copy
+*   ipk_1us_ua, ipk_1ms_ua   the peak supply current of each ramp
 .include cells/bias.sp
 
+* ---- supplies, two copies --------------------------------------------------
 * the corner's supply as the house deck form has it (it feeds nothing here)
-Vdd vdd 0 {vdd}
-Vr1 vdd1 0 dc {vdd} PWL(0 0 1u 0 2u {vdd})
-Vr2 vdd2 0 dc {vdd} PWL(0 0 1u 0 1.001m {vdd})
+Vdd  vdd   0     {vdd}
+Vr1  vdd1  0     dc {vdd} PWL(0 0 1u 0 2u {vdd})
+Vr2  vdd2  0     dc {vdd} PWL(0 0 1u 0 1.001m {vdd})
 * ammeters of each copy's supply pin
-Vi1 vdd1 vddc1 0
-Vi2 vdd2 vddc2 0
-X1 vddc1 0 pb1 nb1 bias
-X2 vddc2 0 pb2 nb2 bias
+Vi1  vdd1  vddc1 0
+Vi2  vdd2  vddc2 0
+X1   vddc1 0     pb1 nb1 bias
+X2   vddc2 0     pb2 nb2 bias
 
+* ---- loads -----------------------------------------------------------------
 * loads of copy 1
-Cp1 pb1 vdd1 5p
-Cn1 nb1 0 2p
-En1 nd1 0 vdd1 0 0.5
-XMN1 nd1 nb1 0 0 sg13_hv_nmos w=8u l=2u
-XMP1 nd1 pb1 vdd1 vdd1 sg13_hv_pmos w=16u l=2u
+Cp1  pb1   vdd1  5p
+Cn1  nb1   0     2p
+En1  nd1   0     vdd1 0 0.5
+XMN1 nd1   nb1   0 0 sg13_hv_nmos w=8u l=2u
+XMP1 nd1   pb1   vdd1 vdd1 sg13_hv_pmos w=16u l=2u
 * loads of copy 2
-Cp2 pb2 vdd2 5p
-Cn2 nb2 0 2p
-En2 nd2 0 vdd2 0 0.5
-XMN2 nd2 nb2 0 0 sg13_hv_nmos w=8u l=2u
-XMP2 nd2 pb2 vdd2 vdd2 sg13_hv_pmos w=16u l=2u
+Cp2  pb2   vdd2  5p
+Cn2  nb2   0     2p
+En2  nd2   0     vdd2 0 0.5
+XMN2 nd2   nb2   0 0 sg13_hv_nmos w=8u l=2u
+XMP2 nd2   pb2   vdd2 vdd2 sg13_hv_pmos w=16u l=2u
 
+* ---- replicas (bench side only) --------------------------------------------
 * replicas of the diode unit (Iref of each copy)
-Eu1 u1a 0 nb1 0 1
-Vu1 u1a u1 0
-XRU1 u1 u1 0 0 sg13_hv_nmos w=8u l=2u
-Eu2 u2a 0 nb2 0 1
-Vu2 u2a u2 0
-XRU2 u2 u2 0 0 sg13_hv_nmos w=8u l=2u
-* replicas of the start-up injector of the ramped copies (drain pbias, gate ns, source nbias)
-Es1d s1a 0 pb1 0 1
-Vs1 s1a s1d 0
-Es1g s1g 0 x1.ns 0 1
-Es1s s1s 0 nb1 0 1
-XRS1 s1d s1g s1s 0 sg13_hv_nmos w=1u l=1u
-Es2d s2a 0 pb2 0 1
-Vs2 s2a s2d 0
-Es2g s2g 0 x2.ns 0 1
-Es2s s2s 0 nb2 0 1
-XRS2 s2d s2g s2s 0 sg13_hv_nmos w=1u l=1u
+Eu1  u1a   0     nb1 0 1
+Vu1  u1a   u1    0
+XRU1 u1    u1    0 0 sg13_hv_nmos w=8u l=2u
+Eu2  u2a   0     nb2 0 1
+Vu2  u2a   u2    0
+XRU2 u2    u2    0 0 sg13_hv_nmos w=8u l=2u
+* replicas of the start-up injector of the ramped copies (drain pbias,
+* gate ns, source nbias)
+Es1d s1a   0     pb1 0 1
+Vs1  s1a   s1d   0
+Es1g s1g   0     x1.ns 0 1
+Es1s s1s   0     nb1 0 1
+XRS1 s1d   s1g   s1s 0 sg13_hv_nmos w=1u l=1u
+Es2d s2a   0     pb2 0 1
+Vs2  s2a   s2d   0
+Es2g s2g   0     x2.ns 0 1
+Es2s s2s   0     nb2 0 1
+XRS2 s2d   s2g   s2s 0 sg13_hv_nmos w=1u l=1u
 
+* ---- options ---------------------------------------------------------------
 .options method=gear reltol=1e-4
 .control
 save i(vu1) i(vu2) i(vs1) i(vs2) i(vi1) i(vi2) v(nb1) v(pb1) v(nb2) v(pb2) v(x1.ns) v(x2.ns) v(vdd1) v(vdd2)

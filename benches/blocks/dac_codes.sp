@@ -3,12 +3,15 @@ dac_codes: trim DAC currents at all 128 codes, x1p and x1n held at 0.85 V
 * dac_codes.sp - DAC currents, steps and linearity over the 128 codes
 * ============================================================================
 * Design-time bench of cells/trimdac.sp. Prints, at the corner:
-*   iu_na          unit current: mean step of I(x1p)-I(x1n) over the 127 steps, over two
+*   iu_na          unit current: mean step of I(x1p)-I(x1n) over the 127
+*                  steps, over two
 *   iu_err_pct     iu_na against the 22.0 nA design value (64 uV x 0.686 mS / 2)
-*   dnl_max_lsb    largest |step - mean step| / mean step of the differential current
+*   dnl_max_lsb    largest |step - mean step| / mean step of the
+*                  differential current
 *   dnl_carry_lsb  the same at the mid-scale carry 63 -> 64 (signed)
 *   dnl_c31_lsb, dnl_c95_lsb   the carries 31 -> 32 and 95 -> 96 (signed)
-*   inl_max_lsb    largest |Id(c) - (2c-127)*Iu| / (2*Iu), Iu = iu_na (end-point fit)
+*   inl_max_lsb    largest |Id(c) - (2c-127)*Iu| / (2*Iu), Iu = iu_na
+*                  (end-point fit)
 *   minstep_lsb    smallest step (monotonic if > 0); monotonic = 1 or 0
 *   icm_na, icm_var_pct   common-mode current I(x1p)+I(x1n): mean, and its
 *                  spread (max - min) over the codes in % of the mean
@@ -27,34 +30,34 @@ dac_codes: trim DAC currents at all 128 codes, x1p and x1n held at 0.85 V
 .options reltol=1e-5 abstol=1e-15
 
 * ---- supplies and bias stand-in --------------------------------------------
-Vdd vdd 0 {vdd}
-Vbb vb 0 {vdd}
+Vdd  vdd   0     {vdd}
+Vbb  vb    0     {vdd}
 XMPB pbias pbias vb vb sg13_hv_pmos w=16u l=2u
-Ipb pbias 0 10u
+Ipb  pbias 0     10u
 XMNB nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
-Inb vb nbias 10u
+Inb  vb    nbias 10u
 
 * ---- bits: 0 or vdd through 1 kOhm each (set in the control loop) ----------
-Vt0 t0s 0 0
-Rt0 t0s t0 1k
-Vt1 t1s 0 0
-Rt1 t1s t1 1k
-Vt2 t2s 0 0
-Rt2 t2s t2 1k
-Vt3 t3s 0 0
-Rt3 t3s t3 1k
-Vt4 t4s 0 0
-Rt4 t4s t4 1k
-Vt5 t5s 0 0
-Rt5 t5s t5 1k
-Vt6 t6s 0 0
-Rt6 t6s t6 1k
+Vt0  t0s   0     0
+Rt0  t0s   t0    1k
+Vt1  t1s   0     0
+Rt1  t1s   t1    1k
+Vt2  t2s   0     0
+Rt2  t2s   t2    1k
+Vt3  t3s   0     0
+Rt3  t3s   t3    1k
+Vt4  t4s   0     0
+Rt4  t4s   t4    1k
+Vt5  t5s   0     0
+Rt5  t5s   t5    1k
+Vt6  t6s   0     0
+Rt6  t6s   t6    1k
 
 * ---- the first-stage load nodes, held; their currents are read -------------
-Vx1p x1p 0 0.85
-Vx1n x1n 0 0.85
+Vx1p x1p   0     0.85
+Vx1n x1n   0     0.85
 
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+Xdut vdd   0     t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
 
 .control
 op

@@ -23,29 +23,29 @@ dac_noise: current noise of the trim DAC into x1p at code 127, and its gate-line
 .options reltol=1e-5 abstol=1e-15
 
 * ---- supplies and bias stand-in --------------------------------------------
-Vdd vdd 0 {vdd}
-Vbb vb 0 {vdd}
-XMPB pbd pbd vb vb sg13_hv_pmos w=16u l=2u
-Ipb pbd 0 10u
-Vpac pbias pbd dc 0 ac 1
+Vdd  vdd   0     {vdd}
+Vbb  vb    0     {vdd}
+XMPB pbd   pbd   vb vb sg13_hv_pmos w=16u l=2u
+Ipb  pbd   0     10u
+Vpac pbias pbd   dc 0 ac 1
 XMNB nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
-Inb vb nbias 10u
+Inb  vb    nbias 10u
 
 * ---- code 127: every bit at vdd through 1 kOhm -----------------------------
-Vt t 0 {vdd}
-Rt0 t t0 1k
-Rt1 t t1 1k
-Rt2 t t2 1k
-Rt3 t t3 1k
-Rt4 t t4 1k
-Rt5 t t5 1k
-Rt6 t t6 1k
+Vt   t     0     {vdd}
+Rt0  t     t0    1k
+Rt1  t     t1    1k
+Rt2  t     t2    1k
+Rt3  t     t3    1k
+Rt4  t     t4    1k
+Rt5  t     t5    1k
+Rt6  t     t6    1k
 
-Vx1p x1p 0 0.85
-Vx1n x1n 0 0.85
-Hs sense 0 Vx1p 1e12
+Vx1p x1p   0     0.85
+Vx1n x1n   0     0.85
+Hs   sense 0     Vx1p 1e12
 
-Xdut vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+Xdut vdd   0     t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
 
 .control
 op

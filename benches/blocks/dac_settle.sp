@@ -9,11 +9,14 @@ dac_settle: trim DAC current after 1 us and 1 ms supply ramps, code 127
 * The control section measures them; the clock starts when vdd reaches its
 * final value.
 * Band: 0.5 LSB = Id_op/254 (Id at code 127 is 127 units, a code step two).
-* Prints: id_op_ua; per ramp settle_1us_us, settle_1ms_us: time after the
-* ramp's end from which |Id - Id_op| <= Id_op/254 holds to the end of the
-* run (an unsettled run's last point out of band prints the whole window
-* and settled_* = 0); err_end_1ms_pct: (Id - Id_op)/Id_op at the end of
-* the 1 ms ramp, the lag of the gate line behind the ramp.
+* Prints:
+*   id_op_ua       the end value Id_op
+*   settle_1us_us, settle_1ms_us   per ramp, the time after the ramp's end
+*                  from which |Id - Id_op| <= Id_op/254 holds to the end of
+*                  the run (an unsettled run's last point out of band prints
+*                  the whole window and settled_* = 0)
+*   err_end_1ms_pct   (Id - Id_op)/Id_op at the end of the 1 ms ramp, the
+*                  lag of the gate line behind the ramp
 .include cells/bias.sp
 .include cells/trimdac.sp
 .param tramp=1u
@@ -32,7 +35,7 @@ Vx1p  x1p   0     0.82
 Vx1n  x1n   0     0.82
 Xbias vdd 0 pbias nbias bias
 Xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
-* ---- bias lines' load from the other blocks (estimate) --------------------
+* ---- bias lines' load from the other blocks (estimate) ---------------------
 Cpb   pbias vdd   5p
 Cnb   nbias 0     1p
 

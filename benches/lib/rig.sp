@@ -1,34 +1,44 @@
-* Bench rig of trimamp, hand-written: the sensor bridge, the trim-code
-* drivers and the DC servo. These are bench parts (the sensor and the tester
-* around the macro), ideal where a bench part is; none sits inside the macro.
+* ============================================================================
+* rig.sp - bench rig: sensor bridge, trim-code drivers, DC servo
+* ============================================================================
+* Hand-written. These are bench parts (the sensor and the tester around the
+* macro), ideal where a bench part is; none sits inside the macro.
+* Subcircuits:
+*   bridge       the 5 kOhm Wheatstone bridge, noisy
+*   bridge_quiet the same without noise
+*   tcode        static trim code, offset binary
+*   servo        DC servo of the open-loop benches
 
+* ---- bridge ----------------------------------------------------------------
 * The 5 kOhm Wheatstone bridge, balanced, from its own supply vbr: each
 * output is 2.5 kOhm Thevenin at vbr/2. Its resistors make thermal noise.
 .subckt bridge vbr bp bn
 rb1 vbr bp 5k
-rb2 bp 0 5k
+rb2 bp  0  5k
 rb3 vbr bn 5k
-rb4 bn 0 5k
+rb4 bn  0  5k
 .ends bridge
 
+* ---- bridge_quiet ----------------------------------------------------------
 * The same bridge without noise, for the amplifier's own noise figure.
 .subckt bridge_quiet vbr bp bn
 rb1 vbr bp 5k noisy=0
-rb2 bp 0 5k noisy=0
+rb2 bp  0  5k noisy=0
 rb3 vbr bn 5k noisy=0
-rb4 bn 0 5k noisy=0
+rb4 bn  0  5k noisy=0
 .ends bridge_quiet
 
+* ---- tcode -----------------------------------------------------------------
 * Static trim code, offset binary, t6 the MSB: each bit a CMOS level (0 or
 * vdig) through 1 kOhm, as a tester or the chip's trim register drives it.
 .subckt tcode vdig t0 t1 t2 t3 t4 t5 t6 code=64
-et0 t0s 0 vdig 0 {floor(code/1)-2*floor(code/2)}
-et1 t1s 0 vdig 0 {floor(code/2)-2*floor(code/4)}
-et2 t2s 0 vdig 0 {floor(code/4)-2*floor(code/8)}
-et3 t3s 0 vdig 0 {floor(code/8)-2*floor(code/16)}
-et4 t4s 0 vdig 0 {floor(code/16)-2*floor(code/32)}
-et5 t5s 0 vdig 0 {floor(code/32)-2*floor(code/64)}
-et6 t6s 0 vdig 0 {floor(code/64)-2*floor(code/128)}
+et0 t0s 0  vdig 0 {floor(code/1)-2*floor(code/2)}
+et1 t1s 0  vdig 0 {floor(code/2)-2*floor(code/4)}
+et2 t2s 0  vdig 0 {floor(code/4)-2*floor(code/8)}
+et3 t3s 0  vdig 0 {floor(code/8)-2*floor(code/16)}
+et4 t4s 0  vdig 0 {floor(code/16)-2*floor(code/32)}
+et5 t5s 0  vdig 0 {floor(code/32)-2*floor(code/64)}
+et6 t6s 0  vdig 0 {floor(code/64)-2*floor(code/128)}
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
@@ -38,6 +48,7 @@ rt5 t5s t5 1k
 rt6 t6s t6 1k
 .ends tcode
 
+* ---- servo -----------------------------------------------------------------
 * DC servo of the open-loop benches: the differential output, low-passed at
 * 1.6e-10 Hz (1 GOhm, 1 F), is fed back with gain -ks as a differential
 * voltage in series with the inputs (ip = bp - ks/2·lp, in = bn + ks/2·lp).
@@ -49,9 +60,9 @@ rt6 t6s t6 1k
 * A·1.6e-10 Hz, about 1e-5 Hz), so AC and noise see the open-loop amplifier.
 * It makes no noise.
 .subckt servo outp outn bp bn ip in ks=1
-elp lpi 0 outp outn 1
+elp lpi 0  outp outn 1
 rlp lpi lp 1g noisy=0
-clp lp 0 1
-esp ip bp lp 0 {-ks/2}
-esn in bn lp 0 {ks/2}
+clp lp  0  1
+esp ip  bp lp 0 {-ks/2}
+esn in  bn lp 0 {ks/2}
 .ends servo

@@ -6,7 +6,9 @@ on its own and still fit. Figures here are design targets at the typical
 corner (tt, 3.3 V, 27 C), not results; results are in the README's table,
 each with the run that made it.
 
-## Bias outputs (from `bias`)
+## 1 Bias outputs (from `bias`)
+
+The bias block gives every other block two lines:
 
 | net | what it is | a mirror of it |
 |---|---|---|
@@ -17,19 +19,19 @@ The beta multiplier's K-pair is NMOS at the density of the second stage's
 M5/M6 (L=2u, 1.25 uA per um of width), so gm6·Rb is fixed by the multiplier
 and Rz·gm6 stays constant over process and temperature.
 
-## The rppd unit segment
+## 2 The rppd unit segment
 
 `rppd w=1u l=3.5u b=0`, about 0.97 kOhm at tt. Rb is a series string of
 these units in `bias`; Rz in `stage2` is made of the same unit, so the
 compensation zero tracks 1/gm6.
 
-## vcmfb
+## 3 vcmfb
 
 The gate of the CMFB half of the first-stage loads (M3b/M4b, sg13_hv_nmos
 L=2u), driven from a diode-connected NMOS of the same L in `cmfb`. Outputs
 up, vcms up, vcmfb down.
 
-## Trim DAC
+## 4 Trim DAC
 
 Code c (t6..t0, offset binary) puts c units Iu into x1p and 127-c into x1n.
 The trim step referred to the input is 2·Iu/gm1; with gm1 ≈ 0.7 mS the

@@ -2,7 +2,7 @@
 
 Each entry: what failed, in which run; the cause; the fix.
 
-## bias
+## 1 bias
 - Wire-load marker broke the netlist: `C1 nr vss 20f * wire-load estimate`
   made ngspice read `*` as a parameter and drop the cell. Fix: the marker
   goes after `;`.
@@ -15,7 +15,7 @@ Each entry: what failed, in which run; the cause; the fix.
 - Rb of 12 unit segments gave 9.18 uA, 8% low: body effect on the K device
   and moderate inversion need Rb about 10.7 kOhm. Fix: 11 segments, 10.49 uA.
 
-## core, stage2, cmfb
+## 2 core, stage2, cmfb
 - CMFB phase margin was 53 deg at tt: the vcmfb pole sat too low (a 10 uA
   diode with a 6:1 mirror into wide M3b). Fix: 4:1 mirror, 15 uA diode, 30 uA
   tail: 67-70 deg.
@@ -32,7 +32,7 @@ Each entry: what failed, in which run; the cause; the fix.
   75.7 dB: 6.5 kOhm of degeneration dropped too much once the bias rose 50%.
   Fix: 4.58 kOhm: 89.6 dB, 0.10 V from triode.
 
-## benches
+## 3 benches
 - The ac bench read a gain of phase -173 deg: the signal source was written
   `vsp bp bps` (bps = bp - signal), inverting the drive. Fix: `vsp bps bp`.
 - main read an 11% gain error: the input was taken at the bridge's loaded
@@ -49,7 +49,6 @@ Each entry: what failed, in which run; the cause; the fix.
   could not follow the snap. Fix: gear integration with reltol 1e-4 in the
   startup bench. The low-supply excursion itself is left as it is: it ends
   long before the ramp does, and the row clocks from the ramp's end.
-
 - crossings: main's vocm row was "not measured" at ff_wcs, sf_cold and
   fs_cold: the CMFB held vocm at 0.24 to 0.78 mV there, and the sign-off
   takes a figure that far under its limit for one printed without its
@@ -58,7 +57,7 @@ Each entry: what failed, in which run; the cause; the fix.
 - rules: signoff refused the rule counts as a command bench, since a
   command must read $SIGNOFF_NETLIST (see the own rule script below).
 
-## trimdac
+## 4 trimdac
 - 140 series rhigh bars with no DC current made the operating point nearly
   singular: gmin stepping at every op, 9 s an op, one ss_cold sample over
   20 min. Fix: 14 meanders of 10 bars (b=9): 0.14 s an op.
@@ -78,7 +77,7 @@ Each entry: what failed, in which run; the cause; the fix.
   Fix: an unsettled ramp prints its whole window after the ramp (a lower
   bound beyond the 100 us row) and a settled flag of 0.
 
-## core layout (layout/core.py)
+## 5 core layout (layout/core.py)
 - DRC V1.b1 to V4.b1: the 1.7 um vcms via stack held a 4 x 4 cut array at
   0.22 um spacing; arrays above 3 x 3 need 0.29 um. Fix: the cut helper
   spaces cuts 0.29 um when both counts exceed 3.
@@ -98,7 +97,7 @@ Each entry: what failed, in which run; the cause; the fix.
 - Area: Rcm laid horizontally across the top gave 217 x 177 um. Fix: the
   four rhigh units stand on the right side: 109 x 215 um.
 
-## own rule script (layout/rules.py)
+## 6 own rule script (layout/rules.py)
 - The shielded check between a wide part and its own layer found nothing:
   the wide part's edges lie on the layer's own edges and shield each other.
   Fix: the layer's own space check, keeping the pairs whose wide-edge run is
@@ -112,7 +111,7 @@ Each entry: what failed, in which run; the cause; the fix.
   $SIGNOFF_NETLIST. Fix: rules.py takes --netlist and requires a subcircuit
   of the measured cell's name in it.
 
-## trimdac, ratio step (second cut)
+## 7 trimdac, ratio step (second cut)
 - dac bench, ss, schematic core: code 5 read 81.6 mV (a step of 78 mV).
   Plain Newton from the previous code's solution settled on a false point of
   the whole macro (x1p at 56 V, the core's tail at 27 V); the DAC's own
