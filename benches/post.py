@@ -17,7 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import MeasureError, figures, loop, table  # noqa: E402
+from meas import MeasureError, figures, loop, step, table  # noqa: E402
 
 
 def say(name, value):
@@ -78,6 +78,19 @@ def psrr(d):
         r = figures.rejection_db(f, tg[f"g{tag}"], ts[f"s{tag}"], (1.0, 1e4))
         say(f"psrr_dc_c{code}_db", r[0])
         say(f"psrr_10k_c{code}_db", r[1])
+
+
+def cmrr(d):
+    """CMRR at 1 Hz and 10 kHz, codes 64 (copy a) and 127 (copy b), and the
+    worse (smaller) code of each frequency."""
+    f, tc, tg = _two_ac_runs(d, ("cmrr_c.txt", ("ca", "cb")), ("cmrr_g.txt", ("ga", "gb")))
+    r = {code: figures.rejection_db(f, tg[f"g{tag}"], tc[f"c{tag}"], (1.0, 1e4))
+         for tag, code in (("a", 64), ("b", 127))}
+    for code in (64, 127):
+        say(f"cmrr_dc_c{code}_db", r[code][0])
+        say(f"cmrr_10k_c{code}_db", r[code][1])
+    say("cmrr_dc_db", min(r[64][0], r[127][0]))
+    say("cmrr_10k_db", min(r[64][1], r[127][1]))
 
 
 def _window(t, x, t0, t1):
@@ -165,8 +178,68 @@ def dac(d):
     say("lsb_uv", abs(v[127] - v[0]) / 127 * 1e6)
 
 
+# ---- swing, slew and settling of the gain -10 loop --------------------------
+
+def swing(d):
+    """The differential output range around zero input over which the
+    incremental gain stays within 1 % of its value at zero, peak to peak,
+    its two ends (magnitudes), the single-ended outputs' extremes there,
+    and the least bias current of the sweep."""
+    s = table.read(d / "swing_dc.txt")
+    vin = table.column(s, "vin")
+    vod, vop, von = (table.column(s, n) for n in ("vod", "vop", "von"))
+    lo, hi = step.linear_range(vin, vod, 0.01)
+    ends = [float(np.interp(x, vin, vod)) for x in (lo, hi)]
+    outs = [float(np.interp(x, vin, w)) for x in (lo, hi) for w in (vop, von)]
+    say("swing_vpp", abs(ends[1] - ends[0]))
+    say("vod_pos_v", max(ends))
+    say("vod_neg_v", -min(ends))
+    say("out_max_v", max(outs))
+    say("out_min_v", min(outs))
+    say("ib_ua", float(np.min(table.column(s, "ib"))) * 1e6)
+
+
+# The slew and settle decks: the output rises at 1 us and falls at 4 us;
+# each edge is judged until the next one (or the end of the run, 7 us).
+EDGES = (("rise", True, 1e-6, 4e-6), ("fall", False, 4e-6, 7e-6))
+
+
+def _edges(d, name):
+    s = table.read(d / name)
+    t = table.column(s, "time")
+    return s, t, table.column(s, "vod")
+
+
+def slew(d):
+    """Largest dV/dt (over 10 ns) of each edge and the smaller of the two, and
+    the smaller mean slope between 20 % and 80 % of the steps, in V/us."""
+    s, t, vod = _edges(d, "slew_t.txt")
+    peak, mean = {}, {}
+    for tag, rising, t0, t1 in EDGES:
+        peak[tag] = step.max_slope(t, vod, t0, t1, rising, 10e-9) / 1e6
+        mean[tag] = step.mean_slope(t, vod, t0, t1) / 1e6
+        say(f"sr_{tag}_vus", peak[tag])
+    say("sr_vus", min(peak.values()))
+    say("sr_2080_vus", min(mean.values()))
+    say("ib_ua", float(np.min(table.column(s, "ib"))) * 1e6)
+
+
+def settle(d):
+    """0.1 % settling time of each edge and the longer of the two, in us, and
+    the step each edge made, in mV (a magnitude)."""
+    s, t, vod = _edges(d, "settle_t.txt")
+    times = {}
+    for tag, _, t0, t1 in EDGES:
+        times[tag], size = step.settling(t, vod, t0, t1, 1e-3, 1e-6)
+        say(f"ts_{tag}_us", times[tag] * 1e6)
+        say(f"step_{tag}_mv", abs(size) * 1e3)
+    say("ts_us", max(times.values()) * 1e6)
+    say("ib_ua", float(np.min(table.column(s, "ib"))) * 1e6)
+
+
 BENCHES = {"ac": ac, "cmloop": cmloop, "noise": noise, "supply": supply,
-           "main": main_loop, "startup": startup, "dac": dac, "psrr": psrr}
+           "main": main_loop, "startup": startup, "dac": dac, "psrr": psrr,
+           "cmrr": cmrr, "swing": swing, "slew": slew, "settle": settle}
 
 
 def run(bench, folder):
