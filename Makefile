@@ -3,14 +3,16 @@
 # =============================================================================
 # `make` draws the core and signs off the macro, then prints its results
 # table; `make test` is the project's test command (pytest, the core's
-# layout, then signoff run on each configuration in signoff/); `make
-# crossings` runs the benches at the corner crossings (outside CI).
+# layout, then signoff run on each configuration in signoff/). Outside CI:
+# `make crossings` runs the benches at the corner crossings, `make
+# model-sweep` the model over supply and temperature (runs/), `make plots`
+# the datasheet's curves from a sign-off run's folder (doc/img/).
 SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest pending crossings clean
+.PHONY: all signoff test pytest pending crossings model-sweep plots clean
 
 all: signoff
 
@@ -26,6 +28,13 @@ test: pytest layout
 
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+model-sweep: layout
+	$(PYTHON) model/sweep.py
+
+SPEC ?= build/signoff/trimamp/spec
+plots:
+	$(PYTHON) doc/plots.py $(SPEC)
 
 # the drawn core: layout/core.py writes build/gds/core.gds; its PNG is doc/img/core.png
 .PHONY: layout layout-png

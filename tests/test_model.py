@@ -330,3 +330,53 @@ def test_many_reads_values_and_fails_on_a_missing_one(tmp_path):
             s.many({"vb": "v(b)", "vx": "v(nosuchnode)"})
     finally:
         s.close()
+
+
+# ---- the sweep over supply and temperature ---------------------------------------------
+def _grid(scale=lambda v, t: 1.0):
+    from model import sweep
+    pts = {}
+    for v in sweep.VDDS:
+        for t in sweep.TEMPS:
+            p = point(temp=float(t))
+            p.vdd = v
+            p.offsets = {c: 30e-6 - (c - 63.5) * 64e-6 * scale(v, t) for c in p.offsets}
+            pts[(v, t)] = p
+    return pts
+
+
+def test_sweep_one_point_everywhere_has_no_drift():
+    from model import sweep
+    res, untrimmed = sweep.run_corner(_grid(), n=300, seed=5)
+    assert np.allclose(res[(3.0, -40)], res[(3.3, 27)])
+    assert np.all(sweep.drift(res) < 1e-12)
+    assert np.all((res[(3.3, 27)] >= 0) & (res[(3.3, 27)] < 2 * 64e-6))
+    assert np.std(untrimmed) == pytest.approx(offset.sigma(offset.terms(point()).values()), rel=0.2)
+
+
+def test_sweep_step_following_the_supply_moves_the_correction():
+    from model import sweep
+    res, untrimmed = sweep.run_corner(_grid(lambda v, t: v / 3.3), n=300, seed=5)
+    # the correction C = untrimmed - residual at 3.3 V; at 3.0 V it is 3.0/3.3 of it
+    corr = untrimmed - res[(3.3, 27)]
+    moved = res[(3.0, 27)] - res[(3.3, 27)]
+    assert moved == pytest.approx(corr * (1 - 3.0 / 3.3), rel=0.05, abs=2e-6)
+    assert np.max(np.abs(moved)) > 50e-6           # large corrections move by tens of uV
+
+
+def test_point_round_trip(tmp_path):
+    import dataclasses
+    import json
+    from model import sweep
+    p = point()
+    f = tmp_path / "point.json"
+    f.write_text(json.dumps(dataclasses.asdict(p)))
+    q = sweep.load_point(f)
+    assert q.offsets == p.offsets and q.devs["unit"][3][0] == p.devs["unit"][3][0]
+    assert offset.sigma(offset.terms(q).values()) == offset.sigma(offset.terms(p).values())
+
+
+def test_sweep_grid_incomplete_fails(tmp_path):
+    from model import sweep
+    with pytest.raises(RuntimeError):
+        sweep.points(tmp_path)
