@@ -51,7 +51,7 @@ RUNS = ROOT / "build" / "model-sweep"
 # ---- block simulations -----------------------------------------------------------
 def simulate(corner):
     out = RUNS / corner
-    p = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "3",
+    p = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "-j", "2",
                         "--at", "vdd=" + ",".join(map(str, VDDS)),
                         "--at", "temp=" + ",".join(map(str, TEMPS)), "--out", str(out)],
                        cwd=ROOT, capture_output=True, text=True)
