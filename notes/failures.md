@@ -129,3 +129,29 @@ Each entry: what failed, in which run; the cause; the fix.
   noise at 100 kHz rises from 1.12 to 1.27 nV/rtHz at the input.
 - dac_lsb read gm1 at half its value: M1's current step alone is half the
   pair's transconductance. Fix: gm1 = 2·dI1/dv.
+
+## 8 model (model/) and the datasheet's benches
+- The model's first noise figure added flicker from each device's flicker
+  density at 1 Hz scaled as 1/f: 5.3 nV/rtHz at 100 kHz at tt, where the
+  noise bench's own spectrum puts the flicker near 3 nV (its density at
+  10 kHz, 13.0 nV, less the 7.8 nV white floor, scaled to 100 kHz): the
+  kit's flicker slope is not 1/f. Fix: the model's figure is the thermal
+  expression alone, and the datasheet sets it beside the bench's.
+- The model's first reading of the extracted core looked for the core's
+  devices by name: extraction splits each unit into single fingers and
+  renames them, some with drain and source swapped. Fix: model/netlist.py
+  finds each role by what the device connects (gate net, x1 node, its
+  degeneration chain), on the schematic and the extracted netlist alike.
+- slew: a 2 V differential output step did not slew (10 V/us at tt,
+  peaking and decaying): the pair sees 250/275 of the input and steers its
+  whole tail only above about 0.29 V. Fix: a 4 V step, inside the swing at
+  ss_hot; the deck says the slope still grows with the step, and the 20 to
+  80 % slope is printed beside the largest.
+- settle printed its time in seconds (the scale to us was missing); the
+  first tt run showed it. Fix: scaled, with a test of the unit.
+- `signoff sim --corner ss_hot` also ran cmrr's 20 mismatch samples at
+  ss_hot (`--corner` replaces each row's corners). Fix: the sampled rows
+  carry `corners = ["tt"]`; design-time runs use `--samples 0`.
+- The first histogram of the trimmed offsets had fixed bins up to 160 uV,
+  so a sample beyond would have dropped off the plot. Fix: bins that cover
+  every sample, with a test.
