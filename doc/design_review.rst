@@ -78,9 +78,13 @@ The findings DR1 to DR10, held on the plan before any circuit:
      - high
      - NMOS K-pair at M6's density; M1 in strong inversion (gm/Id <= 12);
        UGF target >= 13 MHz at tt; the PM rule counts Ccm.
-     - ``ac`` at every corner; gm1·Rb and gm6·Rb are to be printed by the
-       ``model`` bench
-     - ``ac`` met; the model is not built yet (pending)
+     - ``ac`` at every corner; the ``model`` bench prints gm1·Rb and
+       gm6·Rb at every corner (rows ``model_gm1rb``, ``model_gm6rb``,
+       reported)
+     - ``ac`` met (UGF 14.23 MHz worst, PM 61.7 deg worst); gm6·Rb 16.53 to
+       18.07 (-4.8 to +4.0 % from tt); gm1·Rb 7.01 to 8.14 (-6.5 to +8.7 %
+       from tt), outside the +-5 % target, reported in the datasheet (run of
+       389a184, extracted core; model figures)
    * - DR6
      - A trim step proportional to vdd moves a correction C by +-9 % of C
        at 3.0 and 3.6 V, while every row judges 3.3 V.
@@ -184,12 +188,14 @@ The findings DR11 to DR14, held on the revised plan after the first cut:
      - dV = 59.4 mV at 3.3 V: x = 0.141 at tt, 0.17 at ff -40 C; the LSB
        temperature coefficient is +72 ppm/K at tt (the dac bench at -40,
        27, 125 C: 63.74, 64.11, 64.50 uV).
-     - ``dac`` at the corners and crossings; the compression and gm_r/gm1
-       are to be printed by the ``model`` bench
+     - ``dac`` at the corners and crossings; the ``model`` bench prints the
+       compression x (row ``model_compression``, at most 0.2) and gm_r/gm1
+       at every corner
      - fixed: ``dac.lsb_uv`` 64.07 to 64.15 uV at the five corners (run
        of 8d9b59b) and 63.97 to 64.26 uV at the seven crossings (``make
-       crossings`` on 1d24b5c, ``runs/crossings.md``); the
-       model's print of x and gm_r/gm1 is not built yet (pending)
+       crossings`` on 1d24b5c, ``runs/crossings.md``); x 0.096 to 0.178
+       and gm_r/gm1 0.0686 to 0.0695 at the five corners (``model``, run of
+       389a184, model figures from the extracted core's block simulation)
    * - DR14
      - The ratio step makes the correction a fraction of vdd: a trimmed
        part's DC PSRR is 20·log(3.3 V/C), 58 dB at full scale.

@@ -4,7 +4,8 @@ An offset-trimmed, fully differential bridge amplifier: a hard macro for
 industrial and automotive pressure-sensor chips on IHP SG13G2, sg13_hv MOS
 only, 3.0 to 3.6 V, -40 to 125 C. Its main figure is the input offset after
 production trim, within 150 uV. A 5 kOhm Wheatstone bridge drives its inputs
-at half the supply; each output carries 5 pF.
+at half the supply; each output carries 5 pF. Its datasheet is
+`doc/datasheet.md`.
 
 ```
  t6..t0 ──► trimdac ──(2c-127)·Iu──► x1p, x1n
@@ -20,31 +21,25 @@ at half the supply; each output carries 5 pF.
  bias: beta multiplier, NMOS K-pair, Rb (rppd), start-up ──► pbias, nbias
 ```
 
-Blocks, one hand-written subcircuit a file in `cells/`: `bias`, `core`,
-`stage2`, `cmfb`, `trimdac` (typed out by `cells/gen_trimdac.py`, which holds
-the reasons for its sizes); `cells/trimamp.sp` is the top, which only
-instantiates them. Ports: `trimamp vdd vss inp inn outp outn t0 … t6`; t6..t0
-are static offset-binary CMOS levels held by the chip after trim (code c puts
-c DAC units into x1p and 127 - c into x1n). Shared interface numbers are in
-"trimamp: block interfaces and first-cut sizing" (`doc/design.md`).
-
 ## Results
 
 Source: the run `signoff run signoff/trimamp.toml` that `.ci/run` made on
-commit 12b5ba2 (a fresh clone with the shared folder beside it and an empty
-HOME, 2026-12-25; the whole CI took 14 min 22 s on 8 cores), corners tt,
+commit 389a184 (a fresh clone with the shared folder beside it and an empty
+HOME, 2026-12-25; the whole CI took 19 min 5 s on 8 cores), corners tt,
 ss_cold, ss_hot, ff_cold, ff_hot; the trim rows on 40 fixed-seed mismatch
-samples at tt. A run on 8d9b59b, with the same circuits, printed the same
-table. Every bench simulates the core from its extracted layout (`layout/core.py`, Magic,
-capacitance only) and the other four blocks (bias, stage2, cmfb, trimdac)
-as transistors from their SPICE netlists; the table's words "on the
-schematic" are the command's, which says so while any block is undrawn.
-Every locked row is met; its verdict was SIGNOFF OPEN, the model and its
-goal being unbuilt (`signoff/pending` lists each with its reason); the
-stretch row of the trimmed drift is missed by 3 of the 40 samples. The core
-alone (`signoff run signoff/core.toml`: the kit's DRC, LVS, extraction, the
-first stage's gain with a CM servo, the project's own LU.b and wide-line
-counts, the planted layout fault) ended SIGNOFF PASS in the same CI run.
+samples at tt, the CMRR's sampled rows on 20. Every bench simulates the
+core from its extracted layout (`layout/core.py`, Magic, capacitance only)
+and the other four blocks (bias, stage2, cmfb, trimdac) as transistors from
+their SPICE netlists; the table's words "on the schematic" are the
+command's, which says so while any block is undrawn. The `model` rows are
+the error-and-noise model's (`model/`), with parameters from that run's
+block simulations. Verdict: SIGNOFF PASS (every row met, the goal
+model_sigma_error = 0.125 within 0.3, both planted circuit faults caught);
+the stretch row of the trimmed drift is missed by 3 of the 40 samples. The
+core alone (`signoff run signoff/core.toml`: the kit's DRC, LVS,
+extraction, the first stage's gain with a CM servo, the project's own LU.b
+and wide-line counts, the planted layout fault) ended SIGNOFF PASS in the
+same CI run. Later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +59,7 @@ counts, the planted layout fault) ended SIGNOFF PASS in the same CI run.
 | Input offset after trim, magnitude, every sample | at most 150 | 63.886 | uV | tt sample 21 | 0.26287 | 63.886 | met on the schematic |
 | Untrimmed input offset, sigma of 40 samples (reported) | no limit | 333.16 | uV | tt, sigma of 40 samples | 333.16 | 333.16 | measured on the schematic (stretch) |
 | Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 1.3609 | uV/C | tt sample 7 | 0.036748 | 1.3609 | missed on the schematic (stretch) |
-| Untrimmed offset sigma from the model (reported; judged by the goal) | no limit |  | uV |  |  |  | not measured (stretch) |
+| Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 374.81 | uV | tt | 374.81 | 374.81 | measured on the schematic (stretch) |
 | ac: differential output at the operating point, servo on | at most 20 | 0.034974 | mV | ff_hot | 0.028975 | 0.034974 | met on the schematic |
 | ac: bias current at the operating point | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
 | cmloop: differential output at the operating point, servo on | at most 20 | 0.034974 | mV | ff_hot | 0.028975 | 0.034974 | met on the schematic |
@@ -80,92 +75,110 @@ counts, the planted layout fault) ended SIGNOFF PASS in the same CI run.
 | main: trim correction at code 127 seen at zero input, referred to the input | at least 3 | 3.6895 | mV | ss_cold | 3.6895 | 4.4602 | met on the schematic |
 | startup: the bias's end value at the full supply, against which both ramps are judged | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
 | trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.5763 | uA | tt sample 13 | 8.5763 | 9.4908 | met on the schematic |
+| model: share of 20000 fixed-seed model samples trimmed within 150 uV | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
+| model: the replica's compression x = dV/(2 Vov) (DR13) | at most 0.2 | 0.17771 |  | ff_cold | 0.096306 | 0.17771 | met on the schematic |
+| model: least bias current of the block simulation's operating points | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
+| model: thermal input noise at 100 kHz with the bridge (beside noise_100k) | no limit | 11.93 | nV/rtHz | tt | 10.082 | 14.383 | measured on the schematic (stretch) |
+| model: thermal input noise at 100 kHz, amplifier alone (beside noise_amp) | no limit | 7.7095 | nV/rtHz | tt | 6.1053 | 9.846 | measured on the schematic (stretch) |
+| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.3938 | nV/rtHz | tt | 6.7133 | 10.652 | measured on the schematic (stretch) |
+| model: gm1 Rb, the pair's gm per side times Rb at the corner (DR5) | no limit | 7.4949 |  | tt | 7.0101 | 8.1444 | measured on the schematic (stretch) |
+| model: gm6 Rb, the second stage's gm times Rb at the corner (DR5) | no limit | 17.372 |  | tt | 16.53 | 18.073 | measured on the schematic (stretch) |
+| model: the trim step its block simulation reads at the corner | no limit | 64.112 | uV | tt | 58.114 | 70.273 | measured on the schematic (stretch) |
+| CMRR at DC (1 Hz), code 64, no mismatch (reported) | no limit | 140.04 | dB | tt | 137.15 | 142.57 | measured on the schematic (stretch) |
+| CMRR at 10 kHz, code 64, no mismatch (reported) | no limit | 140.24 | dB | tt | 137.41 | 142.41 | measured on the schematic (stretch) |
+| CMRR at DC (1 Hz), code 127, no mismatch (reported) | no limit | 97.935 | dB | tt | 95.045 | 100.45 | measured on the schematic (stretch) |
+| CMRR at 10 kHz, code 127, no mismatch (reported) | no limit | 96.54 | dB | tt | 94.419 | 98.428 | measured on the schematic (stretch) |
+| CMRR at DC (1 Hz), worse of codes 64 and 127, 20 mismatch samples (reported; the figure is the least sample) | no limit | 97.246 | dB | tt sample 1 | 96.755 | 98.508 | measured on the schematic (stretch) |
+| CMRR at 10 kHz, worse of codes 64 and 127, 20 mismatch samples (reported; the figure is the least sample) | no limit | 95.812 | dB | tt sample 1 | 95.355 | 97.173 | measured on the schematic (stretch) |
+| CMRR at DC (1 Hz), code 64, 20 mismatch samples (reported; the figure is the least sample) | no limit | 131.9 | dB | tt sample 1 | 109.64 | 145.87 | measured on the schematic (stretch) |
+| CMRR at 10 kHz, code 64, 20 mismatch samples (reported; the figure is the least sample) | no limit | 130.63 | dB | tt sample 1 | 109.09 | 130.63 | measured on the schematic (stretch) |
+| Differential output swing, peak to peak, gain -10 loop, incremental gain within 1 % (reported) | no limit | 6.0118 | V | tt | 5.1727 | 6.7001 | measured on the schematic (stretch) |
+| Highest single-ended output at the ends of the swing (reported) | no limit | 3.1549 | V | tt | 2.7978 | 3.4741 | measured on the schematic (stretch) |
+| Lowest single-ended output at the ends of the swing (reported) | no limit | 0.14899 | V | tt | 0.11148 | 0.26264 | measured on the schematic (stretch) |
+| Slew rate, differential, gain -10 loop, 4 V step, largest dV/dt of the slower edge (reported) | no limit | 17.216 | V/us | tt | 14.526 | 21.204 | measured on the schematic (stretch) |
+| Mean slope from 20 % to 80 % of the 4 V step, slower edge (reported) | no limit | 13.817 | V/us | tt | 10.439 | 18.206 | measured on the schematic (stretch) |
+| Settling to 0.1 %, gain -10 loop, 100 mV differential output step, slower edge (reported) | no limit | 0.66908 | us | tt | 0.56597 | 0.78825 | measured on the schematic (stretch) |
+| cmrr: differential output at the operating point, codes 64 and 127, servo on | at most 20 | 4.4622 | mV | ff_hot | 3.6901 | 4.4622 | met on the schematic |
+| cmrr: bias current at the operating point | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
+| cmrr: differential output at the operating point of every mismatch sample, servo on | at most 20 | 4.6182 | mV | tt sample 7 | 2.8343 | 4.6182 | met on the schematic |
+| cmrr: bias current at the operating point of every mismatch sample | at least 5 | 9.9543 | uA | tt sample 13 | 9.9543 | 10.452 | met on the schematic |
+| swing: least bias current over the sweep | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
+| slew: least bias current over the transient | at least 5 | 8.6464 | uA | ss_cold | 8.6464 | 13.875 | met on the schematic |
+| settle: least bias current over the transient | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
+| PSRR referred to the input at DC (1 Hz), code 64 (reported) | no limit | 100.56 | dB | tt | 100.39 | 100.72 | measured on the schematic (stretch) |
+| PSRR referred to the input at 10 kHz, code 64 (reported) | no limit | 100.82 | dB | tt | 100.54 | 101.11 | measured on the schematic (stretch) |
+| PSRR referred to the input at DC (1 Hz), code 127 (reported) | no limit | 58.483 | dB | tt | 58.33 | 58.637 | measured on the schematic (stretch) |
+| PSRR referred to the input at 10 kHz, code 127 (reported) | no limit | 58.712 | dB | tt | 58.45 | 59.011 | measured on the schematic (stretch) |
 
-Figures the run on 8d9b59b printed beside the rows (the benches' logs;
-extracted core):
-- amplifier alone at 100 kHz (bridge noiseless, `noise.en_100k_amp_nv`):
-  10.65 nV/rtHz at ss_hot (budget 14);
-- start-up with the trim at code 127 (`startup.trim_settle_1us_us`): the
-  correction within half a step of its operating point 19 to 37 us after a
-  1 us ramp; the worst of all three conditions is the row's 36.6 us;
-- the trim step at 27 C, 3.3 V (`dac.lsb_uv`): 64.07 uV at ss, 64.11 at
-  tt, 64.15 at ff;
-- each sample's own step (`trim.lsb_uv`, over codes 0 to 127): 63.74 to
-  64.74 uV over the 40 samples, sigma 0.18 uV (0.29 %); its range each
-  direction (`trim.range_mv`) 4.048 to 4.111 mV; its largest single step
-  (`trim.step_uv`) 64.5 to 76.2 uV: that one includes the unit sources'
-  mismatch at the binary carries (DNL), which the locked step row, judged
-  on the DAC without mismatch, does not see;
-- the trimmed offset with the code found at 3.3 V, read at 3.0 and 3.6 V
-  (`trim.offset_3v0_uv`, `trim.offset_3v6_uv`): at most 158.1 and 82.4 uV
-  over the 40 samples (design review DR6: the step is a fraction of vdd, so
-  a correction C moves by C/3.3 V per volt; the specification judges the
-  trimmed offset at 3.3 V); codes found 54 to 81.
-
-Figures of the first stage alone (`signoff/core.toml`, extracted core):
-DC gain 49.7 dB worst (ff_hot) against the 46 dB budget line; core area
-23,454 um² (109.1 x 215.1 um); wiring 1.54 pF in all.
-
-Corner crossings (ss at 3.6 V -40 C, ff at 3.0 V 125 C, ss with bcs and ff
-with wcs passives, sf at 3.0 V -40 C, fs at 3.0 V 125 C and 3.6 V -40 C):
-`make crossings` runs each block's shortest bench there once, outside CI,
-and `runs/crossings.md` holds every run's lines, misses too. On commit
-1d24b5c (extracted core) every row held at all seven: gain 89.3 dB worst,
-UGF 15.9 MHz, phase margin 66.4 deg, CM phase margin 67.6 deg, noise
-14.70 nV/rtHz at 100 kHz, gain error 0.051 %, vocm 5.1 mV, start-up
-36.5 us, trim step 63.97 to 64.26 uV (27 C, 3.3 V), main.trim_mv 3.69 mV
-or more.
+The datasheet, `doc/datasheet.md`, gives these figures with min, typical
+and max over the corners, the figures reported beside them (CMRR, PSRR,
+output swing, slew rate, settling), the model beside the transistors, the
+typical curves, the trim procedure and the application.
 
 ![open-loop response](doc/img/ac.png)
-![trim DAC](doc/img/dac.png)
-![drawn core](doc/img/core.png)
+![trimmed offset against temperature](doc/img/offset_temp.png)
 
-The first two plots are drawn by `doc/plots.py` from the tables of the same
-run (open-loop response at each corner; input-referred offset against the
-trim code at 27 C and 3.3 V, no mismatch), extracted core; the third is the
-drawn core, by `make layout-png` (`layout/png.py`).
+Drawn by `make plots` (`doc/plots.py`) from the tables of the same run,
+extracted core: the open-loop response at each corner, and the trimmed
+offset of each of the 40 samples against temperature (trimmed once at
+27 C, 3.3 V).
 
 ## Commands
 
 The project needs `signoff`, the project's tested sign-off command, on the
-PATH, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
-line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item
-stands in `signoff/pending`, which lists what is not met or not built yet.
+PATH, with ngspice 45, KLayout, Magic and Netgen and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means every failing item stands in `signoff/pending`, which
+lists what is not met or not built yet.
 
 - `make`: draws the core, then the sign-off of the macro (`signoff run
   signoff/trimamp.toml`), then its table of results.
 - `make test`: the test command: pytest (the project's measurements, the
-  trim search and the rule script), `make layout` (the core's GDS in
-  `build/gds/`), then `signoff run` on each configuration in `signoff/`
-  (`trimamp.toml`, the macro; `core.toml`, the drawn core alone).
-- `make crossings`: the benches at the corner crossings (outside CI),
-  written to `runs/crossings.md`.
-- `make layout-png`: the picture of the drawn core.
-- `make pending`: the pending list.
+  model, the trim search, the plots' readers and the rule script), `make
+  layout` (the core's GDS in `build/gds/`), then `signoff run` on each
+  configuration in `signoff/` (`trimamp.toml`, the macro; `core.toml`, the
+  drawn core alone).
 
-`.ci/run` installs what these use and runs `make test`.
+Outside CI: `make model-sweep` (the model over 100,000 samples a corner,
+3.0 to 3.6 V, -40 to 125 C: `runs/model-sweep.md`), `make crossings` (the
+benches at the corner crossings: `runs/crossings.md`), `make plots` (the
+datasheet's curves from a run's folder, `SPEC=...`), `make layout-png` (the
+drawn core's picture), `make pending`. `.ci/run` installs what these use
+and runs `make test`.
 
 ## Layout of the project
 
-- `cells/`: the blocks and the top.
+- `cells/`: the blocks and the top. Blocks, one hand-written subcircuit a
+  file in `cells/`: `bias`, `core`, `stage2`, `cmfb`, `trimdac` (typed out
+  by `cells/gen_trimdac.py`, which holds the reasons for its sizes);
+  `cells/trimamp.sp` is the top, which only instantiates them. Ports:
+  `trimamp vdd vss inp inn outp outn t0 … t6`; t6..t0 are static offset-
+  binary CMOS levels held by the chip after trim (code c puts c DAC units
+  into x1p and 127 - c into x1n). Shared interface numbers are in "trimamp:
+  block interfaces and first-cut sizing" (`doc/design.md`).
 - `layout/`: `core.py` draws the core from the kit's PCells; `rules.py`
   counts LU.b and wide-line spacing faults on a GDS (the project's own
   measurement of two of the kit's rules); `png.py` draws its picture.
 - `benches/`: the sign-off benches (plain ngspice decks), their rig
   (`benches/lib/rig.sp`: bridge, trim-code drivers, DC servo), `post.py`
-  (figures from the decks' tables) and `trim.py` (the trim search on the
-  transistors, one ngspice process a mismatch sample). `benches/blocks/`
-  holds each block's design-time benches and their configurations, run with
-  `signoff sim`; CI does not run them. `benches/core.sp` is the core's own
-  bench; `benches/crossings.toml` and `crossings.py` run the crossings.
-- `meas/`: the measurements the benches make; `model/`: the trim procedure
-  (`model.trim.sar_trim`); the error-and-noise model is not built yet.
-- `tests/`: pytest tests of `meas/`, `model/`, the trim bench's driver and
-  `layout/rules.py`; `tests/faults/`: planted faults (patches applied to a
-  copy by signoff): `bias_startup_open` (the bias's start-up injector cut,
-  caught by `startup`) and `core_load_via` (a via left out of the core's
-  load strap, caught by LVS).
-- `doc/`: `design_review.rst`, the review table (every finding, its fix,
-  the run that shows it, its status); `design.md`, the blocks' shared
-  interface numbers; `plots.py` and `img/`. `notes/failures.md`: design
-  failures, cause and fix. `runs/`: records of runs too long for CI.
+  (figures from the decks' tables), `trim.py` (the trim search on the
+  transistors, one ngspice process a mismatch sample) and `model.py` (the
+  model's command bench). `benches/blocks/` holds each block's design-time
+  benches and their configurations, run with `signoff sim`; CI does not run
+  them. `benches/core.sp` is the core's own bench; `benches/crossings.toml`
+  and `crossings.py` run the crossings.
+- `meas/`: the measurements the benches make. `model/`: the error-and-noise
+  model (Pelgrom sum, thermal noise, DAC weights and errors), the trim
+  procedure `sar_trim`, the block simulation it reads, and the sweep.
+- `tests/`: pytest tests of `meas/`, `model/`, the ngspice driver, the
+  plots' readers and `layout/rules.py`; `tests/faults/`: planted faults
+  (patches applied to a copy by signoff): `bias_startup_open` (the bias's
+  start-up injector cut, caught by `startup`), `trimdac_divider_slip` (the
+  DAC divider's middle bars typed 10 times short, caught by the model's
+  yield row) and `core_load_via` (a via left out of the core's load strap,
+  caught by LVS).
+- `doc/`: `datasheet.md`; `design_review.rst`, the review table (every
+  finding, its fix, the run that shows it, its status); `design.md`, the
+  blocks' shared interface numbers; `plots.py` and `img/`.
+  `notes/failures.md`: design failures, cause and fix. `runs/`: records of
+  runs too long for CI.

@@ -1,0 +1,362 @@
+# trimamp: datasheet
+
+Offset-trimmed, fully differential bridge amplifier: a hard macro for
+industrial and automotive pressure-sensor chips on IHP SG13G2 (sg13_hv MOS
+only), 3.0 to 3.6 V, -40 to 125 C.
+
+## 1 Description
+
+trimamp amplifies the differential signal of a resistive Wheatstone bridge
+(5 kOhm arms) with an input offset, after a one-time production trim at
+27 C and 3.3 V, within 150 uV. It is a two-stage Miller amplifier with a
+common-centroid PMOS input pair, a resistive-detector common-mode loop that
+holds both outputs at half the supply, a constant-gm bias, and a 7-bit
+offset-binary current trim DAC whose step is a ratio (a replica of the
+input pair driven by a fixed fraction of vdd), so that the step holds to
+64 uV +- 1.5 % over process and temperature. The macro holds no logic: the
+seven trim bits are static levels that the chip holds after trim. Its first
+stage and common-mode detector (the core) are drawn; the other four blocks
+are transistor netlists.
+
+Features, each with the section that gives its figure:
+- input offset after trim at most 150 uV at 27 C, 3.3 V (5.1);
+- DC gain above 89 dB and unity-gain frequency above 14 MHz at every corner
+  (5.1), 5 pF on each output;
+- input noise, the bridge included, under 15 nV/rtHz at 100 kHz at every
+  corner (5.1);
+- 0.64 mA from the supply at the typical corner (5.1);
+- a trim range beyond +-4 mV in 127 steps of 64 uV (5.1), searched by a
+  sign-only successive approximation (7);
+- an error-and-noise model with parameters from block simulations (9).
+
+## 2 Block diagram
+
+```
+ t6..t0 ──► trimdac ──(2c-127)·Iu──► x1p, x1n
+            Iu = gm_r·dV/128: replica of M1, dV = vdd/55.6 (rppd divider)
+                              │
+ inp ─┐   core: M0 tail, M1/M2 PMOS pair (2x4 common centroid, dummies),
+ inn ─┴─► M3a/M4a loads (nbias) ‖ M3b/M4b loads (vcmfb) ──► x1p, x1n
+          detector Rcm (rhigh) ‖ Ccm (cmim) from outp, outn ──► vcms
+                              │
+ x1p, x1n ──► stage2: M5/M6 NMOS CS, M7/M8 PMOS loads,
+              Cc (cmim) + Rz (rppd) from each output back to its x1 ──► outp, outn
+ vcms ──► cmfb: error amp against vref = vdd/2 (rhigh divider) ──► vcmfb
+ bias: beta multiplier, NMOS K-pair, Rb (rppd), start-up ──► pbias, nbias
+```
+
+inp rising lowers M1's current, so x1p falls and outp rises. Code c puts c
+DAC units into x1p and 127 - c into x1n: a larger code moves
+v(outp) - v(outn) down, and the DAC's common-mode current does not change
+with the code.
+
+## 3 Pins
+
+The macro's ports, in the order of `cells/trimamp.sp`:
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V; the macro's only supply pin |
+| vss | ground | ground; the one substrate tie |
+| inp | input | non-inverting input (bridge output, common mode vdd/2) |
+| inn | input | inverting input |
+| outp | output | non-inverting output, common mode vdd/2 |
+| outn | output | inverting output |
+| t0 .. t6 | input | trim code, offset binary, t6 the most significant bit; static CMOS levels of the vdd domain |
+
+## 4 Operating conditions
+
+The conditions every figure of section 5 is taken under, unless its row
+says otherwise:
+
+| quantity | value |
+|---|---|
+| supply vdd | 3.0 to 3.6 V (corners: 3.0 V slow, 3.3 V typical, 3.6 V fast) |
+| temperature | -40 to 125 C |
+| process corners | tt with typical passives; ss with wcs passives; ff with bcs passives |
+| source | 5 kOhm Wheatstone bridge on its own supply at vdd: 2.5 kOhm Thevenin a side, common mode vdd/2 |
+| load | 5 pF on each output |
+| trim | done at 27 C and 3.3 V; code held static afterwards |
+
+## 5 Electrical characteristics
+
+Source of every figure in this section, unless a row names another: the
+CI run `signoff run signoff/trimamp.toml` on commit 389a184 (a fresh
+clone, 2026-12-25; verdict SIGNOFF PASS), at the five corners of
+section 4 (tt 3.3 V 27 C; ss_cold and ss_hot 3.0 V, -40 and 125 C; ff_cold
+and ff_hot 3.6 V, -40 and 125 C). "Extracted" means the core simulated from
+its extracted layout (capacitance only) with the bias, stage 2, CMFB and
+trim DAC as transistor netlists with estimated wire loads; "model" means
+the error-and-noise model of section 9, with its parameters from that run's
+block simulations. Min and max are over the corners (or the samples),
+typ is tt.
+
+### 5.1 Specification rows
+
+Each row of the specification, its limit, and what the run measured:
+
+| parameter | condition | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| DC differential gain | open loop, servo at DC | 89.5 (ff_hot) | 98.1 | 100.1 | >= 80 | dB | `ac`, extracted |
+| unity-gain frequency | open loop | 14.23 (ss_hot) | 18.20 | 22.74 | >= 8 | MHz | `ac`, extracted |
+| phase margin | open loop | 61.7 (ff_cold) | 72.1 | 80.7 | >= 55 | deg | `ac`, extracted |
+| CMFB loop phase margin | double injection at vcmfb | 66.0 (ff_cold) | 69.7 | 73.0 | >= 45 | deg | `cmloop`, extracted |
+| input noise at 100 kHz | code 127, bridge included | 10.46 | 12.38 | 14.95 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
+| supply current | idle, tt | | 0.641 | | <= 1.2 | mA | `supply`, extracted |
+| closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.051 (ff_hot) | <= 0.5 | % | `main`, extracted |
+| output common mode from vdd/2 | gain -10 loop | 0.15 | 1.93 | 4.68 (ss_hot) | <= 30 | mV | `main`, extracted |
+| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.3 | 27.5 | 36.6 (ss_cold) | <= 100 | us | `startup`, extracted |
+| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.068 (ss) | 4.071 | 4.074 | >= 4.0 | mV | `dac`, extracted |
+| largest trim step | 27 C, 3.3 V, each corner's process | 64.08 | 64.13 | 64.17 (ff) | <= 65 | uV | `dac`, extracted |
+| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 0.26 | 30.6 (mean) | 63.9 | <= 150 | uV | `trim`, extracted |
+| untrimmed offset, sigma | tt, 40 samples | | 333.2 | | reported | uV | `trim`, extracted |
+| model's untrimmed sigma | tt | | 374.8 | | within 30 % of 333.2: 12.5 % | uV | `model`, model |
+| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.037 | 0.46 (mean) | 1.36 | <= 1 (stretch) | uV/C | `trim`, extracted; 3 of 40 samples above 1 |
+
+The stretch row of the drift is printed and binds nothing; it is missed by
+3 of the 40 samples. The 40 samples' untrimmed offsets have a mean of
++129 uV (2.4 standard errors of the mean from zero; the model's nominal
+mid-scale offset at tt is -0.3 uV); the run shows no cause, and the trim
+removes it.
+
+### 5.2 Reported figures
+
+The figures a designer looks for beside the rows, each from a bench of its
+own; no row binds them:
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| input noise at 1 kHz | code 127, bridge included | 30.8 | 37.6 | 47.3 (ss_hot) | nV/rtHz | `noise`, extracted |
+| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.71 | 8.39 | 10.65 | nV/rtHz | `noise`, extracted |
+| CMRR at DC (1 Hz) | code 64, no mismatch | 137.2 | 140.0 | 142.6 | dB | `cmrr`, extracted |
+| CMRR at 10 kHz | code 64, no mismatch | 137.4 | 140.2 | 142.4 | dB | `cmrr`, extracted |
+| CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.5 | dB | `cmrr`, extracted |
+| CMRR at 10 kHz | code 127, no mismatch | 94.4 | 96.5 | 98.4 | dB | `cmrr`, extracted |
+| CMRR at DC, code 64 | tt, 20 mismatch samples | 109.6 | | 145.9 | dB | `cmrr`, extracted |
+| CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 109.1 | | 130.6 | dB | `cmrr`, extracted |
+| CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 96.8 | | 98.5 | dB | `cmrr`, extracted |
+| PSRR at DC (1 Hz), referred to the input | code 64 | 100.4 | 100.6 | 100.7 | dB | `psrr`, extracted |
+| PSRR at 10 kHz | code 64 | 100.5 | 100.8 | 101.1 | dB | `psrr`, extracted |
+| PSRR at DC (1 Hz) | code 127 (full-scale correction) | 58.3 | 58.5 | 58.6 | dB | `psrr`, extracted |
+| PSRR at 10 kHz | code 127 | 58.5 | 58.7 | 59.0 | dB | `psrr`, extracted |
+| differential output swing | gain -10 loop, incremental gain within 1 % | 5.17 (ss_hot) | 6.01 | 6.70 | Vpp | `swing`, extracted |
+| single-ended output at the swing's ends | gain -10 loop | 0.11 to 2.80 | 0.15 to 3.15 | 0.26 to 3.47 | V | `swing`, extracted |
+| slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 14.5 | 17.2 | 21.2 | V/us | `slew`, extracted |
+| slew rate, 20 to 80 %, slower edge | as above | 10.4 | 13.8 | 18.2 | V/us | `slew`, extracted |
+| 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.566 | 0.669 | 0.788 (ss_hot) | us | `settle`, extracted |
+| trimmed offset at 3.0 V | trimmed at 3.3 V, 27 C, 40 samples | 1.9 | 42.6 (mean) | 158.1 | uV | `trim`, extracted |
+| trimmed offset at 3.6 V | trimmed at 3.3 V, 27 C, 40 samples | 3.6 | 34.2 (mean) | 82.4 | uV | `trim`, extracted |
+| trimmed offset at -40 C | 3.3 V, 40 samples | -63.4 | | 92.3 | uV | `trim`, extracted |
+| trimmed offset at 125 C | 3.3 V, 40 samples | -127.2 | | 202.4 | uV | `trim`, extracted; 3 of 40 above 150 |
+| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.74 | 64.11 (mean) | 64.74 | uV | `trim`, extracted; sigma 0.29 % |
+| largest single step of a sample | as above, with the carry DNL | 64.5 | 68.2 (mean) | 76.2 | uV | `trim`, extracted |
+| trim code found | as above | 54 | 65 (mean) | 81 | | `trim`, extracted |
+
+CMRR at code 127 is set by the DAC itself: at full scale all 127 units feed
+x1p, and the common-mode current then reaches the two sides unequally, so
+about 97 dB holds even without mismatch; at code 64 mismatch sets it. PSRR
+at code 127 is the cost of the ratio step (design review DR14): the
+correction is a fraction of vdd, so a full-scale correction C moves by
+C/3.3 V per volt, 20 log(3.3 V/4.07 mV) = 58.2 dB. The slew rate grows with
+the step (about 10, 17 and 20 V/us for 2, 4 and 5 V steps at tt, `slew`
+bench's design runs): within the output swing the pair steers its whole
+tail only in part, so the figure is the loop's, not I_tail/Cc (17.5 V/us).
+
+### 5.3 The model beside the transistors
+
+The model's figures in the same run (`model` bench, every corner), beside
+the benches' figures on the transistors:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| untrimmed offset sigma, model | 374.8 | 349.1 | 410.1 | 354.9 | 421.2 | uV |
+| of which: pair VT | 251.6 | 251.6 | 251.6 | 251.6 | 251.6 | uV |
+| pair beta (mobility, W, L) | 60.0 | 47.0 | 78.2 | 50.4 | 83.6 | uV |
+| loads on nbias (M3a/M4a) | 78.3 | 73.0 | 80.3 | 74.2 | 80.9 | uV |
+| loads on vcmfb (M3b/M4b) | 185.0 | 174.2 | 192.7 | 174.9 | 193.7 | uV |
+| their degeneration resistors | 182.3 | 143.9 | 234.9 | 155.0 | 251.1 | uV |
+| stage 2 | 1.6 | 1.2 | 2.5 | 1.4 | 4.4 | uV |
+| thermal noise at 100 kHz, bridge included, model | 11.93 | 10.53 | 14.38 | 10.08 | 13.70 | nV/rtHz |
+| the same, `noise` bench (thermal and flicker) | 12.38 | 10.92 | 14.95 | 10.46 | 14.26 | nV/rtHz |
+| thermal noise, amplifier alone, model | 7.71 | 6.82 | 9.85 | 6.11 | 8.81 | nV/rtHz |
+| the same, `noise` bench | 8.39 | 7.40 | 10.65 | 6.71 | 9.66 | nV/rtHz |
+| gm1 Rb (DR5) | 7.49 | 7.92 | 7.01 | 8.14 | 7.18 | |
+| gm6 Rb (DR5) | 17.37 | 17.39 | 16.53 | 18.07 | 17.00 | |
+| replica compression x = dV/(2 Vov) (DR13, row <= 0.2) | 0.138 | 0.159 | 0.096 | 0.178 | 0.108 | |
+| replica gm over gm1 | 0.0691 | 0.0690 | 0.0695 | 0.0686 | 0.0693 | |
+| trim step at the corner's vdd and temp | 64.11 | 58.11 | 58.74 | 69.38 | 70.27 | uV |
+| LSB spread from mismatch | 0.297 | 0.332 | 0.311 | 0.288 | 0.266 | % |
+| unit source sigma(I)/I | 0.91 | 0.97 | 0.88 | 0.93 | 0.85 | % |
+| mid-scale carry error, sigma | 0.102 | 0.110 | 0.099 | 0.104 | 0.096 | LSB |
+| trimmed within 150 uV, 20000 samples, trimmed at the corner (row >= 99.9) | 100 | 100 | 100 | 100 | 100 | % |
+| trimmed offset, 99.73 % point | 65.3 | 59.7 | 60.0 | 71.5 | 71.8 | uV |
+
+The model's sigma lies 12.5 % above the 40 transistor samples' 333.2 uV
+(the 40-sample sigma itself has a relative spread of about 11 %); its
+per-sample LSB spread (0.30 %) matches the transistors' (0.29 %, `trim`).
+Its thermal noise lies 7 to 9 % below the bench's amplifier-alone density,
+which also holds the flicker noise (about 3 nV/rtHz at 100 kHz at tt) and
+the DAC reference's noise that the model leaves out. gm1 Rb moves -6.5 to
++8.7 % from tt over the corners, outside DR5's +-5 % target (the UGF row
+holds with 78 % margin at the worst corner); gm6 Rb moves -4.8 to +4.0 %.
+
+## 6 Typical curves
+
+Drawn by `make plots` (`python3 doc/plots.py build/signoff/trimamp/spec`)
+from the folder of the CI run on 389a184 named in section 5; the drawn core
+by `make layout-png` (layout/png.py). Extracted core, other blocks
+transistor netlists.
+
+Open-loop differential gain and phase at each corner (`ac`):
+
+![open-loop response](img/ac.png)
+
+Input noise density at tt and at the worst corner (ss_hot), with the
+bridge and amplifier alone; the 20 nV/rtHz row at 100 kHz marked (`noise`):
+
+![input noise](img/noise.png)
+
+Trim transfer: input-referred offset against code at 27 C, 3.3 V on each
+corner's process (`dac`):
+
+![trim transfer](img/dac.png)
+
+Untrimmed and trimmed offsets of the 40 mismatch samples at tt (`trim`):
+
+![offset histograms](img/offset_hist.png)
+
+Trimmed offset of each sample against temperature (3.3 V) and against
+supply (27 C), trimmed once at 27 C and 3.3 V (`trim`):
+
+![trimmed offset against temperature](img/offset_temp.png)
+
+![trimmed offset against supply](img/offset_supply.png)
+
+Start-up after the 1 us and the 1 ms supply ramps at tt, code 127, time
+from the ramp's end (`startup`):
+
+![start-up](img/startup.png)
+
+The drawn core, 109.1 x 215.1 um (layout/core.py):
+
+![drawn core](img/core.png)
+
+## 7 Trim procedure
+
+Production trim is done once, at 27 C and 3.3 V, with the bridge balanced
+(or a balanced source of the bridge's impedance) and the amplifier in the
+application's loop. The procedure is the successive-approximation search
+`sar_trim` of model/trim.py; the `trim` bench runs the same function on
+the transistors and the model runs it on its samples. A tester runs:
+
+| step | action |
+|---|---|
+| 1 | Power up; wait for start-up (section 5.1: at most 100 us after the supply ramp ends). |
+| 2 | Balance the bridge (zero differential signal). Set the code to 0. |
+| 3 | For bit k = 6 down to 0: set bit k, wait for the output to settle (0.1 % in under 0.8 us in the gain -10 loop, section 5.2), read the sign of v(outp) - v(outn); keep the bit if the sign is positive, clear it otherwise. |
+| 4 | Store the code left (the last one with a positive output) in the chip's trim register, which drives t6..t0 as static levels from then on. |
+
+The search reads only a sign: one comparator, no converter. It ends on the
+last code with a positive output, so the residual lies in [0, 1 LSB) plus
+the step error at that code: one-sided, not +-LSB/2 (design review DR4).
+Code c steers c DAC units into x1p and 127 - c into x1n; a larger code moves
+v(outp) - v(outn) down. An offset beyond the trim range (section 5.1) ends
+at code 0 or 127 and is not corrected: such a part fails the test.
+
+The trim step is a fixed fraction of vdd (the replica's gm times an rppd
+divider's share of vdd), so a correction C made at 3.3 V becomes
+C x 3.0/3.3 at 3.0 V and C x 3.6/3.3 at 3.6 V (design review DR6; section
+5.2). An application at a fixed supply other than 3.3 V trims best at that
+supply.
+
+## 8 Application
+
+The bridge connects straight to the inputs: they sit at the bridge's
+common mode, vdd/2, and the internal CMFB holds the output common mode at
+vdd/2. The figures of section 5 come from this loop of gain -10 (`main`,
+`swing`, `slew`, `settle`), listed as connections:
+
+| from | element | to |
+|---|---|---|
+| bridge output + (2.5 kOhm Thevenin) | R_in 22.5 kOhm | inn |
+| bridge output - (2.5 kOhm Thevenin) | R_in 22.5 kOhm | inp |
+| outp | R_f 250 kOhm | inn |
+| outn | R_f 250 kOhm | inp |
+| outp, outn | 5 pF each | vss |
+| trim register | t6..t0 | t6..t0 |
+
+Gain = -R_f / (R_in + 2.5 kOhm) = -10; the noise gain is 11, so a trim
+correction C appears as 11 C at the outputs with the bridge balanced
+(`main` reads it back as `trim_mv`). The bridge is part of the noise
+figure: alone it gives 9.1 nV/rtHz at 27 C and 10.5 nV/rtHz at 125 C
+(model, N4). Open loop (for a comparator-based trim), the DC gain of
+section 5.1 rails the outputs unless a loop closes at DC; the benches'
+servo is such a loop.
+
+## 9 Error-and-noise model
+
+`model/` is a Python package that reads like its equations, each named in
+its module's docstring with its source:
+
+| module | what it holds |
+|---|---|
+| model/kit.py | the kit's mismatch coefficients, one draw per instance (MOS VT, mobility, W, L; resistors' sheet, W, L) |
+| model/offset.py | the Pelgrom sum (E1 to E4): pair, both load halves, the degeneration resistors, stage 2 referred to the input, each as its own draws |
+| model/noise.py | the thermal input-noise expression (N1 to N4): pair, loads, degeneration, DAC units, bridge |
+| model/dac.py | the DAC's bit weights from the block simulation, its group errors (D2) and LSB error (D3), the replica's compression |
+| model/trim.py | `sar_trim`, the same search the `trim` bench drives, and the model's trim of its samples |
+| model/netlist.py, model/sim.py | the block simulation: the macro's operating points at code 0 and each single-bit code through signoff's header and netlist (the core extracted); each device found by what it connects |
+| model/report.py, benches/model.py | the `model` command bench and its figures |
+| model/sweep.py | `make model-sweep` |
+
+It takes W and L from the netlist and gm, gmb, gds, I and the thermal
+noise density of every device from the operating point at the corner; no
+figure is typed in. `make model-sweep` runs it on 100,000 fixed-seed
+samples at each process corner (tt; ss with wcs passives; ff with bcs
+passives), trimmed once at 27 C and 3.3 V and read at 3.0, 3.3, 3.6 V and
+-40, 27, 125 C; runs/model-sweep.md (run on d098857, the circuits of
+389a184) records it. Its main lines, model figures:
+
+| corner | trimmed within 150 uV at 27 C, 3.3 V | at 125 C, 3.3 V | at 125 C, 3.0 V | drift, median | drift above 1 uV/C |
+|---|---|---|---|---|---|
+| tt | 100.000 % | 95.98 % | 89.94 % | 0.41 uV/C | 9.5 % |
+| ss, wcs passives | 100.000 % | 96.38 % | 90.64 % | 0.40 uV/C | 8.7 % |
+| ff, bcs passives | 100.000 % | 95.46 % | 89.10 % | 0.42 uV/C | 10.5 % |
+
+The transistors agree: 3 of their 40 samples drift above 1 uV/C (7.5 %)
+and 3 exceed 150 uV at 125 C (section 5.2).
+
+## 10 Limits and what is not yet drawn
+
+- Only the core (first stage and common-mode detector) is drawn; the bias,
+  stage 2, the CMFB amplifier and the trim DAC are transistor netlists with
+  estimated wire loads, and the top is not assembled in layout. No pads or
+  ESD are part of the macro.
+- The offset limit of 150 uV is met at 27 C and 3.3 V, where the trim is
+  made. Over temperature and supply the trimmed offset moves (sections 5.2
+  and 9): 3 of 40 samples exceed 150 uV at 125 C and 1 at 3.0 V; the
+  stretch row of 1 uV/C drift is missed by 3 of 40. A supply-independent
+  dV (a reference block) is the first step beyond the specification; it
+  would also lift the PSRR at full-scale code above 58 dB.
+- gm1 Rb moves -6.5 to +8.7 % over the corners (DR5's target +-5 %).
+- The model's thermal noise leaves out flicker and the DAC reference; the
+  40-sample transistor sigma has a relative spread near 11 %, so the
+  model's 12.5 % is within what 40 samples resolve.
+- The slew rate is the gain -10 loop's with steps inside the swing, not
+  the stage's full-steering limit.
+- The macro holds no logic; the trim search runs on the tester (section
+  7). A digital trim-search engine is a later mode.
+
+## 11 Sign-off record
+
+What was run for this datasheet, all on 2026-12-25:
+
+| run | commit | result |
+|---|---|---|
+| `.ci/run` in a fresh clone (pytest: 198 tests; `make layout`; `signoff run` on signoff/core.toml and signoff/trimamp.toml) | 389a184 | core SIGNOFF PASS (DRC, LVS, extraction, gain row, own rule counts, layout fault caught); trimamp SIGNOFF PASS (38 of 38 spec items, the goal, 2 of 2 planted circuit faults caught); 19 min 5 s |
+| `make model-sweep` | d098857 | runs/model-sweep.md |
+| `make crossings` | 1d24b5c | runs/crossings.md: every row held at the seven crossings |
+
+Not run for this datasheet: the crossings on the circuits of 389a184 (the
+circuits are those of 1d24b5c; only comments, benches and the model changed
+since), a layout of the four undrawn blocks, silicon.
