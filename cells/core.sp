@@ -93,11 +93,19 @@ XM4A   x1n  nbias vss  vss  sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1n
 *              current): VDS 0.40 V vs Vdsat 0.30 V
 * W=48u        1.25 uA/um, 96 um^2, for flicker 1.3 nV; wider loads vcmfb
 *              and lowers the CM loop's second pole
-* Rs area      w=2u (70 um^2): sigma(R) 0.19%, 0.1 mV at the input
+* Rs area      two bars w=4u l=35u in series a side (17.5 squares, as one
+*              bar w=2u l=35u; 280 um^2): sigma(R) 0.095 %. One 2u bar
+*              (70 um^2, 0.20 %) was the largest term of the trimmed
+*              offset's drift in the model's sweep (0.57 of 0.62 uV/C
+*              sigma, make model-sweep on d098857, tt): Rs's mismatch
+*              reaches the input as I*(gs Rs/(1 + gs Rs))/gm1, which grows
+*              with temperature
 XM3B   x1p  vcmfb s3   vss  sg13_hv_nmos w=48u l=2u  ng=4 ; CM load, x1p (12u fingers as XMD1)
 XM4B   x1n  vcmfb s4   vss  sg13_hv_nmos w=48u l=2u  ng=4 ; CM load, x1n
-XRS3   s3   vss   vss       rppd         w=2u  l=35u b=0  ; Rs 4.58 kOhm, x1p side
-XRS4   s4   vss   vss       rppd         w=2u  l=35u b=0  ; Rs, x1n side
+XRS3A  s3   rs3   vss       rppd         w=4u  l=35u b=0  ; Rs 4.58 kOhm, x1p side, bar 1
+XRS3B  rs3  vss   vss       rppd         w=4u  l=35u b=0  ; Rs, x1p side, bar 2
+XRS4A  s4   rs4   vss       rppd         w=4u  l=35u b=0  ; Rs, x1n side, bar 1
+XRS4B  rs4  vss   vss       rppd         w=4u  l=35u b=0  ; Rs, x1n side, bar 2
 
 * ---- output CM detector: Rcm (rhigh) || Ccm per side to vcms ---------------
 * Rcm          unit rhigh w=1u l=200u (285 kOhm tt), two in series a side:

@@ -9,7 +9,7 @@ strip, a Metal2 strip over it, a poly bar under the fingers with a contact
 and a Metal2 strip on each finger; Metal3 buses run across each row of
 devices and take a Via2 from the strips of their net. Metal2 trunks at the
 sides join the rows. Floorplan, bottom to top: the degeneration resistors
-RS3/RS4 and a substrate-tie strip; the loads, mirrored about the array's
+RS3/RS4 (two bars a side) and a substrate-tie strip; the loads, mirrored about the array's
 axis; the 4 x 6 input pair with an n-tap strip under and over every row;
 the tail M0 on the axis; Ccm above it. The four Rcm units stand on the
 right, full height; a substrate-tie ring runs around it all.
@@ -172,6 +172,8 @@ rect("m2", TRUNK["inn"], PY + BAND[4][0], TRUNK["inn"] + 1.0, 2 * PY + BAND[4][1
 for net in ("x1p", "x1n"):
     rect("m2", TRUNK[net], YL + 2.9, TRUNK[net] + 1.0, 2 * PY + BAND[5][1])
 
+RX0, RX1, RY0, RY1 = -15.0, 94.0, -45.0, 175.0     # the substrate-tie ring (below)
+
 # ---- loads, mirrored about the axis; substrate ties over and under them -----
 LOAD_BANDS = {"vss": [(0.5, 2.1)], "x1p": [(2.9, 4.5)], "x1n": [(2.9, 4.5)],
               "s3": [(5.3, 6.9)], "s4": [(5.3, 6.9)], "nbias": [(7.7, 9.3)],
@@ -186,14 +188,17 @@ for side, sgn in (("p", -1), ("n", 1)):
     xt, xm = TRUNK[x1], AXIS + sgn * 0.9                   # x1 bus: trunk to the axis
     bus(LOAD_BANDS, YL, min(xt, xm), max(xt + 1.0, xm), x1, TRUNK[x1])
     bus(LOAD_BANDS, YL, min(xb, inner), max(xb + 9.82, inner + 0.4), s, inner, 0.4)
-    xr = AXIS + 1.19 if sgn > 0 else AXIS - 1.19 - 35.0    # rppd w=2u l=35u, horizontal
-    pcell("rppd", xr, -31.0, 3, w="2u", l="35u", b="0")
-    xi = xr if sgn > 0 else xr + 35.0                      # inner end of the body
+    xr = AXIS + 1.19 if sgn > 0 else AXIS - 1.19 - 35.0    # rppd w=4u l=35u, horizontal
+    pcell("rppd", xr, -31.0, 3, w="4u", l="35u", b="0")    # bar 1: y -35 .. -31
+    pcell("rppd", xr, -36.5, 3, w="4u", l="35u", b="0")    # bar 2: y -40.5 .. -36.5
+    xi = xr if sgn > 0 else xr + 35.0                      # inner end of the bodies
     rect("m1", min(xi, inner), -32.5, max(xi, inner + 0.4), -31.5)
     via("m1", "m2", inner, -32.5, inner + 0.4, -31.5)
     rect("m2", inner, -32.5, inner + 0.4, YL + LOAD_BANDS[s][0][1])
-    xo = xr + 35.0 if sgn > 0 else xr - 0.4                # outer end, to vss
-    rect("m1", xo, -32.5, xo + 0.4, -28.5)
+    xo = xr + 35.0 if sgn > 0 else xr - 0.4                # outer ends: bar 1 to bar 2
+    rect("m1", xo, -40.0, xo + 0.4, -31.5)
+    xv = xi - 0.43 if sgn > 0 else xi + 0.13               # bar 2's inner end down to the ring (vss)
+    rect("m1", xv, RY0 + 0.5, xv + 0.3, -37.0)
 bus(LOAD_BANDS, YL, -10.0, 75.0, "vss")
 bus(LOAD_BANDS, YL, -12.0, TRUNK["x1n"] + 1.5, "nbias")   # both cross both x1 trunks
 bus(LOAD_BANDS, YL, -12.0, TRUNK["x1n"] + 1.5, "vcmfb")
@@ -236,7 +241,6 @@ rect("m5", 62.0, 158.5, 64.0, YR1 + 5.5)                   # outp tab
 via("m2", "m5", 62.0, YR1 + 4.5, 64.0, YR1 + 5.5)
 
 # ---- substrate-tie ring, vss ------------------------------------------------
-RX0, RX1, RY0, RY1 = -15.0, 94.0, -39.0, 175.0
 pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
 pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
 pcell("ptap1", RX0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
