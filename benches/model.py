@@ -41,6 +41,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import report, sim  # noqa: E402
+from model.spice import run_bench  # noqa: E402
 
 
 def main():
@@ -55,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as err:  # any failure is a failed run, never a figure
-        print(f"model.py: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model.py")

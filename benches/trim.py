@@ -45,7 +45,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
-from model.spice import Spice, SpiceError, macro_deck  # noqa: E402
+from model.spice import Spice, SpiceError, macro_deck, run_bench  # noqa: E402
 from model.trim import sar_trim  # noqa: E402
 
 IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA
@@ -135,8 +135,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as err:  # any failure is a failed run, never a figure
-        print(f"trim.py: {type(err).__name__}: {err}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim.py")

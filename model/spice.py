@@ -10,6 +10,7 @@ the command (SpiceError), never a figure."""
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 # ---- the macro in its DC bench ----------------------------------------------
@@ -132,3 +133,13 @@ class Spice:
             pass
         self.p.wait(timeout=60)
         self.log.close()
+
+
+def run_bench(main, name):
+    """Run a command bench's main; any failure is a failed run (a message
+    on stderr, exit status 1), never a figure."""
+    try:
+        main()
+    except Exception as err:  # noqa: BLE001  every failure fails the run
+        print(f"{name}: {type(err).__name__}: {err}", file=sys.stderr)
+        sys.exit(1)
