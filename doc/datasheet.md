@@ -97,27 +97,25 @@ Each row of the specification, its limit, and what the run measured:
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| DC differential gain | open loop, servo at DC | 89.5 (ff_hot) | 98.1 | 100.1 | >= 80 | dB | `ac`, extracted |
+| DC differential gain | open loop, servo at DC | 89.5 (ff_hot) | 98.1 | 100.2 | >= 80 | dB | `ac`, extracted |
 | unity-gain frequency | open loop | 14.23 (ss_hot) | 18.20 | 22.74 | >= 8 | MHz | `ac`, extracted |
 | phase margin | open loop | 61.7 (ff_cold) | 72.1 | 80.7 | >= 55 | deg | `ac`, extracted |
-| CMFB loop phase margin | double injection at vcmfb | 66.0 (ff_cold) | 69.7 | 73.0 | >= 45 | deg | `cmloop`, extracted |
-| input noise at 100 kHz | code 127, bridge included | 10.46 | 12.38 | 14.95 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
+| CMFB loop phase margin | double injection at vcmfb | 66.1 (ff_cold) | 69.8 | 73.1 | >= 45 | deg | `cmloop`, extracted |
+| input noise at 100 kHz | code 127, bridge included | 10.46 | 12.38 | 14.94 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
 | supply current | idle, tt | | 0.641 | | <= 1.2 | mA | `supply`, extracted |
 | closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.051 (ff_hot) | <= 0.5 | % | `main`, extracted |
-| output common mode from vdd/2 | gain -10 loop | 0.15 | 1.93 | 4.68 (ss_hot) | <= 30 | mV | `main`, extracted |
-| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.3 | 27.5 | 36.6 (ss_cold) | <= 100 | us | `startup`, extracted |
+| output common mode from vdd/2 | gain -10 loop | 0.76 | 1.17 | 3.70 (ss_hot) | <= 30 | mV | `main`, extracted |
+| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.2 | 27.5 | 36.6 (ss_cold) | <= 100 | us | `startup`, extracted |
 | trim range, each direction | 27 C, 3.3 V, each corner's process | 4.068 (ss) | 4.071 | 4.074 | >= 4.0 | mV | `dac`, extracted |
 | largest trim step | 27 C, 3.3 V, each corner's process | 64.08 | 64.13 | 64.17 (ff) | <= 65 | uV | `dac`, extracted |
-| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 0.26 | 30.6 (mean) | 63.9 | <= 150 | uV | `trim`, extracted |
-| untrimmed offset, sigma | tt, 40 samples | | 333.2 | | reported | uV | `trim`, extracted |
-| model's untrimmed sigma | tt | | 374.8 | | within 30 % of 333.2: 12.5 % | uV | `model`, model |
-| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.037 | 0.46 (mean) | 1.36 | <= 1 (stretch) | uV/C | `trim`, extracted; 3 of 40 samples above 1 |
+| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 1.05 | 31.4 (mean) | 63.8 | <= 150 | uV | `trim`, extracted |
+| untrimmed offset, sigma | tt, 40 samples | | 338.9 | | reported | uV | `trim`, extracted |
+| model's untrimmed sigma | tt | | 338.7 | | within 30 % of 338.9: 0.07 % | uV | `model`, model |
+| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.047 | 0.33 (mean) | 0.92 | <= 1 (stretch) | uV/C | `trim`, extracted |
 
-The stretch row of the drift is printed and binds nothing; it is missed by
-3 of the 40 samples. The 40 samples' untrimmed offsets have a mean of
-+129 uV (2.4 standard errors of the mean from zero; the model's nominal
-mid-scale offset at tt is -0.3 uV); the run shows no cause, and the trim
-removes it.
+Every row is met, the stretch row of the drift too (all 40 samples). The
+40 samples' untrimmed offsets have a mean of +17 uV (0.3 standard errors of
+the mean; the model's nominal mid-scale offset at tt is -0.3 uV).
 
 ### 5.2 Reported figures
 
@@ -126,15 +124,15 @@ own; no row binds them:
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| input noise at 1 kHz | code 127, bridge included | 30.8 | 37.6 | 47.3 (ss_hot) | nV/rtHz | `noise`, extracted |
-| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.71 | 8.39 | 10.65 | nV/rtHz | `noise`, extracted |
+| input noise at 1 kHz | code 127, bridge included | 30.6 | 37.4 | 47.1 (ss_hot) | nV/rtHz | `noise`, extracted |
+| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.70 | 8.38 | 10.64 | nV/rtHz | `noise`, extracted |
 | CMRR at DC (1 Hz) | code 64, no mismatch | 137.2 | 140.0 | 142.6 | dB | `cmrr`, extracted |
 | CMRR at 10 kHz | code 64, no mismatch | 137.4 | 140.2 | 142.4 | dB | `cmrr`, extracted |
 | CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.5 | dB | `cmrr`, extracted |
 | CMRR at 10 kHz | code 127, no mismatch | 94.4 | 96.5 | 98.4 | dB | `cmrr`, extracted |
-| CMRR at DC, code 64 | tt, 20 mismatch samples | 109.6 | | 145.9 | dB | `cmrr`, extracted |
-| CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 109.1 | | 130.6 | dB | `cmrr`, extracted |
-| CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 96.8 | | 98.5 | dB | `cmrr`, extracted |
+| CMRR at DC, code 64 | tt, 20 mismatch samples | 118.1 | | 153.3 | dB | `cmrr`, extracted |
+| CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 117.2 | | 143.6 | dB | `cmrr`, extracted |
+| CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 97.4 | | 99.0 | dB | `cmrr`, extracted |
 | PSRR at DC (1 Hz), referred to the input | code 64 | 100.4 | 100.6 | 100.7 | dB | `psrr`, extracted |
 | PSRR at 10 kHz | code 64 | 100.5 | 100.8 | 101.1 | dB | `psrr`, extracted |
 | PSRR at DC (1 Hz) | code 127 (full-scale correction) | 58.3 | 58.5 | 58.6 | dB | `psrr`, extracted |
@@ -144,13 +142,13 @@ own; no row binds them:
 | slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 14.5 | 17.2 | 21.2 | V/us | `slew`, extracted |
 | slew rate, 20 to 80 %, slower edge | as above | 10.4 | 13.8 | 18.2 | V/us | `slew`, extracted |
 | 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.566 | 0.669 | 0.788 (ss_hot) | us | `settle`, extracted |
-| trimmed offset at 3.0 V | trimmed at 3.3 V, 27 C, 40 samples | 1.9 | 42.6 (mean) | 158.1 | uV | `trim`, extracted |
-| trimmed offset at 3.6 V | trimmed at 3.3 V, 27 C, 40 samples | 3.6 | 34.2 (mean) | 82.4 | uV | `trim`, extracted |
-| trimmed offset at -40 C | 3.3 V, 40 samples | -63.4 | | 92.3 | uV | `trim`, extracted |
-| trimmed offset at 125 C | 3.3 V, 40 samples | -127.2 | | 202.4 | uV | `trim`, extracted; 3 of 40 above 150 |
-| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.74 | 64.11 (mean) | 64.74 | uV | `trim`, extracted; sigma 0.29 % |
-| largest single step of a sample | as above, with the carry DNL | 64.5 | 68.2 (mean) | 76.2 | uV | `trim`, extracted |
-| trim code found | as above | 54 | 65 (mean) | 81 | | `trim`, extracted |
+| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 0.7 | 40.2 (mean) | 138.6 | uV | `trim`, extracted |
+| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 4.0 | 38.0 (mean) | 128.0 | uV | `trim`, extracted |
+| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -38.1 | | 97.9 | uV | `trim`, extracted |
+| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -73.1 | | 122.0 | uV | `trim`, extracted |
+| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.78 | 64.12 (mean) | 64.56 | uV | `trim`, extracted; sigma 0.27 % |
+| largest single step of a sample | as above, with the carry DNL | 64.4 | 67.3 (mean) | 75.7 | uV | `trim`, extracted |
+| trim code found | as above | 52 | 63 (mean) | 77 | | `trim`, extracted |
 
 CMRR at code 127 is set by the DAC itself: at full scale all 127 units feed
 x1p, and the common-mode current then reaches the two sides unequally, so
@@ -169,17 +167,17 @@ the benches' figures on the transistors:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| untrimmed offset sigma, model | 374.8 | 349.1 | 410.1 | 354.9 | 421.2 | uV |
+| untrimmed offset sigma, model | 338.7 | 325.2 | 354.2 | 327.5 | 358.6 | uV |
 | of which: pair VT | 251.6 | 251.6 | 251.6 | 251.6 | 251.6 | uV |
 | pair beta (mobility, W, L) | 60.0 | 47.0 | 78.2 | 50.4 | 83.6 | uV |
 | loads on nbias (M3a/M4a) | 78.3 | 73.0 | 80.3 | 74.2 | 80.9 | uV |
-| loads on vcmfb (M3b/M4b) | 185.0 | 174.2 | 192.7 | 174.9 | 193.7 | uV |
-| their degeneration resistors | 182.3 | 143.9 | 234.9 | 155.0 | 251.1 | uV |
+| loads on vcmfb (M3b/M4b) | 184.7 | 173.8 | 192.3 | 174.6 | 193.3 | uV |
+| their degeneration resistors | 87.1 | 68.7 | 112.2 | 74.1 | 120.0 | uV |
 | stage 2 | 1.6 | 1.2 | 2.5 | 1.4 | 4.4 | uV |
 | thermal noise at 100 kHz, bridge included, model | 11.93 | 10.53 | 14.38 | 10.08 | 13.70 | nV/rtHz |
-| the same, `noise` bench (thermal and flicker) | 12.38 | 10.92 | 14.95 | 10.46 | 14.26 | nV/rtHz |
-| thermal noise, amplifier alone, model | 7.71 | 6.82 | 9.85 | 6.11 | 8.81 | nV/rtHz |
-| the same, `noise` bench | 8.39 | 7.40 | 10.65 | 6.71 | 9.66 | nV/rtHz |
+| the same, `noise` bench (thermal and flicker) | 12.38 | 10.91 | 14.94 | 10.46 | 14.25 | nV/rtHz |
+| thermal noise, amplifier alone, model | 7.71 | 6.82 | 9.84 | 6.10 | 8.81 | nV/rtHz |
+| the same, `noise` bench | 8.38 | 7.39 | 10.64 | 6.70 | 9.65 | nV/rtHz |
 | gm1 Rb (DR5) | 7.49 | 7.92 | 7.01 | 8.14 | 7.18 | |
 | gm6 Rb (DR5) | 17.37 | 17.39 | 16.53 | 18.07 | 17.00 | |
 | replica compression x = dV/(2 Vov) (DR13, row <= 0.2) | 0.138 | 0.159 | 0.096 | 0.178 | 0.108 | |
@@ -189,16 +187,24 @@ the benches' figures on the transistors:
 | unit source sigma(I)/I | 0.91 | 0.97 | 0.88 | 0.93 | 0.85 | % |
 | mid-scale carry error, sigma | 0.102 | 0.110 | 0.099 | 0.104 | 0.096 | LSB |
 | trimmed within 150 uV, 20000 samples, trimmed at the corner (row >= 99.9) | 100 | 100 | 100 | 100 | 100 | % |
-| trimmed offset, 99.73 % point | 65.3 | 59.7 | 60.0 | 71.5 | 71.8 | uV |
+| trimmed offset, 99.73 % point | 65.7 | 59.5 | 59.6 | 71.1 | 71.8 | uV |
 
-The model's sigma lies 12.5 % above the 40 transistor samples' 333.2 uV
-(the 40-sample sigma itself has a relative spread of about 11 %); its
-per-sample LSB spread (0.30 %) matches the transistors' (0.29 %, `trim`).
-Its thermal noise lies 7 to 9 % below the bench's amplifier-alone density,
-which also holds the flicker noise (about 3 nV/rtHz at 100 kHz at tt) and
-the DAC reference's noise that the model leaves out. gm1 Rb moves -6.5 to
-+8.7 % from tt over the corners, outside DR5's +-5 % target (the UGF row
-holds with 78 % margin at the worst corner); gm6 Rb moves -4.8 to +4.0 %.
+The model's sigma lies 0.07 % below the 40 transistor samples' 338.9 uV
+(the 40-sample sigma itself has a relative spread of about 11 %, so the
+closeness is partly chance); its per-sample LSB spread (0.30 %) matches the
+transistors' (0.27 %, `trim`). Its thermal noise lies 7 to 9 % below the
+bench's amplifier-alone density, which also holds the flicker noise (about
+3 nV/rtHz at 100 kHz at tt) and the DAC reference's noise that the model
+leaves out. gm1 Rb moves -6.5 to +8.7 % from tt over the corners, outside
+DR5's +-5 % target (the UGF row holds with 78 % margin at the worst
+corner); gm6 Rb moves -4.8 to +4.0 %.
+
+The model's terms also set the degeneration resistors' size: with one bar
+w=2u l=35u a side (70 um^2) their term was 182 uV at tt and the largest
+part of the trimmed offset's drift (0.57 of 0.62 uV/C sigma in the model's
+sweep), and 3 of the 40 transistor samples drifted above 1 uV/C (worst
+1.36 uV/C, CI run on 389a184). Two bars w=4u l=35u in series (280 um^2, the
+same resistance) halve the term; the drift's worst sample is now 0.92 uV/C.
 
 ## 6 Typical curves
 

@@ -155,3 +155,13 @@ Each entry: what failed, in which run; the cause; the fix.
 - The first histogram of the trimmed offsets had fixed bins up to 160 uV,
   so a sample beyond would have dropped off the plot. Fix: bins that cover
   every sample, with a test.
+- The stretch row of the trimmed drift (at most 1 uV/C) was missed by 3 of
+  the 40 samples (worst 1.36 uV/C, CI run on 389a184). Cause, read from
+  the model's terms over temperature (make model-sweep on d098857, tt): the
+  degeneration resistors Rs of M3b/M4b (one rppd bar w=2u l=35u a side,
+  sigma(R) 0.20 %) gave 0.57 of the 0.62 uV/C sigma of the untrimmed
+  offset's drift, as their error reaches the input as
+  I (gs Rs/(1 + gs Rs)) dR/R / gm1, which grows with temperature. Fix: two
+  bars w=4u l=35u in series a side (the same 17.5 squares, 280 um^2,
+  sigma(R) 0.095 %), core redrawn: worst drift 0.92 uV/C over the 40
+  samples, untrimmed sigma 338.9 uV (CI run on 812d969).
