@@ -70,8 +70,12 @@ The findings DR1 to DR10, held on the plan before any circuit:
      - One full step plus DNL budgeted; unit sigma(I)/I <= 2 %; the
        quantisation is one-sided.
      - ``tests/test_trim.py`` (known offsets of both signs land on the last
-       positive code; a carry error); ``trim``'s worst sample of 40
-     - fixed; ``offset_trimmed`` met on 40 samples
+       positive code; a carry error); ``trim``'s worst sample of 40; the
+       ``model`` bench's one-sided trim of 20000 samples with each group's
+       error (row ``model_yield``)
+     - fixed; ``offset_trimmed`` met on 40 samples (63.8 uV worst); the
+       model: unit sigma(I)/I 0.85 to 0.97 %, carry sigma 0.10 LSB, 100 %
+       within 150 uV at every corner (run of 4843fed)
    * - DR5
      - gm1 does not track 1/Rb with the pair in weak inversion; Ccm loads
        each output for differential signals.
@@ -84,7 +88,7 @@ The findings DR1 to DR10, held on the plan before any circuit:
      - ``ac`` met (UGF 14.23 MHz worst, PM 61.7 deg worst); gm6·Rb 16.53 to
        18.07 (-4.8 to +4.0 % from tt); gm1·Rb 7.01 to 8.14 (-6.5 to +8.7 %
        from tt), outside the +-5 % target, reported in the datasheet (run of
-       389a184, extracted core; model figures)
+       4843fed, extracted core; model figures)
    * - DR6
      - A trim step proportional to vdd moves a correction C by +-9 % of C
        at 3.0 and 3.6 V, while every row judges 3.3 V.
@@ -195,7 +199,7 @@ The findings DR11 to DR14, held on the revised plan after the first cut:
        of 8d9b59b) and 63.97 to 64.26 uV at the seven crossings (``make
        crossings`` on 1d24b5c, ``runs/crossings.md``); x 0.096 to 0.178
        and gm_r/gm1 0.0686 to 0.0695 at the five corners (``model``, run of
-       389a184, model figures from the extracted core's block simulation)
+       4843fed, model figures from the extracted core's block simulation)
    * - DR14
      - The ratio step makes the correction a fraction of vdd: a trimmed
        part's DC PSRR is 20·log(3.3 V/C), 58 dB at full scale.

@@ -24,8 +24,8 @@ at half the supply; each output carries 5 pF. Its datasheet is
 ## Results
 
 Source: the run `signoff run signoff/trimamp.toml` that `.ci/run` made on
-commit 389a184 (a fresh clone with the shared folder beside it and an empty
-HOME, 2026-12-25; the whole CI took 19 min 5 s on 8 cores), corners tt,
+commit 4843fed (a fresh clone with the shared folder beside it and an empty
+HOME, 2026-12-25; the whole CI took 18 min 27 s on 8 cores), corners tt,
 ss_cold, ss_hot, ff_cold, ff_hot; the trim rows on 40 fixed-seed mismatch
 samples at tt, the CMRR's sampled rows on 20. Every bench simulates the
 core from its extracted layout (`layout/core.py`, Magic, capacitance only)
@@ -33,33 +33,33 @@ and the other four blocks (bias, stage2, cmfb, trimdac) as transistors from
 their SPICE netlists; the table's words "on the schematic" are the
 command's, which says so while any block is undrawn. The `model` rows are
 the error-and-noise model's (`model/`), with parameters from that run's
-block simulations. Verdict: SIGNOFF PASS (every row met, the goal
-model_sigma_error = 0.125 within 0.3, both planted circuit faults caught);
-the stretch row of the trimmed drift is missed by 3 of the 40 samples. The
-core alone (`signoff run signoff/core.toml`: the kit's DRC, LVS,
-extraction, the first stage's gain with a CM servo, the project's own LU.b
-and wide-line counts, the planted layout fault) ended SIGNOFF PASS in the
-same CI run. Later commits change documents only.
+block simulations. Verdict: SIGNOFF PASS (every row met, the stretch row
+of the trimmed drift too; the goal model_sigma_error = 0.0007 within 0.3;
+both planted circuit faults caught). The core alone (`signoff run
+signoff/core.toml`: the kit's DRC, LVS, extraction, the first stage's gain
+with a CM servo, the project's own LU.b and wide-line counts, the planted
+layout fault) ended SIGNOFF PASS in the same CI run. Later commits change
+documents and records only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC differential gain (extracted core) | at least 80 | 89.512 | dB | ff_hot | 89.512 | 100.14 | met on the schematic |
+| DC differential gain (extracted core) | at least 80 | 89.46 | dB | ff_hot | 89.46 | 100.15 | met on the schematic |
 | Unity-gain frequency (extracted core) | at least 8 | 14.23 | MHz | ss_hot | 14.23 | 22.735 | met on the schematic |
 | Differential phase margin | at least 55 | 61.701 | deg | ff_cold | 61.701 | 80.722 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | 66.047 | deg | ff_cold | 66.047 | 73.001 | met on the schematic |
-| Input noise density at 100 kHz, DAC at full scale | at most 20 | 14.947 | nV/rtHz | ss_hot | 10.462 | 14.947 | met on the schematic |
-| Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.551 | nV/rtHz | tt | 30.777 | 47.313 | measured on the schematic (stretch) |
+| Common-mode feedback loop phase margin | at least 45 | 66.119 | deg | ff_cold | 66.119 | 73.055 | met on the schematic |
+| Input noise density at 100 kHz, DAC at full scale | at most 20 | 14.938 | nV/rtHz | ss_hot | 10.456 | 14.938 | met on the schematic |
+| Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.355 | nV/rtHz | tt | 30.607 | 47.056 | measured on the schematic (stretch) |
 | Supply current, idle, taken from a transient | at most 1.2 | 0.6411 | mA | tt | 0.6411 | 0.6411 | met on the schematic |
-| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.019843 | % | tt | 0.019843 | 0.019843 | met on the schematic |
-| Closed-loop gain error of the whole macro | at most 0.5 | 0.05053 | % | ff_hot | 0.016147 | 0.05053 | met on the schematic |
-| Output common mode from half the supply | at most 30 | 4.6832 | mV | ss_hot | 0.15443 | 4.6832 | met on the schematic |
-| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 36.6 | us | ss_cold | 19.25 | 36.6 | met on the schematic |
+| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.019839 | % | tt | 0.019839 | 0.019839 | met on the schematic |
+| Closed-loop gain error of the whole macro | at most 0.5 | 0.050834 | % | ff_hot | 0.016135 | 0.050834 | met on the schematic |
+| Output common mode from half the supply | at most 30 | 3.6993 | mV | ss_hot | 0.75616 | 3.6993 | met on the schematic |
+| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 36.599 | us | ss_cold | 19.239 | 36.599 | met on the schematic |
 | Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0684 | mV | ss_cold temp=27 vdd=3.3 | 4.0684 | 4.0737 | met on the schematic |
 | Largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.17 | uV | ff_cold temp=27 vdd=3.3 | 64.08 | 64.17 | met on the schematic |
-| Input offset after trim, magnitude, every sample | at most 150 | 63.886 | uV | tt sample 21 | 0.26287 | 63.886 | met on the schematic |
-| Untrimmed input offset, sigma of 40 samples (reported) | no limit | 333.16 | uV | tt, sigma of 40 samples | 333.16 | 333.16 | measured on the schematic (stretch) |
-| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 1.3609 | uV/C | tt sample 7 | 0.036748 | 1.3609 | missed on the schematic (stretch) |
-| Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 374.81 | uV | tt | 374.81 | 374.81 | measured on the schematic (stretch) |
+| Input offset after trim, magnitude, every sample | at most 150 | 63.824 | uV | tt sample 1 | 1.0508 | 63.824 | met on the schematic |
+| Untrimmed input offset, sigma of 40 samples (reported) | no limit | 338.9 | uV | tt, sigma of 40 samples | 338.9 | 338.9 | measured on the schematic (stretch) |
+| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.92469 | uV/C | tt sample 40 | 0.046507 | 0.92469 | met on the schematic (stretch) |
+| Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 338.67 | uV | tt | 338.67 | 338.67 | measured on the schematic (stretch) |
 | ac: differential output at the operating point, servo on | at most 20 | 0.034974 | mV | ff_hot | 0.028975 | 0.034974 | met on the schematic |
 | ac: bias current at the operating point | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
 | cmloop: differential output at the operating point, servo on | at most 20 | 0.034974 | mV | ff_hot | 0.028975 | 0.034974 | met on the schematic |
@@ -78,9 +78,9 @@ same CI run. Later commits change documents only.
 | model: share of 20000 fixed-seed model samples trimmed within 150 uV | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
 | model: the replica's compression x = dV/(2 Vov) (DR13) | at most 0.2 | 0.17771 |  | ff_cold | 0.096306 | 0.17771 | met on the schematic |
 | model: least bias current of the block simulation's operating points | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
-| model: thermal input noise at 100 kHz with the bridge (beside noise_100k) | no limit | 11.93 | nV/rtHz | tt | 10.082 | 14.383 | measured on the schematic (stretch) |
-| model: thermal input noise at 100 kHz, amplifier alone (beside noise_amp) | no limit | 7.7095 | nV/rtHz | tt | 6.1053 | 9.846 | measured on the schematic (stretch) |
-| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.3938 | nV/rtHz | tt | 6.7133 | 10.652 | measured on the schematic (stretch) |
+| model: thermal input noise at 100 kHz with the bridge (beside noise_100k) | no limit | 11.929 | nV/rtHz | tt | 10.082 | 14.382 | measured on the schematic (stretch) |
+| model: thermal input noise at 100 kHz, amplifier alone (beside noise_amp) | no limit | 7.7083 | nV/rtHz | tt | 6.1044 | 9.8444 | measured on the schematic (stretch) |
+| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.3837 | nV/rtHz | tt | 6.7045 | 10.639 | measured on the schematic (stretch) |
 | model: gm1 Rb, the pair's gm per side times Rb at the corner (DR5) | no limit | 7.4949 |  | tt | 7.0101 | 8.1444 | measured on the schematic (stretch) |
 | model: gm6 Rb, the second stage's gm times Rb at the corner (DR5) | no limit | 17.372 |  | tt | 16.53 | 18.073 | measured on the schematic (stretch) |
 | model: the trim step its block simulation reads at the corner | no limit | 64.112 | uV | tt | 58.114 | 70.273 | measured on the schematic (stretch) |
@@ -88,22 +88,22 @@ same CI run. Later commits change documents only.
 | CMRR at 10 kHz, code 64, no mismatch (reported) | no limit | 140.24 | dB | tt | 137.41 | 142.41 | measured on the schematic (stretch) |
 | CMRR at DC (1 Hz), code 127, no mismatch (reported) | no limit | 97.935 | dB | tt | 95.045 | 100.45 | measured on the schematic (stretch) |
 | CMRR at 10 kHz, code 127, no mismatch (reported) | no limit | 96.54 | dB | tt | 94.419 | 98.428 | measured on the schematic (stretch) |
-| CMRR at DC (1 Hz), worse of codes 64 and 127, 20 mismatch samples (reported; the figure is the least sample) | no limit | 97.246 | dB | tt sample 1 | 96.755 | 98.508 | measured on the schematic (stretch) |
-| CMRR at 10 kHz, worse of codes 64 and 127, 20 mismatch samples (reported; the figure is the least sample) | no limit | 95.812 | dB | tt sample 1 | 95.355 | 97.173 | measured on the schematic (stretch) |
-| CMRR at DC (1 Hz), code 64, 20 mismatch samples (reported; the figure is the least sample) | no limit | 131.9 | dB | tt sample 1 | 109.64 | 145.87 | measured on the schematic (stretch) |
-| CMRR at 10 kHz, code 64, 20 mismatch samples (reported; the figure is the least sample) | no limit | 130.63 | dB | tt sample 1 | 109.09 | 130.63 | measured on the schematic (stretch) |
-| Differential output swing, peak to peak, gain -10 loop, incremental gain within 1 % (reported) | no limit | 6.0118 | V | tt | 5.1727 | 6.7001 | measured on the schematic (stretch) |
-| Highest single-ended output at the ends of the swing (reported) | no limit | 3.1549 | V | tt | 2.7978 | 3.4741 | measured on the schematic (stretch) |
-| Lowest single-ended output at the ends of the swing (reported) | no limit | 0.14899 | V | tt | 0.11148 | 0.26264 | measured on the schematic (stretch) |
-| Slew rate, differential, gain -10 loop, 4 V step, largest dV/dt of the slower edge (reported) | no limit | 17.216 | V/us | tt | 14.526 | 21.204 | measured on the schematic (stretch) |
-| Mean slope from 20 % to 80 % of the 4 V step, slower edge (reported) | no limit | 13.817 | V/us | tt | 10.439 | 18.206 | measured on the schematic (stretch) |
-| Settling to 0.1 %, gain -10 loop, 100 mV differential output step, slower edge (reported) | no limit | 0.66908 | us | tt | 0.56597 | 0.78825 | measured on the schematic (stretch) |
+| CMRR at DC (1 Hz), worse of codes 64 and 127, 20 mismatch samples (reported; the figure is the least sample) | no limit | 97.885 | dB | tt sample 1 | 97.442 | 98.966 | measured on the schematic (stretch) |
+| CMRR at 10 kHz, worse of codes 64 and 127, 20 mismatch samples (reported; the figure is the least sample) | no limit | 96.366 | dB | tt sample 1 | 95.847 | 97.566 | measured on the schematic (stretch) |
+| CMRR at DC (1 Hz), code 64, 20 mismatch samples (reported; the figure is the least sample) | no limit | 132.62 | dB | tt sample 1 | 118.13 | 153.29 | measured on the schematic (stretch) |
+| CMRR at 10 kHz, code 64, 20 mismatch samples (reported; the figure is the least sample) | no limit | 131.65 | dB | tt sample 1 | 117.16 | 143.62 | measured on the schematic (stretch) |
+| Differential output swing, peak to peak, gain -10 loop, incremental gain within 1 % (reported) | no limit | 6.0114 | V | tt | 5.1726 | 6.6996 | measured on the schematic (stretch) |
+| Highest single-ended output at the ends of the swing (reported) | no limit | 3.154 | V | tt | 2.7968 | 3.4734 | measured on the schematic (stretch) |
+| Lowest single-ended output at the ends of the swing (reported) | no limit | 0.14833 | V | tt | 0.111 | 0.2616 | measured on the schematic (stretch) |
+| Slew rate, differential, gain -10 loop, 4 V step, largest dV/dt of the slower edge (reported) | no limit | 17.217 | V/us | tt | 14.526 | 21.203 | measured on the schematic (stretch) |
+| Mean slope from 20 % to 80 % of the 4 V step, slower edge (reported) | no limit | 13.816 | V/us | tt | 10.439 | 18.205 | measured on the schematic (stretch) |
+| Settling to 0.1 %, gain -10 loop, 100 mV differential output step, slower edge (reported) | no limit | 0.66908 | us | tt | 0.56598 | 0.78826 | measured on the schematic (stretch) |
 | cmrr: differential output at the operating point, codes 64 and 127, servo on | at most 20 | 4.4622 | mV | ff_hot | 3.6901 | 4.4622 | met on the schematic |
 | cmrr: bias current at the operating point | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
-| cmrr: differential output at the operating point of every mismatch sample, servo on | at most 20 | 4.6182 | mV | tt sample 7 | 2.8343 | 4.6182 | met on the schematic |
-| cmrr: bias current at the operating point of every mismatch sample | at least 5 | 9.9543 | uA | tt sample 13 | 9.9543 | 10.452 | met on the schematic |
+| cmrr: differential output at the operating point of every mismatch sample, servo on | at most 20 | 4.8438 | mV | tt sample 11 | 3.3531 | 4.8438 | met on the schematic |
+| cmrr: bias current at the operating point of every mismatch sample | at least 5 | 9.9543 | uA | tt sample 13 | 9.9543 | 10.28 | met on the schematic |
 | swing: least bias current over the sweep | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
-| slew: least bias current over the transient | at least 5 | 8.6464 | uA | ss_cold | 8.6464 | 13.875 | met on the schematic |
+| slew: least bias current over the transient | at least 5 | 8.6463 | uA | ss_cold | 8.6463 | 13.875 | met on the schematic |
 | settle: least bias current over the transient | at least 5 | 8.6548 | uA | ss_cold | 8.6548 | 13.886 | met on the schematic |
 | PSRR referred to the input at DC (1 Hz), code 64 (reported) | no limit | 100.56 | dB | tt | 100.39 | 100.72 | measured on the schematic (stretch) |
 | PSRR referred to the input at 10 kHz, code 64 (reported) | no limit | 100.82 | dB | tt | 100.54 | 101.11 | measured on the schematic (stretch) |

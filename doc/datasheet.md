@@ -81,7 +81,7 @@ says otherwise:
 ## 5 Electrical characteristics
 
 Source of every figure in this section, unless a row names another: the
-CI run `signoff run signoff/trimamp.toml` on commit 389a184 (a fresh
+CI run `signoff run signoff/trimamp.toml` on commit 4843fed (a fresh
 clone, 2026-12-25; verdict SIGNOFF PASS), at the five corners of
 section 4 (tt 3.3 V 27 C; ss_cold and ss_hot 3.0 V, -40 and 125 C; ff_cold
 and ff_hot 3.6 V, -40 and 125 C). "Extracted" means the core simulated from
@@ -209,7 +209,7 @@ same resistance) halve the term; the drift's worst sample is now 0.92 uV/C.
 ## 6 Typical curves
 
 Drawn by `make plots` (`python3 doc/plots.py build/signoff/trimamp/spec`)
-from the folder of the CI run on 389a184 named in section 5; the drawn core
+from the folder of the CI run on 4843fed named in section 5; the drawn core
 by `make layout-png` (layout/png.py). Extracted core, other blocks
 transistor netlists.
 
@@ -243,7 +243,7 @@ from the ramp's end (`startup`):
 
 ![start-up](img/startup.png)
 
-The drawn core, 109.1 x 215.1 um (layout/core.py):
+The drawn core, 109.1 x 221.1 um (layout/core.py):
 
 ![drawn core](img/core.png)
 

@@ -165,3 +165,8 @@ Each entry: what failed, in which run; the cause; the fix.
   bars w=4u l=35u in series a side (the same 17.5 squares, 280 um^2,
   sigma(R) 0.095 %), core redrawn: worst drift 0.92 uV/C over the 40
   samples, untrimmed sigma 338.9 uV (CI run on 812d969).
+- `make model-sweep` and `make crossings` started together both ran `make
+  layout`: the kit's PCell library writes and removes one fixed temporary
+  file (/tmp/via_stack_code_pre.py), and the second script died on it.
+  Fix: one layout at a time; the sweep was started again once the other
+  had drawn the core.
