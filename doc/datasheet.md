@@ -320,17 +320,20 @@ noise density of every device from the operating point at the corner; no
 figure is typed in. `make model-sweep` runs it on 100,000 fixed-seed
 samples at each process corner (tt; ss with wcs passives; ff with bcs
 passives), trimmed once at 27 C and 3.3 V and read at 3.0, 3.3, 3.6 V and
--40, 27, 125 C; runs/model-sweep.md (run on d098857, the circuits of
-389a184) records it. Its main lines, model figures:
+-40, 27, 125 C; runs/model-sweep.md (run on 1a81d75, the circuits of
+4843fed) records it. Its main lines, model figures:
 
-| corner | trimmed within 150 uV at 27 C, 3.3 V | at 125 C, 3.3 V | at 125 C, 3.0 V | drift, median | drift above 1 uV/C |
-|---|---|---|---|---|---|
-| tt | 100.000 % | 95.98 % | 89.94 % | 0.41 uV/C | 9.5 % |
-| ss, wcs passives | 100.000 % | 96.38 % | 90.64 % | 0.40 uV/C | 8.7 % |
-| ff, bcs passives | 100.000 % | 95.46 % | 89.10 % | 0.42 uV/C | 10.5 % |
+| corner | within 150 uV at 27 C, 3.3 V | at 125 C, 3.3 V | at 125 C, 3.0 V | at -40 C, 3.6 V | drift, median | drift, 99 % | drift above 1 uV/C |
+|---|---|---|---|---|---|---|---|
+| tt | 100.000 % | 99.800 % | 98.015 % | 99.125 % | 0.238 uV/C | 0.904 uV/C | 0.46 % |
+| ss, wcs passives | 100.000 % | 99.835 % | 98.196 % | 99.221 % | 0.232 uV/C | 0.881 uV/C | 0.37 % |
+| ff, bcs passives | 100.000 % | 99.748 % | 97.878 % | 99.004 % | 0.245 uV/C | 0.931 uV/C | 0.58 % |
 
-The transistors agree: 3 of their 40 samples drift above 1 uV/C (7.5 %)
-and 3 exceed 150 uV at 125 C (section 5.2).
+The transistors agree: none of their 40 samples drifts above 1 uV/C (worst
+0.92 uV/C) and none exceeds 150 uV at any temperature or supply of the
+`trim` bench (section 5.2). Off the trim point the offset grows mainly
+where the supply moves the correction (DR6) and at 125 C, where the
+degeneration and beta terms grow (section 5.3).
 
 ## 10 Limits and what is not yet drawn
 
@@ -340,14 +343,15 @@ and 3 exceed 150 uV at 125 C (section 5.2).
   ESD are part of the macro.
 - The offset limit of 150 uV is met at 27 C and 3.3 V, where the trim is
   made. Over temperature and supply the trimmed offset moves (sections 5.2
-  and 9): 3 of 40 samples exceed 150 uV at 125 C and 1 at 3.0 V; the
-  stretch row of 1 uV/C drift is missed by 3 of 40. A supply-independent
-  dV (a reference block) is the first step beyond the specification; it
-  would also lift the PSRR at full-scale code above 58 dB.
+  and 9): the 40 transistor samples stay within 150 uV (worst 138.6 uV at
+  3.0 V), while the model puts 2 % of parts above 150 uV at 125 C and
+  3.0 V. A supply-independent dV (a reference block) is the first step
+  beyond the specification; it would also lift the PSRR at full-scale code
+  above 58 dB.
 - gm1 Rb moves -6.5 to +8.7 % over the corners (DR5's target +-5 %).
 - The model's thermal noise leaves out flicker and the DAC reference; the
   40-sample transistor sigma has a relative spread near 11 %, so the
-  model's 12.5 % is within what 40 samples resolve.
+  model's agreement to 0.07 % on this run is partly chance.
 - The slew rate is the gain -10 loop's with steps inside the swing, not
   the stage's full-steering limit.
 - The macro holds no logic; the trim search runs on the tester (section
@@ -359,10 +363,8 @@ What was run for this datasheet, all on 2026-12-25:
 
 | run | commit | result |
 |---|---|---|
-| `.ci/run` in a fresh clone (pytest: 198 tests; `make layout`; `signoff run` on signoff/core.toml and signoff/trimamp.toml) | 389a184 | core SIGNOFF PASS (DRC, LVS, extraction, gain row, own rule counts, layout fault caught); trimamp SIGNOFF PASS (38 of 38 spec items, the goal, 2 of 2 planted circuit faults caught); 19 min 5 s |
-| `make model-sweep` | d098857 | runs/model-sweep.md |
-| `make crossings` | 1d24b5c | runs/crossings.md: every row held at the seven crossings |
+| `.ci/run` in a fresh clone (pytest: 198 tests; `make layout`; `signoff run` on signoff/core.toml and signoff/trimamp.toml) | 4843fed | core SIGNOFF PASS (DRC, LVS, extraction, gain row, own rule counts, layout fault caught); trimamp SIGNOFF PASS (38 of 38 spec items, the goal, 2 of 2 planted circuit faults caught); 18 min 27 s. A run on 812d969 (the same circuits) wrote the same values. |
+| `make model-sweep` | 1a81d75 | runs/model-sweep.md |
+| `make crossings` | 1a81d75 | runs/crossings.md: every row held at the seven crossings (gain 89.2 dB, UGF 15.9 MHz, PM 66.4 deg, CM PM 67.7 deg, noise 14.69 nV/rtHz, start-up 36.5 us, trim step 63.98 to 64.26 uV at the worst crossing) |
 
-Not run for this datasheet: the crossings on the circuits of 389a184 (the
-circuits are those of 1d24b5c; only comments, benches and the model changed
-since), a layout of the four undrawn blocks, silicon.
+Not run for this datasheet: a layout of the four undrawn blocks, silicon.
