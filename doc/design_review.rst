@@ -196,8 +196,8 @@ The findings DR11 to DR14, held on the revised plan after the first cut:
        compression x (row ``model_compression``, at most 0.2) and gm_r/gm1
        at every corner
      - fixed: ``dac.lsb_uv`` 64.07 to 64.15 uV at the five corners (run
-       of 8d9b59b) and 63.97 to 64.26 uV at the seven crossings (``make
-       crossings`` on 1d24b5c, ``runs/crossings.md``); x 0.096 to 0.178
+       of 8d9b59b) and 63.98 to 64.26 uV at the seven crossings (``make
+       crossings`` on 1a81d75, ``runs/crossings.md``); x 0.096 to 0.178
        and gm_r/gm1 0.0686 to 0.0695 at the five corners (``model``, run of
        4843fed, model figures from the extracted core's block simulation)
    * - DR14
