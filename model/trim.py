@@ -1,3 +1,6 @@
+# =============================================================================
+# trim.py - the production trim search and the model's trim
+# =============================================================================
 """The production trim: a successive-approximation search over the seven
 trim bits t6..t0, driven by the sign of the output offset.
 

@@ -1,3 +1,6 @@
+# =============================================================================
+# test_trim.py - the successive-approximation trim search
+# =============================================================================
 """Tests of the successive-approximation trim search (model/trim.py)."""
 
 import math

@@ -1,3 +1,6 @@
+# =============================================================================
+# test_trim_bench.py - the ngspice pipe driver of the command benches
+# =============================================================================
 """Tests of the trim bench's ngspice driver (model/spice.py): a deck with a
 known answer, a changed parameter kept across reset, and ngspice output that
 is missing or garbled, which must fail."""
