@@ -39,7 +39,7 @@ both planted circuit faults caught). The core alone (`signoff run
 signoff/core.toml`: the kit's DRC, LVS, extraction, the first stage's gain
 with a CM servo, the project's own LU.b and wide-line counts, the planted
 layout fault) ended SIGNOFF PASS in the same CI run. Later commits change
-documents and records only.
+documents, records and comments only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
