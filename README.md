@@ -39,7 +39,8 @@ both planted circuit faults caught). The core alone (`signoff run
 signoff/core.toml`: the kit's DRC, LVS, extraction, the first stage's gain
 with a CM servo, the project's own LU.b and wide-line counts, the planted
 layout fault) ended SIGNOFF PASS in the same CI run. Later commits change
-documents, records and comments only.
+documents, records and comments only; a CI run on 410852f (15 min 7 s)
+wrote the same values, both verdicts SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
