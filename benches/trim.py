@@ -45,12 +45,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
-from model.spice import Spice, SpiceError, macro_deck, run_bench  # noqa: E402
+from model.spice import IBIAS_MIN, Sample, Spice, macro_deck, run_bench  # noqa: E402
 from model.trim import sar_trim  # noqa: E402
 
-IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA
-RB_TYP = 10.66e3      # Rb at its typical value: the bias current is v(nr)/Rb
-SERVO_GAIN = 1       # offset measurements: a unity-gain DC loop, the input carries -offset
 # Sign readings: the servo at a gain of 1/1000 leaves a loop gain of about
 # A/1000 ~ 100, so v(outp) - v(outn) is the output offset amplified about
 # 1000 times, with the offset's sign, and not railed. With the loop fully
@@ -59,36 +56,12 @@ SERVO_GAIN = 1       # offset measurements: a unity-gain DC loop, the input carr
 SIGN_GAIN = 1e-3
 
 
-class Sample:
-    """The macro of one mismatch sample, in its bench, at a settable state."""
-
-    def __init__(self, spice, vdd):
-        self.s = spice
-        self.vdd = vdd
-        self.ibmin = float("inf")
-
-    def op(self, code, ks, vdd=None, temp=None):
-        self.s.cmd(f"alterparam code={code}")
-        self.s.cmd(f"alterparam ks={ks}")
-        self.s.cmd(f"alterparam vdd={vdd or self.vdd}")
-        self.s.cmd("reset")
-        if temp is not None:
-            self.s.cmd(f"option temp={temp}")
-        self.s.cmd("op")
-        v = self.s.values(vod="v(outp)-v(outn)", vin="v(inp)-v(inn)",
-                          ib=f"v(xdut.xbias.nr)/{RB_TYP}")
-        self.ibmin = min(self.ibmin, v["ib"])
-        if not v["ib"] >= IBIAS_MIN:
-            raise SpiceError(f"dead bias at code {code}: {v['ib']:.3g} A")
-        return v
-
-    def sign_read(self, code):
-        v = self.op(code, ks=SIGN_GAIN)
+def sign_reader(chip):
+    """The trim search's read(code): the output's sign reading and the bias."""
+    def read(code):
+        v = chip.op(code, ks=SIGN_GAIN)
         return v["vod"], v["ib"]
-
-    def offset(self, code, **kw):
-        """Input-referred offset: the input the servo needs for a null output."""
-        return -self.op(code, ks=SERVO_GAIN, **kw)["vin"]
+    return read
 
 
 def main():
@@ -101,7 +74,7 @@ def main():
     spice = Spice(deck, d)
     try:
         chip = Sample(spice, vdd)
-        code, trail = sar_trim(chip.sign_read, IBIAS_MIN)
+        code, trail = sar_trim(sign_reader(chip), IBIAS_MIN)
         trimmed = chip.offset(code)
         v63, v64 = chip.offset(63), chip.offset(64)
         untrimmed = 0.5 * (v63 + v64)

@@ -19,10 +19,8 @@ from pathlib import Path
 
 from . import netlist as nl
 from .point import Dev, Point, Res
-from .spice import Spice, SpiceError, macro_deck
+from .spice import Sample, Spice, macro_deck
 
-RB_TYP = 10.66e3          # Rb at its typical value: the bias current is v(nr)/Rb
-IBIAS_MIN = 5e-6          # half the bias's 10 uA design value: below it, a dead chip
 CODES = [0, 1, 2, 4, 8, 16, 32, 64]
 READ_AT = 64              # devices are read at mid-scale
 PATH = {"core": "xdut.xcore", "stage2": "xdut.xstage2", "trimdac": "xdut.xdac", "bias": "xdut.xbias"}
@@ -69,7 +67,7 @@ def simulate(header, netlist, root, workdir, vdd, temp):
     roles = nl.roles(nl.read_cells(netlist))
     deck = workdir / "model.sp"
     deck.write_text(macro_deck("trimamp model, block simulation", header, netlist, root))
-    pt = Point(temp=temp, vdd=vdd, ib=float("inf"))
+    pt = Point(temp=temp, vdd=vdd)
     core = roles["core"]
     nodes = {"rs_p": f"v({PATH['core']}.{core['rs_p'][0]})",
              "rs_n": f"v({PATH['core']}.{core['rs_n'][0]})",
@@ -77,19 +75,13 @@ def simulate(header, netlist, root, workdir, vdd, temp):
              "na": f"v({PATH['trimdac']}.na)", "nb": f"v({PATH['trimdac']}.nb)"}
     spice = Spice(deck, workdir, log="model.log")
     try:
+        chip = Sample(spice, vdd)
         for code in CODES:
-            spice.cmd(f"alterparam code={code}")
-            spice.cmd("alterparam ks=1")
-            spice.cmd("reset")
-            spice.cmd("op")
-            v = spice.many({"vin": "v(inp)-v(inn)", "ib": f"v({PATH['bias']}.{roles['bias']['nr']})/{RB_TYP}"})
-            if not v["ib"] >= IBIAS_MIN:
-                raise SpiceError(f"dead bias at code {code}: {v['ib']:.3g} A")
-            pt.ib = min(pt.ib, v["ib"])
-            pt.offsets[code] = -v["vin"]
+            pt.offsets[code] = chip.offset(code)
             if code == READ_AT:
                 pt.devs = _read_devices(spice, roles)
                 pt.volts = spice.many(nodes)
+        pt.ib = chip.ibmin
     finally:
         spice.close()
     for side in ("p", "n"):

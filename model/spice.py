@@ -135,6 +135,43 @@ class Spice:
         self.log.close()
 
 
+# ---- one mismatch sample of the macro at a settable state ---------------------
+IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA: below it, a dead chip
+RB_TYP = 10.66e3      # Rb at its typical value: the bias current is v(nr)/Rb
+SERVO_GAIN = 1        # offset measurements: a unity-gain DC loop, the input carries -offset
+
+
+class Sample:
+    """The macro of one mismatch sample in its DC bench (macro_deck), driven
+    through a Spice: each operating point sets the code, the servo's gain,
+    the supply and the temperature, keeps the sample's draws, and reads the
+    bias current (a dead bias is a SpiceError, never a figure)."""
+
+    def __init__(self, spice, vdd):
+        self.s = spice
+        self.vdd = vdd
+        self.ibmin = float("inf")
+
+    def op(self, code, ks, vdd=None, temp=None):
+        self.s.cmd(f"alterparam code={code}")
+        self.s.cmd(f"alterparam ks={ks}")
+        self.s.cmd(f"alterparam vdd={vdd or self.vdd}")
+        self.s.cmd("reset")
+        if temp is not None:
+            self.s.cmd(f"option temp={temp}")
+        self.s.cmd("op")
+        v = self.s.values(vod="v(outp)-v(outn)", vin="v(inp)-v(inn)",
+                          ib=f"v(xdut.xbias.nr)/{RB_TYP}")
+        self.ibmin = min(self.ibmin, v["ib"])
+        if not v["ib"] >= IBIAS_MIN:
+            raise SpiceError(f"dead bias at code {code}: {v['ib']:.3g} A")
+        return v
+
+    def offset(self, code, **kw):
+        """Input-referred offset: the input the servo needs for a null output."""
+        return -self.op(code, ks=SERVO_GAIN, **kw)["vin"]
+
+
 def run_bench(main, name):
     """Run a command bench's main; any failure is a failed run (a message
     on stderr, exit status 1), never a figure."""
