@@ -39,8 +39,10 @@ both planted circuit faults caught). The core alone (`signoff run
 signoff/core.toml`: the kit's DRC, LVS, extraction, the first stage's gain
 with a CM servo, the project's own LU.b and wide-line counts, the planted
 layout fault) ended SIGNOFF PASS in the same CI run. Later commits change
-documents, records and comments only; a CI run on 410852f (15 min 7 s)
-wrote the same values, both verdicts SIGNOFF PASS.
+documents, records and comments only; CI runs on 410852f (15 min 7 s)
+and on c68b26c (13 min 47 s, a clone with nothing beside it, the bench
+drivers' shared Sample class) wrote the same values, both verdicts SIGNOFF
+PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
