@@ -36,13 +36,18 @@ SPEC ?= build/signoff/trimamp/spec
 plots:
 	$(PYTHON) doc/plots.py $(SPEC)
 
-# the drawn core: layout/core.py writes build/gds/core.gds; its PNG is doc/img/core.png
+# drawn blocks: layout/NAME.py writes build/gds/NAME.gds, Magic its LEF
+# build/lef/NAME.lef; its picture is doc/img/NAME.png
+DRAWN := core bias stage2 cmfb
 .PHONY: layout layout-png
-layout:
-	$(PYTHON_EXE) layout/core.py
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
+	$(PYTHON_EXE) layout/$*.py
+	$(PYTHON) layout/lef.py $*
 
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py
+	@set -e; for b in $(DRAWN); do $(PYTHON_EXE) layout/png.py $$b; done
 
 pending:
 	@cat signoff/pending

@@ -14,112 +14,10 @@ axis; the 4 x 6 input pair with an n-tap strip under and over every row;
 the tail M0 on the axis; Ccm above it. The four Rcm units stand on the
 right, full height; a substrate-tie ring runs around it all.
 """
-import os
-import sys
+from draw import Drawing
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(PDK, "python"),
-             os.path.join(PDK, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db          # noqa: E402
-import sg13g2_pycell_lib         # noqa: E402,F401  registers library SG13_dev
-
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "core.gds")
-
-# ---- layers -----------------------------------------------------------------
-LAYER = {"activ": 1, "gatpoly": 5, "cont": 6, "nwell": 31, "tgo": 44,
-         "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126,
-         "via1": 19, "via2": 29, "via3": 49, "via4": 66, "topvia1": 125}
-METAL = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-# cut between METAL[i] and METAL[i+1]: layer, size, space, enclosure
-CUT = [("via1", 0.19, 0.22, 0.05), ("via2", 0.19, 0.22, 0.05), ("via3", 0.19, 0.22, 0.05),
-       ("via4", 0.19, 0.22, 0.05), ("topvia1", 0.42, 0.42, 0.42)]
-LABEL = 25                       # datatype of a net label on a metal
-
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("core")
-
-
-def nm(v):
-    return int(round(v * 1000))
-
-
-# ---- helpers ----------------------------------------------------------------
-def rect(layer, x0, y0, x1, y1):
-    """A box on a drawing layer: wires are boxes."""
-    top.shapes(ly.layer(LAYER[layer], 0)).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
-
-
-def label(metal, text, x, y):
-    """A port label on a metal of the top cell."""
-    top.shapes(ly.layer(LAYER[metal], LABEL)).insert(db.Text(text, nm(x), nm(y)))
-
-
-def cuts(layer, size, space, enc, x0, y0, x1, y1):
-    """An array of cuts of one layer, centred in a box."""
-    def count(d, space):
-        return max(1, int((d - 2 * enc + space) // (size + space) + 1e-6))
-    if min(count(x1 - x0, space), count(y1 - y0, space)) > 3 and size < 0.4:
-        space = 0.29                                      # V*.b1: arrays over 3 x 3
-    nx, ny = count(x1 - x0, space), count(y1 - y0, space)
-    sx = (x0 + x1 - nx * size - (nx - 1) * space) / 2
-    sy = (y0 + y1 - ny * size - (ny - 1) * space) / 2
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = sx + i * (size + space), sy + j * (size + space)
-            rect(layer, cx, cy, cx + size, cy + size)
-
-
-def via(lo, hi, x0, y0, x1, y1):
-    """A via stack over a box, from metal lo up to metal hi, with its pads."""
-    a, b = METAL.index(lo), METAL.index(hi)
-    for i in range(a, b + 1):
-        rect(METAL[i], x0, y0, x1, y1)
-    for i in range(a, b):
-        cuts(*CUT[i], x0, y0, x1, y1)
-
-
-def pcell(name, x, y, rot=0, **params):
-    """A kit PCell (library SG13_dev) placed with its origin at (x, y)."""
-    cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, False, nm(x), nm(y))))
-    return cell
-
-
-def mos(model, x, y, w, l, ng, d, s, g, bands):
-    """A multi-finger MOS at (x, y) with its strips and gate bar; bands maps
-    a net to its Metal3 buses [(y0, y1), ...] relative to y."""
-    pcell(model, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
-    pitch, fw = l + 0.38, w / ng
-    for k in range(ng + 1):                               # source/drain strips
-        xs = x + pitch * k
-        net = s if k % 2 == 0 else d
-        rect("m1", xs, y, xs + 0.3, y + fw)
-        cuts("via1", 0.19, 0.22, 0.05, xs, y + 0.2, xs + 0.3, y + fw - 0.2)
-        rect("m2", xs, y, xs + 0.3, y + fw)
-        for b0, b1 in bands[net]:
-            via("m2", "m3", xs, y + b0, xs + 0.3, y + b1)
-    x0, x1 = x + 0.34, x + 0.34 + pitch * (ng - 1) + l   # gate bar under the fingers
-    rect("gatpoly", x0, y - 0.9, x1, y - 0.18)
-    top_g = max(b1 for _, b1 in bands[g])
-    for i in range(ng):
-        xg = x + 0.34 + pitch * i + l / 2
-        rect("cont", xg - 0.08, y - 0.70, xg + 0.08, y - 0.54)
-        via("m1", "m2", xg - 0.25, y - 0.9, xg + 0.25, y - 0.34)
-        rect("m2", xg - 0.25, y - 0.9, xg + 0.25, y + max(fw, top_g))   # full height: p, n alike
-        for b0, b1 in bands[g]:
-            via("m2", "m3", xg - 0.25, y + b0, xg + 0.25, y + b1)
-
-
-def bus(bands, y, x0, x1, net, trunk=None, tw=1.0):
-    """The Metal3 buses of a net across a row at y, each with a Via2 to the
-    net's Metal2 trunk (tw wide) at x = trunk."""
-    for b0, b1 in bands[net]:
-        rect("m3", x0, y + b0, x1, y + b1)
-        if trunk is not None:
-            via("m2", "m3", trunk, y + b0, trunk + tw, y + b1)
+d = Drawing("core")
+rect, cuts, via, pcell, mos, bus, label = d.rect, d.cuts, d.via, d.pcell, d.mos, d.bus, d.pin
 
 
 # ---- floorplan --------------------------------------------------------------
@@ -264,7 +162,4 @@ label("m2", "outp", 70.0, YR1 + 5.0)
 label("m3", "outn", 70.0, YR1 + 3.3)
 label("tm1", "vcms", 75.0, 162.0)
 
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-ly.write(OUT)
-box = top.dbbox()
-print(f"core.py: wrote {os.path.normpath(OUT)}, {box.width():.1f} x {box.height():.1f} um")
+d.write()

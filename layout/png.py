@@ -1,7 +1,9 @@
 # =============================================================================
-# png.py - picture of the drawn core for the documents
+# png.py - picture of a drawn block for the documents
 # =============================================================================
-"""Draws build/gds/core.gds into doc/img/core.png with the kit's layer colours.
+"""Draws build/gds/CELL.gds into doc/img/CELL.png with the kit's layer colours.
+
+    $PYTHON_EXE layout/png.py CELL
 
 Run by `make layout-png` (after `make layout`). Only diffusion, poly, the
 n-wells, the metals, MIM and the poly-resistor marker are shown, so that
@@ -13,8 +15,10 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-GDS = os.path.join(ROOT, "build", "gds", "core.gds")
-PNG = os.path.join(ROOT, "doc", "img", "core.png")
+if len(sys.argv) != 2:
+    sys.exit("usage: $PYTHON_EXE layout/png.py CELL")
+GDS = os.path.join(ROOT, "build", "gds", sys.argv[1] + ".gds")
+PNG = os.path.join(ROOT, "doc", "img", sys.argv[1] + ".png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                    "tech", "sg13g2.lyp")
 

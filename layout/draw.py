@@ -1,0 +1,128 @@
+# =============================================================================
+# draw.py - shared drawing helpers of the layout scripts
+# =============================================================================
+"""Boxes, cut arrays, via stacks, kit PCells, multi-finger MOS with their
+strips, and pins, in um, for one top cell. Each layout script in layout/
+makes one Drawing, draws into it and writes build/gds/CELL.gds. Run by
+$PYTHON_EXE (klayout.db and the kit's sg13g2_pycell_lib)."""
+import os
+import sys
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(PDK, "python"),
+             os.path.join(PDK, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db          # noqa: E402
+import sg13g2_pycell_lib         # noqa: E402,F401  registers library SG13_dev
+
+GDS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+
+# ---- layers -----------------------------------------------------------------
+LAYER = {"activ": 1, "gatpoly": 5, "cont": 6, "nsd": 7, "psd": 14, "nwell": 31, "tgo": 44,
+         "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134,
+         "via1": 19, "via2": 29, "via3": 49, "via4": 66, "topvia1": 125, "topvia2": 133,
+         "extblock": 111}
+METAL = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+# cut between METAL[i] and METAL[i+1]: layer, size, space, enclosure
+CUT = [("via1", 0.19, 0.22, 0.05), ("via2", 0.19, 0.22, 0.05), ("via3", 0.19, 0.22, 0.05),
+       ("via4", 0.19, 0.22, 0.05), ("topvia1", 0.42, 0.42, 0.42)]
+PIN = 2                          # pin purpose: Magic's LEF takes its pins from it
+
+
+def nm(v):
+    return int(round(v * 1000))
+
+
+class Drawing:
+    """One top cell of a new layout, in um."""
+
+    def __init__(self, name):
+        self.name = name
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.ly.technology_name = "sg13g2"
+        self.top = self.ly.create_cell(name)
+
+    # ---- shapes ---------------------------------------------------------------
+    def rect(self, layer, x0, y0, x1, y1, datatype=0):
+        """A box on a drawing layer: wires are boxes."""
+        self.top.shapes(self.ly.layer(LAYER[layer], datatype)).insert(
+            db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+    def cuts(self, layer, size, space, enc, x0, y0, x1, y1):
+        """An array of cuts of one layer, centred in a box."""
+        def count(d, space):
+            return max(1, int((d - 2 * enc + space) // (size + space) + 1e-6))
+        if min(count(x1 - x0, space), count(y1 - y0, space)) > 3 and size < 0.4:
+            space = 0.29                                  # V*.b1: arrays over 3 x 3
+        nx, ny = count(x1 - x0, space), count(y1 - y0, space)
+        sx = (x0 + x1 - nx * size - (nx - 1) * space) / 2
+        sy = (y0 + y1 - ny * size - (ny - 1) * space) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = sx + i * (size + space), sy + j * (size + space)
+                self.rect(layer, cx, cy, cx + size, cy + size)
+
+    def via(self, lo, hi, x0, y0, x1, y1):
+        """A via stack over a box, from metal lo up to metal hi, with its pads."""
+        a, b = METAL.index(lo), METAL.index(hi)
+        for i in range(a, b + 1):
+            self.rect(METAL[i], x0, y0, x1, y1)
+        for i in range(a, b):
+            self.cuts(*CUT[i], x0, y0, x1, y1)
+
+    def pin(self, metal, text, x, y, half=0.15):
+        """A port of the top cell: a pin shape on the metal's pin purpose with
+        its label, over the net's own drawn metal."""
+        layer = self.ly.layer(LAYER[metal], PIN)
+        self.top.shapes(layer).insert(db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
+        self.top.shapes(layer).insert(db.Text(text, nm(x), nm(y)))
+
+    # ---- devices --------------------------------------------------------------
+    def pcell(self, name, x, y, rot=0, mirror=False, **params):
+        """A kit PCell (library SG13_dev) placed with its origin at (x, y)."""
+        cell = self.ly.create_cell(name, "SG13_dev", params)
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, mirror, nm(x), nm(y))))
+        return cell
+
+    def mos(self, model, x, y, w, l, ng, d, s, g, bands):
+        """A multi-finger MOS at (x, y) with its strips and gate bar; bands maps
+        a net to its Metal3 buses [(y0, y1), ...] relative to y. Strips
+        alternate s, d, s, ... from the left."""
+        self.pcell(model, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
+        pitch, fw = l + 0.38, w / ng
+        for k in range(ng + 1):                           # source/drain strips
+            xs = x + pitch * k
+            net = s if k % 2 == 0 else d
+            self.rect("m1", xs, y, xs + 0.3, y + fw)
+            self.cuts("via1", 0.19, 0.22, 0.05, xs, y + 0.2, xs + 0.3, y + fw - 0.2)
+            self.rect("m2", xs, y, xs + 0.3, y + fw)
+            for b0, b1 in bands[net]:
+                self.via("m2", "m3", xs, y + b0, xs + 0.3, y + b1)
+        x0, x1 = x + 0.34, x + 0.34 + pitch * (ng - 1) + l   # gate bar under the fingers
+        self.rect("gatpoly", x0, y - 0.9, x1, y - 0.18)
+        top_g = max(b1 for _, b1 in bands[g])
+        for i in range(ng):
+            xg = x + 0.34 + pitch * i + l / 2
+            self.rect("cont", xg - 0.08, y - 0.70, xg + 0.08, y - 0.54)
+            self.via("m1", "m2", xg - 0.25, y - 0.9, xg + 0.25, y - 0.34)
+            self.rect("m2", xg - 0.25, y - 0.9, xg + 0.25, y + max(fw, top_g))   # full height
+            for b0, b1 in bands[g]:
+                self.via("m2", "m3", xg - 0.25, y + b0, xg + 0.25, y + b1)
+
+    def bus(self, bands, y, x0, x1, net, trunk=None, tw=1.0):
+        """The Metal3 buses of a net across a row at y, each with a Via2 to the
+        net's Metal2 trunk (tw wide) at x = trunk."""
+        for b0, b1 in bands[net]:
+            self.rect("m3", x0, y + b0, x1, y + b1)
+            if trunk is not None:
+                self.via("m2", "m3", trunk, y + b0, trunk + tw, y + b1)
+
+    # ---- output ---------------------------------------------------------------
+    def write(self):
+        path = os.path.normpath(os.path.join(GDS_DIR, self.name + ".gds"))
+        os.makedirs(GDS_DIR, exist_ok=True)
+        self.ly.write(path)
+        box = self.top.dbbox()
+        print(f"{self.name}.py: wrote {path}, {box.width():.1f} x {box.height():.1f} um")
+        return path
