@@ -78,8 +78,11 @@ XMDU16 tail vdd   tail tail sg13_hv_pmos w=80u l=2u ng=4 ; dummy row 3, col 5
 *              0.6 mV of offset at the input
 * W            sets the share that M3b need not carry: 71.4 - 4 x 15 uA;
 *              34u puts vocm at -0.8..+3.7 mV over the corners
-XM3A   x1p  nbias vss  vss  sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1p
-XM4A   x1n  nbias vss  vss  sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1n
+* halves       each load as two halves of w=17u, drawn ABBA about the axis
+XM3A1  x1p  nbias vss  vss  sg13_hv_nmos w=17u l=8u ; fixed load, x1p, half 1
+XM3A2  x1p  nbias vss  vss  sg13_hv_nmos w=17u l=8u ; fixed load, x1p, half 2
+XM4A1  x1n  nbias vss  vss  sg13_hv_nmos w=17u l=8u ; fixed load, x1n, half 1
+XM4A2  x1n  nbias vss  vss  sg13_hv_nmos w=17u l=8u ; fixed load, x1n, half 2
 
 * ---- loads, CM-controlled part: vcmfb mirror, source-degenerated -----------
 * ratio        4 x cmfb's diode XMD1 (w=12u l=2u, 4.58 kOhm x 4 in its
@@ -100,12 +103,24 @@ XM4A   x1n  nbias vss  vss  sg13_hv_nmos w=34u l=8u ng=2 ; fixed load, x1n
 *              sigma, make model-sweep on d098857, tt): Rs's mismatch
 *              reaches the input as I*(gs Rs/(1 + gs Rs))/gm1, which grows
 *              with temperature
-XM3B   x1p  vcmfb s3   vss  sg13_hv_nmos w=48u l=2u  ng=4 ; CM load, x1p (12u fingers as XMD1)
-XM4B   x1n  vcmfb s4   vss  sg13_hv_nmos w=48u l=2u  ng=4 ; CM load, x1n
+* halves       w=24u ng=2 each (12u fingers as XMD1), drawn ABBA about the
+*              axis outside the nbias loads
+XM3B1  x1p  vcmfb s3   vss  sg13_hv_nmos w=24u l=2u  ng=2 ; CM load, x1p, half 1
+XM3B2  x1p  vcmfb s3   vss  sg13_hv_nmos w=24u l=2u  ng=2 ; CM load, x1p, half 2
+XM4B1  x1n  vcmfb s4   vss  sg13_hv_nmos w=24u l=2u  ng=2 ; CM load, x1n, half 1
+XM4B2  x1n  vcmfb s4   vss  sg13_hv_nmos w=24u l=2u  ng=2 ; CM load, x1n, half 2
+* dummies      one finger at each end of the load row, tied off to vss
+XMLD1  vss  vss   vss  vss  sg13_hv_nmos w=12u l=2u ; dummy, left end
+XMLD2  vss  vss   vss  vss  sg13_hv_nmos w=12u l=2u ; dummy, right end
 XRS3A  s3   rs3   vss       rppd         w=4u  l=35u b=0  ; Rs 4.58 kOhm, x1p side, bar 1
 XRS3B  rs3  vss   vss       rppd         w=4u  l=35u b=0  ; Rs, x1p side, bar 2
 XRS4A  s4   rs4   vss       rppd         w=4u  l=35u b=0  ; Rs, x1n side, bar 1
 XRS4B  rs4  vss   vss       rppd         w=4u  l=35u b=0  ; Rs, x1n side, bar 2
+* dummies      a row of two bars over and under the cross-quad, ends on vss
+XRSD1  vss  vss   vss       rppd         w=4u  l=35u b=0  ; dummy, upper row
+XRSD2  vss  vss   vss       rppd         w=4u  l=35u b=0  ; dummy, upper row
+XRSD3  vss  vss   vss       rppd         w=4u  l=35u b=0  ; dummy, lower row
+XRSD4  vss  vss   vss       rppd         w=4u  l=35u b=0  ; dummy, lower row
 
 * ---- output CM detector: Rcm (rhigh) || Ccm per side to vcms ---------------
 * Rcm          unit rhigh w=1u l=200u (285 kOhm tt), two in series a side:
@@ -119,6 +134,8 @@ XRCMP1 outp rcp   vss  rhigh    w=1u    l=200u  b=0 ; Rcm outp, unit 1
 XRCMP2 rcp  vcms  vss  rhigh    w=1u    l=200u  b=0 ; Rcm outp, unit 2
 XRCMN1 outn rcn   vss  rhigh    w=1u    l=200u  b=0 ; Rcm outn, unit 1
 XRCMN2 rcn  vcms  vss  rhigh    w=1u    l=200u  b=0 ; Rcm outn, unit 2
+XRCD1  vss  vss   vss  rhigh    w=1u    l=200u  b=0 ; dummy bar, array's left end
+XRCD2  vss  vss   vss  rhigh    w=1u    l=200u  b=0 ; dummy bar, array's right end
 XCCMP  vcms outp       cap_cmim w=18.3u l=18.3u     ; Ccm outp, 0.50 pF
 XCCMN  vcms outn       cap_cmim w=18.3u l=18.3u     ; Ccm outn, 0.50 pF
 

@@ -28,8 +28,8 @@ BAND = [(0.45 + 2.85 * k, 2.25 + 2.85 * k) for k in range(7)]
 PAIR_BANDS = {"vdd": [BAND[0], BAND[6]], "x1p": [BAND[1]], "inp": [BAND[2]], "tail": [BAND[3]],
               "inn": [BAND[4]], "x1n": [BAND[5]]}          # mirror order: p and n see alike
 UNIT = {"A": ("x1p", "inp"), "B": ("x1n", "inn"), "D": ("tail", "vdd")}   # drain, gate
-XL, XR = -8.5, 73.3              # ends of the array's buses (over the trunks)
-TRUNK = {"tail": -8.0, "inp": -6.0, "x1p": -4.0, "x1n": 67.8, "inn": 69.8, "vdd": 71.8}
+XL, XR = -8.5, 73.32             # ends of the array's buses (over the trunks)
+TRUNK = {"tail": -8.0, "inp": -6.0, "x1p": -4.0, "x1n": 67.82, "inn": 69.82, "vdd": 71.82}   # mirrored
 
 # ---- input pair: 4 x 6 units w=80u l=2u ng=4, ABBA over BAAB, dummy ring ----
 for r, row in enumerate(PATTERN):
@@ -63,64 +63,104 @@ rect("tgo", X0 - 1.2, Y0 - 3.2, X0 + W0 + 1.2, Y0 + 19.2)
 
 # ---- trunks (Metal2) at the array's sides -----------------------------------
 YL = -26.0                       # the loads' row
+LOAD_BANDS = {"s3": [(0.4, 1.4)], "s4": [(2.1, 3.1)], "vss": [(3.8, 4.8)], "x1p": [(5.5, 6.5)],
+              "x1n": [(7.2, 8.2)], "nbias": [(8.9, 9.9)], "vcmfb": [(10.6, 11.6)]}
 rect("m2", TRUNK["tail"], -2.4, TRUNK["tail"] + 1.0, Y0 + 4.0)
 rect("m2", TRUNK["vdd"], BAND[0][0], TRUNK["vdd"] + 1.0, Y0 + 18.4)
 rect("m2", TRUNK["inp"], PY + BAND[2][0], TRUNK["inp"] + 1.0, 2 * PY + BAND[2][1])
 rect("m2", TRUNK["inn"], PY + BAND[4][0], TRUNK["inn"] + 1.0, 2 * PY + BAND[4][1])
 for net in ("x1p", "x1n"):
-    rect("m2", TRUNK[net], YL + 2.9, TRUNK[net] + 1.0, 2 * PY + BAND[5][1])
+    rect("m2", TRUNK[net], YL + LOAD_BANDS[net][0][0], TRUNK[net] + 1.0, 2 * PY + BAND[5][1])
 
-RX0, RX1, RY0, RY1 = -15.0, 94.0, -45.0, 175.0     # the substrate-tie ring (below)
+RX0, RX1, RY0, RY1 = -15.0, 97.0, -55.0, 175.0     # the substrate-tie ring (below)
 
-# ---- loads, mirrored about the axis; substrate ties over and under them -----
-LOAD_BANDS = {"vss": [(0.5, 2.1)], "x1p": [(2.9, 4.5)], "x1n": [(2.9, 4.5)],
-              "s3": [(5.3, 6.9)], "s4": [(5.3, 6.9)], "nbias": [(7.7, 9.3)],
-              "vcmfb": [(10.1, 11.7)]}
-for side, sgn in (("p", -1), ("n", 1)):
-    xa = AXIS + 1.2 if sgn > 0 else AXIS - 1.2 - 17.06     # M3A / M4A: nbias, w=34u l=8u
-    xb = AXIS + 20.26 if sgn > 0 else AXIS - 20.26 - 9.82  # M3B / M4B: vcmfb, w=48u l=2u
-    x1, s = "x1" + side, "s3" if side == "p" else "s4"
-    mos("nmosHV", xa, YL, 34, 8, 2, x1, "vss", "nbias", LOAD_BANDS)
-    mos("nmosHV", xb, YL, 48, 2, 4, x1, s, "vcmfb", LOAD_BANDS)
-    inner = AXIS - 0.81 if sgn < 0 else AXIS + 0.41        # RS3 / RS4 inner end, to s3 / s4
-    xt, xm = TRUNK[x1], AXIS + sgn * 0.9                   # x1 bus: trunk to the axis
-    bus(LOAD_BANDS, YL, min(xt, xm), max(xt + 1.0, xm), x1, TRUNK[x1])
-    bus(LOAD_BANDS, YL, min(xb, inner), max(xb + 9.82, inner + 0.4), s, inner, 0.4)
-    xr = AXIS + 1.19 if sgn > 0 else AXIS - 1.19 - 35.0    # rppd w=4u l=35u, horizontal
-    pcell("rppd", xr, -31.0, 3, w="4u", l="35u", b="0")    # bar 1: y -35 .. -31
-    pcell("rppd", xr, -36.5, 3, w="4u", l="35u", b="0")    # bar 2: y -40.5 .. -36.5
-    xi = xr if sgn > 0 else xr + 35.0                      # inner end of the bodies
-    rect("m1", min(xi, inner), -32.5, max(xi, inner + 0.4), -31.5)
-    via("m1", "m2", inner, -32.5, inner + 0.4, -31.5)
-    rect("m2", inner, -32.5, inner + 0.4, YL + LOAD_BANDS[s][0][1])
-    xo = xr + 35.0 if sgn > 0 else xr - 0.4                # outer ends: bar 1 to bar 2
-    rect("m1", xo, -40.0, xo + 0.4, -31.5)
-    xv = xi - 0.43 if sgn > 0 else xi + 0.13               # bar 2's inner end down to the ring (vss)
-    rect("m1", xv, RY0 + 0.5, xv + 0.3, -37.0)
+# ---- ports inp, inn, x1p, x1n: stubs on the left edge -----------------------
+# Row y = PY's buses, extended; they lie mirrored about its tail bus.
+for net, band in (("x1p", BAND[1]), ("inp", BAND[2]), ("inn", BAND[4]), ("x1n", BAND[5])):
+    rect("m3", RX0, PY + band[0], XL, PY + band[1])
+    label("m3", net, RX0 + 0.5, PY + (band[0] + band[1]) / 2)
+
+# ---- loads: halves ABBA about the axis, dummy fingers at the row ends -------
+# Each half keeps one orientation, so M3x and M4x see the same.
+A, B, DUMMY = 8.68, 5.06, 2.68   # widths: w=17u l=8u ng=1; w=24u l=2u ng=2; w=12u l=2u ng=1
+HALF = [("M4A", A), ("M3A", A), ("M4B", B), ("M3B", B), ("D", DUMMY)]   # axis outwards
+LOAD = {"M3A": ("x1p", "vss", "nbias"), "M4A": ("x1n", "vss", "nbias"),
+        "M3B": ("x1p", "s3", "vcmfb"), "M4B": ("x1n", "s4", "vcmfb"), "D": ("vss", "vss", "vss")}
+SIZE = {A: (17, 8, 1), B: (24, 2, 2), DUMMY: (12, 2, 1)}
+x = AXIS + 0.75
+for name, width in HALF:
+    drain, source, gate = LOAD[name]
+    for xs in (x, 2 * AXIS - x - width):
+        mos("nmosHV", xs, YL, *SIZE[width], drain, source, gate, LOAD_BANDS)
+    x += width + 1.0
+XLE, XRE = 2 * AXIS - x + 1.0, x - 1.0                     # the row's ends
+rect("tgo", XLE - 1.0, YL - 1.4, XRE + 1.0, YL + 18.0)
+for net in ("x1p", "x1n"):
+    bus(LOAD_BANDS, YL, min(XLE, TRUNK[net]), max(XRE, TRUNK[net] + 1.0), net, TRUNK[net])
 bus(LOAD_BANDS, YL, -10.0, 75.0, "vss")
-bus(LOAD_BANDS, YL, -12.0, TRUNK["x1n"] + 1.5, "nbias")   # both cross both x1 trunks
-bus(LOAD_BANDS, YL, -12.0, TRUNK["x1n"] + 1.5, "vcmfb")
-rect("tgo", 1.8, YL - 1.4, 63.0, YL + 17.4)
+bus(LOAD_BANDS, YL, -12.0, XRE, "nbias")                  # both cross the x1p trunk
+bus(LOAD_BANDS, YL, -12.0, XRE, "vcmfb")
 for yt in (-6.0, -29.0):                                   # substrate-tie strips, vss
     pcell("ptap1", -10.5, yt, w="86u", l="1u")
 for xs in (-10.0, 74.0):                                   # join them and the vss bus
     rect("m2", xs, -29.0, xs + 1.0, -5.0)
     via("m1", "m2", xs, -29.0, xs + 1.0, -28.0)
     via("m1", "m2", xs, -6.0, xs + 1.0, -5.0)
-    via("m2", "m3", xs, YL + 0.5, xs + 1.0, YL + 2.1)
+    via("m2", "m3", xs, YL + LOAD_BANDS["vss"][0][0], xs + 1.0, YL + LOAD_BANDS["vss"][0][1])
+
+# ---- Rs: rppd w=4u l=35u, cross-quad about the axis, a dummy row over and under
+# Rows from the top: dummies; RS3A, RS4A; RS4B, RS3B; dummies. RS3A and RS4A
+# take s3 and s4 at their outer ends, RS3B and RS4B end on vss at theirs;
+# rs3 and rs4 cross between the rows at the axis (Metal2 and Metal3).
+XBL, XBR = AXIS - 1.19 - 35.0, AXIS + 1.19                 # left and right bars
+XLO, XLI = XBL - 0.43, XBL + 35.13                         # their contact strips, 0.3 wide
+XRI, XRO = XBR - 0.43, XBR + 35.13
+ROWS = [-31.0, -36.5, -42.0, -47.5]                        # tops; each bar 4 um high
+for top_y in ROWS:
+    for xb in (XBL, XBR):
+        pcell("rppd", xb, top_y, 3, w="4u", l="35u", b="0")
+R1, R2 = ROWS[1] - 2.0, ROWS[2] - 2.0                      # centre lines of the used rows
+for xs, net in ((XLO, "s3"), (XRO, "s4")):
+    rect("m2", xs, R1 - 0.5, xs + 0.3, YL + LOAD_BANDS[net][0][1])
+    via("m1", "m2", xs, R1 - 0.5, xs + 0.3, R1 + 0.5)
+    via("m2", "m3", xs, YL + LOAD_BANDS[net][0][0], xs + 0.3, YL + LOAD_BANDS[net][0][1])
+    bus(LOAD_BANDS, YL, min(xs, XLE), max(xs + 0.3, XRE), net)
+via("m1", "m2", XLI, R1 - 1.8, XLI + 0.3, R1 - 0.8)       # rs3: RS3A inner to RS3B inner
+rect("m2", XLI, R1 - 3.05, XLI + 0.3, R1 - 0.8)
+rect("m2", XLI, R1 - 3.05, XRI + 0.3, R1 - 2.55)
+rect("m2", XRI, R2 - 1.5, XRI + 0.3, R1 - 2.55)
+via("m1", "m2", XRI, R2 - 1.5, XRI + 0.3, R2 - 0.5)
+via("m1", "m3", XRI, R1 - 0.5, XRI + 0.3, R1 + 1.0)       # rs4: RS4A inner to RS4B inner
+rect("m3", XRI, R1 - 2.8, XRI + 0.3, R1 - 0.5)
+rect("m3", XLI, R1 - 2.8, XRI + 0.3, R1 - 2.3)
+rect("m3", XLI, R2 - 1.0, XLI + 0.3, R1 - 2.3)
+via("m1", "m3", XLI, R2 - 1.0, XLI + 0.3, R2 + 0.5)
+for xs in (XLO, XRO):                                      # RS4B, RS3B outer ends and the
+    rect("m1", xs, RY0 + 0.5, xs + 0.3, ROWS[2] - 0.1)    # lower dummies' to the ring
+for xs in (XLI, XRI):
+    rect("m1", xs, RY0 + 0.5, xs + 0.3, ROWS[3] - 0.1)
+for xs in (XLO, XLI, XRI, XRO):                            # upper dummies to the tie strip
+    rect("m1", xs, ROWS[0] - 3.9, xs + 0.3, -28.1)
 
 # ---- Rcm: four rhigh w=1u l=200u on the right, P2 N2 N1 P1 from the array ---
+# A dummy bar each side, its ends on vss.
 XRC = [80.0, 83.0, 86.0, 89.0]                             # P2, N2, N1, P1
+XRD = [77.0, 92.0]                                         # dummies
 YR0, YR1 = -33.0, 167.0
-for xk in XRC:
+for xk in XRC + XRD:
     pcell("rhigh", xk, YR0, w="1u", l="200u", b="0")
+for xk in XRD:
+    rect("m1", xk + 0.1, RY0 + 0.5, xk + 0.9, YR0 - 0.2)
+    rect("m1", xk + 0.1, YR1 + 0.2, xk + 0.9, RY1 + 0.5)
 rect("m1", XRC[1] + 0.1, YR0 - 1.6, XRC[2] + 0.9, YR0 - 0.2)   # rcn: N2 and N1, bottom
 for xk in (XRC[0], XRC[3]):                                # rcp: P2 and P1, bottom
     rect("m1", xk + 0.1, YR0 - 3.0, xk + 0.9, YR0 - 0.2)
     via("m1", "m2", xk - 0.1, YR0 - 3.0, xk + 1.1, YR0 - 2.0)
 rect("m2", XRC[0] - 0.1, YR0 - 3.0, XRC[3] + 1.1, YR0 - 2.0)
-rect("m1", 77.5, YR1 + 0.2, XRC[1] + 0.9, YR1 + 1.7)       # vcms: P2 and N2, top
-via("m1", "tm1", 77.5, YR1, 79.2, YR1 + 1.7)
+for xk in XRC[:2]:                                         # vcms: P2 and N2, top
+    rect("m1", xk + 0.1, YR1 + 0.2, xk + 0.9, YR1 + 0.8)
+rect("m1", 78.4, YR1 + 0.7, XRC[1] + 0.9, YR1 + 2.4)
+via("m1", "tm1", 78.4, YR1 + 0.7, 80.1, YR1 + 2.4)
 rect("m1", XRC[2] + 0.1, YR1 + 0.2, XRC[2] + 0.9, YR1 + 3.8)   # outn: N1, top
 via("m1", "m3", XRC[2] - 0.1, YR1 + 2.8, XRC[2] + 1.1, YR1 + 3.8)
 rect("m3", 46.0, YR1 + 2.8, XRC[2] + 1.1, YR1 + 3.8)
@@ -132,7 +172,7 @@ rect("m2", 62.0, YR1 + 4.5, XRC[3] + 1.1, YR1 + 5.5)
 pcell("cmim", 37.0, 140.0, w="18.3u", l="18.3u")           # XCCMN (outn)
 pcell("cmim", 59.0, 140.0, w="18.3u", l="18.3u")           # XCCMP (outp)
 rect("tm1", 54.5, 148.0, 59.8, 150.0)                      # joins the top plates
-rect("tm1", 70.0, 157.5, 79.2, YR1 + 1.7)                  # to the vcms stack
+rect("tm1", 70.0, 157.5, 80.1, YR1 + 2.4)                  # to the vcms stack
 rect("m5", 46.0, 158.5, 48.0, YR1 + 3.8)                   # outn tab
 via("m3", "m5", 46.0, YR1 + 2.8, 48.0, YR1 + 3.8)
 rect("m5", 62.0, 158.5, 64.0, YR1 + 5.5)                   # outp tab
@@ -151,13 +191,9 @@ rect("m1", RX0 + 0.5, -29.0 + 0.1, -10.0, -29.0 + 0.9)    # ring to the loads' t
 # ---- port labels ------------------------------------------------------------
 label("m2", "vdd", TRUNK["vdd"] + 0.5, 60.0)
 label("m1", "vss", RX0 + 0.5, 0.0)
-label("m2", "inp", TRUNK["inp"] + 0.5, 44.0)
-label("m2", "inn", TRUNK["inn"] + 0.5, 44.0)
-label("m2", "x1p", TRUNK["x1p"] + 0.5, 10.0)
-label("m2", "x1n", TRUNK["x1n"] + 0.5, 10.0)
 label("m3", "pbias", -11.5, Y0 + 7.5)
-label("m3", "nbias", -11.5, YL + 8.5)
-label("m3", "vcmfb", -11.5, YL + 10.9)
+label("m3", "nbias", -11.5, YL + 9.4)
+label("m3", "vcmfb", -11.5, YL + 11.1)
 label("m2", "outp", 70.0, YR1 + 5.0)
 label("m3", "outn", 70.0, YR1 + 3.3)
 label("tm1", "vcms", 75.0, 162.0)
