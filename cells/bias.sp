@@ -1,22 +1,6 @@
 * ============================================================================
 * bias.sp - beta-multiplier constant-gm bias, rppd Rb, start-up
 * ============================================================================
-* IHP SG13G2, sg13_hv MOS only, 3.0-3.6 V, -40..125 C. Hand-written.
-* Ports:
-*   vdd vss      supplies
-*   nbias        gate/drain of the diode-connected NMOS unit (w=8u l=2u,
-*                Iref = 10 uA at tt: any L=2u NMOS carries 10 uA per 8 um)
-*   pbias        gate/drain of the diode-connected PMOS w=16u l=2u (source
-*                at vdd, 10 uA at tt: any L=2u PMOS carries 10 uA per 16 um)
-* Loop: XM1 (unit, diode) and XM2A..D (K = 4 units, Rb in their source)
-* share nbias; the PMOS mirror XP1/XP2 forces equal currents, so
-* VGS(XM1) = VGS(XM2) + Iref*Rb, which fixes gm(XM1)*Rb: 2(1-1/sqrt(K)) = 1
-* in strong inversion; the body effect of XM2's raised source (bulk at vss)
-* and moderate inversion make it 0.82..0.90 over the corners (bias_op).
-* Start-up: XSU pulls ns up while the bias is off (XSK off at nbias = 0),
-* XSI then pulls pbias down and nbias up; once the bias runs, XSK (a unit
-* mirror of nbias) holds ns at ~10 mV and XSI sits at VGS = -0.8 V.
-* Figures: schematic, benches/blocks/bias_op.sp and bias_start.sp.
 
 .subckt bias vdd vss pbias nbias
 
@@ -33,12 +17,19 @@ XM2A pbias nbias nr    vss sg13_hv_nmos w=8u l=2u ; K unit 1 of 4
 XM2B pbias nbias nr    vss sg13_hv_nmos w=8u l=2u ; K unit 2 of 4
 XM2C pbias nbias nr    vss sg13_hv_nmos w=8u l=2u ; K unit 3 of 4
 XM2D pbias nbias nr    vss sg13_hv_nmos w=8u l=2u ; K unit 4 of 4
+* dummies      the unit's size at the row ends (D A A M A A D), tied off at vss
+XMD1 vss   vss   vss   vss sg13_hv_nmos w=8u l=2u ; dummy, left end
+XMD2 vss   vss   vss   vss sg13_hv_nmos w=8u l=2u ; dummy, right end
 
 * ---- PMOS mirror (L=2u) ----------------------------------------------------
 * size         10 uA in 16 um: 1.25 uA/sq, W=16u L=2u as the interface
 *              fixes; sigma(VT) = 4.5 mV*um/sqrt(32 um^2) = 0.8 mV
 XP1  nbias pbias vdd   vdd sg13_hv_pmos w=16u l=2u ; feeds the unit diode XM1
 XP2  pbias pbias vdd   vdd sg13_hv_pmos w=16u l=2u ; diode (port pbias), K side
+* layout       each drawn as two 8 um halves, D P1 P2 P2 P1 D; dummies of
+*              one half's size at the row ends, tied off at vdd
+XPD1 vdd   vdd   vdd   vdd sg13_hv_pmos w=8u  l=2u ; dummy, left end
+XPD2 vdd   vdd   vdd   vdd sg13_hv_pmos w=8u  l=2u ; dummy, right end
 
 * ---- Rb: N = 11 unit segments rppd w=1u l=3.5u b=0 in series (bulk vss) ----
 * unit         stage 2's Rz, must not change: 0.969 kOhm each at tt
@@ -55,6 +46,9 @@ XR8  r7    r8    vss   rppd w=1u l=3.5u b=0
 XR9  r8    r9    vss   rppd w=1u l=3.5u b=0
 XR10 r9    r10   vss   rppd w=1u l=3.5u b=0
 XR11 r10   vss   vss   rppd w=1u l=3.5u b=0 ; Rb segment 11 of 11
+* dummies      one bar each side of the eleven, both ends at vss
+XRD1 vss   vss   vss   rppd w=1u l=3.5u b=0 ; dummy bar, left
+XRD2 vss   vss   vss   rppd w=1u l=3.5u b=0 ; dummy bar, right
 
 * ---- start-up --------------------------------------------------------------
 * XSU          weak pull-up of ns, always on (gate at vss): W=0.3u (minimum)
@@ -70,11 +64,5 @@ XSK  ns    nbias vss   vss sg13_hv_nmos w=8u   l=2u  ; release, unit mirror of n
 * pull the 5 pF on pbias down in well under 1 us; running, VGS = ns - nbias
 * = -0.8 V leaves fA (istartup 3e-9 uA at tt, 7e-8 uA at ff_hot)
 XSI pbias ns nbias vss sg13_hv_nmos w=1u l=1u
-
-* ---- wire loads (estimates until the block is drawn) -----------------------
-CWNR nr    vss   20f ; Rb string (11 segments) to the sources of XM2A..D
-CWNB nbias vss   20f ; nbias inside the cell (XM1, XM2A..D, XSK gates)
-CWPB pbias vdd   15f ; pbias inside the cell (XP1, XP2 gates)
-CWNS ns    vss   5f  ; start-up node ns
 
 .ends bias

@@ -1,0 +1,145 @@
+# =============================================================================
+# bias.py - layout of the beta-multiplier bias from the kit's PCells
+# =============================================================================
+"""Builds cell `bias` (cells/bias.sp) and writes build/gds/bias.gds.
+
+Run by $PYTHON_EXE. Units are um. Transistors are wired as in core.py: a
+Metal2 strip on every source, drain and gate finger, Metal3 buses across
+each row. Metal4 trunks join the rows and carry the ports to the top edge.
+Bottom to top: Rb as 13 vertical rppd bars (dummy, 11 in series, dummy),
+the NMOS row D A A M A A D with the start-up's XSK and XSI at its right
+end, then one n-well at vdd holding the PMOS row D P1 P2 P2 P1 D, an n-tap
+strip and the start-up pull-up XSU. A substrate-tie ring runs around it all.
+"""
+from draw import Drawing, LAYER, nm, db
+
+d = Drawing("bias")
+rect, via, pcell, mos, bus, pin = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin
+
+
+def text(metal, net, x, y):
+    """A name for an inner net, on the metal's text purpose (datatype 25)."""
+    d.top.shapes(d.ly.layer(LAYER[metal], 25)).insert(db.Text(net, nm(x), nm(y)))
+
+
+def trunk(net, y0, y1, taps):
+    """A Metal4 trunk of a net, with a Via3 onto its bus in each listed row."""
+    x = TRUNK[net]
+    rect("m4", x, y0, x + 1.0, y1)
+    for yb, bands in taps:
+        b0, b1 = bands[net][0]
+        via("m3", "m4", x, yb + b0, x + 1.0, yb + b1)
+
+
+# ---- floorplan --------------------------------------------------------------
+PITCH = 3.2                      # MOS pitch in both rows
+AXIS = 3 * PITCH + 1.34          # centre of XM1, the rows' common axis
+YR = 3.0                         # Rb, bottom of the bar bodies
+YN = 10.0                        # NMOS row
+YP = 22.0                        # PMOS row
+YT = 31.0                        # n-tap strip, vdd
+YU = 34.0                        # XSU
+RX0, RX1, RY0, RY1 = -4.0, 44.0, 0.0, 37.0                 # substrate-tie ring
+WELL = (-1.2, 20.2, 41.7, 35.6)  # n-well at vdd, also its TGO
+
+# Metal3 buses, relative to the row's y
+NBANDS = {"vss": [(0.3, 1.3)], "nr": [(1.9, 2.9)], "nbias": [(3.5, 4.5)],
+          "pbias": [(5.1, 6.1)], "ns": [(6.7, 7.7)]}
+PBANDS = {"vdd": [(0.4, 1.6)], "pbias": [(3.4, 4.6)], "nbias": [(6.4, 7.6)]}
+
+# Metal4 trunks, 1 um wide: left edge
+TRUNK = {"nr": 0.46, "nbias": 5.0, "pbias": 16.0, "vdd": 21.0, "ns": 39.9}
+
+# ---- Rb: 13 rppd bars w=1u l=3.5u, dummy, R1..R11 in series, dummy ----------
+RP = 2.0                         # bar pitch
+BAR = [AXIS - 6 * RP - 0.5 + k * RP for k in range(13)]
+for x in BAR:
+    pcell("rppd", x, YR, w="1u", l="3.5u", b="0")
+BOT, TOP = (YR - 0.43, YR - 0.13), (YR + 3.63, YR + 3.93)  # Metal1 heads
+for k in range(1, 11):                                     # r1..r10: bottom, top, ...
+    y0, y1 = BOT if k % 2 else TOP
+    rect("m1", BAR[k] + 0.02, y0, BAR[k + 1] + 0.98, y1)
+rect("m1", BAR[11] + 0.02, BOT[0], BAR[12] + 0.98, BOT[1])  # R11's low end: vss
+for k, out in ((0, -1), (12, 1)):                          # dummies: both heads to vss
+    xo = BAR[k] - 0.6 if out < 0 else BAR[k] + 1.3
+    rect("m1", min(xo, BAR[k] + 0.02), TOP[0], max(xo + 0.3, BAR[k] + 0.98), TOP[1])
+    rect("m1", xo, RY0 + 0.5, xo + 0.3, TOP[1])
+    rect("m1", BAR[k] + 0.02, RY0 + 0.5, BAR[k] + 0.98, BOT[1])
+rect("m1", BAR[11] + 0.02, RY0 + 0.5, BAR[11] + 0.98, BOT[1])
+rect("m1", BAR[1] + 0.02, TOP[0], BAR[1] + 0.98, YR + 4.9)  # R1's top: nr
+via("m1", "m4", BAR[1] + 0.02, YR + 4.0, BAR[1] + 0.98, YR + 4.9)
+
+# ---- NMOS row: D A A M A A D, then XSK and XSI ------------------------------
+ROW = [("vss",   "vss", "vss"),     # dummy (drain, source, gate)
+       ("pbias", "nr",  "nbias"),   # XM2A
+       ("pbias", "nr",  "nbias"),   # XM2B
+       ("nbias", "vss", "nbias"),   # XM1
+       ("pbias", "nr",  "nbias"),   # XM2C
+       ("pbias", "nr",  "nbias"),   # XM2D
+       ("vss",   "vss", "vss"),     # dummy
+       ("ns",    "vss", "nbias")]   # XSK
+for c, (drain, source, gate) in enumerate(ROW):
+    mos("nmosHV", c * PITCH, YN, 8, 2, 1, drain, source, gate, NBANDS)
+XI = 8 * PITCH                   # XSI, w=1u l=1u: its strips rise to the buses
+mos("nmosHV", XI, YN, 1, 1, 1, "pbias", "nbias", "ns", NBANDS)
+rect("m2", XI, YN, XI + 0.3, YN + NBANDS["nbias"][0][1])
+rect("m2", XI + 1.38, YN, XI + 1.68, YN + NBANDS["pbias"][0][1])
+END = 7 * PITCH + 2.68           # right end of XSK
+bus(NBANDS, YN, RX0, END, "vss")
+via("m1", "m3", RX0, YN + 0.3, RX0 + 1.0, YN + 1.3)        # to the ring
+bus(NBANDS, YN, TRUNK["nr"], 5 * PITCH + 2.68, "nr")
+bus(NBANDS, YN, PITCH, XI + 1.68, "nbias")
+bus(NBANDS, YN, PITCH, XI + 1.68, "pbias")
+bus(NBANDS, YN, 7 * PITCH, TRUNK["ns"] + 1.0, "ns")
+rect("tgo", -0.6, YN - 1.4, XI + 2.3, YN + 8.6)
+
+# ---- PMOS row: D P1 P2 P2 P1 D, 8 um halves of XP1 and XP2 ------------------
+PROW = [("vdd", "vdd"), ("nbias", "pbias"), ("pbias", "pbias"),
+        ("pbias", "pbias"), ("nbias", "pbias"), ("vdd", "vdd")]   # drain, gate
+X0 = AXIS - (5 * PITCH + 2.68) / 2
+for c, (drain, gate) in enumerate(PROW):
+    mos("pmosHV", X0 + c * PITCH, YP, 8, 2, 1, drain, "vdd", gate, PBANDS)
+rect("psd", X0 - 0.18, YP - 0.4, X0 + 5 * PITCH + 2.86, YP + 8.4)   # one implant: pSD.b
+bus(PBANDS, YP, X0, TRUNK["vdd"] + 1.0, "vdd")
+bus(PBANDS, YP, X0, X0 + 5 * PITCH + 2.68, "pbias")
+bus(PBANDS, YP, X0, X0 + 5 * PITCH + 2.68, "nbias")
+
+# ---- n-tap strip and XSU (w=0.3u l=40u, gate at vss) ------------------------
+pcell("ntap1", -0.5, YT, w="23u", l="1u")
+via("m1", "m4", TRUNK["vdd"], YT + 0.03, TRUNK["vdd"] + 1.0, YT + 0.97)
+pcell("pmosHV", 0.0, YU, w="0.3u", l="40u", ng="1")
+rect("m1", 0.0, YT + 0.5, 0.3, YU + 0.3)                   # source down to the n-tap
+rect("m1", 40.38, YU - 1.0, 40.68, YU + 0.3)               # drain: ns
+via("m1", "m4", TRUNK["ns"], YU - 1.8, TRUNK["ns"] + 1.0, YU - 0.8)
+rect("gatpoly", 30.0, YU + 0.4, 30.6, YU + 1.3)            # gate contact, up to the ring
+rect("cont", 30.22, YU + 0.98, 30.38, YU + 1.14)
+rect("m1", 30.0, YU + 0.9, 30.6, YU + 1.22)
+rect("m1", 30.15, YU + 0.9, 30.45, RY1 + 0.5)
+rect("nwell", *WELL)
+rect("tgo", *WELL)
+
+# ---- Metal4 trunks ----------------------------------------------------------
+trunk("nr", YR + 4.0, YN + 2.9, [(YN, NBANDS)])
+trunk("nbias", YN + 3.5, RY1 - 1.0, [(YN, NBANDS), (YP, PBANDS)])
+trunk("pbias", YN + 5.1, RY1 - 1.0, [(YN, NBANDS), (YP, PBANDS)])
+trunk("vdd", YP + 0.4, RY1 - 1.0, [(YP, PBANDS)])
+trunk("ns", YN + 6.7, YU - 0.8, [(YN, NBANDS)])
+
+# ---- substrate-tie ring, vss ------------------------------------------------
+pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
+pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
+pcell("ptap1", RX0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
+pcell("ptap1", RX1 - 1.0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
+for xs in (RX0, RX1 - 1.0):                                # corners, in Metal1
+    rect("m1", xs + 0.1, RY0 + 0.5, xs + 0.9, RY0 + 2.5)
+    rect("m1", xs + 0.1, RY1 - 1.5, xs + 0.9, RY1 + 0.5)
+
+# ---- ports and inner net names ----------------------------------------------
+pin("m4", "vdd", TRUNK["vdd"] + 0.5, RY1 - 1.5)
+pin("m4", "pbias", TRUNK["pbias"] + 0.5, RY1 - 1.5)
+pin("m4", "nbias", TRUNK["nbias"] + 0.5, RY1 - 1.5)
+pin("m1", "vss", RX0 + 0.5, 20.0)
+text("m4", "nr", TRUNK["nr"] + 0.5, YR + 5.5)
+text("m4", "ns", TRUNK["ns"] + 0.5, YN + 12.0)
+
+d.write()
