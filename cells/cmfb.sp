@@ -33,8 +33,9 @@ XMDU1  tc    vdd   tc  tc  sg13_hv_pmos w=10u l=2u      ; dummy, col 0
 XMDU2  tc    vdd   tc  tc  sg13_hv_pmos w=10u l=2u      ; dummy, col 5
 
 * ---- diode loads: degenerated NMOS, 1/4 of the core's M3b/M4b --------------
-* ratio        1/4 of M3b/M4b (w=48u, Rs 4.58 kOhm): w=12u l=2u with four of
-*              Rs's rppd units in series (18.3 kOhm), so M3b/M4b carry
+* ratio        1/4 of M3b/M4b (w=48u over Rs, two rppd bars w=4u l=35u,
+*              17.5 squares): w=12u l=2u over four rppd bars w=2u l=35u in
+*              series (70 squares, 18.3 kOhm), so M3b/M4b carry
 *              4 x 15 uA at the CM balance at every corner; kept exact
 *              because the output CM error is the CM current error over
 *              Gcm = 4 gm9/2 (~0.15 mS)
@@ -44,7 +45,7 @@ XMDU2  tc    vdd   tc  tc  sg13_hv_pmos w=10u l=2u      ; dummy, col 5
 * XMD2         copies XMD1 so that XM9 and XM10 see the same drain voltage:
 *              no systematic offset from the pair
 XMD1   vcmfb vcmfb sd1 vss sg13_hv_nmos w=12u l=2u      ; diode, vcmfb = 1.17 V tt
-XRD1A  sd1   d1a   vss     rppd         w=2u  l=35u b=0 ; RD1 unit 1 of 4 (Rs's unit)
+XRD1A  sd1   d1a   vss     rppd         w=2u  l=35u b=0 ; RD1 bar 1 of 4
 XRD1B  d1a   d1b   vss     rppd         w=2u  l=35u b=0 ; RD1 unit 2 of 4
 XRD1C  d1b   d1c   vss     rppd         w=2u  l=35u b=0 ; RD1 unit 3 of 4
 XRD1D  d1c   vss   vss     rppd         w=2u  l=35u b=0 ; RD1 unit 4 of 4

@@ -1,27 +1,6 @@
 * ============================================================================
 * core.sp - first stage of trimamp, with the output CM detector
 * ============================================================================
-* IHP SG13G2, sg13_hv MOS only, 3.0-3.6 V, -40..125 C. Hand-written.
-* Ports:
-*   vdd vss      supplies
-*   inp inn      bridge inputs
-*   x1p x1n      first-stage outputs (second-stage inputs, trim DAC outputs)
-*   pbias nbias  from bias: diode PMOS w=16u l=2u, diode NMOS w=8u l=2u,
-*                10 uA each
-*   vcmfb        from cmfb: gate and drain of its degenerated diode NMOS
-*   outp outn    amplifier outputs, sensed here
-*   vcms         the detector's midpoint, to cmfb
-* Polarity: inp is M1's gate and x1p is M1's drain: inp up lowers M1's
-* current, x1p falls and outp (stage 2 inverts) rises.
-* Currents at tt:
-*   tail         140 uA, 70 uA per side
-*   DAC          +1.43 uA into each x1
-*   loads        71.4 uA a side: ~12 uA in M3a (nbias), ~60 uA in M3b
-*                (vcmfb, set by the CM loop)
-* Figures: tt, schematic, benches/blocks/amp_ac.sp, amp_cm.sp and
-* amp_noise.sp (bias stand-in) unless said.
-* Wire loads: none; the drawn core carries no wire-load estimates.
-
 .subckt core vdd vss inp inn x1p x1n pbias nbias vcmfb outp outn vcms
 
 * ---- tail ------------------------------------------------------------------
@@ -85,9 +64,9 @@ XM4A1  x1n  nbias vss  vss  sg13_hv_nmos w=17u l=8u ; fixed load, x1n, half 1
 XM4A2  x1n  nbias vss  vss  sg13_hv_nmos w=17u l=8u ; fixed load, x1n, half 2
 
 * ---- loads, CM-controlled part: vcmfb mirror, source-degenerated -----------
-* ratio        4 x cmfb's diode XMD1 (w=12u l=2u, 4.58 kOhm x 4 in its
-*              source) with 1/4 of its resistance: 4 x 15 uA = 60 uA at
-*              the CM balance
+* ratio        4 x cmfb's diode XMD1 (w=12u l=2u over four rppd bars w=2u
+*              l=35u, 70 squares) with 1/4 of its squares: 4 x 15 uA =
+*              60 uA at the CM balance
 * Rs           4.58 kOhm (gm*Rs = 2.15): gm3b 0.47 -> 0.15 mS, so gm3/gm1
 *              = 0.35 at tt (0.30..0.40 over the corners) for noise and
 *              offset, and the load's flicker cut by 3
@@ -96,13 +75,12 @@ XM4A2  x1n  nbias vss  vss  sg13_hv_nmos w=17u l=8u ; fixed load, x1n, half 2
 *              current): VDS 0.40 V vs Vdsat 0.30 V
 * W=48u        1.25 uA/um, 96 um^2, for flicker 1.3 nV; wider loads vcmfb
 *              and lowers the CM loop's second pole
-* Rs area      two bars w=4u l=35u in series a side (17.5 squares, as one
-*              bar w=2u l=35u; 280 um^2): sigma(R) 0.095 %. One 2u bar
-*              (70 um^2, 0.20 %) was the largest term of the trimmed
-*              offset's drift in the model's sweep (0.57 of 0.62 uV/C
-*              sigma, make model-sweep on d098857, tt): Rs's mismatch
-*              reaches the input as I*(gs Rs/(1 + gs Rs))/gm1, which grows
-*              with temperature
+* Rs area      two bars w=4u l=35u in series a side (17.5 squares, 280
+*              um^2): sigma(R) 0.095 %. Rs's mismatch reaches the input as
+*              I*(gs Rs/(1 + gs Rs))/gm1, which grows with temperature: one
+*              bar w=2u (0.20 %) was the largest term of the trimmed
+*              offset's drift. Drawn as a cross-quad (RS3A RS4A over RS4B
+*              RS3B) with a dummy row over and under.
 * halves       w=24u ng=2 each (12u fingers as XMD1), drawn ABBA about the
 *              axis outside the nbias loads
 XM3B1  x1p  vcmfb s3   vss  sg13_hv_nmos w=24u l=2u  ng=2 ; CM load, x1p, half 1
