@@ -33,6 +33,7 @@ xbr vbr bp bn bridge
 xsv outp outn bp bn inp inn servo ks={{ks}}
 xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
 xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code={{code}}
+xrb rb rbmeter
 cl1 outp 0 5p
 cl2 outn 0 5p
 .end
@@ -137,15 +138,48 @@ class Spice:
 
 # ---- one mismatch sample of the macro at a settable state ---------------------
 IBIAS_MIN = 5e-6      # half the bias's design value of 10 uA: below it, a dead chip
-RB_TYP = 10.66e3      # Rb at its typical value: the bias current is v(nr)/Rb
 SERVO_GAIN = 1        # offset measurements: a unity-gain DC loop, the input carries -offset
+RAIL_MARGIN = 1e-3    # a node this far outside vdd or vss is no solution of the macro
+VOCM_MAX = 50e-3      # output common mode from vdd/2
+VOD_MAX = 20e-3       # differential output with the servo at unity gain
+
+# Nodes read at every operating point: the bias (v(nr) over the bench's Rb
+# replica, in uA), both stages' outputs and the supply.
+READ = {"vod": "v(outp)-v(outn)", "vin": "v(inp)-v(inn)", "ib": "v(xdut.xbias.nr)/v(rb)*1e-6",
+        "x1p": "v(xdut.x1p)", "x1n": "v(xdut.x1n)", "outp": "v(outp)", "outn": "v(outn)",
+        "vdd": "v(vdd)"}
+
+
+def point_faults(v, unity):
+    """What makes an operating point no solution of a working macro: a dead
+    bias, a node outside the rails (a false point once read x1p at 56 V),
+    the output common mode off vdd/2, or, at unity servo gain, an output the
+    servo did not null. An empty list is a point the search may read."""
+    missing = [k for k in READ if k not in v]
+    if missing:
+        return [f"not read: {', '.join(missing)}"]
+    bad = [k for k in READ if not isinstance(v[k], (int, float)) or v[k] != v[k]]
+    if bad:
+        return [f"not a number: {', '.join(bad)}"]
+    faults = []
+    if not v["ib"] >= IBIAS_MIN:
+        faults.append(f"dead bias: {v['ib'] * 1e6:.3g} uA")
+    for node in ("x1p", "x1n", "outp", "outn"):
+        if not -RAIL_MARGIN <= v[node] <= v["vdd"] + RAIL_MARGIN:
+            faults.append(f"{node} at {v[node]:.4g} V, outside 0 to {v['vdd']:.3g} V")
+    vocm = 0.5 * (v["outp"] + v["outn"]) - 0.5 * v["vdd"]
+    if abs(vocm) > VOCM_MAX:
+        faults.append(f"output common mode {vocm * 1e3:+.1f} mV from vdd/2")
+    if unity and abs(v["vod"]) > VOD_MAX:
+        faults.append(f"differential output {v['vod'] * 1e3:+.1f} mV with the servo at unity gain")
+    return faults
 
 
 class Sample:
     """The macro of one mismatch sample in its DC bench (macro_deck), driven
     through a Spice: each operating point sets the code, the servo's gain,
-    the supply and the temperature, keeps the sample's draws, and reads the
-    bias current (a dead bias is a SpiceError, never a figure)."""
+    the supply and the temperature, keeps the sample's draws, and is read
+    only once point_faults finds nothing (else a SpiceError, never a figure)."""
 
     def __init__(self, spice, vdd):
         self.s = spice
@@ -160,11 +194,11 @@ class Sample:
         if temp is not None:
             self.s.cmd(f"option temp={temp}")
         self.s.cmd("op")
-        v = self.s.values(vod="v(outp)-v(outn)", vin="v(inp)-v(inn)",
-                          ib=f"v(xdut.xbias.nr)/{RB_TYP}")
+        v = self.s.values(**READ)
         self.ibmin = min(self.ibmin, v["ib"])
-        if not v["ib"] >= IBIAS_MIN:
-            raise SpiceError(f"dead bias at code {code}: {v['ib']:.3g} A")
+        faults = point_faults(v, unity=ks == SERVO_GAIN)
+        if faults:
+            raise SpiceError(f"code {code}, ks {ks}: " + "; ".join(faults))
         return v
 
     def offset(self, code, **kw):

@@ -3,11 +3,12 @@
 # =============================================================================
 """Tests of the trim bench's ngspice driver (model/spice.py): a deck with a
 known answer, a changed parameter kept across reset, and ngspice output that
-is missing or garbled, which must fail."""
+is missing or garbled, which must fail; the checks of each operating point
+on good, railed, off-centre, dead, garbled and missing readings."""
 
 import pytest
 
-from model.spice import Spice, SpiceError
+from model.spice import Sample, Spice, SpiceError, point_faults
 
 DECK = """divider
 .param rtop=1k
@@ -67,3 +68,77 @@ def test_garbled_value_fails(spice, monkeypatch):
     monkeypatch.setattr(spice, "cmd", garble)
     with pytest.raises(SpiceError):
         spice.values(vb="v(b)")
+
+
+# ---- operating-point checks -------------------------------------------------
+GOOD = {"vod": 2e-3, "vin": -300e-6, "ib": 10e-6, "x1p": 0.82, "x1n": 0.83,
+        "outp": 1.651, "outn": 1.649, "vdd": 3.3}
+
+
+def point(**changed):
+    return {**GOOD, **changed}
+
+
+def test_good_point_passes():
+    assert point_faults(GOOD, unity=True) == []
+    assert point_faults(point(vod=1.2, outp=2.25, outn=1.05), unity=False) == []
+
+
+def test_railed_point_fails():
+    assert any("x1p" in f for f in point_faults(point(x1p=56.0), unity=False))
+    assert any("x1n" in f for f in point_faults(point(x1n=-0.2), unity=False))
+    assert any("outp" in f for f in point_faults(point(outp=3.4, outn=0.0), unity=False))
+    assert any("outn" in f for f in point_faults(point(outn=3.302, outp=0.0), unity=False))
+
+
+def test_rails_follow_the_supply():
+    assert any("outp" in f for f in point_faults(point(vdd=3.0, outp=3.1, outn=0.1), unity=False))
+    assert point_faults(point(vdd=3.6, outp=3.1, outn=0.5), unity=False) == []
+
+
+def test_common_mode_both_signs_and_edge():
+    assert point_faults(point(outp=1.70, outn=1.70), unity=False)       # +50 mV over
+    assert point_faults(point(outp=1.59, outn=1.59), unity=False)       # -60 mV
+    assert point_faults(point(outp=1.699, outn=1.699), unity=False) == []   # +49 mV
+
+
+def test_unity_servo_must_null_the_output():
+    assert point_faults(point(vod=25e-3), unity=True)
+    assert point_faults(point(vod=-25e-3), unity=True)
+    assert point_faults(point(vod=19e-3), unity=True) == []
+    assert point_faults(point(vod=25e-3), unity=False) == []
+
+
+def test_dead_bias_fails():
+    assert point_faults(point(ib=1e-9), unity=True)
+    assert point_faults(point(ib=4.9e-6), unity=True)
+    assert point_faults(point(ib=5.1e-6), unity=True) == []
+
+
+def test_garbled_or_missing_reading_fails():
+    assert point_faults(point(x1p=float("nan")), unity=True)
+    assert point_faults(point(outn="1.65"), unity=True)
+    reading = dict(GOOD)
+    del reading["outp"]
+    assert point_faults(reading, unity=True)
+
+
+class Pipe:
+    """A stand-in for Spice that answers every reading with fixed values."""
+
+    def __init__(self, values):
+        self.v = values
+        self.sent = []
+
+    def cmd(self, line):
+        self.sent.append(line)
+        return []
+
+    def values(self, **exprs):
+        return {k: self.v[k] for k in exprs}
+
+
+def test_sample_raises_on_a_railed_point():
+    with pytest.raises(SpiceError, match="x1p at 56"):
+        Sample(Pipe(point(x1p=56.0)), 3.3).op(5, ks=1e-3)
+    assert Sample(Pipe(GOOD), 3.3).op(5, ks=1)["vin"] == GOOD["vin"]

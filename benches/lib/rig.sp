@@ -1,13 +1,7 @@
 * ============================================================================
-* rig.sp - bench rig: sensor bridge, trim-code drivers, DC servo
+* rig.sp - bench rig: bridge, trim code, DC servo, Rb meter
 * ============================================================================
-* Hand-written. These are bench parts (the sensor and the tester around the
-* macro), ideal where a bench part is; none sits inside the macro.
-* Subcircuits:
-*   bridge       the 5 kOhm Wheatstone bridge, noisy
-*   bridge_quiet the same without noise
-*   tcode        static trim code, offset binary
-*   servo        DC servo of the open-loop benches
+* Bench parts only, ideal where a bench part is; none sits inside the macro.
 
 * ---- bridge ----------------------------------------------------------------
 * The 5 kOhm Wheatstone bridge, balanced, from its own supply vbr: each
@@ -66,3 +60,23 @@ clp lp  0  1
 esp ip  bp lp 0 {-ks/2}
 esn in  bn lp 0 {ks/2}
 .ends servo
+
+* ---- rbmeter ---------------------------------------------------------------
+* Replica of the bias's Rb (11 rppd unit segments) fed 1 uA, so v(rb) in
+* volts is Rb in MOhm at the corner's sheet and temperature. A bench reads
+* the bias current in uA as v(nr)/v(rb), which follows Rb's corner shift;
+* a typed-in typical Rb read it 10 % off at the wcs and bcs corners.
+.subckt rbmeter rb
+irb 0  rb  1u
+xr1  rb  r1  0 rppd w=1u l=3.5u b=0
+xr2  r1  r2  0 rppd w=1u l=3.5u b=0
+xr3  r2  r3  0 rppd w=1u l=3.5u b=0
+xr4  r3  r4  0 rppd w=1u l=3.5u b=0
+xr5  r4  r5  0 rppd w=1u l=3.5u b=0
+xr6  r5  r6  0 rppd w=1u l=3.5u b=0
+xr7  r6  r7  0 rppd w=1u l=3.5u b=0
+xr8  r7  r8  0 rppd w=1u l=3.5u b=0
+xr9  r8  r9  0 rppd w=1u l=3.5u b=0
+xr10 r9  r10 0 rppd w=1u l=3.5u b=0
+xr11 r10 0   0 rppd w=1u l=3.5u b=0
+.ends rbmeter
