@@ -1,12 +1,6 @@
 # =============================================================================
 # Makefile - build, layout and sign-off targets of trimamp
 # =============================================================================
-# `make` draws the core and signs off the macro, then prints its results
-# table; `make test` is the project's test command (pytest, the core's
-# layout, then signoff run on each configuration in signoff/). Outside CI:
-# `make crossings` runs the benches at the corner crossings, `make
-# model-sweep` the model over supply and temperature (runs/), `make plots`
-# the datasheet's curves from a sign-off run's folder (doc/img/).
 SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= python3

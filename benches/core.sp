@@ -29,8 +29,8 @@ vsp   inp  bp  dc 0 ac 0.5
 vsn   inn  bn  dc 0 ac 0.5 180
 
 * ---- x1 loads: the second stage's input devices (M5, M6) -------------------
-XM5   vs2  x1p 0 0 sg13_hv_nmos w=160u l=2u ng=20  ; as stage2 XM5
-XM6   vs2  x1n 0 0 sg13_hv_nmos w=160u l=2u ng=20  ; as stage2 XM6
+XM5   vs2  x1p 0 0 sg13_hv_nmos w=160u l=2u ng=20  ; as stage2's M5 (ten units)
+XM6   vs2  x1n 0 0 sg13_hv_nmos w=160u l=2u ng=20  ; as stage2's M6 (ten units)
 
 * ---- detector inputs held at vdd/2 -----------------------------------------
 vop   outp 0  {vdd/2}
