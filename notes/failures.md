@@ -170,3 +170,26 @@ Each entry: what failed, in which run; the cause; the fix.
   file (/tmp/via_stack_code_pre.py), and the second script died on it.
   Fix: one layout at a time; the sweep was started again once the other
   had drawn the core.
+
+## 9 drawn blocks (bias, stage2, cmfb) and the redrawn core
+- bias: DRC pSD.b (pSD space 0.31 um) in the PMOS row. Separate PMOS PCells
+  at a 3.2 um pitch left 0.16 um gaps between their pSD. Fix: one pSD
+  rectangle over the whole row.
+- stage2: the two x1 nets were loaded unequally (extracted x1p 56.6 fF
+  against x1n 61.9 fF to vss) while x1p's bus lay above x1n's across the
+  whole row, so x1n's gate strips were longer and its bus nearer the tie
+  strip. Fix: every gate strip reaches the lower bus and the two buses
+  swap places at the axis: 59.8 against 59.9 fF.
+- stage2: after that swap the x1n pin stayed on the right-hand lower bus,
+  which had become x1p's (LVS mismatch, DRC Pin.f_M3). Fix: both x1 pins on
+  the upper bus at their own edge.
+- stage2: x1p shorted to x1n. The left end of x1n's lower bus was typed
+  with the wrong sign and ran over x1p's lower bus. Fix: x1n's span is the
+  mirror of x1p's.
+- core (redrawn): the nbias and vcmfb pins stayed at their old heights when
+  the load row's buses moved, so the nbias pin sat between two buses (LEF
+  pin off its net, DRC Pin.f_M3, LVS net without its gates). Fix: the pins
+  follow the bus table.
+- core (redrawn): TGO.e (space 0.86 um) between the load row's own
+  thick-oxide rectangle and the PCells' at the top of the 17 um fingers.
+  Fix: the row's rectangle reaches past them.
