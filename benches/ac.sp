@@ -2,15 +2,6 @@ trimamp ac: open-loop differential response of the whole macro, DC servo
 * ============================================================================
 * ac.sp - open-loop differential response of the macro
 * ============================================================================
-* Hand-written bench. The bridge drives the inputs at vdd/2 through its
-* 2.5 kOhm Thevenin resistance; the servo holds the differential DC (closed
-* at DC, open above 1e-6 Hz); 5 pF on each output; trim code 64.
-* Prints:
-*   vod_mv       |v(outp) - v(outn)| at the operating point (DR1)
-*   ib_ua        bias current, v(nr)/Rb, Rb = 11 rppd segments at their
-*                typical 10.66 kOhm
-*   vocm_mv      |output common mode - vdd/2|
-* Writes ac_h.txt: v(outp) - v(outn) over a 1 V differential input.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
 
@@ -31,13 +22,16 @@ xcode vdig t0   t1 t2 t3 t4 t5 t6 tcode code=64
 cl1   outp 0    5p
 cl2   outn 0    5p
 
+* ---- Rb at the corner ------------------------------------------------------
+xrb   rb   rbmeter
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 * ---- operating point: differential output (DR1), bias current --------------
 let vod_mv = abs(v(outp)-v(outn))*1e3
-let ib_ua = v(xdut.xbias.nr)/10.66e3*1e6
+let ib_ua = v(xdut.xbias.nr)/v(rb)
 let vocm_mv = abs((v(outp)+v(outn))/2-v(vdd)/2)*1e3
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"

@@ -2,18 +2,6 @@ trimamp cmloop: common-mode loop return ratio by double injection at vcmfb
 * ============================================================================
 * cmloop.sp - CM loop return ratio, double injection at vcmfb
 * ============================================================================
-* Hand-written bench. The loop is broken where the cmfb block drives vcmfb
-* (side y) into the first-stage loads (side x), so this deck wires the five
-* blocks itself, as the top cell does, with vcmfb split into vcmy and vcmx.
-* Run 1 injects a series voltage (x = y + v), run 2 a current into the
-* joined node; Middlebrook's formula gives the return ratio. The DC servo
-* holds the differential output; trim code 64; 5 pF on each output.
-* Prints:
-*   vod_mv       |v(outp) - v(outn)| at the operating point
-*   ib_ua        bias current, v(nr)/Rb, Rb = 11 rppd segments at their
-*                typical 10.66 kOhm
-*   vocm_mv      |output common mode - vdd/2|
-* Writes cm_v.txt (run 1: vx, vy) and cm_i.txt (run 2: ix, iy).
 .include benches/lib/rig.sp
 .param vi=1 ii=0
 
@@ -26,6 +14,8 @@ xsv     outp outn bp bn inp inn servo ks=1
 xcode   vdig t0   t1 t2 t3 t4 t5 t6 tcode code=64
 
 * ---- the five blocks, vcmfb split into vcmx (loads) and vcmy (cmfb) --------
+* The blocks are wired here as the top cell wires them, because the loop is
+* broken inside the macro at vcmfb.
 xbias   vdd  0    pbias nbias bias
 xcore   vdd  0    inp inn x1p x1n pbias nbias vcmx outp outn vcms core
 xstage2 vdd  0    x1p x1n outp outn pbias stage2
@@ -43,13 +33,16 @@ iinj    0    vcmn dc 0 ac {ii}
 cl1     outp 0    5p
 cl2     outn 0    5p
 
+* ---- Rb at the corner ------------------------------------------------------
+xrb     rb   rbmeter
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 * ---- operating point -------------------------------------------------------
 let vod_mv = abs(v(outp)-v(outn))*1e3
-let ib_ua = v(xbias.nr)/10.66e3*1e6
+let ib_ua = v(xbias.nr)/v(rb)
 let vocm_mv = abs((v(outp)+v(outn))/2-v(vdd)/2)*1e3
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"

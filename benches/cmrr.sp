@@ -2,67 +2,60 @@ trimamp cmrr: common-mode rejection at trim codes 64 and 127, DC servo
 * ============================================================================
 * cmrr.sp - common-mode rejection, codes 64 and 127
 * ============================================================================
-* Hand-written bench. Two copies of the macro, each with its own bridge,
-* servo and trim code: copy a at code 64 (the middle), copy b at code 127
-* (full scale). Between each bridge and its servo one series source per
-* input: vc (common mode, the same on both inputs) and vd/2, -vd/2
-* (differential). One operating point, then two AC runs from it. Run 1:
-* 1 V AC common mode, the differential outputs (A_cm). Run 2: 1 V AC
-* differential, the differential gain (A_dm). The post prints
-* CMRR = 20*log(|A_dm|/|A_cm|) at 1 Hz (DC: above the servo's 1e-5 Hz
-* crossover, below the 500 Hz open-loop pole) and at 10 kHz, and the worse
-* code of each. Reported for the datasheet (stretch rows, no limit). Without
-* mismatch A_cm comes only from the asymmetry of the extracted core and of
-* the DAC's code: at code 127 the two halves run at unequal currents (127
-* units into x1p, none into x1n) and reject the common mode unequally
-* (about 98 dB at DC, tt, extracted core). Rows of 20 fixed-seed mismatch samples at tt read the
-* devices' mismatch: it sets code 64 (least of 20: 110 dB at DC), while
-* code 127 stays near its unmatched figure (least of 20: 97 dB).
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
-* bias current = v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm
+
 * ---- sources ---------------------------------------------------------------
+* vc drives the common mode (run 1), vd the differential input (run 2)
 .param vc=1 vd=0
-vdd  vdd  0 {vdd}
-vbr  vbr  0 {vdd}
-vdig vdig 0 {vdd}
+vdd   vdd   0     {vdd}
+vbr   vbr   0     {vdd}
+vdig  vdig  0     {vdd}
+
 * ---- copy a: code 64 -------------------------------------------------------
-xbra  vbr bpa bna bridge
-vcpa  bpca bpa  dc 0 ac {vc}
-vcna  bnca bna  dc 0 ac {vc}
-vdpa  bpsa bpca dc 0 ac {vd/2}
-vdna  bnsa bnca dc 0 ac {vd/2} 180
+xbra  vbr   bpa   bna bridge
+vcpa  bpca  bpa   dc 0 ac {vc}
+vcna  bnca  bna   dc 0 ac {vc}
+vdpa  bpsa  bpca  dc 0 ac {vd/2}
+vdna  bnsa  bnca  dc 0 ac {vd/2} 180
 xsva  outpa outna bpsa bnsa inpa inna servo ks=1
-xduta vdd 0 inpa inna outpa outna ta0 ta1 ta2 ta3 ta4 ta5 ta6 trimamp
-xcoda vdig ta0 ta1 ta2 ta3 ta4 ta5 ta6 tcode code=64
-cla1  outpa 0 5p
-cla2  outna 0 5p
+xduta vdd   0     inpa inna outpa outna ta0 ta1 ta2 ta3 ta4 ta5 ta6 trimamp
+xcoda vdig  ta0   ta1 ta2 ta3 ta4 ta5 ta6 tcode code=64
+cla1  outpa 0     5p
+cla2  outna 0     5p
+
 * ---- copy b: code 127 ------------------------------------------------------
-xbrb  vbr bpb bnb bridge
-vcpb  bpcb bpb  dc 0 ac {vc}
-vcnb  bncb bnb  dc 0 ac {vc}
-vdpb  bpsb bpcb dc 0 ac {vd/2}
-vdnb  bnsb bncb dc 0 ac {vd/2} 180
+xbrb  vbr   bpb   bnb bridge
+vcpb  bpcb  bpb   dc 0 ac {vc}
+vcnb  bncb  bnb   dc 0 ac {vc}
+vdpb  bpsb  bpcb  dc 0 ac {vd/2}
+vdnb  bnsb  bncb  dc 0 ac {vd/2} 180
 xsvb  outpb outnb bpsb bnsb inpb innb servo ks=1
-xdutb vdd 0 inpb innb outpb outnb tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimamp
-xcodb vdig tb0 tb1 tb2 tb3 tb4 tb5 tb6 tcode code=127
-clb1  outpb 0 5p
-clb2  outnb 0 5p
+xdutb vdd   0     inpb innb outpb outnb tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimamp
+xcodb vdig  tb0   tb1 tb2 tb3 tb4 tb5 tb6 tcode code=127
+clb1  outpb 0     5p
+clb2  outnb 0     5p
+
+* ---- Rb at the corner ------------------------------------------------------
+xrb   rb    rbmeter
+
 * ---- analyses --------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let vod_mv = max(abs(v(outpa)-v(outna)), abs(v(outpb)-v(outnb)))*1e3
-let ib_ua = min(v(xduta.xbias.nr), v(xdutb.xbias.nr))/10.66e3*1e6
+let ib_ua = min(v(xduta.xbias.nr), v(xdutb.xbias.nr))/v(rb)
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"
-* run 1: common mode in, differential out
+
+* run 1: common mode in
 ac dec 10 0.1 100k
 let ca = v(outpa)-v(outna)
 let cb = v(outpb)-v(outnb)
 wrdata cmrr_c.txt ca cb
-* run 2: differential in, differential out
+
+* run 2: differential in
 alterparam vc=0
 alterparam vd=1
 reset

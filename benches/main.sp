@@ -2,18 +2,6 @@ trimamp main: the whole macro in a closed loop of gain -10 around the bridge
 * ============================================================================
 * main.sp - whole macro in a gain -10 loop, code 127
 * ============================================================================
-* Hand-written bench. The bridge (own supply) drives 22.5 kOhm input
-* resistors (25 kOhm with its 2.5 kOhm Thevenin), 250 kOhm feedback from
-* each output to the opposite input: ideal gain -10. 5 pF on each output.
-* Stimulus:
-*   supplies     ramp from 0 to vdd in 10 us
-*   bridge       steps to +5 mV at 150 us and to -5 mV at 250 us (1 us
-*                edges, a sensor signal through its own source resistance)
-*   trim code    127 (full scale), so the run shows the correction acting:
-*                at zero input the output carries the correction times the
-*                noise gain 11 (trim_mv, referred to the input)
-* Writes main_t.txt: vin (the sensor signal), vod, vocm, ib (bias current,
-* v(nr)/Rb, Rb = 11 rppd segments at their typical 10.66 kOhm).
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
 
@@ -26,16 +14,22 @@ vsp   bps  bp  pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
 vsn   bns  bn  pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)
 
 * ---- gain -10 loop ---------------------------------------------------------
+* 22.5 kOhm in, so that with the bridge's 2.5 kOhm Thevenin the gain is -10
 rin1  bps  inn 22.5k
 rin2  bns  inp 22.5k
 rf1   outp inn 250k
 rf2   outn inp 250k
 
 * ---- device, trim code, loads ----------------------------------------------
+* Code 127 puts the full-scale correction on the output at zero input,
+* where it is read as the trim figure.
 xdut  vdd  0   inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
 xcode vdig t0  t1 t2 t3 t4 t5 t6 tcode code=127
 cl1   outp 0   5p
 cl2   outn 0   5p
+
+* ---- Rb at the corner ------------------------------------------------------
+xrb   rb   rbmeter
 
 .control
 set wr_singlescale
@@ -45,7 +39,7 @@ tran 0.1u 350u
 let vin = (v(bps)-v(bp))-(v(bns)-v(bn))
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
-let ib = v(xdut.xbias.nr)/10.66e3
+let ib = v(xdut.xbias.nr)/v(rb)*1e-6
 linearize vin vod vocm ib
 wrdata main_t.txt vin vod vocm ib
 .endc

@@ -2,21 +2,12 @@ trimamp noise: input noise from .noise, trim DAC at full scale, DC servo
 * ============================================================================
 * noise.sp - input noise density, trim DAC at code 127
 * ============================================================================
-* Hand-written bench. Two copies of the macro in one deck, each with its own
-* bridge and servo; the copies share only ideal supplies, so neither adds
-* noise to the other. Code 127.
-*   copy a       bridge noisy (the row's figure, the bridge included)
-*   copy b       bridge noiseless (the amplifier alone)
-* Each .noise run reads its own copy's output over its own input source.
-* Prints:
-*   vod_mv       larger |v(outp) - v(outn)| of the two copies
-*   ib_ua        lesser bias current of the two, v(nr)/Rb, Rb = 11 rppd
-*                segments at their typical 10.66 kOhm
-* Writes noise_a.txt and noise_b.txt: each copy's input noise spectrum.
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
 
 * ---- supplies, trim code ---------------------------------------------------
+* The two copies share only these ideal sources, so neither adds noise to
+* the other.
 vdd   vdd   0     {vdd}
 vbr   vbr   0     {vdd}
 vdig  vdig  0     {vdd}
@@ -38,18 +29,21 @@ xdutb vdd   0     inpb innb outpb outnb t0 t1 t2 t3 t4 t5 t6 trimamp
 clb1  outpb 0     5p
 clb2  outnb 0     5p
 
+* ---- Rb at the corner ------------------------------------------------------
+xrb   rb    rbmeter
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
 * ---- operating point -------------------------------------------------------
 let vod_mv = max(abs(v(outpa)-v(outna)), abs(v(outpb)-v(outnb)))*1e3
-let ib_ua = min(v(xduta.xbias.nr), v(xdutb.xbias.nr))/10.66e3*1e6
+let ib_ua = min(v(xduta.xbias.nr), v(xdutb.xbias.nr))/v(rb)
 echo "vod_mv = $&vod_mv"
 echo "ib_ua = $&ib_ua"
 * ---- noise -----------------------------------------------------------------
-* each .noise run leaves two plots: the spectrum (noise1, then noise3) and
-* the totals; the densities are read from the spectra by name
+* Each .noise run leaves two plots, the spectrum (noise1, then noise3) and
+* the totals, so the densities are read from the spectra by name.
 noise v(outpa,outna) vsa dec 10 10 1meg
 noise v(outpb,outnb) vsb dec 10 10 1meg
 setplot noise1

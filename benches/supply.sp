@@ -2,16 +2,12 @@ trimamp supply: current of the macro's vdd pin alone, idle, from a transient
 * ============================================================================
 * supply.sp - idle current of the macro's vdd pin, transient
 * ============================================================================
-* Hand-written bench. The macro in its gain -10 loop around the balanced
-* bridge (as in main), supplies ramped from 0 in 10 us; the bridge and the
-* trim code have their own sources, so the figure is the macro's pin alone.
-* Averaged from 150 us to 200 us.
-* Writes supply_t.txt: idd, vod, vocm, ib (bias current, v(nr)/Rb, Rb = 11
-* rppd segments at their typical 10.66 kOhm).
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
 
 * ---- supplies, bridge ------------------------------------------------------
+* The bridge and the trim code have their own sources, so that vdd carries
+* the macro's current alone.
 vdd   vdd  0   pwl(0 0 10u {vdd})
 vbr   vbr  0   pwl(0 0 10u {vdd})
 vdig  vdig 0   pwl(0 0 10u {vdd})
@@ -29,6 +25,9 @@ xcode vdig t0  t1 t2 t3 t4 t5 t6 tcode code=64
 cl1   outp 0   5p
 cl2   outn 0   5p
 
+* ---- Rb at the corner ------------------------------------------------------
+xrb   rb   rbmeter
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,7 +35,7 @@ tran 0.1u 200u
 let idd = -i(vdd)
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
-let ib = v(xdut.xbias.nr)/10.66e3
+let ib = v(xdut.xbias.nr)/v(rb)*1e-6
 linearize idd vod vocm ib
 wrdata supply_t.txt idd vod vocm ib
 .endc

@@ -2,22 +2,6 @@ amp_ac: open-loop differential AC of trimamp's amplifier (core, stage2, cmfb)
 * ============================================================================
 * amp_ac.sp - open-loop AC of core, stage2 and cmfb
 * ============================================================================
-* Design-time bench of cells/core.sp, stage2.sp and cmfb.sp. Prints, at the
-* corner:
-*   vod_mv        |v(outp) - v(outn)| at the operating point (servo; < 20 mV)
-*   vocm_mv       output common mode minus vdd/2
-*   idd_ua        current of the three blocks' vdd pins (stand-ins excluded),
-*                 and idd_core_ua (stage 1 = the tail), idd_stage2_ua, idd_cmfb_ua
-*   vx1_v, vcmfb_v, vsd0_v   x1 (= VGS5), vcmfb, and vdd - v(tail) = VSD of
-*                 the tail = vdd - (vdd/2 + |VGS1|), the headroom
-*   gm1_ms        from the op point: 1 uA more into x1p and 1 uA less into x1n
-*                 make the servo move the input by dVid = 2 dI / gm1
-*   gm6_ms        10 uA into outp and out of outn: with vod held, dI = gm6 dV(x1)
-*   rz_kohm, rz_gm6   Rz from a bench replica of its two rppd segments, times gm6
-*   gain_db (1 Hz), ugf_mhz, pm_deg   of v(outp) - v(outn) over the 1 V input
-* Cell devices are renumbered by signoff, so no @device[...] is read.
-* Bench-only stand-ins: ideal 10 uA into the bias's diode units (nbias,
-* pbias) and 1.425 uA into each x1 for the DAC (2.85 uA in all, mid code).
 .include cells/core.sp
 .include cells/stage2.sp
 .include cells/cmfb.sp
@@ -37,7 +21,7 @@ Inb   vddb     nbias    10u
 XBN   nbias    nbias    0 0 sg13_hv_nmos w=8u l=2u
 XBP   pbias    pbias    vddb vddb sg13_hv_pmos w=16u l=2u
 Ipb   pbias    0        10u
-* stand-in for the trim DAC: 1.425 uA into each x1
+* stand-in for the trim DAC at mid code: 1.425 uA into each x1
 Idp   vddb     x1p      1.425u
 Idn   vddb     x1n      1.425u
 * output test currents, 0 except for the gm6 step
@@ -68,7 +52,7 @@ CLp   outp     0        5p
 CLn   outn     0        5p
 
 * ---- Rz replica ------------------------------------------------------------
-* replica of Rz (two rppd unit segments), 1 V across
+* two rppd unit segments, 1 V across
 Vrz   rzt      0        1
 XRZ1  rzt      rzm      0 rppd w=1u l=3.5u b=0
 XRZ2  rzm      0        0 rppd w=1u l=3.5u b=0
@@ -102,6 +86,8 @@ echo "vx1_v = $&vx1_v"
 echo "vcmfb_v = $&vcmfb_v"
 echo "vsd0_v = $&vsd0_v"
 echo "rz_kohm = $&rz_kohm"
+* gm1 and gm6 are read from steps of the operating point, because signoff
+* renumbers the cells' devices and no @device[...] can be read.
 * gm1: +-1 uA into x1p / x1n, the servo answers with dVid = 2 dI / gm1
 alter idp dc = 2.425u
 alter idn dc = 0.425u

@@ -2,19 +2,6 @@ amp_cm: CM loop return ratio of trimamp's amplifier, double injection at vcmfb
 * ============================================================================
 * amp_cm.sp - CM loop return ratio, double injection at vcmfb
 * ============================================================================
-* Design-time bench of cells/core.sp, stage2.sp and cmfb.sp. The loop is
-* broken at vcmfb, between cmfb's diode (x = vcmfb) and the core's M3b/M4b
-* gates (y = vcmfb_y), with the differential servo closed. Middlebrook's
-* double injection: run 1, a series voltage Vt (ac 1): Tv = -v(x)/v(y);
-* run 2, a shunt current It (ac 1) into y: Ti = i(x side)/i(y side), with
-* i(x side) = i(Vt); T = (Tv Ti - 1)/(Tv + Ti + 2), positive at low frequency.
-* Prints, at the corner:
-*   vod_mv, vocm_mv, idd_ua   operating point, as amp_ac
-*   cm_gain_db    |T| at 10 Hz
-*   cm_ugf_mhz    |T| = 1
-*   cm_pm_deg     180 + phase of T there
-* Bench-only stand-ins: ideal 10 uA into the bias's diode units and 1.425 uA
-* into each x1 for the DAC.
 .include cells/core.sp
 .include cells/stage2.sp
 .include cells/cmfb.sp
@@ -34,7 +21,7 @@ Inb   vddb     nbias    10u
 XBN   nbias    nbias    0 0 sg13_hv_nmos w=8u l=2u
 XBP   pbias    pbias    vddb vddb sg13_hv_pmos w=16u l=2u
 Ipb   pbias    0        10u
-* stand-in for the trim DAC: 1.425 uA into each x1
+* stand-in for the trim DAC at mid code: 1.425 uA into each x1
 Idp   vddb     x1p      1.425u
 Idn   vddb     x1n      1.425u
 
@@ -72,16 +59,17 @@ let idd_ua = -i(vdd)*1e6
 echo "vod_mv = $&vod_mv"
 echo "vocm_mv = $&vocm_mv"
 echo "idd_ua = $&idd_ua"
-* run 1: voltage injection
+* run 1: voltage injection, Tv = -v(x)/v(y)
 ac dec 50 1 1e9
 let tv = -v(vcmfb)/v(vcmfb_y)
 set acv = $curplot
-* run 2: current injection
+* run 2: current injection into y, Ti = i(x side)/i(y side)
 alter @vt[acmag] = 0
 alter @it[acmag] = 1
 ac dec 50 1 1e9
 let ti = i(vt)/(1-i(vt))
 let tvr = {$acv}.tv
+* Middlebrook's return ratio, positive at low frequency
 let t = (tvr*ti - 1)/(tvr + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

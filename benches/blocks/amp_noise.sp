@@ -2,15 +2,6 @@ amp_noise: input noise of trimamp's amplifier (core, stage2, cmfb), with the bri
 * ============================================================================
 * amp_noise.sp - input noise of core, stage2 and cmfb
 * ============================================================================
-* Design-time bench of cells/core.sp, stage2.sp and cmfb.sp. .noise of
-* v(outp,outn) over one differential input source Vsrc (split +-1/2 by
-* noiseless VCVS), servo closed at DC, DAC stand-in at code 127 (all
-* 2.85 uA into x1p). Prints, at the corner:
-*   vod_mv, idd_ua                  operating point and current of the blocks
-*   en_1k_nv, en_100k_nv            input noise, bridge (2 x 2.5 kOhm) noisy
-*   en_1k_amp_nv, en_100k_amp_nv    the same with the bridge resistors noiseless
-* Bench-only stand-ins: ideal 10 uA into the bias's diode units (their own
-* noise reaches the output only as common mode) and ideal DAC currents.
 .include cells/core.sp
 .include cells/stage2.sp
 .include cells/cmfb.sp
@@ -25,7 +16,8 @@ Vpf   vdd      vdd_cmfb 0
 Vddb  vddb     0        {vdd}
 
 * ---- stand-ins: bias and trim DAC ------------------------------------------
-* stand-in for cells/bias.sp: ideal 10 uA into the diode-connected units
+* stand-in for cells/bias.sp: ideal 10 uA into the diode-connected units.
+* Its noise reaches the output only as common mode.
 Inb   vddb     nbias    10u
 XBN   nbias    nbias    0 0 sg13_hv_nmos w=8u l=2u
 XBP   pbias    pbias    vddb vddb sg13_hv_pmos w=16u l=2u

@@ -2,20 +2,6 @@ bias_op: operating point of the beta-multiplier bias, loaded by its mirror check
 * ============================================================================
 * bias_op.sp - operating point of the bias, mirror checks
 * ============================================================================
-* Design-time bench of cells/bias.sp (trimamp). Prints, at the corner:
-*   iref_ua      current of the diode-connected NMOS unit (nbias), from a replica
-*   ik_ua        current of the K = 4 device and Rb, from a replica
-*   inmirror_ua  NMOS w=8u l=2u from nbias into 1.0 V
-*   ipmirror_ua  PMOS w=16u l=2u from pbias (source at vdd) into 1.65 V
-*   istartup_ua  current the start-up device still injects, from a replica
-*   idd_ua       current of the bias cell's own vdd pin (mirror checks excluded)
-*   gm_us, rb_kohm, gmrb   gm of the unit (ac probe on a replica) times Rb
-*   vnbias_v, vpbias_v, vns_v   the voltages of nbias, pbias and ns
-* Devices inside the cell are renumbered by signoff, so no @device[...] is
-* read: each inner current comes from a replica kit device in this deck whose
-* terminals copy the cell's node voltages through ideal VCVS (bench-side
-* only). A replica draws its own mismatch, so under --samples iref, ik,
-* istartup and gm are of a nominal device at the sample's node voltages.
 .include cells/bias.sp
 
 * ---- supply, the cell ------------------------------------------------------
@@ -35,6 +21,10 @@ Cp    pbias vdd   5p
 Cn    nbias 0     2p
 
 * ---- replicas (bench side only) --------------------------------------------
+* signoff renumbers the cell's devices, so each inner current is read from a
+* replica whose terminals copy the cell's nodes through ideal VCVS. A replica
+* draws its own mismatch, so under --samples it is a nominal device at the
+* sample's node voltages.
 * replica of the unit: gate and drain copy nbias; ac 1 on the gate only gives gm
 Eu_g  ug0   0     nbias 0 1
 Vu_ac ug    ug0   dc 0 ac 1

@@ -2,33 +2,14 @@ bias_start: start-up of the beta-multiplier bias from vdd = 0, 1 us and 1 ms ram
 * ============================================================================
 * bias_start.sp - bias start-up after 1 us and 1 ms ramps
 * ============================================================================
-* Design-time bench of cells/bias.sp (trimamp). Two copies of the cell, each
-* with the gate loads it will drive (5 pF on pbias towards vdd, 2 pF on
-* nbias) and the two mirror checks (drains at half their own supply, so that
-* no load feeds a ramping supply):
-*   X1's supply ramps 0 -> {vdd} in 1 us, X2's in 1 ms (each from t = 1 us).
-* Each ramp source has a DC value of {vdd}: the op before the transient puts
-* each copy at the full supply, and its Iref there is that copy's design value
-* at this corner (the same copy, so also the same mismatch sample); it must
-* be alive (above half of 10 uA) or both figures fail. The transient starts
-* from the ramps' value at t = 0, i.e. vdd = 0.
-* Iref of each copy is the current of a replica of the diode unit whose
-* gate and drain copy that copy's nbias (ideal VCVS, bench side only).
-* Prints, at the corner:
-*   settle_1us_us, settle_1ms_us   time from the ramp's end until Iref is,
-*                  and stays to the end of the run (200 us after the slow
-*                  ramp's end), within 10% of the design value; 1e6 if it
-*                  is not within 10% at the end
-*   iref_op_1us_ua, iref_op_1ms_ua     the design values
-*   iref_end_1us_ua, iref_end_1ms_ua   the end value of Iref of each copy
-*   istartup_end_1us_ua, istartup_end_1ms_ua   the end value of the
-*                  start-up injection of each copy
-*   ipk_1us_ua, ipk_1ms_ua   the peak supply current of each ramp
 .include cells/bias.sp
 
 * ---- supplies, two copies --------------------------------------------------
 * the corner's supply as the house deck form has it (it feeds nothing here)
 Vdd  vdd   0     {vdd}
+* The ramps' DC value of {vdd} puts the operating point of each copy at the
+* full supply, and its Iref there is the reference for the same copy and
+* the same mismatch sample. The transient starts from vdd = 0.
 Vr1  vdd1  0     dc {vdd} PWL(0 0 1u 0 2u {vdd})
 Vr2  vdd2  0     dc {vdd} PWL(0 0 1u 0 1.001m {vdd})
 * ammeters of each copy's supply pin

@@ -2,34 +2,14 @@ dac_codes: trim DAC currents at all 128 codes, x1p and x1n held at 0.85 V
 * ============================================================================
 * dac_codes.sp - DAC currents, steps and linearity over the 128 codes
 * ============================================================================
-* Design-time bench of cells/trimdac.sp. Prints, at the corner:
-*   iu_na          unit current: mean step of I(x1p)-I(x1n) over the 127
-*                  steps, over two
-*   iu_err_pct     iu_na against the 22.0 nA design value (64 uV x 0.686 mS / 2)
-*   dnl_max_lsb    largest |step - mean step| / mean step of the
-*                  differential current
-*   dnl_carry_lsb  the same at the mid-scale carry 63 -> 64 (signed)
-*   dnl_c31_lsb, dnl_c95_lsb   the carries 31 -> 32 and 95 -> 96 (signed)
-*   inl_max_lsb    largest |Id(c) - (2c-127)*Iu| / (2*Iu), Iu = iu_na
-*                  (end-point fit)
-*   minstep_lsb    smallest step (monotonic if > 0); monotonic = 1 or 0
-*   icm_na, icm_var_pct   common-mode current I(x1p)+I(x1n): mean, and its
-*                  spread (max - min) over the codes in % of the mean
-*   idd_ua         the DAC's own vdd current (largest over the codes)
-*   iref_branch_ua idd minus the x1 currents: divider, replica and diodes
-*                  (a dead, zero-current solution shows here and in iu_na)
-*   fs_0v7_pct, fs_1v0_pct   change of the full-scale current I(x1p) at code
-*                  127 with x1p at 0.7 V and at 1.0 V, against 0.85 V (signed)
-*   fs_move_pct    |I(1.0 V) - I(0.7 V)| / I(0.85 V) at code 127
-* Bias stand-in: ideal 10 uA into a diode PMOS w=16u l=2u (pbias) and a
-* diode NMOS w=8u l=2u (nbias), fed from their own supply source so that
-* Vdd carries the DAC alone.
 .include cells/trimdac.sp
 
-* ---- tolerances: unit steps of 44 nA in 2.8 uA need a tight reltol ---------
+* ---- tolerances ------------------------------------------------------------
+* unit steps of 44 nA in 2.8 uA need a tight reltol
 .options reltol=1e-5 abstol=1e-15
 
 * ---- supplies and bias stand-in --------------------------------------------
+* The stand-in has its own supply vb, so that Vdd carries the DAC alone.
 Vdd  vdd   0     {vdd}
 Vbb  vb    0     {vdd}
 XMPB pbias pbias vb vb sg13_hv_pmos w=16u l=2u
@@ -126,6 +106,7 @@ while k < 127
 end
 let ms = (d[127] - d[0]) / 127
 let iu_na = ms / 2 * 1e9
+* against the design value 22.0 nA (64 uV x 0.686 mS / 2)
 let iu_err_pct = (iu_na / 22.0 - 1) * 100
 let dnl = abs(st - ms) / ms
 let dnl_max_lsb = vecmax(dnl)

@@ -1,22 +1,10 @@
 dac_lsb: trim step of the DAC against a copy of the core's input pair
 * ============================================================================
-* dac_lsb.sp - the DAC's step 2*Iu/gm1 with a copy of M0, M1, M2
+* dac_lsb.sp - trim step 2*Iu/gm1 against a copy of the pair
 * ============================================================================
-* Design-time bench of cells/trimdac.sp. Beside the DAC sits a copy of the
-* core's tail and pair (M0 14 x the pbias unit, M1/M2 4 units 80u/2u ng=4,
-* bulk at the tail), inputs at vdd/2, drains held at 0.82 V, as in the core.
-* Prints, at the corner:
-*   iu_na        unit current: (Id(127) - Id(0)) / 254, Id = I(x1p) - I(x1n)
-*   gm1_ms       gm of the pair, 2 x M1's current step over a +-0.5 mV input step
-*   lsb_uv       2*Iu/gm1, the step referred to the input
-*   dv_mv        v(na) - v(nb), the divider's dV
-*   ir_ua        replica tail current; ia_ua, ib_ua its two sides
-*   di_ua        I_b - I_a, the reference current of the diode array
-*   x            compression figure dV*(gm/Id)_r/4, (gm/Id)_r = 0.971*gm1/I1
-*   i1_ua        M1's current; idd_ua  the DAC's own vdd current, code 127
-* Bias stand-in: ideal 10 uA into a diode PMOS w=16u l=2u (pbias) and a
-* diode NMOS w=8u l=2u (nbias), on their own supply.
 .include cells/trimdac.sp
+
+* ---- tolerances ------------------------------------------------------------
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * ---- supplies and bias stand-in --------------------------------------------
@@ -41,6 +29,7 @@ Vx1n  x1n   0     0.82
 Xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
 
 * ---- copy of the core's tail and pair (its own supply) ---------------------
+* as in the core: inputs at vdd/2, drains held at VGS5 (0.82 V)
 Vdc   vc    0     {vdd}
 XM0   tail  pbias vc    vc    sg13_hv_pmos w=224u l=2u ng=14
 Vcm   icm   0     {vdd/2}
@@ -104,6 +93,7 @@ let ir_ua = (ia + ib) * 1e6
 let ia_ua = ia * 1e6
 let ib_ua = ib * 1e6
 let di_ua = (ib - ia) * 1e6
+* compression x = dV (gm/Id)_r / 4, (gm/Id)_r = 0.971 gm1/I1
 let x = dv * 0.971 * gm1 / i1 / 4
 echo "iu_na = $&iu_na"
 echo "gm1_ms = $&gm1_ms"

@@ -1,28 +1,17 @@
 dac_settle: trim DAC current after 1 us and 1 ms supply ramps, code 127
 * ============================================================================
-* dac_settle.sp - DAC settling after the supply ramp, with the real bias
+* dac_settle.sp - DAC settling after supply ramps, real bias
 * ============================================================================
-* Design-time bench of cells/trimdac.sp fed by cells/bias.sp. Code 127,
-* x1p and x1n held at 0.82 V (VGS of stage 2). An operating point at the
-* full supply gives the end value Id_op of Id = I(x1p) - I(x1n); then two
-* transients from 0 V, a 1 us ramp (to 200 us) and a 1 ms ramp (to 1.2 ms).
-* The control section measures them; the clock starts when vdd reaches its
-* final value.
-* Band: 0.5 LSB = Id_op/254 (Id at code 127 is 127 units, a code step two).
-* Prints:
-*   id_op_ua       the end value Id_op
-*   settle_1us_us, settle_1ms_us   per ramp, the time after the ramp's end
-*                  from which |Id - Id_op| <= Id_op/254 holds to the end of
-*                  the run (an unsettled run's last point out of band prints
-*                  the whole window and settled_* = 0)
-*   err_end_1ms_pct   (Id - Id_op)/Id_op at the end of the 1 ms ramp, the
-*                  lag of the gate line behind the ramp
 .include cells/bias.sp
 .include cells/trimdac.sp
 .param tramp=1u
+
+* ---- options ---------------------------------------------------------------
 .options method=gear reltol=1e-4
 
 * ---- supplies, code 127 ----------------------------------------------------
+* The DC value puts the operating point at the full supply, the end value
+* of Id = I(x1p) - I(x1n), while each transient starts from 0 V.
 Vdd   vdd   0     dc {vdd} pwl(0 0 {tramp} {vdd})
 Rt0   vdd   t0    1k
 Rt1   vdd   t1    1k
@@ -31,6 +20,7 @@ Rt3   vdd   t3    1k
 Rt4   vdd   t4    1k
 Rt5   vdd   t5    1k
 Rt6   vdd   t6    1k
+* x1p and x1n held at VGS of stage 2
 Vx1p  x1p   0     0.82
 Vx1n  x1n   0     0.82
 Xbias vdd 0 pbias nbias bias
@@ -46,6 +36,8 @@ let id_op_ua = idop * 1e6
 echo "id_op_ua = $&id_op_ua"
 setplot const
 let idc = op.idop
+* band: Id_op/254, half a unit current and a quarter of a code step (Id_op
+* is 127 units, and a code step moves two)
 let band = abs(idc) / 254
 let r = 0
 let tr = 1u
