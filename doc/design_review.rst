@@ -242,11 +242,13 @@ The case R2.1 of the second review of the plan:
        the bias must hold to the end of the run; a ramp that ends unsettled
        prints its whole window (a failing lower bound).
      - the planted fault ``bias_startup_open`` (the start-up injector's
-       gate at vss), run by CI at every corner: on the first cut's run at
-       tt both ramps ended with the bias at 3 pA and the row missed at
-       200 us; at ff_hot the copy started by itself 67 us after the 1 us
-       ramp
-     - fixed; the fault is caught
+       gate on its own source nbias, in the netlist and the drawn bias
+       alike), run by CI at every corner: on the drawn bias both ramps
+       end unsettled at tt, ss_cold and ff_cold (the row reads its whole
+       200 us window), the 1 us ramp at ss_hot; at ff_hot the bias starts
+       by itself 96.5 us after the 1 us ramp and holds the row (scratch
+       run of the startup bench on the patched copy, every corner)
+     - fixed; the fault is caught at four of the five corners
 
 4 Third round (beyond the specification, the drawn core)
 --------------------------------------------------------
