@@ -98,3 +98,34 @@ noted. They set the sizes; the signed-off figures are the datasheet's.
 one bar size; the change moves dV by 0.07 % and was not run again for
 these figures.
 
+
+## 7 Benches
+
+Every sign-off bench is a plain deck in `benches/` that `signoff` runs with
+the models, corner and seed; a post script (`benches/post.py`) turns its
+tables into figures. Each drives the inputs from the 5 kOhm bridge on its
+own supply (2.5 kOhm Thevenin a side at vdd/2), loads each output with
+5 pF and reads the bias current as v(nr) over the rig's Rb replica. The
+table gives what each does and what it prints.
+
+| bench | set-up | figures |
+|---|---|---|
+| ac | open loop, DC servo (closed at DC, open above 1e-6 Hz), code 64 | gain_db, ugf_mhz, pm_deg; vod_mv, vocm_mv, ib_ua at the operating point |
+| cmloop | the five blocks wired as the top, vcmfb split between cmfb's diode and the core's loads; Middlebrook's double injection (a series voltage, then a shunt current) | the CM loop's gain, UGF and phase margin; vod_mv, vocm_mv, ib_ua |
+| noise | two copies, the bridge noisy (the row) and noiseless (the amplifier alone), code 127, each read over its own input source | en_100k_nv, en_1k_nv, en_100k_amp_nv; vod_mv, ib_ua |
+| supply | the gain -10 loop of main, supplies ramped in 10 us, the bridge and the code on their own sources; averaged from 150 to 200 us | idd_ma of the macro's pin alone |
+| startup | the gain -10 loop, code 127; an operating point at the full supply gives the bias and the output at this corner; then 1 us and 1 ms ramps from 0 V, timed from the ramp's end; vocm against vdd/2, the bias within 2 %, vod within 0.5 LSB at the input (352 uV at the output), each held to the end | settle_us (the worse ramp), settled flags, ib_ua |
+| main | 22.5 kOhm in behind the bridge's 2.5 kOhm, 250 kOhm back (gain -10), supplies ramped in 10 us, bridge steps of +-5 mV at 150 and 250 us, code 127 | gain_err_pct, vocm_err_mv, trim_mv (the correction at zero input, over the noise gain 11) |
+| dac | the servo nulls the output at each of the 128 codes at 27 C, 3.3 V; the offset is minus the servo's input | range_mv, step_uv, lsb_uv, vod_mv, ib_ua |
+| psrr | two copies at codes 64 and 127; 1 V AC on vdd, then 1 V AC differential at the input, divided at 1 Hz and 10 kHz | psrr_dc_*, psrr_10k_* |
+| cmrr | two copies at codes 64 and 127; 1 V AC common mode, then differential; 20 mismatch samples at tt | cmrr_dc_*, cmrr_10k_* |
+| swing | the gain -10 loop, DC sweep of the bridge signal +-400 mV in 0.5 mV steps, code 64 | the output range where the incremental gain stays within 1 % of its value at zero |
+| slew | the gain -10 loop, a 4 V differential output step each way (5 ns edges through the bridge) | the largest dV/dt over 10 ns and the 20 to 80 % slope of the slower edge |
+| settle | the gain -10 loop, a 100 mV differential output step each way | the time until the output stays within 0.1 % (100 uV) of its final value |
+| trim | command bench: one ngspice process a mismatch sample, the sign-only search at 27 C, 3.3 V, then the trimmed offset over temperature and supply | offset_uv, untrimmed_uv, drift_uvc, lsb_uv, step_uv, range_mv |
+| model | command bench: the block simulation at code 0 and each single-bit code, then the error-and-noise model | sigma_uv and the model's other figures |
+
+The drawn blocks' own benches (`benches/core.sp`, `bias.sp`, `stage2.sp`,
+`cmfb.sp`) hold one block with a bias stand-in or, for the bias, its
+mirror loads. The design-time benches in `benches/blocks/` size the
+blocks and are not part of the sign-off.
