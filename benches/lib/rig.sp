@@ -65,7 +65,9 @@ esn in  bn lp 0 {ks/2}
 * Replica of the bias's Rb (11 rppd unit segments) fed 1 uA, so v(rb) in
 * volts is Rb in MOhm at the corner's sheet and temperature. A bench reads
 * the bias current in uA as v(nr)/v(rb), which follows Rb's corner shift;
-* a typed-in typical Rb read it 10 % off at the wcs and bcs corners.
+* a typed-in typical Rb read it 10 % off at the wcs and bcs corners. In a
+* mismatch sample the replica draws its own rppd mismatch, about 0.6 % on
+* the reading.
 .subckt rbmeter rb
 irb 0  rb  1u
 xr1  rb  r1  0 rppd w=1u l=3.5u b=0

@@ -193,3 +193,13 @@ Each entry: what failed, in which run; the cause; the fix.
 - core (redrawn): TGO.e (space 0.86 um) between the load row's own
   thick-oxide rectangle and the PCells' at the top of the 17 um fingers.
   Fix: the row's rectangle reaches past them.
+- startup at ss_cold, bias drawn and extracted: the reference operating
+  point at the full supply failed every stepping method and ngspice fell
+  back to a transient operating point at zero current (the post refused
+  it), although both ramps start the bias and settle at 7.96 uA. Fix: a
+  .nodeset of the bias's four nodes (nbias, pbias, nr, ns) in the bench;
+  the planted start-up fault is still caught at four corners.
+- The start-up fault patched the bias netlist only: once the bias is drawn,
+  every macro bench simulates its extracted layout and a netlist-only slip
+  no longer reaches the simulation. Fix: the patch carries the slip in the
+  netlist and in layout/bias.py alike and is rebuilt by make layout-bias.
