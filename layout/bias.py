@@ -11,15 +11,11 @@ the NMOS row D A A M A A D with the start-up's XSK and XSI at its right
 end, then one n-well at vdd holding the PMOS row D P1 P2 P2 P1 D, an n-tap
 strip and the start-up pull-up XSU. A substrate-tie ring runs around it all.
 """
-from draw import Drawing, LAYER, nm, db
+from draw import Drawing
 
 d = Drawing("bias")
-rect, via, pcell, mos, bus, pin = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin
+rect, via, pcell, mos, bus, pin, text = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin, d.text
 
-
-def text(metal, net, x, y):
-    """A name for an inner net, on the metal's text purpose (datatype 25)."""
-    d.top.shapes(d.ly.layer(LAYER[metal], 25)).insert(db.Text(net, nm(x), nm(y)))
 
 
 def trunk(net, y0, y1, taps):
@@ -126,13 +122,7 @@ trunk("vdd", YP + 0.4, RY1 - 1.0, [(YP, PBANDS)])
 trunk("ns", YN + 6.7, YU - 0.8, [(YN, NBANDS)])
 
 # ---- substrate-tie ring, vss ------------------------------------------------
-pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-pcell("ptap1", RX1 - 1.0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-for xs in (RX0, RX1 - 1.0):                                # corners, in Metal1
-    rect("m1", xs + 0.1, RY0 + 0.5, xs + 0.9, RY0 + 2.5)
-    rect("m1", xs + 0.1, RY1 - 1.5, xs + 0.9, RY1 + 0.5)
+d.tie_ring(RX0, RY0, RX1, RY1)
 
 # ---- ports and inner net names ----------------------------------------------
 pin("m4", "vdd", TRUNK["vdd"] + 0.5, RY1 - 1.5)

@@ -13,15 +13,11 @@ stands on the right as four vertical rhigh bars: dummy, XRREF1, XRREF2,
 dummy. Their height sets the cell's. A substrate-tie ring runs around it
 all.
 """
-from draw import Drawing, LAYER, nm, db
+from draw import Drawing
 
 d = Drawing("cmfb")
-rect, via, pcell, mos, bus, pin = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin
+rect, via, pcell, mos, bus, pin, text = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin, d.text
 
-
-def text(metal, net, x, y):
-    """A name for an inner net, on the metal's text purpose (datatype 25)."""
-    d.top.shapes(d.ly.layer(LAYER[metal], 25)).insert(db.Text(net, nm(x), nm(y)))
 
 
 # ---- floorplan --------------------------------------------------------------
@@ -144,13 +140,7 @@ rect("m2", RIGHT["vdd"], YR + 200.35, XR[1] + 1.0, YR + 201.0)
 text("m2", "vref", RIGHT["vref"] + 0.5, 20.0)
 
 # ---- substrate-tie ring, vss ------------------------------------------------
-pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-pcell("ptap1", RX1 - 1.0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-for x in (RX0, RX1 - 1.0):                                 # corners, in Metal1
-    rect("m1", x + 0.1, RY0 + 0.5, x + 0.9, RY0 + 2.5)
-    rect("m1", x + 0.1, RY1 - 1.5, x + 0.9, RY1 + 0.5)
+d.tie_ring(RX0, RY0, RX1, RY1)
 
 # ---- nbias: a port of the interface that this cut leaves unused -------------
 rect("m3", EDGE, Y11 + 11.0, EDGE + 2.0, Y11 + 11.8)

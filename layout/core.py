@@ -179,13 +179,7 @@ rect("m5", 62.0, 158.5, 64.0, YR1 + 5.5)                   # outp tab
 via("m2", "m5", 62.0, YR1 + 4.5, 64.0, YR1 + 5.5)
 
 # ---- substrate-tie ring, vss ------------------------------------------------
-pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-pcell("ptap1", RX1 - 1.0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-for xs in (RX0, RX1 - 1.0):                                # corners, in Metal1
-    rect("m1", xs + 0.1, RY0 + 0.5, xs + 0.9, RY0 + 2.5)
-    rect("m1", xs + 0.1, RY1 - 1.5, xs + 0.9, RY1 + 0.5)
+d.tie_ring(RX0, RY0, RX1, RY1)
 rect("m1", RX0 + 0.5, -29.0 + 0.1, -10.0, -29.0 + 0.9)    # ring to the loads' tie strip
 
 # ---- port labels ------------------------------------------------------------

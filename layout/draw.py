@@ -78,6 +78,21 @@ class Drawing:
         self.top.shapes(layer).insert(db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
         self.top.shapes(layer).insert(db.Text(text, nm(x), nm(y)))
 
+    def text(self, metal, net, x, y):
+        """A name for an inner net, on the metal's text purpose (datatype 25)."""
+        self.top.shapes(self.ly.layer(LAYER[metal], 25)).insert(db.Text(net, nm(x), nm(y)))
+
+    def tie_ring(self, x0, y0, x1, y1):
+        """A substrate-tie ring (ptap1, 1 um wide) with its corner x0, y0 and
+        outer ends x1, y1 + 1, joined at the corners in Metal1."""
+        self.pcell("ptap1", x0, y0, w=f"{x1 - x0}u", l="1u")
+        self.pcell("ptap1", x0, y1, w=f"{x1 - x0}u", l="1u")
+        self.pcell("ptap1", x0, y0 + 2.0, w="1u", l=f"{y1 - y0 - 3.0}u")
+        self.pcell("ptap1", x1 - 1.0, y0 + 2.0, w="1u", l=f"{y1 - y0 - 3.0}u")
+        for xs in (x0, x1 - 1.0):
+            self.rect("m1", xs + 0.1, y0 + 0.5, xs + 0.9, y0 + 2.5)
+            self.rect("m1", xs + 0.1, y1 - 1.5, xs + 0.9, y1 + 0.5)
+
     # ---- devices --------------------------------------------------------------
     def pcell(self, name, x, y, rot=0, mirror=False, **params):
         """A kit PCell (library SG13_dev) placed with its origin at (x, y)."""

@@ -173,13 +173,7 @@ for side in (-1, 1):
     box("tm1", side, -8.0, YR + 4.5, -2.75, YR + 6.5)
 
 # ---- substrate-tie ring, vss ------------------------------------------------
-pcell("ptap1", RX0, RY0, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY1, w=f"{RX1 - RX0}u", l="1u")
-pcell("ptap1", RX0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-pcell("ptap1", RX1 - 1.0, RY0 + 2.0, w="1u", l=f"{RY1 - RY0 - 3.0}u")
-for xs in (RX0, RX1 - 1.0):                                # corners, in Metal1
-    rect("m1", xs + 0.1, RY0 + 0.5, xs + 0.9, RY0 + 2.5)
-    rect("m1", xs + 0.1, RY1 - 1.5, xs + 0.9, RY1 + 0.5)
+d.tie_ring(RX0, RY0, RX1, RY1)
 
 # ---- port labels ------------------------------------------------------------
 pin("m2", "vdd", TRUNK["vdd"] + 0.5, YP + 8.0)
