@@ -14,9 +14,10 @@ holds both outputs at half the supply, a constant-gm bias, and a 7-bit
 offset-binary current trim DAC whose step is a ratio (a replica of the
 input pair driven by a fixed fraction of vdd), so that the step holds to
 64 uV +- 1.5 % over process and temperature. The macro holds no logic: the
-seven trim bits are static levels that the chip holds after trim. Its first
-stage and common-mode detector (the core) are drawn; the other four blocks
-are transistor netlists.
+seven trim bits are static levels that the chip holds after trim. Four of
+its five blocks (the core, the bias, the second stage and the common-mode
+amplifier) are drawn and simulated from their extracted layouts; the trim
+DAC is a transistor netlist.
 
 Features, each with the section that gives its figure:
 - input offset after trim at most 150 uV at 27 C, 3.3 V (5.1);
@@ -33,7 +34,7 @@ Features, each with the section that gives its figure:
 
 ```
  t6..t0 ──► trimdac ──(2c-127)·Iu──► x1p, x1n
-            Iu = gm_r·dV/128: replica of M1, dV = vdd/55.6 (rppd divider)
+            Iu = gm_r·dV/128: replica of M1, dV = 4/222 of vdd (rppd divider)
                               │
  inp ─┐   core: M0 tail, M1/M2 PMOS pair (2x4 common centroid, dummies),
  inn ─┴─► M3a/M4a loads (nbias) ‖ M3b/M4b loads (vcmfb) ──► x1p, x1n
@@ -81,15 +82,16 @@ says otherwise:
 ## 5 Electrical characteristics
 
 Source of every figure in this section, unless a row names another: the
-CI run `signoff run signoff/trimamp.toml` on commit 4843fed (a fresh
-clone, 2026-12-25; verdict SIGNOFF PASS), at the five corners of
+run `signoff run signoff/trimamp.toml` on commit af5077f (a fresh clone
+with nothing beside it, 2026-12-25; verdict SIGNOFF OPEN with only the five
+rows of the self-trim mode's logic open, not built), at the five corners of
 section 4 (tt 3.3 V 27 C; ss_cold and ss_hot 3.0 V, -40 and 125 C; ff_cold
-and ff_hot 3.6 V, -40 and 125 C). "Extracted" means the core simulated from
-its extracted layout (capacitance only) with the bias, stage 2, CMFB and
-trim DAC as transistor netlists with estimated wire loads; "model" means
-the error-and-noise model of section 9, with its parameters from that run's
-block simulations. Min and max are over the corners (or the samples),
-typ is tt.
+and ff_hot 3.6 V, -40 and 125 C). "Extracted" means the core, the bias,
+stage 2 and the CMFB amplifier simulated from their extracted layouts
+(capacitance only) with the trim DAC as a transistor netlist with
+estimated wire loads; "model" means the error-and-noise model of section
+9, with its parameters from that run's block simulations. Min and max are
+over the corners (or the samples), typ is tt.
 
 ### 5.1 Specification rows
 
@@ -97,25 +99,25 @@ Each row of the specification, its limit, and what the run measured:
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| DC differential gain | open loop, servo at DC | 89.5 (ff_hot) | 98.1 | 100.2 | >= 80 | dB | `ac`, extracted |
-| unity-gain frequency | open loop | 14.23 (ss_hot) | 18.20 | 22.74 | >= 8 | MHz | `ac`, extracted |
-| phase margin | open loop | 61.7 (ff_cold) | 72.1 | 80.7 | >= 55 | deg | `ac`, extracted |
-| CMFB loop phase margin | double injection at vcmfb | 66.1 (ff_cold) | 69.8 | 73.1 | >= 45 | deg | `cmloop`, extracted |
-| input noise at 100 kHz | code 127, bridge included | 10.46 | 12.38 | 14.94 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
-| supply current | idle, tt | | 0.641 | | <= 1.2 | mA | `supply`, extracted |
-| closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.051 (ff_hot) | <= 0.5 | % | `main`, extracted |
-| output common mode from vdd/2 | gain -10 loop | 0.76 | 1.17 | 3.70 (ss_hot) | <= 30 | mV | `main`, extracted |
-| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.2 | 27.5 | 36.6 (ss_cold) | <= 100 | us | `startup`, extracted |
-| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.068 (ss) | 4.071 | 4.074 | >= 4.0 | mV | `dac`, extracted |
-| largest trim step | 27 C, 3.3 V, each corner's process | 64.08 | 64.13 | 64.17 (ff) | <= 65 | uV | `dac`, extracted |
-| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 1.05 | 31.4 (mean) | 63.8 | <= 150 | uV | `trim`, extracted |
-| untrimmed offset, sigma | tt, 40 samples | | 338.9 | | reported | uV | `trim`, extracted |
-| model's untrimmed sigma | tt | | 338.7 | | within 30 % of 338.9: 0.07 % | uV | `model`, model |
-| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.047 | 0.33 (mean) | 0.92 | <= 1 (stretch) | uV/C | `trim`, extracted |
+| DC differential gain | open loop, servo at DC | 89.6 (ff_hot) | 98.1 | 100.1 | >= 80 | dB | `ac`, extracted |
+| unity-gain frequency | open loop | 14.17 (ss_hot) | 18.07 | 22.53 | >= 8 | MHz | `ac`, extracted |
+| phase margin | open loop | 60.9 (ff_cold) | 71.3 | 79.9 | >= 55 | deg | `ac`, extracted |
+| CMFB loop phase margin | double injection at vcmfb | 67.5 (ff_cold) | 70.9 | 74.0 | >= 45 | deg | `cmloop`, extracted |
+| input noise at 100 kHz | code 127, bridge included | 10.47 | 12.39 | 14.95 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
+| supply current | idle, tt | | 0.638 | | <= 1.2 | mA | `supply`, extracted |
+| closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.050 (ff_hot) | <= 0.5 | % | `main`, extracted |
+| output common mode from vdd/2 | gain -10 loop | 0.44 | 1.54 | 4.03 (ss_hot) | <= 30 | mV | `main`, extracted |
+| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.3 | 27.5 | 36.6 (ss_cold) | <= 100 | us | `startup`, extracted |
+| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.071 (ss) | 4.074 | 4.076 | >= 4.0 | mV | `dac`, extracted |
+| largest trim step | 27 C, 3.3 V, each corner's process | 64.13 | 64.17 | 64.20 (ff) | <= 65 | uV | `dac`, extracted |
+| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 4.76 | 31.4 (mean) | 63.0 | <= 150 | uV | `trim`, extracted |
+| untrimmed offset, sigma | tt, 40 samples | | 323.5 | | reported | uV | `trim`, extracted |
+| model's untrimmed sigma | tt | | 338.8 | | within 30 % of 323.5: 4.7 % | uV | `model`, model |
+| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.021 | 0.29 (mean) | 0.75 | <= 1 (stretch) | uV/C | `trim`, extracted |
 
 Every row is met, the stretch row of the drift too (all 40 samples). The
-40 samples' untrimmed offsets have a mean of +17 uV (0.3 standard errors of
-the mean; the model's nominal mid-scale offset at tt is -0.3 uV).
+40 samples' untrimmed offsets have a mean of -14 uV (0.3 standard errors of
+the mean).
 
 ### 5.2 Reported figures
 
@@ -125,30 +127,30 @@ own; no row binds them:
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | input noise at 1 kHz | code 127, bridge included | 30.6 | 37.4 | 47.1 (ss_hot) | nV/rtHz | `noise`, extracted |
-| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.70 | 8.38 | 10.64 | nV/rtHz | `noise`, extracted |
+| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.72 | 8.40 | 10.65 | nV/rtHz | `noise`, extracted |
 | CMRR at DC (1 Hz) | code 64, no mismatch | 137.2 | 140.0 | 142.6 | dB | `cmrr`, extracted |
 | CMRR at 10 kHz | code 64, no mismatch | 137.4 | 140.2 | 142.4 | dB | `cmrr`, extracted |
 | CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.5 | dB | `cmrr`, extracted |
 | CMRR at 10 kHz | code 127, no mismatch | 94.4 | 96.5 | 98.4 | dB | `cmrr`, extracted |
-| CMRR at DC, code 64 | tt, 20 mismatch samples | 118.1 | | 153.3 | dB | `cmrr`, extracted |
-| CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 117.2 | | 143.6 | dB | `cmrr`, extracted |
-| CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 97.4 | | 99.0 | dB | `cmrr`, extracted |
+| CMRR at DC, code 64 | tt, 20 mismatch samples | 118.7 | | 159.1 | dB | `cmrr`, extracted |
+| CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 116.4 | | 148.2 | dB | `cmrr`, extracted |
+| CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 97.1 | | 99.0 | dB | `cmrr`, extracted |
 | PSRR at DC (1 Hz), referred to the input | code 64 | 100.4 | 100.6 | 100.7 | dB | `psrr`, extracted |
 | PSRR at 10 kHz | code 64 | 100.5 | 100.8 | 101.1 | dB | `psrr`, extracted |
 | PSRR at DC (1 Hz) | code 127 (full-scale correction) | 58.3 | 58.5 | 58.6 | dB | `psrr`, extracted |
-| PSRR at 10 kHz | code 127 | 58.5 | 58.7 | 59.0 | dB | `psrr`, extracted |
+| PSRR at 10 kHz | code 127 | 58.4 | 58.7 | 59.0 | dB | `psrr`, extracted |
 | differential output swing | gain -10 loop, incremental gain within 1 % | 5.17 (ss_hot) | 6.01 | 6.70 | Vpp | `swing`, extracted |
 | single-ended output at the swing's ends | gain -10 loop | 0.11 to 2.80 | 0.15 to 3.15 | 0.26 to 3.47 | V | `swing`, extracted |
-| slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 14.5 | 17.2 | 21.2 | V/us | `slew`, extracted |
-| slew rate, 20 to 80 %, slower edge | as above | 10.4 | 13.8 | 18.2 | V/us | `slew`, extracted |
-| 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.566 | 0.669 | 0.788 (ss_hot) | us | `settle`, extracted |
-| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 0.7 | 40.2 (mean) | 138.6 | uV | `trim`, extracted |
-| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 4.0 | 38.0 (mean) | 128.0 | uV | `trim`, extracted |
-| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -38.1 | | 97.9 | uV | `trim`, extracted |
-| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -73.1 | | 122.0 | uV | `trim`, extracted |
-| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.78 | 64.12 (mean) | 64.56 | uV | `trim`, extracted; sigma 0.27 % |
-| largest single step of a sample | as above, with the carry DNL | 64.4 | 67.3 (mean) | 75.7 | uV | `trim`, extracted |
-| trim code found | as above | 52 | 63 (mean) | 77 | | `trim`, extracted |
+| slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 14.4 | 17.1 | 21.1 | V/us | `slew`, extracted |
+| slew rate, 20 to 80 %, slower edge | as above | 10.4 | 13.7 | 18.1 | V/us | `slew`, extracted |
+| 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.570 | 0.671 | 0.791 (ss_hot) | us | `settle`, extracted |
+| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.9 | 35.5 (mean) | 120.9 | uV | `trim`, extracted |
+| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 5.8 | 42.0 (mean) | 78.7 | uV | `trim`, extracted |
+| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -36.5 | | 89.8 | uV | `trim`, extracted |
+| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -62.4 | | 129.3 | uV | `trim`, extracted |
+| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.68 | 64.17 (mean) | 64.48 | uV | `trim`, extracted; sigma 0.31 % |
+| largest single step of a sample | as above, with the carry DNL | 64.6 | 67.6 (mean) | 76.5 | uV | `trim`, extracted |
+| trim code found | as above | 54 | 63 (mean) | 75 | | `trim`, extracted |
 
 CMRR at code 127 is set by the DAC itself: at full scale all 127 units feed
 x1p, and the common-mode current then reaches the two sides unequally, so
@@ -167,51 +169,51 @@ the benches' figures on the transistors:
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| untrimmed offset sigma, model | 338.7 | 325.2 | 354.2 | 327.5 | 358.6 | uV |
+| untrimmed offset sigma, model | 338.8 | 325.4 | 354.2 | 327.8 | 358.6 | uV |
 | of which: pair VT | 251.6 | 251.6 | 251.6 | 251.6 | 251.6 | uV |
-| pair beta (mobility, W, L) | 60.0 | 47.0 | 78.2 | 50.4 | 83.6 | uV |
-| loads on nbias (M3a/M4a) | 78.3 | 73.0 | 80.3 | 74.2 | 80.9 | uV |
-| loads on vcmfb (M3b/M4b) | 184.7 | 173.8 | 192.3 | 174.6 | 193.3 | uV |
-| their degeneration resistors | 87.1 | 68.7 | 112.2 | 74.1 | 120.0 | uV |
-| stage 2 | 1.6 | 1.2 | 2.5 | 1.4 | 4.4 | uV |
-| thermal noise at 100 kHz, bridge included, model | 11.93 | 10.53 | 14.38 | 10.08 | 13.70 | nV/rtHz |
-| the same, `noise` bench (thermal and flicker) | 12.38 | 10.91 | 14.94 | 10.46 | 14.25 | nV/rtHz |
-| thermal noise, amplifier alone, model | 7.71 | 6.82 | 9.84 | 6.10 | 8.81 | nV/rtHz |
-| the same, `noise` bench | 8.38 | 7.39 | 10.64 | 6.70 | 9.65 | nV/rtHz |
-| gm1 Rb (DR5) | 7.49 | 7.92 | 7.01 | 8.14 | 7.18 | |
-| gm6 Rb (DR5) | 17.37 | 17.39 | 16.53 | 18.07 | 17.00 | |
-| replica compression x = dV/(2 Vov) (DR13, row <= 0.2) | 0.138 | 0.159 | 0.096 | 0.178 | 0.108 | |
+| pair beta (mobility, W, L) | 59.9 | 46.9 | 78.1 | 50.2 | 83.5 | uV |
+| loads on nbias (M3a/M4a) | 78.6 | 73.3 | 80.5 | 74.5 | 81.1 | uV |
+| loads on vcmfb (M3b/M4b) | 185.0 | 174.2 | 192.6 | 175.0 | 193.6 | uV |
+| their degeneration resistors | 86.7 | 68.4 | 111.9 | 73.6 | 119.5 | uV |
+| stage 2 | 1.4 | 1.1 | 1.9 | 1.2 | 3.3 | uV |
+| thermal noise at 100 kHz, bridge included, model | 11.94 | 10.54 | 14.39 | 10.09 | 13.71 | nV/rtHz |
+| the same, `noise` bench (thermal and flicker) | 12.39 | 10.92 | 14.95 | 10.47 | 14.26 | nV/rtHz |
+| thermal noise, amplifier alone, model | 7.72 | 6.84 | 9.86 | 6.12 | 8.83 | nV/rtHz |
+| the same, `noise` bench | 8.40 | 7.41 | 10.65 | 6.72 | 9.66 | nV/rtHz |
+| gm1 Rb (DR5) | 7.47 | 7.89 | 6.99 | 8.11 | 7.16 | |
+| gm6 Rb (DR5) | 17.32 | 17.32 | 16.49 | 17.99 | 16.96 | |
+| replica compression x = dV/(2 Vov) (DR13, row <= 0.2) | 0.138 | 0.160 | 0.097 | 0.178 | 0.108 | |
 | replica gm over gm1 | 0.0691 | 0.0690 | 0.0695 | 0.0686 | 0.0693 | |
-| trim step at the corner's vdd and temp | 64.11 | 58.11 | 58.74 | 69.38 | 70.27 | uV |
+| trim step at the corner's vdd and temp | 64.15 | 58.15 | 58.79 | 69.41 | 70.32 | uV |
 | LSB spread from mismatch | 0.297 | 0.332 | 0.311 | 0.288 | 0.266 | % |
 | unit source sigma(I)/I | 0.91 | 0.97 | 0.88 | 0.93 | 0.85 | % |
 | mid-scale carry error, sigma | 0.102 | 0.110 | 0.099 | 0.104 | 0.096 | LSB |
 | trimmed within 150 uV, 20000 samples, trimmed at the corner (row >= 99.9) | 100 | 100 | 100 | 100 | 100 | % |
-| trimmed offset, 99.73 % point | 65.7 | 59.5 | 59.6 | 71.1 | 71.8 | uV |
+| trimmed offset, 99.73 % point | 65.9 | 60.0 | 60.1 | 71.3 | 71.7 | uV |
 
-The model's sigma lies 0.07 % below the 40 transistor samples' 338.9 uV
-(the 40-sample sigma itself has a relative spread of about 11 %, so the
-closeness is partly chance); its per-sample LSB spread (0.30 %) matches the
-transistors' (0.27 %, `trim`). Its thermal noise lies 7 to 9 % below the
-bench's amplifier-alone density, which also holds the flicker noise (about
-3 nV/rtHz at 100 kHz at tt) and the DAC reference's noise that the model
-leaves out. gm1 Rb moves -6.5 to +8.7 % from tt over the corners, outside
-DR5's +-5 % target (the UGF row holds with 78 % margin at the worst
-corner); gm6 Rb moves -4.8 to +4.0 %.
+The model's sigma lies 4.7 % above the 40 transistor samples' 323.5 uV
+(the 40-sample sigma itself has a relative spread of about 11 %); its
+per-sample LSB spread (0.30 %) matches the transistors' (0.31 %, `trim`).
+Its thermal noise lies 7 to 9 % below the bench's amplifier-alone density,
+which also holds the flicker noise (about 3 nV/rtHz at 100 kHz at tt) and
+the DAC reference's noise that the model leaves out. gm1 Rb moves -6.4 to
++8.5 % from tt over the corners, outside DR5's +-5 % target (the UGF row
+holds with 77 % margin at the worst corner); gm6 Rb moves -4.7 to +3.9 %.
 
 The model's terms also set the degeneration resistors' size: with one bar
 w=2u l=35u a side (70 um^2) their term was 182 uV at tt and the largest
 part of the trimmed offset's drift (0.57 of 0.62 uV/C sigma in the model's
 sweep), and 3 of the 40 transistor samples drifted above 1 uV/C (worst
 1.36 uV/C, CI run on 389a184). Two bars w=4u l=35u in series (280 um^2, the
-same resistance) halve the term; the drift's worst sample is now 0.92 uV/C.
+same resistance) halve the term; drawn as a cross-quad, the drift's worst
+sample is now 0.75 uV/C (run of section 5).
 
 ## 6 Typical curves
 
 Drawn by `make plots` (`python3 doc/plots.py build/signoff/trimamp/spec`)
-from the folder of the CI run on 4843fed named in section 5; the drawn core
-by `make layout-png` (layout/png.py). Extracted core, other blocks
-transistor netlists.
+from the folder of the run on af5077f named in section 5; the drawn blocks
+by `make layout-png` (layout/png.py). Core, bias, stage 2 and CMFB
+extracted, the trim DAC a transistor netlist.
 
 Open-loop differential gain and phase at each corner (`ac`):
 
@@ -243,9 +245,14 @@ from the ramp's end (`startup`):
 
 ![start-up](img/startup.png)
 
-The drawn core, 109.1 x 221.1 um (layout/core.py):
+The drawn blocks, each from its script in `layout/`: the core (112.1 x
+231.1 um), the bias (48.1 x 38.1 um), stage 2 (170.1 x 127.6 um) and the
+CMFB amplifier (50.6 x 206.6 um):
 
 ![drawn core](img/core.png)
+![drawn bias](img/bias.png)
+![drawn stage 2](img/stage2.png)
+![drawn CMFB amplifier](img/cmfb.png)
 
 ## 7 Trim procedure
 
@@ -329,29 +336,34 @@ passives), trimmed once at 27 C and 3.3 V and read at 3.0, 3.3, 3.6 V and
 | ss, wcs passives | 100.000 % | 99.835 % | 98.196 % | 99.221 % | 0.232 uV/C | 0.881 uV/C | 0.37 % |
 | ff, bcs passives | 100.000 % | 99.748 % | 97.878 % | 99.004 % | 0.245 uV/C | 0.931 uV/C | 0.58 % |
 
-The transistors agree: none of their 40 samples drifts above 1 uV/C (worst
-0.92 uV/C) and none exceeds 150 uV at any temperature or supply of the
-`trim` bench (section 5.2). Off the trim point the offset grows mainly
+The 40 transistor samples of the CI run agree as far as 40 samples can:
+none drifts above 1 uV/C (worst 0.75 uV/C) and none exceeds 150 uV at
+any temperature or supply of the `trim` bench (section 5.2). That is a
+40-sample figure, which cannot resolve rates of 0.5 to 2 %: a 320-sample
+run of the same bench had one sample at 157 uV at 125 C and 3.3 V and one
+drifting 1.03 uV/C, as the model's rates above lead one to expect (case S4
+of the review table). Off the trim point the offset grows mainly
 where the supply moves the correction (DR6) and at 125 C, where the
 degeneration and beta terms grow (section 5.3).
 
 ## 10 Limits and what is not yet drawn
 
-- Only the core (first stage and common-mode detector) is drawn; the bias,
-  stage 2, the CMFB amplifier and the trim DAC are transistor netlists with
-  estimated wire loads, and the top is not assembled in layout. No pads or
-  ESD are part of the macro.
+- The core, the bias, stage 2 and the CMFB amplifier are drawn, each signed
+  off alone (DRC, LVS, LEF, one row on the block). The trim DAC is a
+  transistor netlist with estimated wire loads, and the top is not
+  assembled in layout, so the wires between the blocks are in no
+  simulation yet. No pads or ESD are part of the macro.
 - The offset limit of 150 uV is met at 27 C and 3.3 V, where the trim is
   made. Over temperature and supply the trimmed offset moves (sections 5.2
-  and 9): the 40 transistor samples stay within 150 uV (worst 138.6 uV at
-  3.0 V), while the model puts 2 % of parts above 150 uV at 125 C and
-  3.0 V. A supply-independent dV (a reference block) is the first step
+  and 9): the 40 transistor samples of the run stay within 150 uV (worst
+  129.3 uV at 125 C), while the model puts 2 % of parts above 150 uV at
+  125 C and 3.0 V. A supply-independent dV (a reference block) is the first step
   beyond the specification; it would also lift the PSRR at full-scale code
   above 58 dB.
-- gm1 Rb moves -6.5 to +8.7 % over the corners (DR5's target +-5 %).
+- gm1 Rb moves -6.4 to +8.5 % over the corners (DR5's target +-5 %).
 - The model's thermal noise leaves out flicker and the DAC reference; the
   40-sample transistor sigma has a relative spread near 11 %, so the
-  model's agreement to 0.07 % on this run is partly chance.
+  model's agreement (4.7 % on this run) is partly chance.
 - The slew rate is the gain -10 loop's with steps inside the swing, not
   the stage's full-steering limit.
 - The macro holds no logic; the trim search runs on the tester (section
@@ -363,8 +375,11 @@ What was run for this datasheet, all on 2026-12-25:
 
 | run | commit | result |
 |---|---|---|
-| `.ci/run` in a fresh clone (pytest: 198 tests; `make layout`; `signoff run` on signoff/core.toml and signoff/trimamp.toml) | 4843fed | core SIGNOFF PASS (DRC, LVS, extraction, gain row, own rule counts, layout fault caught); trimamp SIGNOFF PASS (38 of 38 spec items, the goal, 2 of 2 planted circuit faults caught); 18 min 27 s. A run on 812d969 (the same circuits) wrote the same values. |
-| `make model-sweep` | 1a81d75 | runs/model-sweep.md |
-| `make crossings` | 1a81d75 | runs/crossings.md: every row held at the seven crossings (gain 89.2 dB, UGF 15.9 MHz, PM 66.4 deg, CM PM 67.7 deg, noise 14.69 nV/rtHz, start-up 36.5 us, trim step 63.98 to 64.26 uV at the worst crossing) |
+| `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`) | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
+| `signoff run` on signoff/core.toml, bias.toml, stage2.toml, cmfb.toml | bf26189 to 138aaa2 | SIGNOFF PASS each (DRC, LVS, LEF, extraction, the block's row, own rule counts; the core's layout fault caught) |
+| `make crossings` | CROSSINGS_COMMIT | runs/crossings.md |
+| the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
+| `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
 
-Not run for this datasheet: a layout of the four undrawn blocks, silicon.
+Not run for this datasheet: a layout of the trim DAC, the assembled macro,
+silicon.
