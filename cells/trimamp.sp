@@ -1,13 +1,6 @@
 * ============================================================================
 * trimamp.sp - the whole macro: the five leaf blocks
 * ============================================================================
-* Hand-written. It only instantiates the five leaf blocks (one a file in
-* cells/) with the ports of the architecture; benches .include it.
-* Nets:
-*   pbias nbias  from the bias to every block
-*   x1p x1n      first-stage outputs (second-stage inputs, DAC outputs)
-*   vcms         the detector's midpoint
-*   vcmfb        the CMFB control of the first-stage loads
 .subckt trimamp vdd vss inp inn outp outn t0 t1 t2 t3 t4 t5 t6
 xbias   vdd vss pbias nbias bias
 xcore   vdd vss inp inn x1p x1n pbias nbias vcmfb outp outn vcms core

@@ -291,7 +291,9 @@ built yet:
        output common mode (open at AC), with 5 pF and the detector on each
        output.
      - ``benches/stage2.sp`` in ``signoff/stage2.toml`` at every corner
-     - STAGE2_STATUS
+     - fixed: ``signoff/stage2.toml`` SIGNOFF PASS, gain 44.2 to 45.6 dB
+       at the five corners on the extracted block, the output common mode
+       within 1 mV of vdd/2
    * - DR18
      - The self-trim run cannot read its result through the bench servo,
        whose time constant holds its t = 0 value.
