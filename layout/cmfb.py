@@ -106,12 +106,7 @@ for x in (LEFT["tc"], RIGHT["tc"]):
     via("m2", "m3", x, Y11 + 0.5, x + 1.0, Y11 + 2.0)
 bus(TAIL_BANDS, Y11, EDGE, X11 + W11, "pbias")
 bus(TAIL_BANDS, Y11, X11, RIGHT["vdd"] + 1.0, "vdd", RIGHT["vdd"])
-for y in (Y11 - 2.4, Y11 + 17.4):                          # n-taps at vdd
-    pcell("ntap1", X11 - 0.3, y, w=f"{W11 + 0.6:.2f}u", l="1u")
-    rect("m1", X11 + W11, y + 0.1, RIGHT["vdd"] + 1.0, y + 0.9)
-    via("m1", "m2", RIGHT["vdd"], y + 0.1, RIGHT["vdd"] + 1.0, y + 0.9)
-rect("nwell", X11 - 1.2, Y11 - 3.2, X11 + W11 + 1.2, Y11 + 19.2)
-rect("tgo", X11 - 1.2, Y11 - 3.2, X11 + W11 + 1.2, Y11 + 19.2)
+d.vdd_well(X11, Y11, W11, RIGHT["vdd"])
 
 # ---- trunks -----------------------------------------------------------------
 rect("m2", LEFT["vcmfb"], YD + 9.0, LEFT["vcmfb"] + 1.0, YP + 2.5)

@@ -54,12 +54,7 @@ mos("pmosHV", X0, Y0, 224, 2, 14, "tail", "vdd", "pbias", M0_BANDS)
 bus(M0_BANDS, Y0, XL, X0 + W0, "tail", TRUNK["tail"])
 bus(M0_BANDS, Y0, -12.0, X0 + W0, "pbias")                # to the port
 bus(M0_BANDS, Y0, X0, XR, "vdd", TRUNK["vdd"])
-for yt in (Y0 - 2.4, Y0 + 17.4):                           # n-taps at vdd
-    pcell("ntap1", X0 - 0.3, yt, w=f"{W0 + 0.6:.2f}u", l="1u")
-    rect("m1", X0 + W0, yt + 0.1, TRUNK["vdd"] + 1.0, yt + 0.9)
-    via("m1", "m2", TRUNK["vdd"], yt + 0.1, TRUNK["vdd"] + 1.0, yt + 0.9)
-rect("nwell", X0 - 1.2, Y0 - 3.2, X0 + W0 + 1.2, Y0 + 19.2)
-rect("tgo", X0 - 1.2, Y0 - 3.2, X0 + W0 + 1.2, Y0 + 19.2)
+d.vdd_well(X0, Y0, W0, TRUNK["vdd"])
 
 # ---- trunks (Metal2) at the array's sides -----------------------------------
 YL = -26.0                       # the loads' row

@@ -93,6 +93,17 @@ class Drawing:
             self.rect("m1", xs + 0.1, y0 + 0.5, xs + 0.9, y0 + 2.5)
             self.rect("m1", xs + 0.1, y1 - 1.5, xs + 0.9, y1 + 0.5)
 
+    def vdd_well(self, x, y, width, trunk):
+        """The n-well at vdd of a PMOS row at (x, y), width wide with 16 um
+        fingers: an n-tap strip under and over it, each tied in Metal1 to
+        the 1 um vdd trunk at x = trunk, and the well's thick-gate oxide."""
+        for yt in (y - 2.4, y + 17.4):
+            self.pcell("ntap1", x - 0.3, yt, w=f"{width + 0.6:.2f}u", l="1u")
+            self.rect("m1", x + width, yt + 0.1, trunk + 1.0, yt + 0.9)
+            self.via("m1", "m2", trunk, yt + 0.1, trunk + 1.0, yt + 0.9)
+        self.rect("nwell", x - 1.2, y - 3.2, x + width + 1.2, y + 19.2)
+        self.rect("tgo", x - 1.2, y - 3.2, x + width + 1.2, y + 19.2)
+
     # ---- devices --------------------------------------------------------------
     def pcell(self, name, x, y, rot=0, mirror=False, **params):
         """A kit PCell (library SG13_dev) placed with its origin at (x, y)."""
