@@ -321,8 +321,10 @@ built yet:
        (``runs/divider-width.md``); ``dac`` at the corners and crossings;
        ``tests/test_gen_trimdac.py``
      - fixed: the LSB moves by less than 0.001 uV with +-10 nm (1.4 % with
-       the mixed divider); ``dac`` range 4.0715 to 4.076 mV and step 64.14
-       to 64.20 uV at the five corners (schematic DAC, extracted core)
+       the mixed divider); ``dac`` range 4.071 to 4.076 mV and step 64.13
+       to 64.20 uV at the five corners (run of af5077f), LSB 64.01 to
+       64.28 uV at the seven crossings (``make crossings`` on e9297c7);
+       schematic DAC, the other blocks extracted
    * - DR21
      - The drawn core's ports were labels on the text purpose (no pins in
        the LEF); inp/inn and x1p/x1n left from opposite sides; the loads

@@ -377,7 +377,7 @@ What was run for this datasheet, all on 2026-12-25:
 |---|---|---|
 | `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`) | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
 | `signoff run` on signoff/core.toml, bias.toml, stage2.toml, cmfb.toml | bf26189 to 138aaa2 | SIGNOFF PASS each (DRC, LVS, LEF, extraction, the block's row, own rule counts; the core's layout fault caught) |
-| `make crossings` | CROSSINGS_COMMIT | runs/crossings.md |
+| `make crossings` (the drawn blocks extracted) | e9297c7 | runs/crossings.md: every row held at the seven crossings (gain 89.3 dB, UGF 15.8 MHz, PM 65.6 deg, CM PM 68.8 deg, noise 14.70 nV/rtHz, start-up 36.5 us, trim step 64.03 to 64.29 uV and range 4.065 mV or more at the worst crossing) |
 | the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
 
