@@ -49,7 +49,7 @@ The two commands:
 
 - `make test`: the test command, as CI runs it. pytest, `make layout` (the
   drawn blocks' GDS in `build/gds/` and their LEF in `build/lef/`), then
-  `signoff run` on each configuration in `signoff/`. About 20 minutes on
+  `signoff run` on each configuration in `signoff/`. About 32 minutes on
   8 cores.
 - `make`: the layouts, then `signoff run signoff/trimamp.toml` and its
   table of results.
@@ -72,7 +72,10 @@ the self-trim mode's logic open (not built, listed in `signoff/pending`);
 every other row is met, the stretch row of the trimmed drift too, the goal
 model_sigma_error is 0.047 (within 0.3), and both planted circuit faults
 are caught. Each drawn block alone (`signoff/core.toml`, `bias.toml`,
-`stage2.toml`, `cmfb.toml`) ends SIGNOFF PASS.
+`stage2.toml`, `cmfb.toml`) ends SIGNOFF PASS. The whole CI (`.ci/run` in a
+fresh clone with nothing beside it and an empty HOME) on d1e7dee, whose
+circuits, benches and layouts are those of af5077f, wrote the same
+values.csv with the same verdicts, 209 tests passing, in 32 min 4 s.
 
 The table holds the specification's rows. Each row gives its limit, the
 worst value over the corners (or the mismatch samples) and where it fell,

@@ -381,5 +381,7 @@ What was run for this datasheet, all on 2026-12-25:
 | the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
 
+| `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
+
 Not run for this datasheet: a layout of the trim DAC, the assembled macro,
 silicon.
