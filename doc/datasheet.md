@@ -380,7 +380,6 @@ What was run for this datasheet, all on 2026-12-25:
 | `make crossings` (the drawn blocks extracted) | e9297c7 | runs/crossings.md: every row held at the seven crossings (gain 89.3 dB, UGF 15.8 MHz, PM 65.6 deg, CM PM 68.8 deg, noise 14.70 nV/rtHz, start-up 36.5 us, trim step 64.03 to 64.29 uV and range 4.065 mV or more at the worst crossing) |
 | the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
-
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
 
 Not run for this datasheet: a layout of the trim DAC, the assembled macro,
