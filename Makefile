@@ -6,21 +6,21 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest pending crossings model-sweep plots clean
+.PHONY: all signoff test pytest pending crossings model-sweep plots rtl clean
 
 all: signoff
 
-signoff: layout
+signoff: layout rtl
 	signoff run signoff/trimamp.toml
 	@cat build/signoff/trimamp/spec/table.md
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-test: pytest layout
+test: pytest layout rtl
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-crossings: layout
+crossings: layout rtl
 	$(PYTHON) benches/crossings.py
 
 model-sweep: layout
@@ -42,6 +42,13 @@ layout-%:
 
 layout-png: layout
 	@set -e; for b in $(DRAWN); do $(PYTHON_EXE) layout/png.py $$b; done
+
+# the engine for ngspice's d_cosim (cells/selftrim.sp runs build/rtl/selftrim_cosim)
+rtl: build/rtl/selftrim_cosim
+
+build/rtl/selftrim_cosim: rtl/selftrim_cosim.sv rtl/selftrim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 pending:
 	@cat signoff/pending

@@ -2,13 +2,13 @@ trimamp ac: open-loop differential response of the whole macro, DC servo
 * ============================================================================
 * ac.sp - open-loop differential response of the macro
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- supplies --------------------------------------------------------------
 vdd   vdd  0    {vdd}
 vbr   vbr  0    {vdd}
-vdig  vdig 0    {vdd}
+vdvdd dvdd 0    {dvdd}
 
 * ---- bridge, test signal (+-0.5 V AC on the two sides), servo --------------
 xbr   vbr  bp   bn bridge
@@ -17,8 +17,9 @@ vsn   bns  bn   dc 0 ac 0.5 180
 xsv   outp outn bps bns inp inn servo ks=1
 
 * ---- device, trim code, loads ----------------------------------------------
-xdut  vdd  0    inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0   t1 t2 t3 t4 t5 t6 tcode code=64
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0   t1 t2 t3 t4 t5 t6 tcode code=64
 cl1   outp 0    5p
 cl2   outn 0    5p
 

@@ -8,19 +8,36 @@ trimamp cmloop: common-mode loop return ratio by double injection at vcmfb
 * ---- supplies, bridge, servo, trim code ------------------------------------
 vdd     vdd  0    {vdd}
 vbr     vbr  0    {vdd}
-vdig    vdig 0    {vdd}
+vdvdd   dvdd 0    {dvdd}
 xbr     vbr  bp   bn bridge
 xsv     outp outn bp bn inp inn servo ks=1
-xcode   vdig t0   t1 t2 t3 t4 t5 t6 tcode code=64
+xcode   dvdd c0   c1 c2 c3 c4 c5 c6 tcode code=64
+xidle   dvdd swin swsh swx1 swout stb engine_idle
 
-* ---- the five blocks, vcmfb split into vcmx (loads) and vcmy (cmfb) --------
-* The blocks are wired here as the top cell wires them, because the loop is
-* broken inside the macro at vcmfb.
+* ---- the macro's blocks, vcmfb split into vcmx (loads) and vcmy (cmfb) ----
+* The blocks are wired here as trimamp_analog wires them, because the loop
+* is broken inside the macro at vcmfb.
 xbias   vdd  0    pbias nbias bias
-xcore   vdd  0    inp inn x1p x1n pbias nbias vcmx outp outn vcms core
+xcore   vdd  0    inp_i inn_i x1p x1n pbias nbias vcmx outp outn vcms core
 xstage2 vdd  0    x1p x1n outp outn pbias stage2
 xcmfb   vdd  0    vcms vcmy pbias nbias cmfb
 xdac    vdd  0    t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+xsw     vdd  0    inp inn inp_i inn_i x1p x1n outp outn
++       in_on in_onb short_on short_onb x1_on x1_onb out_on out_onb calsw
+xcmp    vdd  0    dvdd outp outn st stbar pbias nbias cmpq cmp
+xready  vdd  0    dvdd pbias nbias rdy dvdd_low ready
+xls0    vdd  0    dvdd c0    t0       t0b       dvdd_low 0        lshift
+xls1    vdd  0    dvdd c1    t1       t1b       dvdd_low 0        lshift
+xls2    vdd  0    dvdd c2    t2       t2b       dvdd_low 0        lshift
+xls3    vdd  0    dvdd c3    t3       t3b       dvdd_low 0        lshift
+xls4    vdd  0    dvdd c4    t4       t4b       dvdd_low 0        lshift
+xls5    vdd  0    dvdd c5    t5       t5b       dvdd_low 0        lshift
+xls6    vdd  0    dvdd c6    t6       t6b       dvdd_low 0        lshift
+xlsin   vdd  0    dvdd swin  in_on    in_onb    0        dvdd_low lshift
+xlssh   vdd  0    dvdd swsh  short_on short_onb dvdd_low 0        lshift
+xlsx1   vdd  0    dvdd swx1  x1_on    x1_onb    dvdd_low 0        lshift
+xlsout  vdd  0    dvdd swout out_on   out_onb   dvdd_low 0        lshift
+xlsstb  vdd  0    dvdd stb   st       stbar     dvdd_low 0        lshift
 
 * ---- injection point -------------------------------------------------------
 * vvi in series (x = n + vi), vvy measures the current into the driving

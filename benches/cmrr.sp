@@ -2,7 +2,7 @@ trimamp cmrr: common-mode rejection at trim codes 64 and 127, DC servo
 * ============================================================================
 * cmrr.sp - common-mode rejection, codes 64 and 127
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- sources ---------------------------------------------------------------
@@ -10,7 +10,7 @@ trimamp cmrr: common-mode rejection at trim codes 64 and 127, DC servo
 .param vc=1 vd=0
 vdd   vdd   0     {vdd}
 vbr   vbr   0     {vdd}
-vdig  vdig  0     {vdd}
+vdvdd dvdd  0     {dvdd}
 
 * ---- copy a: code 64 -------------------------------------------------------
 xbra  vbr   bpa   bna bridge
@@ -19,8 +19,9 @@ vcna  bnca  bna   dc 0 ac {vc}
 vdpa  bpsa  bpca  dc 0 ac {vd/2}
 vdna  bnsa  bnca  dc 0 ac {vd/2} 180
 xsva  outpa outna bpsa bnsa inpa inna servo ks=1
-xduta vdd   0     inpa inna outpa outna ta0 ta1 ta2 ta3 ta4 ta5 ta6 trimamp
-xcoda vdig  ta0   ta1 ta2 ta3 ta4 ta5 ta6 tcode code=64
+xduta vdd 0 dvdd inpa inna outpa outna ta0 ta1 ta2 ta3 ta4 ta5 ta6 swina swsha swx1a swouta stba cmpqa rdya trimamp_analog
+xidlea dvdd swina swsha swx1a swouta stba engine_idle
+xcoda dvdd  ta0   ta1 ta2 ta3 ta4 ta5 ta6 tcode code=64
 cla1  outpa 0     5p
 cla2  outna 0     5p
 
@@ -31,8 +32,9 @@ vcnb  bncb  bnb   dc 0 ac {vc}
 vdpb  bpsb  bpcb  dc 0 ac {vd/2}
 vdnb  bnsb  bncb  dc 0 ac {vd/2} 180
 xsvb  outpb outnb bpsb bnsb inpb innb servo ks=1
-xdutb vdd   0     inpb innb outpb outnb tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimamp
-xcodb vdig  tb0   tb1 tb2 tb3 tb4 tb5 tb6 tcode code=127
+xdutb vdd 0 dvdd inpb innb outpb outnb tb0 tb1 tb2 tb3 tb4 tb5 tb6 swinb swshb swx1b swoutb stbb cmpqb rdyb trimamp_analog
+xidleb dvdd swinb swshb swx1b swoutb stbb engine_idle
+xcodb dvdd  tb0   tb1 tb2 tb3 tb4 tb5 tb6 tcode code=127
 clb1  outpb 0     5p
 clb2  outnb 0     5p
 

@@ -2,7 +2,7 @@ trimamp dac: input-referred offset at all 128 trim codes, DC servo
 * ============================================================================
 * dac.sp - input-referred offset at all 128 trim codes
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 .param code=0
 
@@ -16,13 +16,14 @@ trimamp dac: input-referred offset at all 128 trim codes, DC servo
 * ---- supplies, bridge, servo -----------------------------------------------
 vdd   vdd  0    {vdd}
 vbr   vbr  0    {vdd}
-vdig  vdig 0    {vdd}
+vdvdd dvdd 0    {dvdd}
 xbr   vbr  bp   bn bridge
 xsv   outp outn bp bn inp inn servo ks=1
 
 * ---- device, trim code, loads ----------------------------------------------
-xdut  vdd  0    inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0   t1 t2 t3 t4 t5 t6 tcode code={code}
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0   t1 t2 t3 t4 t5 t6 tcode code={code}
 cl1   outp 0    5p
 cl2   outn 0    5p
 

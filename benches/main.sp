@@ -2,13 +2,13 @@ trimamp main: the whole macro in a closed loop of gain -10 around the bridge
 * ============================================================================
 * main.sp - whole macro in a gain -10 loop, code 127
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- supplies, bridge, sensor signal ---------------------------------------
 vdd   vdd  0   pwl(0 0 10u {vdd})
 vbr   vbr  0   pwl(0 0 10u {vdd})
-vdig  vdig 0   pwl(0 0 10u {vdd})
+vdvdd dvdd 0   pwl(0 0 10u {dvdd})
 xbr   vbr  bp  bn bridge
 vsp   bps  bp  pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
 vsn   bns  bn  pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)
@@ -23,8 +23,9 @@ rf2   outn inp 250k
 * ---- device, trim code, loads ----------------------------------------------
 * Code 127 puts the full-scale correction on the output at zero input,
 * where it is read as the trim figure.
-xdut  vdd  0   inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0  t1 t2 t3 t4 t5 t6 tcode code=127
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0  t1 t2 t3 t4 t5 t6 tcode code=127
 cl1   outp 0   5p
 cl2   outn 0   5p
 

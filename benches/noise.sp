@@ -2,7 +2,7 @@ trimamp noise: input noise from .noise, trim DAC at full scale, DC servo
 * ============================================================================
 * noise.sp - input noise density, trim DAC at code 127
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- supplies, trim code ---------------------------------------------------
@@ -10,14 +10,15 @@ trimamp noise: input noise from .noise, trim DAC at full scale, DC servo
 * the other.
 vdd   vdd   0     {vdd}
 vbr   vbr   0     {vdd}
-vdig  vdig  0     {vdd}
-xcode vdig  t0    t1 t2 t3 t4 t5 t6 tcode code=127
+vdvdd dvdd  0     {dvdd}
+xcode dvdd  t0    t1 t2 t3 t4 t5 t6 tcode code=127
 
 * ---- copy a: noisy bridge --------------------------------------------------
 xbra  vbr   bpa   bna bridge
 vsa   bpsa  bpa   dc 0 ac 1
 xsva  outpa outna bpsa bna inpa inna servo ks=1
-xduta vdd   0     inpa inna outpa outna t0 t1 t2 t3 t4 t5 t6 trimamp
+xduta vdd 0 dvdd inpa inna outpa outna t0 t1 t2 t3 t4 t5 t6 swina swsha swx1a swouta stba cmpqa rdya trimamp_analog
+xidlea dvdd swina swsha swx1a swouta stba engine_idle
 cla1  outpa 0     5p
 cla2  outna 0     5p
 
@@ -25,7 +26,8 @@ cla2  outna 0     5p
 xbrb  vbr   bpb   bnb bridge_quiet
 vsb   bpsb  bpb   dc 0 ac 1
 xsvb  outpb outnb bpsb bnb inpb innb servo ks=1
-xdutb vdd   0     inpb innb outpb outnb t0 t1 t2 t3 t4 t5 t6 trimamp
+xdutb vdd 0 dvdd inpb innb outpb outnb t0 t1 t2 t3 t4 t5 t6 swinb swshb swx1b swoutb stbb cmpqb rdyb trimamp_analog
+xidleb dvdd swinb swshb swx1b swoutb stbb engine_idle
 clb1  outpb 0     5p
 clb2  outnb 0     5p
 

@@ -237,9 +237,32 @@ def settle(d):
     say("ib_ua", float(np.min(table.column(s, "ib"))) * 1e6)
 
 
+def selftrim(d):
+    """The self-trim run: done, the calibration's time from its last start
+    (sw_short closing) to done, and the trimmed offset, vod/11 averaged from
+    10 to 20 us after done with the loop closed again (DR18); the least bias
+    current and the worst output common mode over that window."""
+    s = table.read(d / "selftrim_t.txt")
+    t = table.column(s, "time")
+    level = 0.5 * float(np.max(table.column(s, "dvdd")))
+    cal = figures.calibration(t, table.column(s, "sw_short"), table.column(s, "cal_done"), level)
+    if cal is None:
+        say("done", 0.0)
+        return
+    t_start, t_done = cal
+    say("done", 1.0)
+    say("cal_us", (t_done - t_start) * 1e6)
+    vod = float(np.mean(_window(t, table.column(s, "vod"), t_done + 10e-6, t_done + 20e-6)))
+    say("offset_uv", figures.input_referred(vod, NOISE_GAIN) * 1e6)
+    say("ib_ua", float(np.min(_window(t, table.column(s, "ib"), t_start, t_done + 20e-6))) * 1e6)
+    say("vocm_mv", float(np.max(np.abs(_window(t, table.column(s, "vocm"), t_done + 10e-6, t_done + 20e-6)))) * 1e3)
+    say("code", float(sum(1 << k for k in range(7) if table.column(s, f"co{k}")[-1] > level)))
+
+
 BENCHES = {"ac": ac, "cmloop": cmloop, "noise": noise, "supply": supply,
            "main": main_loop, "startup": startup, "dac": dac, "psrr": psrr,
-           "cmrr": cmrr, "swing": swing, "slew": slew, "settle": settle}
+           "cmrr": cmrr, "swing": swing, "slew": slew, "settle": settle,
+           "selftrim": selftrim}
 
 
 def run(bench, folder):

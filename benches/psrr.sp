@@ -2,7 +2,7 @@ trimamp psrr: supply rejection at trim codes 64 and 127, DC servo
 * ============================================================================
 * psrr.sp - input-referred supply rejection, codes 64 and 127
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- sources ---------------------------------------------------------------
@@ -12,14 +12,15 @@ trimamp psrr: supply rejection at trim codes 64 and 127, DC servo
 .param vs=1 vi=0
 vdd   vdd   0     dc {vdd} ac {vs}
 vbr   vbr   0     {vdd}
-vdig  vdig  0     {vdd}
+vdvdd dvdd  0     {dvdd}
 
 * ---- copy a: code 64 -------------------------------------------------------
 xbra  vbr   bpa   bna bridge_quiet
 vsa   bpsa  bpa   dc 0 ac {vi}
 xsva  outpa outna bpsa bna inpa inna servo ks=1
-xduta vdd   0     inpa inna outpa outna ta0 ta1 ta2 ta3 ta4 ta5 ta6 trimamp
-xcoda vdig  ta0   ta1 ta2 ta3 ta4 ta5 ta6 tcode code=64
+xduta vdd 0 dvdd inpa inna outpa outna ta0 ta1 ta2 ta3 ta4 ta5 ta6 swina swsha swx1a swouta stba cmpqa rdya trimamp_analog
+xidlea dvdd swina swsha swx1a swouta stba engine_idle
+xcoda dvdd  ta0   ta1 ta2 ta3 ta4 ta5 ta6 tcode code=64
 cla1  outpa 0     5p
 cla2  outna 0     5p
 
@@ -27,8 +28,9 @@ cla2  outna 0     5p
 xbrb  vbr   bpb   bnb bridge_quiet
 vsb   bpsb  bpb   dc 0 ac {vi}
 xsvb  outpb outnb bpsb bnb inpb innb servo ks=1
-xdutb vdd   0     inpb innb outpb outnb tb0 tb1 tb2 tb3 tb4 tb5 tb6 trimamp
-xcodb vdig  tb0   tb1 tb2 tb3 tb4 tb5 tb6 tcode code=127
+xdutb vdd 0 dvdd inpb innb outpb outnb tb0 tb1 tb2 tb3 tb4 tb5 tb6 swinb swshb swx1b swoutb stbb cmpqb rdyb trimamp_analog
+xidleb dvdd swinb swshb swx1b swoutb stbb engine_idle
+xcodb dvdd  tb0   tb1 tb2 tb3 tb4 tb5 tb6 tcode code=127
 clb1  outpb 0     5p
 clb2  outnb 0     5p
 

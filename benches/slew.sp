@@ -2,7 +2,7 @@ trimamp slew: slew rate of the gain -10 loop, 4 V differential output steps
 * ============================================================================
 * slew.sp - slew rate of the gain -10 loop, code 64
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- accuracy --------------------------------------------------------------
@@ -16,7 +16,7 @@ trimamp slew: slew rate of the gain -10 loop, 4 V differential output steps
 .param vs=0.2
 vdd   vdd  0    {vdd}
 vbr   vbr  0    {vdd}
-vdig  vdig 0    {vdd}
+vdvdd dvdd 0    {dvdd}
 xbr   vbr  bp   bn bridge
 vsp   bps  bp   pwl(0 {vs/2} 1u {vs/2} 1.005u {-vs/2} 4u {-vs/2} 4.005u {vs/2})
 esn   bns  bn   bps bp -1
@@ -26,8 +26,9 @@ rin1  bps  inn  22.5k
 rin2  bns  inp  22.5k
 rf1   outp inn  250k
 rf2   outn inp  250k
-xdut  vdd  0    inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0   t1 t2 t3 t4 t5 t6 tcode code=64
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0   t1 t2 t3 t4 t5 t6 tcode code=64
 cl1   outp 0    5p
 cl2   outn 0    5p
 

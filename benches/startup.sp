@@ -2,7 +2,7 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 * ============================================================================
 * startup.sp - settling after 1 us and 1 ms supply ramps
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 .param tramp=1u
 
@@ -22,7 +22,7 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 * for both ramps, while each transient starts from the ramp's 0 V.
 vdd   vdd  0   dc {vdd} pwl(0 0 {tramp} {vdd})
 vbr   vbr  0   dc {vdd} pwl(0 0 {tramp} {vdd})
-vdig  vdig 0   dc {vdd} pwl(0 0 {tramp} {vdd})
+vdvdd dvdd 0   dc {dvdd} pwl(0 0 {tramp} {dvdd})
 xbr   vbr  bp  bn bridge
 
 * ---- gain -10 loop ---------------------------------------------------------
@@ -32,8 +32,9 @@ rf1   outp inn 250k
 rf2   outn inp 250k
 
 * ---- device, trim code, loads ----------------------------------------------
-xdut  vdd  0   inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0  t1 t2 t3 t4 t5 t6 tcode code=127
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0  t1 t2 t3 t4 t5 t6 tcode code=127
 cl1   outp 0   5p
 cl2   outn 0   5p
 

@@ -2,7 +2,7 @@ trimamp supply: current of the macro's vdd pin alone, idle, from a transient
 * ============================================================================
 * supply.sp - idle current of the macro's vdd pin, transient
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- supplies, bridge ------------------------------------------------------
@@ -10,7 +10,7 @@ trimamp supply: current of the macro's vdd pin alone, idle, from a transient
 * the macro's current alone.
 vdd   vdd  0   pwl(0 0 10u {vdd})
 vbr   vbr  0   pwl(0 0 10u {vdd})
-vdig  vdig 0   pwl(0 0 10u {vdd})
+vdvdd dvdd 0   pwl(0 0 10u {dvdd})
 xbr   vbr  bp  bn bridge
 
 * ---- gain -10 loop ---------------------------------------------------------
@@ -20,8 +20,9 @@ rf1   outp inn 250k
 rf2   outn inp 250k
 
 * ---- device, trim code, loads ----------------------------------------------
-xdut  vdd  0   inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0  t1 t2 t3 t4 t5 t6 tcode code=64
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0  t1 t2 t3 t4 t5 t6 tcode code=64
 cl1   outp 0   5p
 cl2   outn 0   5p
 

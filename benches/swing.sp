@@ -2,13 +2,13 @@ trimamp swing: differential output swing of the gain -10 loop, DC sweep
 * ============================================================================
 * swing.sp - output swing of the gain -10 loop, code 64
 * ============================================================================
-.include cells/trimamp.sp
+.include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
 * ---- sources ---------------------------------------------------------------
 vdd   vdd  0    {vdd}
 vbr   vbr  0    {vdd}
-vdig  vdig 0    {vdd}
+vdvdd dvdd 0    {dvdd}
 xbr   vbr  bp   bn bridge
 vsp   bps  bp   dc 0
 esn   bns  bn   bps bp -1
@@ -18,8 +18,9 @@ rin1  bps  inn  22.5k
 rin2  bns  inp  22.5k
 rf1   outp inn  250k
 rf2   outn inp  250k
-xdut  vdd  0    inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0   t1 t2 t3 t4 t5 t6 tcode code=64
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0   t1 t2 t3 t4 t5 t6 tcode code=64
 cl1   outp 0    5p
 cl2   outn 0    5p
 

@@ -143,3 +143,34 @@ def rejection_db(f, gain, leak, at):
             raise MeasureError(f"{f0} Hz lies outside the sweep")
         out.append(float(np.interp(np.log10(f0), np.log10(f), r)))
     return out
+
+
+def rises(t, x, level):
+    """Times at which x crosses level upwards (linear interpolation)."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.shape != x.shape or len(t) < 2:
+        raise MeasureError("a crossing needs matching time and signal arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("a time or a signal value is not finite")
+    k = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
+    return t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+
+def calibration(t, start, done, level):
+    """The self-trim run's calibration: (t_start, t_done), the first rise of
+    done and the last rise of start (sw_short closing) before it, so that a
+    calibration restarted by ready or cal is timed from its last start.
+    Returns None when done never rises; raises when done rises with no start
+    before it, or falls again before the end of the run."""
+    up = rises(t, done, level)
+    if len(up) == 0:
+        return None
+    t_done = float(up[0])
+    if np.asarray(done, dtype=float)[-1] < level or len(up) > 1:
+        raise MeasureError("done falls again after the calibration ends")
+    starts = rises(t, start, level)
+    starts = starts[starts < t_done]
+    if len(starts) == 0:
+        raise MeasureError("done rises with no calibration started before it")
+    return float(starts[-1]), t_done

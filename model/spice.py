@@ -21,18 +21,19 @@ from pathlib import Path
 MACRO = """{title}
 .include {header}
 .include {netlist}
-.include {root}/cells/trimamp.sp
+.include {root}/cells/trimamp_analog.sp
 .include {root}/benches/lib/rig.sp
 .param code=64 ks=0
 .options reltol=1e-5 vntol=1e-9
 .options noopiter
 vdd vdd 0 {{vdd}}
 vbr vbr 0 {{vdd}}
-vdig vdig 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
 xbr vbr bp bn bridge
 xsv outp outn bp bn inp inn servo ks={{ks}}
-xdut vdd 0 inp inn outp outn t0 t1 t2 t3 t4 t5 t6 trimamp
-xcode vdig t0 t1 t2 t3 t4 t5 t6 tcode code={{code}}
+xdut vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0 t1 t2 t3 t4 t5 t6 tcode code={{code}}
 xrb rb rbmeter
 cl1 outp 0 5p
 cl2 outn 0 5p

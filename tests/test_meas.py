@@ -348,3 +348,105 @@ def test_rejection_refuses_bad_input():
         figures.rejection_db(f[::-1], g, g, (10.0,))     # falling sweep
     with pytest.raises(MeasureError):
         figures.rejection_db(f, g[:-1], g, (10.0,))
+
+
+# ---- self-trim calibration timing ---------------------------------------------
+from meas.figures import calibration, rises  # noqa: E402
+
+
+def _steps(t, edges):
+    """A 0/1 signal over t that toggles at each time in edges."""
+    x = np.zeros_like(t)
+    for e in edges:
+        x = np.where(t >= e, 1.0 - x, x)
+    return x
+
+
+def test_rises_interpolates_upward_crossings_only():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    x = np.array([0.0, 1.0, 0.0, 0.5, 1.5])
+    assert rises(t, x, 0.5) == pytest.approx([0.5, 3.0])
+
+
+def test_calibration_times_the_last_start_before_done():
+    t = np.linspace(0, 1e-3, 10001)
+    start = _steps(t, [100e-6, 150e-6, 300e-6, 460e-6])
+    done = _steps(t, [460e-6])
+    t0, t1 = calibration(t, start, done, 0.5)
+    assert t0 == pytest.approx(300e-6, abs=0.2e-6)
+    assert t1 == pytest.approx(460e-6, abs=0.2e-6)
+    # a start that follows done is not the calibration's
+    start2 = _steps(t, [300e-6, 460e-6, 700e-6])
+    assert calibration(t, start2, done, 0.5)[0] == pytest.approx(300e-6, abs=0.2e-6)
+
+
+def test_calibration_without_done_is_none():
+    t = np.linspace(0, 1e-3, 101)
+    assert calibration(t, _steps(t, [1e-4]), np.zeros_like(t), 0.5) is None
+
+
+def test_calibration_refuses_done_without_start_or_falling_again():
+    t = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(MeasureError):
+        calibration(t, np.zeros_like(t), _steps(t, [5e-4]), 0.5)
+    with pytest.raises(MeasureError):
+        calibration(t, _steps(t, [1e-4]), _steps(t, [5e-4, 8e-4]), 0.5)
+    with pytest.raises(MeasureError):
+        calibration(t[:5], np.zeros(4), np.zeros(4), 0.5)
+    bad = _steps(t, [5e-4])
+    bad[7] = np.nan
+    with pytest.raises(MeasureError):
+        calibration(t, _steps(t, [1e-4]), bad, 0.5)
+
+
+def _selftrim_table(tmp_path, t_start, t_done, vod_after, code=77, dvdd=1.2):
+    t = np.linspace(0, 1.3e-3, 13001)
+    sw_short = np.where((t >= t_start) & (t < t_done), dvdd, 0.0)
+    done = np.where(t >= t_done, dvdd, 0.0) if t_done else np.zeros_like(t)
+    vod = np.where(t >= (t_done or 2.0) + 5e-6, vod_after, 1.5)
+    cols = {"vod": vod, "vocm": np.full_like(t, 2e-3), "ib": np.full_like(t, 10e-6),
+            "cal_done": done, "sw_short": sw_short, "dvdd": np.full_like(t, dvdd)}
+    for k in range(7):
+        cols[f"co{k}"] = np.full_like(t, dvdd * ((code >> k) & 1))
+    names = list(cols)
+    rows = "\n".join(" ".join(f"{v:.9e}" for v in (t[i], *(cols[n][i] for n in names))) for i in range(len(t)))
+    (tmp_path / "selftrim_t.txt").write_text(" time " + " ".join(names) + "\n" + rows + "\n")
+
+
+def _post(tmp_path, bench):
+    import io
+    import contextlib
+    from benches import post
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        post.run(bench, tmp_path)
+    return {k: float(v) for k, v in (line.split(" = ") for line in out.getvalue().splitlines())}
+
+
+def test_selftrim_post_reads_time_offset_and_code(tmp_path):
+    """A calibration from 900 to 1050 us leaving -550 uV at the output: 150 us,
+    50 uV at the input (vod/11), code 77; the sign does not matter."""
+    for vod in (-550e-6, 550e-6):
+        _selftrim_table(tmp_path, 900e-6, 1050e-6, vod)
+        got = _post(tmp_path, "selftrim")
+        assert got["done"] == 1.0
+        assert got["cal_us"] == pytest.approx(150.0, abs=0.2)
+        assert got["offset_uv"] == pytest.approx(50.0, rel=1e-6)
+        assert got["code"] == 77.0
+        assert got["vocm_mv"] == pytest.approx(2.0)
+
+
+def test_selftrim_post_without_done_prints_done_zero_only(tmp_path):
+    _selftrim_table(tmp_path, 900e-6, 0, 0.0)
+    assert _post(tmp_path, "selftrim") == {"done": 0.0}
+
+
+def test_selftrim_post_needs_its_columns(tmp_path):
+    _selftrim_table(tmp_path, 900e-6, 1050e-6, 1e-4)
+    text = (tmp_path / "selftrim_t.txt").read_text().replace(" sw_short", " sw_other", 1)
+    (tmp_path / "selftrim_t.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        _post(tmp_path, "selftrim")
+    (tmp_path / "selftrim_t.txt").unlink()
+    with pytest.raises(MeasureError):
+        _post(tmp_path, "selftrim")

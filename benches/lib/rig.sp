@@ -1,5 +1,5 @@
 * ============================================================================
-* rig.sp - bench rig: bridge, trim code, DC servo, Rb meter
+* rig.sp - bench rig: bridge, code, idle engine, servo, Rb meter
 * ============================================================================
 * Bench parts only, ideal where a bench part is; none sits inside the macro.
 
@@ -23,8 +23,9 @@ rb4 bn  0  5k noisy=0
 .ends bridge_quiet
 
 * ---- tcode -----------------------------------------------------------------
-* Static trim code, offset binary, t6 the MSB: each bit a CMOS level (0 or
-* vdig) through 1 kOhm, as a tester or the chip's trim register drives it.
+* Static trim code, offset binary, t6 the MSB: each bit a dvdd-domain CMOS
+* level (0 or vdig, the bench's dvdd) through 1 kOhm, as a tester or the
+* chip's trim register drives it.
 .subckt tcode vdig t0 t1 t2 t3 t4 t5 t6 code=64
 et0 t0s 0  vdig 0 {floor(code/1)-2*floor(code/2)}
 et1 t1s 0  vdig 0 {floor(code/2)-2*floor(code/4)}
@@ -41,6 +42,19 @@ rt4 t4s t4 1k
 rt5 t5s t5 1k
 rt6 t6s t6 1k
 .ends tcode
+
+* ---- engine_idle -----------------------------------------------------------
+* The engine's switch and strobe outputs between calibrations, for benches
+* that run without it: sw_in closed, the others open, each a dvdd-domain
+* level through 1 kOhm. With mode 0 the engine passes t6..t0 to the level
+* shifters, so such a bench drives the shifters' code inputs with tcode.
+.subckt engine_idle dvdd sw_in sw_short sw_x1 sw_out strobe
+rin dvdd sw_in    1k
+rsh 0    sw_short 1k
+rx1 0    sw_x1    1k
+rou 0    sw_out   1k
+rst 0    strobe   1k
+.ends engine_idle
 
 * ---- servo -----------------------------------------------------------------
 * DC servo of the open-loop benches: the differential output, low-passed at

@@ -1,0 +1,68 @@
+trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
+* ============================================================================
+* selftrim.sp - self-trim from power-up inside the gain -10 loop
+* ============================================================================
+.include cells/trimamp_analog.sp
+.include cells/selftrim.sp
+.include cells/trimamp.sp
+.include benches/lib/rig.sp
+
+* ---- supply order ----------------------------------------------------------
+* order 0: dvdd first, vdd ramps over 1 ms from 10 us
+* order 1: vdd first, dvdd arrives at 600 us, vdd at 2.0 V or so
+.param tdv = {600u*order}
+.param tvd = 10u
+
+* ---- supplies ----------------------------------------------------------------
+vdd   vdd  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
+vbr   vbr  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
+vdvdd dvdd 0   pwl(0 0 {tdv} 0 {tdv+10u} {dvdd})
+
+* ---- dvdd-domain inputs, each through 1 kOhm ---------------------------------
+* The clock runs from 10 us after dvdd; rst_n and mode rise 5 us later and
+* cal 10 us later, long before ready, each 0.3 us off a clock edge: an
+* input that moves on the edge reaches the engine as x and its edge is lost.
+vrst  rsts 0   pwl(0 0 {tdv+15.3u} 0 {tdv+15.31u} {dvdd})
+vmode mods 0   pwl(0 0 {tdv+15.3u} 0 {tdv+15.31u} {dvdd})
+vcal  cals 0   pwl(0 0 {tdv+20.3u} 0 {tdv+20.31u} {dvdd})
+vclk  clks 0   pulse(0 {dvdd} {tdv+10u} 5n 5n 495n 1u)
+rrst  rsts rst_n 1k
+rmode mods mode  1k
+rcal  cals cal   1k
+rclk  clks clk   1k
+xcode dvdd t0  t1 t2 t3 t4 t5 t6 tcode code=0
+
+* ---- bridge, balanced, gain -10 loop -------------------------------------------
+xbr   vbr  bp  bn bridge
+rin1  bp   inn 22.5k
+rin2  bn   inp 22.5k
+rf1   outp inn 250k
+rf2   outn inp 250k
+
+* ---- device, loads -----------------------------------------------------------
+xdut  vdd  0   dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 clk rst_n mode cal
++     done ready co0 co1 co2 co3 co4 co5 co6 trimamp
+cl1   outp 0   5p
+cl2   outn 0   5p
+cdn   done 0   50f
+crd   ready 0  50f
+
+* ---- Rb at the corner --------------------------------------------------------
+xrb   rb   rbmeter
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(done) v(ready) v(xdut.sw_short) v(xdut.sw_in) v(vdd) v(dvdd)
++ v(xdut.xana.xbias.nr) v(rb) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6)
+tran 0.1u 1.35m 0 0.25u
+let vod = v(outp)-v(outn)
+let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
+let ib = v(xdut.xana.xbias.nr)/v(rb)*1e-6
+let sw_short = v(xdut.sw_short)
+let dvdd = v(dvdd)
+let cal_done = v(done)
+linearize vod vocm ib cal_done sw_short dvdd co0 co1 co2 co3 co4 co5 co6
+wrdata selftrim_t.txt vod vocm ib cal_done sw_short dvdd co0 co1 co2 co3 co4 co5 co6
+.endc
+.end

@@ -203,3 +203,45 @@ Each entry: what failed, in which run; the cause; the fix.
   every macro bench simulates its extracted layout and a netlist-only slip
   no longer reaches the simulation. Fix: the patch carries the slip in the
   netlist and in layout/bias.py alike and is rebuilt by make layout-bias.
+
+## 10 self-trim leaf cells (lshift, cmp)
+- cmp: -0.2 mV read as 1 right after a 1 at ss_cold (cmp_decide). dp and
+  dn drove the NOR set-reset latch directly, whose drains sat at the last
+  decision's levels, so the Miller charge loaded the two latch nodes
+  unequally and favoured a repeat. Fix: one inverter on each of dp and dn,
+  both starting from the same state at every strobe, and a NAND latch
+  behind them: +-0.2 mV read right at every corner.
+- cmp: a tail switch alone ran the PMOS pair at about 1 V of overdrive, so
+  the first phase's gain gm1*|VTp|/Id1 was near 1 and the latch pairs'
+  offsets reached the input almost undivided. Fix: a 20 uA tail of two
+  pbias units, switched at its drain, for an overdrive near 0.3 V.
+
+## 11 trim engine (rtl/selftrim.sv) and its benches
+- selftrim_tb: "code moved during the integration" in a mode_toggle case.
+  code chose t from the raw mode input while the sequence still ran on the
+  synchronised one, so the DAC took t up to two clocks before the abort and
+  a strobe could fall in that window. Fix: t passes only while the
+  synchronised mode is 0 and the sequence is idle.
+- selftrim_tb: every output read unknown through the whole run. rst_n was
+  declared with the value 0, which makes no edge, so the asynchronous reset
+  never ran. Fix: rst_n starts unknown and the bench drives it to 0.
+- selftrim_tb: Icarus's $isunknown returned 1 for a concatenation of known
+  bits, and a case statement on a string stopped vvp with operand-width
+  errors. Fix: the unknown check is a reduction XOR against 1'bx, and the
+  event kinds are compared with if and ==.
+
+## 12 self-trim leaf cells (calsw, ready)
+- ready: with the divider tapped at 5 of 15 units the vdd threshold spread
+  2.54 to 2.76 V over the corners, 45 mV above the 2.5 V floor at ff_cold.
+  The spread is the process's (ss high, ff low), not the temperature's.
+  Fix: tap at 10 of 31 units, 2.63 to 2.86 V.
+- ready: the settling delay ran 16 to 27 us with a 1.1 pF timer capacitor,
+  below the 20 us floor at ff_hot, where Iref is 15 uA. Fix: 1.84 pF,
+  27 to 46 us.
+- ready_ramp: the threshold read at ss_cold was that of a glitch before the
+  bias started: with the bias dead, vlow sits low and vok reads high. Fix:
+  the bench reads vok only while the bias current is above 5 uA.
+- ready_dvdd: `meas ... when v(lo1)=half` against a vector found nothing.
+  Fix: meas on the difference vector against 0.
+- calsw: one cmfb vref unit a half would draw 10 uA at ff_hot (rhigh 176
+  kOhm a unit there), over the 6 uA budget. Fix: two units a half, 5.1 uA.
