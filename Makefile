@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest pending crossings model-sweep plots rtl clean
+.PHONY: all signoff test pytest pending crossings model-sweep selftrim-samples datasheet-benches plots rtl clean
 
 all: signoff
 
@@ -22,6 +22,12 @@ test: pytest layout rtl
 
 crossings: layout rtl
 	$(PYTHON) benches/crossings.py
+
+datasheet-benches: layout
+	$(PYTHON) benches/datasheet_runs.py
+
+selftrim-samples: layout rtl
+	$(PYTHON) benches/selftrim_samples.py
 
 model-sweep: layout
 	$(PYTHON) model/sweep.py

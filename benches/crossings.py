@@ -2,9 +2,9 @@
 # crossings.py - each block's shortest bench at the corner crossings
 # =============================================================================
 """Run by `make crossings` (outside CI). For each block's shortest bench
-(bias: startup; core and stage2: ac; cmfb: cmloop; trimdac: dac; and the
-whole macro's noise and main) and each crossing corner of
-benches/crossings.toml, one `signoff sim` run with its own output folder under
+(bias: startup; core and stage2: ac; cmfb: cmloop; trimdac: dac; the
+self-trim blocks: selftrim, vdd first; and the whole macro's noise and
+main) and each crossing corner of benches/crossings.toml, one `signoff sim` run with its own output folder under
 build/crossings/, six at a time. runs/crossings.md gets, for every run, the
 lines that signoff sim printed for it (its figures and its rows, met or
 missed, as printed), and the commit and date of the run; a run that fails
@@ -23,7 +23,8 @@ OUT = ROOT / "runs" / "crossings.md"
 
 # ---- what runs --------------------------------------------------------------
 BENCHES = [("bias", "startup"), ("core, stage2", "ac"), ("cmfb", "cmloop"),
-           ("trimdac", "dac"), ("whole macro", "noise"), ("whole macro", "main")]
+           ("trimdac", "dac"), ("whole macro", "noise"), ("whole macro", "main"),
+           ("calsw, cmp, lshift, ready", "selftrim")]
 CROSSINGS = ["ss_hv_cold", "ff_lv_hot", "ss_bcs", "ff_wcs", "sf_cold", "fs_hot", "fs_cold"]
 WORKERS = 6
 

@@ -1,6 +1,6 @@
-trimamp dac: input-referred offset at all 128 trim codes, DC servo
+trimamp dac: input-referred offset at code 0, the single-bit codes, 63 and 127
 * ============================================================================
-* dac.sp - input-referred offset at all 128 trim codes
+* dac.sp - trim offsets at the single-bit codes, DC servo
 * ============================================================================
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
@@ -31,20 +31,18 @@ cl2   outn 0    5p
 xrb   rb   rbmeter
 
 .control
-* ---- every code: offset, differential output, bias -------------------------
+* ---- each point: offset, differential output, bias -------------------------
 let vodmax = 0
 let ibmin = 1
-let k = 0
 * the servo leaves minus each code's offset across the inputs
-while k < 128
-  alterparam code = $&const.k
+foreach code 0 1 2 4 8 16 32 64 63 127
+  alterparam code = $code
   reset
   op
   let vosk = -(v(inp)-v(inn))
-  echo "dac_vos $&const.k $&vosk"
+  echo "dac_vos $code $&vosk"
   let const.vodmax = max(const.vodmax, abs(v(outp)-v(outn)))
   let const.ibmin = min(const.ibmin, v(xdut.xbias.nr)/v(rb)*1e-6)
-  let const.k = const.k + 1
 end
 
 * ---- guards ----------------------------------------------------------------

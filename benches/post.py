@@ -171,11 +171,13 @@ def dac(d):
     log = d / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no such log")
-    v = figures.code_offsets(log.read_text())
+    got = figures.code_offsets(log.read_text(), figures.DAC_POINTS)
+    v, sup_err = figures.dac_from_points(got)
     rng, step = figures.trim_range_step(v)
     say("range_mv", rng * 1e3)
     say("step_uv", step * 1e6)
-    say("lsb_uv", abs(v[127] - v[0]) / 127 * 1e6)
+    say("lsb_uv", abs(got[127] - got[0]) / 127 * 1e6)
+    say("superposition_uv", sup_err * 1e6)
 
 
 # ---- swing, slew and settling of the gain -10 loop --------------------------

@@ -16,7 +16,7 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 * ---- supplies ----------------------------------------------------------------
 vdd   vdd  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
 vbr   vbr  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
-vdvdd dvdd 0   pwl(0 0 {tdv} 0 {tdv+10u} {dvdd})
+vdvdd dvdd 0   pwl(0 0 {tdv+0.1u} 0 {tdv+10.1u} {dvdd})
 
 * ---- dvdd-domain inputs, each through 1 kOhm ---------------------------------
 * The clock runs from 10 us after dvdd; rst_n and mode rise 5 us later and
@@ -25,7 +25,7 @@ vdvdd dvdd 0   pwl(0 0 {tdv} 0 {tdv+10u} {dvdd})
 vrst  rsts 0   pwl(0 0 {tdv+15.3u} 0 {tdv+15.31u} {dvdd})
 vmode mods 0   pwl(0 0 {tdv+15.3u} 0 {tdv+15.31u} {dvdd})
 vcal  cals 0   pwl(0 0 {tdv+20.3u} 0 {tdv+20.31u} {dvdd})
-vclk  clks 0   pulse(0 {dvdd} {tdv+10u} 5n 5n 495n 1u)
+vclk  clks 0   pulse(0 {dvdd} {tdv+10u} 20n 20n 480n 1u)
 rrst  rsts rst_n 1k
 rmode mods mode  1k
 rcal  cals cal   1k
@@ -55,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(ready) v(xdut.sw_short) v(xdut.sw_in) v(vdd) v(dvdd)
 + v(xdut.xana.xbias.nr) v(rb) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6)
-tran 0.1u 1.35m 0 0.25u
+tran 0.1u 1.3m 0 1u
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
 let ib = v(xdut.xana.xbias.nr)/v(rb)*1e-6

@@ -49,4 +49,15 @@ XPX1   x1p  x1_onb x1n  vdd sg13_hv_pmos w=0.3u l=0.4u  ; sw_x1 PMOS
 XNOUT  outp out_on  outn vss sg13_hv_nmos w=3u l=0.45u ; sw_out NMOS
 XPOUT  outp out_onb outn vdd sg13_hv_pmos w=3u l=0.4u  ; sw_out PMOS
 
+* ---- wire loads: estimates (block not drawn), 0.2 fF/um of Metal2 ----------
+CWINP  inp_pin vss 20f ; estimate
+CWINN  inn_pin vss 20f ; estimate
+CWGP   inp     vss 20f ; estimate
+CWGN   inn     vss 20f ; estimate
+CWX1P  x1p     vss 10f ; estimate
+CWX1N  x1n     vss 10f ; estimate
+CWOP   outp    vss 10f ; estimate
+CWON   outn    vss 10f ; estimate
+CWREF  vref    vss 10f ; estimate
+
 .ends calsw

@@ -62,10 +62,22 @@ XMPL2  rl   rh      vdd  vdd  sg13_hv_pmos w=1u   l=0.4u  ; rl pull-up by rh
 XMNL1  rl   dnb     rl1  vss  sg13_hv_nmos w=1u   l=0.45u ; rl pull-down, series top
 XMNL2  rl1  rh      vss  vss  sg13_hv_nmos w=1u   l=0.45u ; rl pull-down, series bottom
 
+* operating point: with strobe low the latch holds either state, and gmin
+* stepping on the whole macro failed to pick one (trim bench, tt, sample 1,
+* code 58); the nodeset picks rl high
+.nodeset v(rh)=0 v(rl)=3
+
 * ---- down-shift to dvdd -----------------------------------------------------------
 * rl at vdd level: high turns the NMOS on and holds the PMOS off
 * (VGS > 0); low gives the PMOS |VGS| = dvdd, 6.7 uA/um at ss_cold
 XMPQ   q    rl      dvdd dvdd sg13_hv_pmos w=2u   l=0.4u  ; q high, 13 uA at ss_cold
 XMNQ   q    rl      vss  vss  sg13_hv_nmos w=0.5u l=0.45u ; q low, gate at vdd
+
+* ---- wire loads: estimates (block not drawn), 0.2 fF/um of Metal2 ----------
+CWXP   xp      vss 2f  ; estimate
+CWXN   xn      vss 2f  ; estimate
+CWDP   dp      vss 2f  ; estimate
+CWDN   dn      vss 2f  ; estimate
+CWQ    q       vss 10f ; estimate
 
 .ends cmp

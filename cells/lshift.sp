@@ -40,4 +40,9 @@ XMNO  out  x    vss  vss  sg13_hv_nmos w=1u   l=0.45u ; half the PMOS for a mid-
 XMPOB outb y    vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ; as XMPO
 XMNOB outb y    vss  vss  sg13_hv_nmos w=1u   l=0.45u ; as XMNO
 
+* ---- wire loads: estimates (block not drawn), 0.2 fF/um of Metal2 ----------
+CWIN   in      vss 5f  ; estimate
+CWO    out     vss 10f ; estimate
+CWOB   outb    vss 10f ; estimate
+
 .ends lshift

@@ -95,6 +95,10 @@ XNI3   nrdy  vt    vss   vss sg13_hv_nmos w=0.3u l=2u
 XPI4   rdyh  nrdy  vdd   vdd sg13_hv_pmos w=0.6u l=0.4u  ; vdd-domain flag
 XNI4   rdyh  nrdy  vss   vss sg13_hv_nmos w=0.3u l=0.45u
 
+* operating point: the regenerative timer holds either state; the nodeset
+* starts it settled (ready high), as a static bench finds it
+.nodeset v(vt)=3 v(nrdy)=0
+
 * ---- ready output: two hv inverters at dvdd ---------------------------------
 * rdyh low or vdd absent gives ready = 0; widths for 1.08 V of gate drive
 * at ss_cold
@@ -114,5 +118,10 @@ XPI7   dlob  dlo   vdd   vdd sg13_hv_pmos w=0.3u l=2u  ; slow input, long L
 XNI7   dlob  dlo   vss   vss sg13_hv_nmos w=0.3u l=2u
 XPI8   dvdd_low dlob vdd vdd sg13_hv_pmos w=1u   l=0.4u
 XNI8   dvdd_low dlob vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* ---- wire loads: estimates (block not drawn), 0.2 fF/um of Metal2 ----------
+CWVT   vt      vss 2f  ; estimate
+CWRDY  ready   vss 10f ; estimate
+CWDLO  dvdd_low vss 40f ; estimate, twelve shifters' clr and set
 
 .ends ready

@@ -94,7 +94,8 @@ def load_ac(spec):
 
 
 def load_dac(spec):
-    """{corner: 128 offsets in V, by code} of the dac bench."""
+    """{corner: 128 offsets in V, by code} of the dac bench, by superposition
+    of its points."""
     dirs = [run_dir(spec, "dac", DAC_RUN.format(c)) for c in CORNERS]
     curves = {}
     for c, d in zip(CORNERS, dirs):
@@ -102,7 +103,8 @@ def load_dac(spec):
         if not log.is_file():
             raise MeasureError(f"{log}: no such log")
         try:
-            curves[c] = figures.code_offsets(log.read_text(errors="replace"))
+            curves[c] = figures.dac_from_points(figures.code_offsets(log.read_text(errors="replace"),
+                                                                    figures.DAC_POINTS))[0]
         except MeasureError as err:
             raise MeasureError(f"{log}: {err}") from None
     return curves, core_netlist(dirs)

@@ -66,9 +66,15 @@ def trim_range_step(offsets):
     return float(rng), step
 
 
-def code_offsets(log):
-    """The 128 offsets that the dac bench prints as lines "dac_vos CODE VOLTS",
-    as an array indexed by code. Each code must appear exactly once."""
+# the dac bench's operating points: code 0, each single-bit code, and the
+# codes 63 and 127 against which the superposition is checked
+DAC_POINTS = (0, 1, 2, 4, 8, 16, 32, 64, 63, 127)
+
+
+def code_offsets(log, codes=range(128)):
+    """The offsets that the dac bench prints as lines "dac_vos CODE VOLTS",
+    as {code: volts}. Each of ``codes`` must appear exactly once, and no
+    other code."""
     got = {}
     for line in log.splitlines():
         words = line.split()
@@ -83,9 +89,17 @@ def code_offsets(log):
         if code in got:
             raise MeasureError(f"code {code} printed twice")
         got[code] = value
-    if sorted(got) != list(range(128)):
-        raise MeasureError(f"{len(got)} of the 128 codes printed")
-    return np.array([got[c] for c in range(128)])
+    if sorted(got) != sorted(codes):
+        raise MeasureError(f"codes {sorted(got)} printed, {sorted(codes)} wanted")
+    return got
+
+
+def dac_from_points(got):
+    """The 128 offsets (volts, by code) by superposition of the dac bench's
+    points, and the largest difference between that sum and the offsets
+    measured at codes 63 and 127 (volts)."""
+    built = dac_by_superposition(got[0], [got[1 << k] for k in range(7)])
+    return built, float(max(abs(built[63] - got[63]), abs(built[127] - got[127])))
 
 
 def gain_error_pct(vout_a, vout_b, vin_a, vin_b, ideal):

@@ -189,19 +189,37 @@ def test_code_offsets_reads_all_codes_in_any_order():
     assert v[0] == pytest.approx(1e-3) and v[127] == pytest.approx(1e-3 - 127 * 64e-6)
 
 
-@pytest.mark.parametrize("broken", ["missing", "twice", "garbled", "empty"])
+@pytest.mark.parametrize("broken", ["missing", "twice", "garbled", "empty", "extra"])
 def test_code_offsets_refuses_incomplete_logs(broken):
-    lines = [f"dac_vos {c} {c * 1e-6:.6e}" for c in range(128)]
+    codes = figures.DAC_POINTS
+    lines = [f"dac_vos {c} {c * 1e-6:.6e}" for c in codes]
     if broken == "missing":
         lines = lines[:-1]
     elif broken == "twice":
-        lines.append("dac_vos 5 1e-6")
+        lines.append("dac_vos 4 1e-6")
     elif broken == "garbled":
-        lines[7] = "dac_vos 7 x"
+        lines[3] = "dac_vos 4 x"
+    elif broken == "extra":
+        lines.append("dac_vos 5 5e-6")
     else:
         lines = []
     with pytest.raises(MeasureError):
-        figures.code_offsets("\n".join(lines))
+        figures.code_offsets("\n".join(lines), codes)
+
+
+def test_dac_points_rebuild_the_transfer_and_catch_a_carry_error():
+    """A binary DAC of 64 uV steps from +4.064 mV, read at the bench's
+    points: the sum is exact; 5 uV off at code 63 shows as 5 uV."""
+    def vos(c):
+        return 4.064e-3 - 64e-6 * c
+    got = {c: vos(c) for c in figures.DAC_POINTS}
+    built, err = figures.dac_from_points(got)
+    assert built[100] == pytest.approx(vos(100)) and err == pytest.approx(0, abs=1e-15)
+    got[63] += 5e-6
+    assert figures.dac_from_points(got)[1] == pytest.approx(5e-6)
+    got[63] -= 5e-6
+    got[127] -= 7e-6
+    assert figures.dac_from_points(got)[1] == pytest.approx(7e-6)
 
 
 def test_settle_or_window():

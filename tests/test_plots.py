@@ -135,7 +135,7 @@ def make_spec(root, noise_at=NOISE_AT, signed=True):
                                                zip(f, h.real, h.imag)))
         d = run(spec, "dac", f"{c}_temp_27_vdd_3.3")
         (d / "run.log").write_text("".join(f"dac_vos {k} {(63.5 - k) * 64e-6:.6e}\n"
-                                           for k in range(128)))
+                                           for k in (0, 1, 2, 4, 8, 16, 32, 64, 63, 127)))
         d = run(spec, "noise", c)
         fn = np.logspace(1, 6, 51)
         a = noise_at[c] * 1e-9 * np.sqrt(1 + 1e3 / fn)

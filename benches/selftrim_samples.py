@@ -1,0 +1,141 @@
+# =============================================================================
+# selftrim_samples.py - self-trim against the tester's trim, same seeds
+# =============================================================================
+"""Run by `make selftrim-samples` (outside CI). The selftrim deck and the
+trim bench of benches/selftrim_samples.toml run on the same fixed-seed
+mismatch samples, one `signoff sim` run a bench and condition, each with its
+own output folder under build/selftrim-samples/: 40 samples at tt and 10 at
+each of tt_m40, tt_125, tt_3v0 and tt_3v6, each sample trimmed where it runs
+by both. runs/selftrim-samples.md gets every sample's codes and trimmed
+offsets side by side, and, from the tt run of the trim bench, the offsets of
+the same samples trimmed once at 27 C and 3.3 V and taken to the other
+conditions. The file is generated: it says so.
+
+Usage: selftrim_samples.py [--tt N] [--ends N] (default 40 and 10; a smaller
+run says so in the record).
+"""
+
+import argparse
+import datetime
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import MeasureError  # noqa: E402
+from meas.samples import TRIM_TRAILS, read_log_file  # noqa: E402
+
+CONFIG = "benches/selftrim_samples.toml"
+OUT = ROOT / "runs" / "selftrim-samples.md"
+ENDS = ["tt_m40", "tt_125", "tt_3v0", "tt_3v6"]
+# the trim bench's figures of a tt sample trimmed once, taken to each end
+TRIMMED_ONCE = {"tt_m40": "trimmed_m40_uv", "tt_125": "trimmed_125_uv",
+                "tt_3v0": "trimmed_3v0_uv", "tt_3v6": "trimmed_3v6_uv"}
+LIMIT_UV = 150.0
+
+
+# ---- runs ---------------------------------------------------------------------
+def sim(bench, corner, samples):
+    out = ROOT / "build" / "selftrim-samples" / f"{bench}_{corner}"
+    p = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+                        "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    lines = [x for x in p.stdout.splitlines() if x.startswith((f"{bench} ", "row "))]
+    if p.returncode != 0:
+        lines += [f"run failed (exit {p.returncode}):"] + p.stderr.strip().splitlines()[-6:]
+    return out / "spec" / bench, lines
+
+
+def sample_folder(folder, corner, k):
+    """The one run folder of sample k at corner (the selftrim deck's carry
+    the supply order in their names)."""
+    found = sorted(folder.glob(f"{corner}_sample_{k}")) + sorted(folder.glob(f"{corner}_order_*_sample_{k}"))
+    if len(found) != 1:
+        raise MeasureError(f"{folder}: {len(found)} folders for sample {k} at {corner}")
+    return found[0]
+
+
+def figures(folder, corner, k, log, names, trails=()):
+    try:
+        return read_log_file(sample_folder(folder, corner, k) / log, names, trails)
+    except MeasureError as err:
+        return {"error": str(err)}
+
+
+# ---- record -------------------------------------------------------------------
+def fmt(row, name, digits=1):
+    return f"{row[name]:.{digits}f}" if name in row else "failed"
+
+
+def table(corner, n, st_folder, tr_folder, once=None):
+    lines = ["| sample | self-trim code | trim code | difference | self-trim offset (uV) | trim offset (uV) |"
+             + (" trimmed once at 27 C, 3.3 V (uV) |" if once else ""),
+             "|---|---|---|---|---|---|" + ("---|" if once else "")]
+    st_ok = tr_ok = once_ok = matched = 0
+    for k in range(1, n + 1):
+        st = figures(st_folder, corner, k, "post.log", ["code", "offset_uv", "done"])
+        tr = figures(tr_folder, corner, k, "command.log", ["code", "offset_uv"], TRIM_TRAILS)
+        diff = int(st["code"] - tr["code"]) if "code" in st and "code" in tr else None
+        matched += diff == 0
+        st_ok += st.get("offset_uv", 1e9) <= LIMIT_UV and st.get("done") == 1
+        tr_ok += tr.get("offset_uv", 1e9) <= LIMIT_UV
+        row = f"| {k} | {fmt(st, 'code', 0)} | {fmt(tr, 'code', 0)} | {'' if diff is None else diff} " \
+              f"| {fmt(st, 'offset_uv')} | {fmt(tr, 'offset_uv')} |"
+        if once:
+            v = once.get(k)
+            once_ok += v is not None and abs(v) <= LIMIT_UV
+            row += f" {'failed' if v is None else f'{abs(v):.1f}'} |"
+        lines.append(row)
+    summary = (f"Self-trim within {LIMIT_UV:.0f} uV: {st_ok} of {n}; the tester's trim searched there: "
+               f"{tr_ok} of {n}; equal codes: {matched} of {n}"
+               + (f"; trimmed once at 27 C and 3.3 V: {once_ok} of {n}." if once else "."))
+    return lines, summary
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tt", type=int, default=40)
+    parser.add_argument("--ends", type=int, default=10)
+    args = parser.parse_args()
+
+    runs = [("tt", args.tt)] + [(c, args.ends) for c in ENDS if args.ends]
+    folders, printed = {}, []
+    for corner, n in runs:
+        for bench in ("selftrim", "trim"):
+            folders[bench, corner], lines = sim(bench, corner, n)
+            printed += [f"{bench} at {corner}, {n} samples:", *lines, ""]
+
+    # the tt trim bench's samples, trimmed once, at each end
+    once = {c: {} for c in ENDS}
+    for k in range(1, min(args.tt, args.ends) + 1):
+        got = figures(folders["trim", "tt"], "tt", k, "command.log", list(TRIMMED_ONCE.values()), TRIM_TRAILS)
+        for c, name in TRIMMED_ONCE.items():
+            if name in got:
+                once[c][k] = got[name]
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    text = ["# trimamp: self-trim against the tester's trim", "",
+            "Generated by `make selftrim-samples` (benches/selftrim_samples.py); do not edit.",
+            f"Run on commit {commit}{' with uncommitted changes' if dirty else ''}, "
+            f"{datetime.date.today().isoformat()}: `signoff sim {CONFIG} BENCH --corner C --samples N`",
+            f"for the selftrim deck (dvdd first) and the trim bench, {args.tt} samples at tt and "
+            f"{args.ends} at each of " + ", ".join(ENDS) + " (tt process; -40 and 125 C at 3.3 V, 3.0 and",
+            "3.6 V at 27 C), on the same seeds, each sample trimmed where it runs. The"
+            " analog blocks are those the configuration names (drawn blocks extracted).", ""]
+    for corner, n in runs:
+        lines, summary = table(corner, n, folders["selftrim", corner], folders["trim", corner],
+                               once.get(corner) if corner != "tt" else None)
+        text += [f"## {corner}", "", summary, "", *lines, ""]
+    text += ["## What signoff sim printed", "", "```", *printed, "```", ""]
+    OUT.parent.mkdir(exist_ok=True)
+    OUT.write_text("\n".join(text))
+    print(f"selftrim-samples: written to {OUT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -124,11 +124,19 @@ The macro's pins, in the order of `cells/trimamp.sp`:
 
 | pin | direction | domain | levels | load or source |
 |---|---|---|---|---|
-| vdd | supply | vdd | 3.0 to 3.6 V | 0.638 mA at tt, idle |
-| vss | ground | vdd | 0 V | the macro's only substrate tie |
-| inp, inn | analog input | vdd | common mode vdd/2 | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; each input is the gate of a 320u/2u PMOS pair side |
-| outp, outn | analog output | vdd | common mode vdd/2 (within 30 mV); 6.0 V peak to peak differential at tt | 5 pF each, as in the benches; the detector's 570 kOhm to vcms inside |
-| t0 .. t6 | digital input | vdd | static CMOS levels, 0 or vdd; offset binary, t6 the most significant bit | one hv inverter a bit (PMOS 1u/0.4u, NMOS 0.5u/0.45u) |
+| vdd | supply | vdd | 3.0 to 3.6 V | IDD_TT mA at tt, idle |
+| vss | ground | both | 0 V | the macro's only substrate tie; the engine's ground too |
+| dvdd | supply | dvdd | 1.08 to 1.32 V | the engine and the low side of the level shifters; leakage only from the analog cells |
+| inp, inn | analog input | vdd | common mode vdd/2 | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; each input reaches the gate of a 320u/2u PMOS pair side through sw_in (about 100 Ohm at tt, 201 Ohm at ss_hot) |
+| outp, outn | analog output | vdd | common mode vdd/2 (within 30 mV); 6.0 V peak to peak differential at tt | 5 pF each, as in the benches; the detector's 570 kOhm to vcms and the comparator's gates inside |
+| t0 .. t6 | digital input | dvdd | static CMOS levels, 0 or dvdd; offset binary, t6 the most significant bit | the engine's inputs (a standard cell's pin); in mode 0 the engine passes them to the DAC |
+| clk | digital input | dvdd | 1 MHz nominal, 0.5 to 2 MHz | the engine's clock |
+| rst_n | digital input | dvdd | low active, asynchronous | holds the engine in reset: sw_in closed, the other switches open, code 64; release it for mode 0 too |
+| mode | digital input | dvdd | 0: the DAC takes t6..t0; 1: the engine's code | |
+| cal | digital input | dvdd | a rising edge starts a calibration in mode 1 | waits for ready |
+| done | digital output | dvdd | high once a search has ended, until the next cal | 1 kOhm drive in the engine's simulation view |
+| ready | digital output | dvdd | the vdd domain is up: bias running, vdd above 2.63 to 2.86 V, settled 27 to 46 us | two hv inverters at dvdd |
+| code_out0 .. code_out6 | digital output | dvdd | the code the DAC takes | |
 
 Four of the five blocks are drawn, each by a short KLayout script from the
 PDK's PCells, and each is signed off alone with DRC, LVS, extraction, a LEF

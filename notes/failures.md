@@ -213,8 +213,8 @@ Each entry: what failed, in which run; the cause; the fix.
   behind them: +-0.2 mV read right at every corner.
 - cmp: a tail switch alone ran the PMOS pair at about 1 V of overdrive, so
   the first phase's gain gm1*|VTp|/Id1 was near 1 and the latch pairs'
-  offsets reached the input almost undivided. Fix: a 20 uA tail of two
-  pbias units, switched at its drain, for an overdrive near 0.3 V.
+  offsets reached the input almost undivided. Fix: a current tail from
+  pbias (one 10 uA unit), switched at its drain, for a low overdrive.
 
 ## 11 trim engine (rtl/selftrim.sv) and its benches
 - selftrim_tb: "code moved during the integration" in a mode_toggle case.
@@ -245,3 +245,42 @@ Each entry: what failed, in which run; the cause; the fix.
   Fix: meas on the difference vector against 0.
 - calsw: one cmfb vref unit a half would draw 10 uA at ff_hot (rhigh 176
   kOhm a unit there), over the 6 uA budget. Fix: two units a half, 5.1 uA.
+
+## 13 integrate-and-compare bench (cmp_step)
+- cmp_step_dc: an `op` per code after `alter` started each solution from
+  scratch; in two runs at tt a different code failed its source stepping
+  each time and kept a wrong figure (code 48 read 902 uV, then code 63
+  read 29 uV against 32 uV). Fix: a nested dc sweep of the code and the
+  injection, each point starting from the last.
+- cmp_step: with gear integration and reltol=1e-4 the ff_cold run stopped
+  at the second strobe (timestep too small at bp); 10 pF on the bridge
+  nodes moved the stop to the tt ramp. Fix: the default trapezoidal
+  integration, as the macro benches use; ff_cold ran in 54 s.
+
+## 14 the macro with the self-trim blocks
+- selftrim: the engine never started its search although cal and ready
+  were both high. cal rose on a clock edge, so the engine's synchroniser
+  sampled it as x through d_cosim, and the edge detector never saw a clean
+  rise. Fix: the bench moves every dvdd-domain input 0.3 us off the clock
+  edges (a real flop resolves to 0 or 1; Icarus keeps x).
+- trim: the operating point with the servo at unity gain fell back to a
+  transient one at tt (samples 1, 3, 4 and 7 of the first 14) once the
+  comparator, the ready flag and the twelve level shifters joined the
+  macro. The comparator's set-reset latch and the ready timer hold either
+  state in a static bench, and gmin stepping did not settle on one. Fix: a
+  nodeset inside each cell picks one state; the failing point (sample 1,
+  code 58) then solves at once.
+- KLU solved the macro's operating points about 40 % faster, but gmin
+  stepping failed with it at tt sample 1, code 56, and a transient with it
+  ran three times slower. Not used: every deck keeps the default solver.
+- selftrim run time: a 5 ns clock edge forces about 36 time points a clock
+  period; a 0.25 ms window cost 136 s at tt, 72 s with 20 ns edges and a
+  1 us step limit (10 ns: slower again, 50 ns: 171 s, gear: 197 s). The
+  deck uses 20 ns edges through 1 kOhm.
+- CI cost: the self-trim blocks add 286 MOS to the 408 of the amplifier,
+  and every operating point of the macro takes about twice as long. The
+  dac bench reads 10 points instead of 128 (step and range by
+  superposition, with a row on its error at codes 63 and 127), and the
+  reported-only benches (cmrr, psrr, swing, slew, settle) moved to `make
+  datasheet-benches`.
+
