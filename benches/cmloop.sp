@@ -14,7 +14,7 @@ xsv     outp outn bp bn inp inn servo ks=1
 xcode   dvdd c0   c1 c2 c3 c4 c5 c6 tcode code=64
 xidle   dvdd swin swsh swx1 swout stb engine_idle
 
-* ---- the macro's blocks, vcmfb split into vcmx (loads) and vcmy (cmfb) ----
+* ---- the macro's blocks, vcmfb split into vcmx (loads) and vcmy (cmfb) -----
 * The blocks are wired here as trimamp_analog wires them, because the loop
 * is broken inside the macro at vcmfb.
 xbias   vdd  0    pbias nbias bias

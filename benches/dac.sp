@@ -7,7 +7,9 @@ trimamp dac: input-referred offset at code 0, the single-bit codes, 63 and 127
 .param code=0
 
 * ---- options ---------------------------------------------------------------
-.options reltol=1e-5 vntol=1e-9
+* vntol 10 nV and 1 TOhm from every node to ground, as in the trim bench:
+* the comparator's idle tail node floats, and gmin stepping failed there
+.options reltol=1e-5 vntol=1e-8 rshunt=1e12
 * Skip plain Newton and go straight to gmin stepping. From the previous
 * code's solution Newton once settled on a false point of the macro at ss
 * (x1p at 56 V), and gmin stepping solves every code.

@@ -13,12 +13,12 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 .param tdv = {600u*order}
 .param tvd = 10u
 
-* ---- supplies ----------------------------------------------------------------
+* ---- supplies --------------------------------------------------------------
 vdd   vdd  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
 vbr   vbr  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
 vdvdd dvdd 0   pwl(0 0 {tdv+0.1u} 0 {tdv+10.1u} {dvdd})
 
-* ---- dvdd-domain inputs, each through 1 kOhm ---------------------------------
+* ---- dvdd-domain inputs, each through 1 kOhm -------------------------------
 * The clock runs from 10 us after dvdd; rst_n and mode rise 5 us later and
 * cal 10 us later, long before ready, each 0.3 us off a clock edge: an
 * input that moves on the edge reaches the engine as x and its edge is lost.
@@ -32,14 +32,14 @@ rcal  cals cal   1k
 rclk  clks clk   1k
 xcode dvdd t0  t1 t2 t3 t4 t5 t6 tcode code=0
 
-* ---- bridge, balanced, gain -10 loop -------------------------------------------
+* ---- bridge, balanced, gain -10 loop ---------------------------------------
 xbr   vbr  bp  bn bridge
 rin1  bp   inn 22.5k
 rin2  bn   inp 22.5k
 rf1   outp inn 250k
 rf2   outn inp 250k
 
-* ---- device, loads -----------------------------------------------------------
+* ---- device, loads ---------------------------------------------------------
 xdut  vdd  0   dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 clk rst_n mode cal
 +     done ready co0 co1 co2 co3 co4 co5 co6 trimamp
 cl1   outp 0   5p
@@ -47,7 +47,7 @@ cl2   outn 0   5p
 cdn   done 0   50f
 crd   ready 0  50f
 
-* ---- Rb at the corner --------------------------------------------------------
+* ---- Rb at the corner ------------------------------------------------------
 xrb   rb   rbmeter
 
 .control

@@ -13,7 +13,7 @@ vbb   vb    0  {vdd}                         ; bias stand-in
 XMPB  pbias pbias vb vb sg13_hv_pmos w=16u l=2u   ; pbias diode
 Ipb   pbias 0     10u
 
-* ---- loads: 5 pF and the core's detector on each output -------------------
+* ---- loads: 5 pF and the core's detector on each output --------------------
 clp   outp  0     5p
 cln   outn  0     5p
 rdp   outp  vcms  570k noisy=0               ; Rcm, outp

@@ -21,7 +21,7 @@ XM2A   xn   outn    t    t    sg13_hv_pmos w=8u l=2u    ; input unit B1 (col 2),
 XM2B   xn   outn    t    t    sg13_hv_pmos w=8u l=2u    ; input unit B2 (col 3)
 XM1B   xp   outp    t    t    sg13_hv_pmos w=8u l=2u    ; input unit A2 (col 4)
 
-* ---- regenerative pairs --------------------------------------------------------
+* ---- regenerative pairs ----------------------------------------------------
 * outp above outn draws less through XM1: xn rises first, so dp wins
 * PMOS pair    w=8u l=2u, 16 um^2: 1.1 mV for the pair, divided by the
 *              first phase's gain gm1*|VTp|/Id1 (about 6)
@@ -33,14 +33,14 @@ XM4    dp   dn      xn   t    sg13_hv_pmos w=8u l=2u    ; PMOS latch, outn side
 XM5    dn   dp      vss  vss  sg13_hv_nmos w=4u l=2u    ; NMOS latch, outp side
 XM6    dp   dn      vss  vss  sg13_hv_nmos w=4u l=2u    ; NMOS latch, outn side
 
-* ---- reset to vss while strobe is low ------------------------------------------
+* ---- reset to vss while strobe is low --------------------------------------
 * all four nodes start at vss, so no history survives a strobe period
 XMRXP  xp   strobeb vss  vss  sg13_hv_nmos w=1u l=0.45u ; reset of xp
 XMRXN  xn   strobeb vss  vss  sg13_hv_nmos w=1u l=0.45u ; reset of xn
 XMRDP  dp   strobeb vss  vss  sg13_hv_nmos w=1u l=0.45u ; reset of dp
 XMRDN  dn   strobeb vss  vss  sg13_hv_nmos w=1u l=0.45u ; reset of dn
 
-* ---- buffers: the same load on dp and dn whatever the last decision ---------
+* ---- buffers: the same load on dp and dn whatever the last decision --------
 * The latch gates must not see dp and dn directly: their drains sit at the
 * last decision's levels, and the Miller charge favoured a repeat of it
 * (-0.2 mV read as 1 after a 1 at ss_cold). Each node drives one inverter,
@@ -50,7 +50,7 @@ XMNBP  dpb  dp      vss  vss  sg13_hv_nmos w=0.5u l=0.45u ; buffer of dp, pull-d
 XMPBN  dnb  dn      vdd  vdd  sg13_hv_pmos w=1u   l=0.4u  ; buffer of dn, pull-up
 XMNBN  dnb  dn      vss  vss  sg13_hv_nmos w=0.5u l=0.45u ; buffer of dn, pull-down
 
-* ---- set-reset latch: two NAND gates at vdd -----------------------------------
+* ---- set-reset latch: two NAND gates at vdd --------------------------------
 * dpb and dnb are both high in reset, so the latch holds the last decision
 * rh = NAND(dpb, rl), rl = NAND(dnb, rh)
 XMPH1  rh   dpb     vdd  vdd  sg13_hv_pmos w=1u   l=0.4u  ; rh pull-up by dpb
@@ -62,12 +62,11 @@ XMPL2  rl   rh      vdd  vdd  sg13_hv_pmos w=1u   l=0.4u  ; rl pull-up by rh
 XMNL1  rl   dnb     rl1  vss  sg13_hv_nmos w=1u   l=0.45u ; rl pull-down, series top
 XMNL2  rl1  rh      vss  vss  sg13_hv_nmos w=1u   l=0.45u ; rl pull-down, series bottom
 
-* operating point: with strobe low the latch holds either state, and gmin
-* stepping on the whole macro failed to pick one (trim bench, tt, sample 1,
-* code 58); the nodeset picks rl high
+* operating point: with strobe low the set-reset latch holds either state;
+* the nodeset picks rl high
 .nodeset v(rh)=0 v(rl)=3
 
-* ---- down-shift to dvdd -----------------------------------------------------------
+* ---- down-shift to dvdd ----------------------------------------------------
 * rl at vdd level: high turns the NMOS on and holds the PMOS off
 * (VGS > 0); low gives the PMOS |VGS| = dvdd, 6.7 uA/um at ss_cold
 XMPQ   q    rl      dvdd dvdd sg13_hv_pmos w=2u   l=0.4u  ; q high, 13 uA at ss_cold

@@ -9,7 +9,7 @@
 XMPI  inb  in   dvdd dvdd sg13_hv_pmos w=1u   l=0.4u  ; 6.7 uA at ss_cold, only gate loads
 XMNI  inb  in   vss  vss  sg13_hv_nmos w=0.5u l=0.45u ; half the PMOS: 16 uA at ss_cold
 
-* ---- pull-downs: in side and inb side ---------------------------------------
+* ---- pull-downs: in side and inb side --------------------------------------
 * pull-down    w=2u at VGS 1.08 V: 63 uA at ss_cold against about 12 uA
 *              from a fully-on cross-coupled PMOS at 3.6 V, five to one
 * series       gate at vdd (>= 3 V): a few hundred ohms, blocks the
@@ -19,13 +19,13 @@ XMN1  n1   in   vss  vss  sg13_hv_nmos w=2u   l=0.45u ; pulls x down when in = d
 XMS2  y    setb n2   vss  sg13_hv_nmos w=2u   l=0.45u ; series switch, open while set is high
 XMN2  n2   inb  vss  vss  sg13_hv_nmos w=2u   l=0.45u ; pulls y down when in = 0
 
-* ---- cross-coupled loads -----------------------------------------------------
+* ---- cross-coupled loads ---------------------------------------------------
 * long and narrow on purpose: the weak pull-down at dvdd 1.08 V must win
 * against them at ss_cold with vdd at 3.6 V
 XMP1  x    y    vdd  vdd  sg13_hv_pmos w=0.3u l=2u    ; weak pull-up of x, 0.15 square
 XMP2  y    x    vdd  vdd  sg13_hv_pmos w=0.3u l=2u    ; weak pull-up of y, matches XMP1
 
-* ---- clear and set -----------------------------------------------------------
+* ---- clear and set ---------------------------------------------------------
 XMCLR y    clr  vss  vss  sg13_hv_nmos w=1u   l=0.45u ; gate at vdd: wins against XMP2 from vdd = 0.6 V up
 XMSET x    set  vss  vss  sg13_hv_nmos w=1u   l=0.45u ; gate at vdd: wins against XMP1 likewise
 XMPC  clrb clr  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u  ; clrb drives one gate only
@@ -33,7 +33,7 @@ XMNC  clrb clr  vss  vss  sg13_hv_nmos w=0.3u l=0.45u ; minimum device
 XMPS  setb set  vdd  vdd  sg13_hv_pmos w=0.5u l=0.4u  ; setb drives one gate only
 XMNS  setb set  vss  vss  sg13_hv_nmos w=0.3u l=0.45u ; minimum device
 
-* ---- outputs -----------------------------------------------------------------
+* ---- outputs ---------------------------------------------------------------
 * out = not x, outb = not y: each latch node sees one inverter's gate
 XMPO  out  x    vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ; about 0.5 mA at 3 V: 100 fF switch gates in ns
 XMNO  out  x    vss  vss  sg13_hv_nmos w=1u   l=0.45u ; half the PMOS for a mid-rail trip point

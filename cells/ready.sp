@@ -99,7 +99,7 @@ XNI4   rdyh  nrdy  vss   vss sg13_hv_nmos w=0.3u l=0.45u
 * starts it settled (ready high), as a static bench finds it
 .nodeset v(vt)=3 v(nrdy)=0
 
-* ---- ready output: two hv inverters at dvdd ---------------------------------
+* ---- ready output: two hv inverters at dvdd --------------------------------
 * rdyh low or vdd absent gives ready = 0; widths for 1.08 V of gate drive
 * at ss_cold
 XPO1   rdyb  rdyh  dvdd  dvdd sg13_hv_pmos w=1u  l=0.4u

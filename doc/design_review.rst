@@ -254,8 +254,8 @@ The case R2.1 of the second review of the plan:
 --------------------------------------------------------
 
 The findings DR15 to DR21, held once the specification was signed off. The
-self-trim mode (DR15, DR16, DR18) and the assembled macro (DR19) are not
-built yet:
+self-trim mode (DR15, DR16, DR18) is built; the assembled macro (DR19) is
+not yet:
 
 .. list-table::
    :header-rows: 1
@@ -273,16 +273,27 @@ built yet:
        one strobes the wrong sign at ss_cold.
      - high
      - A second reset switch (sw_x1) shorts x1p to x1n with sw_out.
-     - the ``selftrim`` run; the comparator's bench
-     - open: the self-trim mode is not built
+     - the ``selftrim`` run; the comparator's design bench
+       ``benches/blocks/cmp_step.sp`` (residuals of +1 mV, -LSB/4, -1 mV,
+       +LSB/4 in turn, schematic)
+     - fixed: ``cmp_step`` decides all four right at the five corners
+       (wrong = 0); the gain at the LSB/4 strobe equals that at the 1 mV
+       strobe within 0.03 %, so no history is left (ss_cold 609.3 V/V at
+       both); the ``selftrim`` rows are met at every corner (SELFTRIM_RUN)
    * - DR16
      - A power-up calibration can run on an unpowered amplifier, and
        latch-type level shifters with both inputs low hold any state.
      - high
      - A vdd-domain ready flag that cal waits for; every level shifter has a
        defined default while dvdd is absent or rst_n is low.
-     - the ``selftrim`` run in both supply orders
-     - open: the self-trim mode is not built
+     - the ``selftrim`` run in both supply orders; the ``ready`` and
+       ``lshift`` design benches
+     - fixed: ``ready`` rises at vdd 2.63 to 2.86 V and 27 to 46 us later
+       over the corners and stays low with a dead bias; every shifter is
+       held by dvdd_low (high below 0.73 to 0.92 V of dvdd) at sw_in
+       closed and the others open; the search starts only once ready is
+       high in both supply orders, and ``selftrim_done`` and
+       ``selftrim_vfirst_done`` hold at every corner (SELFTRIM_RUN)
    * - DR17
      - A stage2-alone row with x1 driven at a fixed level rails the
        outputs at two of three corners.
@@ -301,7 +312,8 @@ built yet:
      - ``selftrim`` runs inside ``main``'s gain -10 loop and reads vod/11
        after done.
      - the ``selftrim`` run
-     - open: the self-trim mode is not built
+     - fixed: ``benches/selftrim.sp`` runs the whole macro in the gain -10
+       loop and reads vod/11 from 10 to 20 us after done (SELFTRIM_RUN)
    * - DR19
      - A macro assembled before the self-trim blocks exist has the wrong
        pins, LVS and LEF once they arrive.

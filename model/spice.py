@@ -18,14 +18,18 @@ from pathlib import Path
 # minus the offset; ks = 1e-3: the output offset amplified ~1000 times),
 # the trim code, 5 pF loads. Operating points go straight to gmin stepping
 # (noopiter): plain Newton once settled on a false point of the macro.
+# The comparator's tail node floats while it is idle, and gmin stepping
+# failed there in one operating point of several samples (tt, sample 1,
+# code 58): rshunt puts 1 TOhm from every node to ground, which moved that
+# point's offset reading by 0.2 uV, and vntol is 10 nV (1 nV failed too).
 MACRO = """{title}
 .include {header}
 .include {netlist}
 .include {root}/cells/trimamp_analog.sp
 .include {root}/benches/lib/rig.sp
 .param code=64 ks=0
-.options reltol=1e-5 vntol=1e-9
-.options noopiter
+.options reltol=1e-5 vntol=1e-8
+.options noopiter rshunt=1e12
 vdd vdd 0 {{vdd}}
 vbr vbr 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}

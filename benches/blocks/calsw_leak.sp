@@ -23,7 +23,7 @@ Eon   outn0 0     vdd 0 0.5
 Vop2  outp0 outp  0
 Von2  outn0 outn  0
 
-* ---- normal state: sw_in closed, the others open ----------------------------
+* ---- normal state: sw_in closed, the others open ---------------------------
 XS    vdd 0 inp_pin inn_pin inp inn x1p x1n outp outn
 + vdd 0  0 vdd  0 vdd  0 vdd calsw
 

@@ -14,14 +14,14 @@ Eup   cmp   0     vdd 0 0.5
 Vup   cmp2  cmp   10m
 Vdn   cmn2  cm    -10m
 
-* ---- sw_in closed: inp_pin at vdd/2 + 10 mV, inp at vdd/2 -------------------
+* ---- sw_in closed: inp_pin at vdd/2 + 10 mV, inp at vdd/2 ------------------
 Vap   apin  cmp2  0
 Van   anin  cmp2  0
 Vai   ai    cm    0
 Vaj   aj    cm    0
 XA    vdd 0 apin anin ai aj x1 x1 cm cm  vdd 0  0 vdd  0 vdd  0 vdd calsw
 
-* ---- sw_short closed: inp at vdd/2 + 10 mV, inn at vdd/2 - 10 mV ------------
+* ---- sw_short closed: inp at vdd/2 + 10 mV, inn at vdd/2 - 10 mV -----------
 Vbp   bp    cmp2  0
 Vbn   bn    cmn2  0
 XB    vdd 0 cm cm bp bn x1 x1 cm cm  0 vdd  vdd 0  0 vdd  0 vdd calsw
@@ -31,7 +31,7 @@ Vcp   cp    0     0.91
 Vcn   cn    0     0.89
 XC    vdd 0 cm cm cm cm cp cn cm cm  vdd 0  0 vdd  vdd 0  0 vdd calsw
 
-* ---- sw_out closed: outp, outn at vdd/2 +- 10 mV ----------------------------
+* ---- sw_out closed: outp, outn at vdd/2 +- 10 mV ---------------------------
 Vdp   dp    cmp2  0
 Vdnn  dn    cmn2  0
 XD    vdd 0 cm cm cm cm x1 x1 dp dn  vdd 0  0 vdd  0 vdd  vdd 0 calsw

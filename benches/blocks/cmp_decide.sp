@@ -5,17 +5,17 @@ cmp_decide: comparator decisions at +-1 mV, +-0.2 mV and railed inputs, 1 MHz st
 .include cells/lshift.sp
 .include cells/cmp.sp
 
-* ---- supplies ---------------------------------------------------------------
+* ---- supplies --------------------------------------------------------------
 Vdd   vdd   0     {vdd}
 Vdv   dvdd  0     {dvdd}
 Vic   vdd   vddc  0
 
-* ---- strobe: 1 MHz clock at dvdd through an lshift ----------------------------
+* ---- strobe: 1 MHz clock at dvdd through an lshift -------------------------
 Vck   cks   0     PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rck   cks   ck    1k
 Xls   vdd   0     dvdd ck strobe strobeb 0 0 lshift
 
-* ---- inputs: amplifier outputs, 5 pF each behind 2 kOhm ------------------------
+* ---- inputs: amplifier outputs, 5 pF each behind 2 kOhm --------------------
 * one value a strobe period, changed 0.4 us before the rising edge:
 * -5 mV (start), +1, -1, +0.2, -0.2 mV, railed +, railed -, +1 mV
 .param vr = {vdd-0.4}
@@ -29,7 +29,7 @@ Rsn   sn    outn  2k
 Clp   outp  0     5p
 Cln   outn  0     5p
 
-* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode -------------------
+* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode ----------------
 Vddb  vddb  0     {vdd}
 XBP   pbias pbias vddb vddb sg13_hv_pmos w=16u l=2u
 Ipb   pbias 0     10u
@@ -37,11 +37,11 @@ Cpb   pbias vddb  5p
 XBN   nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
 Inb   vddb  nbias 10u
 
-* ---- comparator, logic load ---------------------------------------------------
+* ---- comparator, logic load ------------------------------------------------
 Xdut  vddc  0     dvdd outp outn strobe strobeb pbias nbias q cmp
 Cq    q     0     10f
 
-* ---- levels relative to each side's supply ----------------------------------------
+* ---- levels relative to each side's supply ---------------------------------
 Bstr  str   0     V = v(strobe)/{vdd}
 Bqr   qr    0     V = v(q)/{dvdd}
 

@@ -5,13 +5,13 @@ cmp_idd: comparator supply currents between strobes and after a decision
 .include cells/lshift.sp
 .include cells/cmp.sp
 
-* ---- supplies, ammeters ---------------------------------------------------------
+* ---- supplies, ammeters ----------------------------------------------------
 Vdd   vdd   0     {vdd}
 Vdv   dvdd  0     {dvdd}
 Vic   vdd   vddc  0
 Vjc   dvdd  dvddc 0
 
-* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode -------------------
+* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode ----------------
 Vddb  vddb  0     {vdd}
 XBP   pbias pbias vddb vddb sg13_hv_pmos w=16u l=2u
 Ipb   pbias 0     10u
@@ -19,12 +19,12 @@ Cpb   pbias vddb  5p
 XBN   nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
 Inb   vddb  nbias 10u
 
-* ---- strobe: 1 MHz clock at dvdd through an lshift ------------------------------
+* ---- strobe: 1 MHz clock at dvdd through an lshift -------------------------
 Vck   cks   0     PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rck   cks   ck    1k
 Xls   vdd   0     dvdd ck strobe strobeb 0 0 lshift
 
-* ---- inputs: +1 mV, then -1 mV from 2.1 us ------------------------------------------
+* ---- inputs: +1 mV, then -1 mV from 2.1 us ---------------------------------
 Vid   vid   0     PWL(0 1m 2.1u 1m 2.11u -1m)
 Bsp   sp    0     V = {vdd/2} + v(vid)/2
 Bsn   sn    0     V = {vdd/2} - v(vid)/2

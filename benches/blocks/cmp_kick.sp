@@ -5,11 +5,11 @@ cmp_kick: comparator kickback on 5 pF through 2 kOhm, input capacitance in both 
 .include cells/lshift.sp
 .include cells/cmp.sp
 
-* ---- supplies -----------------------------------------------------------------
+* ---- supplies --------------------------------------------------------------
 Vdd   vdd   0     {vdd}
 Vdv   dvdd  0     {dvdd}
 
-* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode -------------------
+* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode ----------------
 Vddb  vddb  0     {vdd}
 XBP   pbias pbias vddb vddb sg13_hv_pmos w=16u l=2u
 Ipb   pbias 0     10u
@@ -17,12 +17,12 @@ Cpb   pbias vddb  5p
 XBN   nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
 Inb   vddb  nbias 10u
 
-* ---- strobe: 1 MHz clock at dvdd through an lshift ------------------------------
+* ---- strobe: 1 MHz clock at dvdd through an lshift -------------------------
 Vck   cks   0     PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rck   cks   ck    1k
 Xls   vdd   0     dvdd ck strobe strobeb 0 0 lshift
 
-* ---- kickback copy: +0.5 mV at vdd/2, 5 pF behind 2 kOhm ------------------------
+* ---- kickback copy: +0.5 mV at vdd/2, 5 pF behind 2 kOhm -------------------
 Vsp   sp    0     {vdd/2 + 0.25m}
 Vsn   sn    0     {vdd/2 - 0.25m}
 Vmp   sp    spm   0
@@ -34,7 +34,7 @@ Cln   outn  0     5p
 Xdut  vdd   0     dvdd outp outn strobe strobeb pbias nbias q cmp
 Cq    q     0     10f
 
-* ---- capacitance copies: ideal inputs, one AC side each, static strobe -----------
+* ---- capacitance copies: ideal inputs, one AC side each, static strobe -----
 Vsts  sts   0     0
 Vstb  stbs  0     {vdd}
 Vap   ap    0     dc {vdd/2 + 5m} ac 1

@@ -5,11 +5,11 @@ cmp_offset: comparator input offset from a slow differential ramp across 1 MHz s
 .include cells/lshift.sp
 .include cells/cmp.sp
 
-* ---- supplies -----------------------------------------------------------------
+* ---- supplies --------------------------------------------------------------
 Vdd   vdd   0     {vdd}
 Vdv   dvdd  0     {dvdd}
 
-* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode -------------------
+* ---- stand-in for cells/bias.sp: 10 uA into the pbias diode ----------------
 Vddb  vddb  0     {vdd}
 XBP   pbias pbias vddb vddb sg13_hv_pmos w=16u l=2u
 Ipb   pbias 0     10u
@@ -17,12 +17,12 @@ Cpb   pbias vddb  5p
 XBN   nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
 Inb   vddb  nbias 10u
 
-* ---- strobe: 1 MHz clock at dvdd through an lshift ------------------------------
+* ---- strobe: 1 MHz clock at dvdd through an lshift -------------------------
 Vck   cks   0     PULSE(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rck   cks   ck    1k
 Xls   vdd   0     dvdd ck strobe strobeb 0 0 lshift
 
-* ---- inputs: ramp of 0.1 mV a strobe period, -6 mV at strobe 0 ----------------
+* ---- inputs: ramp of 0.1 mV a strobe period, -6 mV at strobe 0 -------------
 * strobe k (rising at k + 0.5 us) sees vid = -6 mV + k * 0.1 mV
 Vid   vid   0     PWL(0 -6.05m 121u 6.05m)
 Bsp   sp    0     V = {vdd/2} + v(vid)/2
@@ -32,7 +32,7 @@ Rsn   sn    outn  2k
 Clp   outp  0     5p
 Cln   outn  0     5p
 
-* ---- comparator, logic load ------------------------------------------------------
+* ---- comparator, logic load ------------------------------------------------
 Xdut  vdd   0     dvdd outp outn strobe strobeb pbias nbias q cmp
 Cq    q     0     10f
 Bqr   qr    0     V = v(q)/{dvdd}

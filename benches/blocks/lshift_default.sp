@@ -4,7 +4,7 @@ lshift_default: level shifter defaults over supply ramps, clr and set copies
 * ============================================================================
 .include cells/lshift.sp
 
-* ---- supplies -----------------------------------------------------------------
+* ---- supplies --------------------------------------------------------------
 * vdd ramps over 10 us with dvdd absent; dvdd comes at 15 us, leaves at 28 us
 Vdd   vdd   0     PWL(0 0 1u 0 11u {vdd})
 Vdv   dvdd  0     PWL(0 0 15u 0 16u {dvdd} 28u {dvdd} 29u 0)
@@ -13,11 +13,11 @@ Vi2   vdd   vdd2  0
 Vj1   dvdd  dvdd1 0
 Vj2   dvdd  dvdd2 0
 
-* ---- dvdd_low: vdd-level flag, high while dvdd is absent -----------------------
+* ---- dvdd_low: vdd-level flag, high while dvdd is absent -------------------
 Vdl   dl    0     PWL(0 1 17u 1 17.01u 0 29.5u 0 29.51u 1)
 Bdlow dlow  0     V = v(vdd)*v(dl)
 
-* ---- inputs: logic at dvdd through 1 kOhm ---------------------------------------
+* ---- inputs: logic at dvdd through 1 kOhm ----------------------------------
 * copy 1 is left high and copy 2 low when dvdd goes, so that each default is a
 * change of state
 Vc1   c1    0     PWL(0 0 19.5u 0 19.505u 1 20u 1 20.005u 0 20.5u 0 20.505u 1 21u 1 21.005u 0 21.5u 0 21.505u 1)
@@ -27,7 +27,7 @@ Bin2  ins2  0     V = v(dvdd)*v(c2)
 Rin1  ins1  in1   1k
 Rin2  ins2  in2   1k
 
-* ---- copy 1: clr on dvdd_low; copy 2: set on dvdd_low ----------------------------
+* ---- copy 1: clr on dvdd_low; copy 2: set on dvdd_low ----------------------
 X1    vdd1  0     dvdd1 in1 out1 outb1 dlow 0    lshift
 X2    vdd2  0     dvdd2 in2 out2 outb2 0    dlow lshift
 Co1   out1  0     50f

@@ -5,7 +5,7 @@ ready_dvdd: the dvdd_low flag in both supply orders, with and without the bias
 .include cells/bias.sp
 .include cells/ready.sp
 
-* ---- copy 1: vdd and the bias up, dvdd ramped up and down -------------------
+* ---- copy 1: vdd and the bias up, dvdd ramped up and down ------------------
 Vdd1  vdd1  0     {vdd}
 Vdv1  dv1   0     PWL(0 0 50u 0 450u {dvdd} 550u {dvdd} 950u 0 1.1m 0)
 Vid1  vdd1  vddc1 0
@@ -14,12 +14,12 @@ Cp1   pb1   vdd1  5p
 Cn1   nb1   0     2p
 X1    vddc1 0     dv1 pb1 nb1 rdy1 lo1 ready
 
-* ---- copy 2: the same with the bias dead ------------------------------------
+* ---- copy 2: the same with the bias dead -----------------------------------
 Vdd2  vdd2  0     {vdd}
 Vdv2  dv2   0     PWL(0 0 50u 0 450u {dvdd} 550u {dvdd} 950u 0 1.1m 0)
 X2    vdd2  0     dv2 vdd2 0 rdy2 lo2 ready
 
-* ---- copy 3: vdd ramped first, dvdd absent ----------------------------------
+* ---- copy 3: vdd ramped first, dvdd absent ---------------------------------
 Vdd3  vdd3  0     PWL(0 0 1m {vdd} 1.1m {vdd})
 Xb3   vdd3  0     pb3 nb3 bias
 Cp3   pb3   vdd3  5p

@@ -4,23 +4,23 @@
 * Shared by the lshift_tran decks; the deck sets vhi and vlo first.
 .include cells/lshift.sp
 
-* ---- supplies, ammeters ------------------------------------------------------
+* ---- supplies, ammeters ----------------------------------------------------
 Vdd   vdd   0     {vdd}
 Vhi   vhi   0     {vhi}
 Vlo   vlo   0     {vlo}
 Vihi  vhi   vddc  0
 Vilo  vlo   dvddc 0
 
-* ---- input: logic cell at vlo through 1 kOhm ---------------------------------
+* ---- input: logic cell at vlo through 1 kOhm -------------------------------
 Vin   ins   0     PULSE(0 {vlo} 0.5u 5n 5n 495n 1u)
 Rin   ins   in    1k
 
-* ---- cell, loads ---------------------------------------------------------------
+* ---- cell, loads -----------------------------------------------------------
 Xdut  vddc  0     dvddc in out outb 0 0 lshift
 Cout  out   0     50f
 Coutb outb  0     50f
 
-* ---- levels relative to each side's supply -------------------------------------
+* ---- levels relative to each side's supply ---------------------------------
 Binr  inr   0     V = v(in)/{vlo}
 Boutr outr  0     V = v(out)/{vhi}
 Bobr  outbr 0     V = v(outb)/{vhi}

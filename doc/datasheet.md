@@ -28,7 +28,9 @@ Features, each with the section that gives its figure:
 - 0.64 mA from the supply at the typical corner (5.1);
 - a trim range beyond +-4 mV in 127 steps of 64 uV (5.1), searched by a
   sign-only successive approximation (7);
-- an error-and-noise model with parameters from block simulations (9).
+- an error-and-noise model with parameters from block simulations (10);
+- a self-trim mode: an on-chip engine runs the same search at the supply
+  and temperature the part sees (8).
 
 ## 2 Block diagram
 
@@ -90,7 +92,7 @@ and ff_hot 3.6 V, -40 and 125 C). "Extracted" means the core, the bias,
 stage 2 and the CMFB amplifier simulated from their extracted layouts
 (capacitance only) with the trim DAC as a transistor netlist with
 estimated wire loads; "model" means the error-and-noise model of section
-9, with its parameters from that run's block simulations. Min and max are
+10, with its parameters from that run's block simulations. Min and max are
 over the corners (or the samples), typ is tt.
 
 ### 5.1 Specification rows
@@ -282,7 +284,7 @@ C x 3.0/3.3 at 3.0 V and C x 3.6/3.3 at 3.6 V (design review DR6; section
 5.2). An application at a fixed supply other than 3.3 V trims best at that
 supply.
 
-## 8 Application
+## 9 Application
 
 The bridge connects straight to the inputs: they sit at the bridge's
 common mode, vdd/2, and the internal CMFB holds the output common mode at
@@ -306,7 +308,7 @@ figure: alone it gives 9.1 nV/rtHz at 27 C and 10.5 nV/rtHz at 125 C
 section 5.1 rails the outputs unless a loop closes at DC; the benches'
 servo is such a loop.
 
-## 9 Error-and-noise model
+## 10 Error-and-noise model
 
 `model/` is a Python package that reads like its equations, each named in
 its module's docstring with its source:
@@ -346,7 +348,7 @@ of the review table). Off the trim point the offset grows mainly
 where the supply moves the correction (DR6) and at 125 C, where the
 degeneration and beta terms grow (section 5.3).
 
-## 10 Limits and what is not yet drawn
+## 11 Limits and what is not yet built
 
 - The core, the bias, stage 2 and the CMFB amplifier are drawn, each signed
   off alone (DRC, LVS, LEF, one row on the block). The trim DAC is a
@@ -369,7 +371,7 @@ degeneration and beta terms grow (section 5.3).
 - The macro holds no logic; the trim search runs on the tester (section
   7). A digital trim-search engine is a later mode.
 
-## 11 Sign-off record
+## 12 Sign-off record
 
 What was run for this datasheet, all on 2026-12-25:
 

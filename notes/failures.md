@@ -266,10 +266,15 @@ Each entry: what failed, in which run; the cause; the fix.
 - trim: the operating point with the servo at unity gain fell back to a
   transient one at tt (samples 1, 3, 4 and 7 of the first 14) once the
   comparator, the ready flag and the twelve level shifters joined the
-  macro. The comparator's set-reset latch and the ready timer hold either
-  state in a static bench, and gmin stepping did not settle on one. Fix: a
-  nodeset inside each cell picks one state; the failing point (sample 1,
-  code 58) then solves at once.
+  macro. In a static bench the comparator's set-reset latch and the ready
+  timer hold either state, and the pair's sources t float between the off
+  tail switch and the off pair; gmin stepping did not settle there. Fix:
+  nodesets inside cmp (rl high, t at 2.3 V) and ready (timer settled), and
+  vntol 10 nV in the operating-point decks (1 nV failed at sample 1, code
+  56). A reset device holding t at vss solved the operating point but broke
+  the comparator: a +LSB/4 decision read 0 at ff_hot (cmp_step) and the
+  ss_cold transient stopped on a too-small time step at the strobe; taken
+  out.
 - KLU solved the macro's operating points about 40 % faster, but gmin
   stepping failed with it at tt sample 1, code 56, and a transient with it
   ran three times slower. Not used: every deck keeps the default solver.
