@@ -19,6 +19,13 @@ at half the supply; each output carries 5 pF. Its datasheet is
               Cc (cmim) + Rz (rppd) from each output back to its x1 ──► outp, outn
  vcms ──► cmfb: error amp against vref = vdd/2 (rhigh divider) ──► vcmfb
  bias: beta multiplier, NMOS K-pair, Rb (rppd), start-up ──► pbias, nbias
+
+ self-trim mode (mode 1), blocks of the vdd domain and the engine at dvdd:
+ inp, inn pins ── calsw: sw_in ──► core inputs; sw_short to vdd/2; sw_x1, sw_out
+ outp, outn ──► cmp: clocked latch, decision held, down-shifted ──► cmp_q
+ ready: bias running, vdd above threshold, settled ──► ready (dvdd)
+ clk, rst_n, mode, cal, t6..t0 ──► selftrim (rtl/selftrim.sv) ──► code, switches,
+     strobe ──► lshift x12 (dvdd to vdd) ──► trimdac, calsw, cmp; done, code_out
 ```
 
 ## Getting started
@@ -34,6 +41,7 @@ The project needs these tools on the PATH, with the IHP SG13G2 PDK under
 | Magic | 8.3.629 |
 | Netgen | 1.5.321 |
 | signoff, the project's tested sign-off command | 1.6c |
+| Icarus Verilog (iverilog, vvp; ngspice's d_cosim runs its libvvp) | 13.0 (`.ci/run` installs Debian's iverilog if it is missing) |
 | Python | 3.11 with numpy, pytest, matplotlib and klayout (`.ci/run` installs them with pip) |
 
 `PYTHON_EXE` names a Python that can import `klayout.db` and the PDK's
@@ -48,9 +56,10 @@ yet.
 The two commands:
 
 - `make test`: the test command, as CI runs it. pytest, `make layout` (the
-  drawn blocks' GDS in `build/gds/` and their LEF in `build/lef/`), then
-  `signoff run` on each configuration in `signoff/`. About 32 minutes on
-  8 cores.
+  drawn blocks' GDS in `build/gds/` and their LEF in `build/lef/`), `make
+  rtl` (the engine compiled by Icarus for ngspice's d_cosim, in
+  `build/rtl/`), then `signoff run` on each configuration in `signoff/`.
+  CI_TIME.
 - `make`: the layouts, then `signoff run signoff/trimamp.toml` and its
   table of results.
 
@@ -143,9 +152,12 @@ PDK's PCells, and each is signed off alone with DRC, LVS, extraction, a LEF
 abstract and one row on that block: `signoff/core.toml`,
 `signoff/bias.toml`, `signoff/stage2.toml` and `signoff/cmfb.toml`. The
 macro's benches simulate those four from their extracted netlists
-(capacitance only). The trim DAC is still a transistor netlist with
-estimated wire loads, and the top cell is not assembled in layout, so the
-wires between the blocks are not yet in any simulation.
+(capacitance only). The trim DAC and the four blocks of the self-trim
+mode (calsw, cmp, lshift, ready) are transistor netlists with estimated
+wire loads; the engine is RTL, simulated through d_cosim, and not yet run
+through the stock OpenROAD flow (its three flow rows stand in
+`signoff/pending`); the top cell is not assembled in layout, so the wires
+between the blocks are not yet in any simulation.
 
 The table gives each drawn block's size.
 
@@ -160,20 +172,31 @@ The table gives each drawn block's size.
 
 Outside CI: `make model-sweep` (the model over 100,000 samples a corner,
 3.0 to 3.6 V, -40 to 125 C: `runs/model-sweep.md`), `make crossings` (the
-benches at the corner crossings: `runs/crossings.md`), `make plots` (the
-datasheet's curves from a run's folder, `SPEC=...`), `make layout-png` (the
-drawn blocks' pictures), `make pending`. `.ci/run` installs what these use
-and runs `make test`.
+benches at the corner crossings: `runs/crossings.md`), `make
+datasheet-benches` (the reported-only benches cmrr, psrr, swing, slew and
+settle at every corner: `runs/datasheet-benches.md`), `make
+selftrim-samples` (the self-trim run against the tester's trim on the same
+seeds, 40 samples at tt and 10 at each end of temperature and supply:
+`runs/selftrim-samples.md`), `make plots` (the datasheet's curves from a
+run's folder, `SPEC=...`), `make layout-png` (the drawn blocks' pictures),
+`make pending`. `.ci/run` installs what these use and runs `make test`.
 
 ## Layout of the project
 
-- `cells/`: the blocks and the top. Blocks, one hand-written subcircuit a
-  file in `cells/`: `bias`, `core`, `stage2`, `cmfb`, `trimdac` (typed out
-  by `cells/gen_trimdac.py`, which holds the reasons for its sizes);
-  `cells/trimamp.sp` is the top, which only instantiates them. Ports:
-  `trimamp vdd vss inp inn outp outn t0 … t6` (section "Integration").
-  Shared interface numbers are in "trimamp: block interfaces and first-cut
-  sizing" (`doc/design.md`).
+- `cells/`: the blocks and the levels above them. Blocks, one hand-written
+  subcircuit a file: `bias`, `core`, `stage2`, `cmfb`, `trimdac` (typed out
+  by `cells/gen_trimdac.py`, which holds the reasons for its sizes), and
+  the self-trim mode's `calsw`, `cmp`, `lshift` and `ready`.
+  `cells/trimamp_analog.sp` is the vdd domain (every analog block and the
+  twelve level shifters, the engine's side open); `cells/selftrim.sp` is
+  the engine's simulation view (d_cosim running `build/rtl/selftrim_cosim`,
+  its outputs to the dvdd rail through 1 kOhm); `cells/trimamp.sp` is the
+  top, which joins the two (section "Integration"). Shared interface
+  numbers are in "trimamp: block interfaces and first-cut sizing"
+  (`doc/design.md`).
+- `rtl/`: the trim-search engine `selftrim.sv`, its d_cosim wrapper
+  `selftrim_cosim.sv` (one input and one output vector), and in `rtl/tb/`
+  its self-checking bench and its reset test, run by `benches/logic.py`.
 - `layout/`: one script a drawn block (`core.py`, `bias.py`, `stage2.py`,
   `cmfb.py`) draws it from the PDK's PCells with the helpers of `draw.py`;
   `lef.py` writes its LEF with Magic; `rules.py` counts LU.b and wide-line
@@ -187,22 +210,36 @@ and runs `make test`.
   benches and their configurations, run with `signoff sim`; CI does not run
   them. `benches/core.sp`, `bias.sp`, `stage2.sp` and `cmfb.sp` are the
   drawn blocks' own benches; `benches/crossings.toml`
-  and `crossings.py` run the crossings.
+  and `crossings.py` run the crossings. `selftrim.sp` is the whole macro
+  calibrating itself (the engine in d_cosim); `logic.py` the engine's
+  Icarus benches; `datasheet.toml` and `datasheet_runs.py`, and
+  `selftrim_samples.toml` and `selftrim_samples.py`, the two make targets
+  above. Every macro bench but `selftrim` instantiates
+  `trimamp_analog` and drives the engine's side as the engine does in mode
+  0 between calibrations (`benches/lib/rig.sp`: tcode for the code,
+  engine_idle for the switches and the strobe), since d_cosim runs no
+  operating point and one Icarus simulation serves one analysis only.
 - `meas/`: the measurements the benches make. `model/`: the error-and-noise
   model (Pelgrom sum, thermal noise, DAC weights and errors), the trim
   procedure `sar_trim`, the block simulation it reads, and the sweep.
 - `tests/`: pytest tests of `meas/`, `model/`, the ngspice driver and its
-  operating-point checks, the plots' readers, `layout/rules.py` and the DAC
-  netlist's generator; `tests/faults/`: planted faults
+  operating-point checks, the plots' readers, `layout/rules.py`, the DAC
+  netlist's generator, the logic bench's reader and the engine's vectors
+  (`tests/cases/selftrim_vectors.txt`, written by
+  `tests/cases/selftrim_vectors.py` from `sar_trim`); `tests/faults/`: planted faults
   (patches applied to a copy by signoff): `bias_startup_open` (the bias's
   start-up injector cut, caught by `startup`), `trimdac_divider_slip` (the
   count of the DAC divider's outer bars typed 19 for 109, caught by the
-  model's yield row) and `core_load_via` (the Via2 left out between the
-  core's load buses and the x1 trunks, caught by LVS).
+  model's yield row), `core_load_via` (the Via2 left out between the
+  core's load buses and the x1 trunks, caught by LVS), `selftrim_keep_sign`
+  (the engine keeps a trial bit on the wrong sign, caught by `logic`) and
+  `cmp_output_node` (the comparator's output taken from the latch's other
+  node, caught by the `selftrim` row at tt).
 - `doc/`: `datasheet.md`; `design_review.rst`, the review table (every
   finding, its fix, the run that shows it, its status); `design.md`, the
   blocks' shared interface numbers, polarity and design-time figures;
   `plots.py` and `img/`.
   `notes/failures.md`: design failures, cause and fix. `runs/`: records of
   runs too long for CI (`model-sweep.md`, `crossings.md`,
-  `divider-width.md`).
+  `divider-width.md`, and the two make targets' records when they are
+  run).

@@ -13,11 +13,14 @@ common-centroid PMOS input pair, a resistive-detector common-mode loop that
 holds both outputs at half the supply, a constant-gm bias, and a 7-bit
 offset-binary current trim DAC whose step is a ratio (a replica of the
 input pair driven by a fixed fraction of vdd), so that the step holds to
-64 uV +- 1.5 % over process and temperature. The macro holds no logic: the
-seven trim bits are static levels that the chip holds after trim. Four of
-its five blocks (the core, the bias, the second stage and the common-mode
-amplifier) are drawn and simulated from their extracted layouts; the trim
-DAC is a transistor netlist.
+64 uV +- 1.5 % over process and temperature. In mode 0 the seven trim
+bits are static levels that the chip holds after a tester's trim; in mode 1
+an on-chip engine runs the same search itself, with a clocked comparator on
+the outputs and switches that disconnect the bridge while it calibrates
+(section 8). Four of its amplifier blocks (the core, the bias, the second
+stage and the common-mode amplifier) are drawn and simulated from their
+extracted layouts; the trim DAC and the self-trim mode's four analog blocks
+are transistor netlists, and the engine is RTL.
 
 Features, each with the section that gives its figure:
 - input offset after trim at most 150 uV at 27 C, 3.3 V (5.1);
@@ -46,6 +49,13 @@ Features, each with the section that gives its figure:
               Cc (cmim) + Rz (rppd) from each output back to its x1 ──► outp, outn
  vcms ──► cmfb: error amp against vref = vdd/2 (rhigh divider) ──► vcmfb
  bias: beta multiplier, NMOS K-pair, Rb (rppd), start-up ──► pbias, nbias
+
+ self-trim mode (mode 1):
+ inp, inn pins ── calsw: sw_in ──► core inputs; sw_short to vdd/2; sw_x1, sw_out
+ outp, outn ──► cmp: clocked latch, decision held, down-shifted ──► cmp_q
+ ready: bias running, vdd above threshold, settled ──► ready (dvdd)
+ clk, rst_n, mode, cal, t6..t0 ──► selftrim (RTL, dvdd) ──► code, switches,
+     strobe ──► lshift x12 (dvdd to vdd) ──► trimdac, calsw, cmp; done, code_out
 ```
 
 inp rising lowers M1's current, so x1p falls and outp rises. Code c puts c
@@ -59,13 +69,17 @@ The macro's ports, in the order of `cells/trimamp.sp`:
 
 | pin | direction | function |
 |---|---|---|
-| vdd | supply | 3.0 to 3.6 V; the macro's only supply pin |
-| vss | ground | ground; the one substrate tie |
-| inp | input | non-inverting input (bridge output, common mode vdd/2) |
-| inn | input | inverting input |
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | ground of both domains; the one substrate tie |
+| dvdd | supply | 1.08 to 1.32 V: the engine and the low side of the level shifters |
+| inp | input | non-inverting input (bridge output, common mode vdd/2), through sw_in |
+| inn | input | inverting input, through sw_in |
 | outp | output | non-inverting output, common mode vdd/2 |
 | outn | output | inverting output |
-| t0 .. t6 | input | trim code, offset binary, t6 the most significant bit; static CMOS levels of the vdd domain |
+| t0 .. t6 | input | trim code, offset binary, t6 the most significant bit; static CMOS levels of the dvdd domain, passed to the DAC in mode 0 |
+| clk, rst_n, mode, cal | input | the self-trim mode's clock, reset, mode and start (section 8) |
+| done, ready | output | the self-trim mode's end of search and the vdd domain's ready flag (section 8) |
+| code_out0 .. code_out6 | output | the code the DAC takes |
 
 ## 4 Operating conditions
 
@@ -284,6 +298,84 @@ C x 3.0/3.3 at 3.0 V and C x 3.6/3.3 at 3.6 V (design review DR6; section
 5.2). An application at a fixed supply other than 3.3 V trims best at that
 supply.
 
+## 8 Self-trim mode
+
+In mode 1 the macro trims itself. An on-chip engine (`rtl/selftrim.sv`,
+synthesisable SystemVerilog at dvdd) runs the search of section 7 at the
+supply and temperature the part sees, at power-up or whenever cal rises,
+so that a part can be trimmed again in the field. The engine disconnects
+the bridge (sw_in open), ties both core inputs to an internal vdd/2
+(sw_short), and for each bit from t6 down shorts the outputs and the first
+stage's outputs (sw_out, sw_x1), releases them so that the open-loop
+amplifier integrates the residual offset, and reads the sign with a
+clocked comparator on outp and outn. The bit is kept while the comparator
+reads v(outp) > v(outn), as in section 7. Mode 0, the default, passes
+t6..t0 to the DAC as before.
+
+The pins that the mode adds, all of the dvdd domain (1.08 to 1.32 V) but
+vss:
+
+| pin | direction | function |
+|---|---|---|
+| dvdd | supply | the engine and the low side of the level shifters |
+| clk | input | 1 MHz nominal, 0.5 to 2 MHz |
+| rst_n | input | asynchronous reset, low active: sw_in closed, the other switches open, the engine's code at 64; mode 0 needs rst_n high |
+| mode | input | 0: the DAC takes t6..t0; 1: the engine's code |
+| cal | input | a rising edge starts a calibration in mode 1 |
+| t0 .. t6 | input | the tester's code (mode 0), now dvdd levels, shifted up inside the macro |
+| done | output | high once a search has ended, until the next cal |
+| ready | output | the vdd domain is up: bias running, vdd above its threshold, settled |
+| code_out0 .. code_out6 | output | the code the DAC takes |
+
+A calibration runs as the following sequence, counted in clocks of the
+engine's clock from the clock edge on which it starts:
+
+| step | clocks | switches | what settles or is read |
+|---|---|---|---|
+| wait | until ready | normal (sw_in closed) | cal is held; a fall of ready at any time returns the switches to normal and restarts the calibration once ready is high again |
+| start | 24 | sw_in open, sw_short, sw_out, sw_x1 closed | the inputs move to vdd/2, the common mode settles |
+| per bit (t6 to t0) | 8 | sw_out, sw_x1 closed | the trial code's DAC current, both Miller capacitors reset |
+| | 8 | sw_out, sw_x1 open | the amplifier integrates the residual: 2 pi UGF T times it |
+| | 1 | strobe high | the comparator decides on the rising edge; the engine reads it on the next |
+| end | | normal, done high | the final code stays |
+
+A search takes 24 + 7 x 17 = 143 clocks from its start, 143 us at 1 MHz,
+and done rises 146 clocks after a cal that arrives with ready high (three
+clocks of synchronisers). A second cal edge during a search, or a fall of
+ready, starts it again from the beginning; leaving mode 1 aborts it.
+
+The four analog blocks of the mode, each a cell of its own with a design
+bench in `benches/blocks/` (schematic, the block alone or with the
+amplifier's cells, no mismatch unless said; design-time figures, not
+sign-off rows):
+
+| block | what it does | figures |
+|---|---|---|
+| calsw | sw_in in series with each input, sw_short to an internal vdd/2 (rhigh divider), sw_x1 from x1p to x1n, sw_out from outp to outn; hv transmission gates | sw_in 103 Ohm at tt, 201 Ohm at ss_hot (at most 250); sw_x1 1.3 to 2.4 kOhm, sw_out 0.6 to 1.9 kOhm; 1.1 fF on each x1 node, equal on both; divider 1.7 to 5.1 uA |
+| cmp | PMOS-input clocked latch (one 10 uA pbias unit, switched) on outp and outn, a set-reset latch that holds the decision, an hv inverter at dvdd | offset sigma 1.42 mV (20 mismatch samples, tt), 1.12 mV from the pair's area; decisions within 28 to 85 ns; 41 to 74 fF per input while idle; no static current |
+| lshift | dvdd to vdd, cross-coupled latch with clear and set inputs held by dvdd_low while dvdd is absent; twelve of them (seven code bits, four switches, the strobe) | 1.3 to 7.3 ns each edge from 1.08 V to 3.6 V and from 1.32 V to 3.0 V, every corner; at most 1.5 nA static |
+| ready | vdd threshold (rhigh divider against a degenerated NMOS), bias-running check, a 1.84 pF timer from pbias, output at dvdd; dvdd_low from an NMOS at dvdd | rises at vdd 2.63 to 2.86 V, 27 to 46 us later, falls within 1.3 us; low with a dead bias; dvdd_low falls at dvdd 0.73 to 0.92 V; 3.5 to 5.6 uA |
+
+The integrate-and-compare step was checked alone (design review DR15,
+`benches/blocks/cmp_step.sp`, schematic): after a +1 mV residual an
+-LSB/4 one, and after -1 mV a +LSB/4 one, read right at all five corners,
+and the gain from the residual to the differential output at the small
+residual's strobe equals that at the 1 mV one within 0.03 %, so sw_x1 and
+sw_out leave no history. The 8 us integration gives 528 V/V at the worst
+corner (ss_hot) to 917 V/V (ff_cold), so an LSB/4 residual (14.6 uV at
+ss_hot) reaches the comparator as 7.7 mV, 5.4 times its offset sigma at
+tt.
+
+The whole macro calibrating itself, in the gain -10 loop of section 9 with
+the bridge balanced, from power-up on the 1 ms supply ramp (`selftrim`,
+SELFTRIM_SOURCE): dvdd first with the clock running through the ramp, on
+two fixed-seed mismatch samples at each corner, and vdd first (dvdd at
+600 us) without mismatch:
+
+SELFTRIM_TABLE
+
+SELFTRIM_YIELD
+
 ## 9 Application
 
 The bridge connects straight to the inputs: they sit at the bridge's
@@ -368,8 +460,15 @@ degeneration and beta terms grow (section 5.3).
   model's agreement (4.7 % on this run) is partly chance.
 - The slew rate is the gain -10 loop's with steps inside the swing, not
   the stage's full-steering limit.
-- The macro holds no logic; the trim search runs on the tester (section
-  7). A digital trim-search engine is a later mode.
+- The self-trim engine is RTL simulated through d_cosim; it has not been
+  through the stock OpenROAD flow (its rows flow_violations,
+  flow_slack_slow and flow_slack_fast stand in `signoff/pending`), and its
+  outputs are modelled as a 1 kOhm drive from the dvdd rail. The four
+  analog blocks of the mode are not drawn.
+- The benches other than `selftrim` drive the engine's side of the level
+  shifters as the engine does in mode 0 (the code and the idle switches),
+  without the engine itself: d_cosim solves no operating point and one
+  Icarus simulation serves one analysis only.
 
 ## 12 Sign-off record
 
