@@ -5,6 +5,11 @@ trimamp ac: open-loop differential response of the whole macro, DC servo
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
+
 * ---- supplies --------------------------------------------------------------
 vdd   vdd  0    {vdd}
 vbr   vbr  0    {vdd}

@@ -3,6 +3,11 @@ trimamp cmloop: common-mode loop return ratio by double injection at vcmfb
 * cmloop.sp - CM loop return ratio, double injection at vcmfb
 * ============================================================================
 .include benches/lib/rig.sp
+
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
 .param vi=1 ii=0
 
 * ---- supplies, bridge, servo, trim code ------------------------------------

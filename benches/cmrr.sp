@@ -5,6 +5,11 @@ trimamp cmrr: common-mode rejection at trim codes 64 and 127, DC servo
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
+
 * ---- sources ---------------------------------------------------------------
 * vc drives the common mode (run 1), vd the differential input (run 2)
 .param vc=1 vd=0

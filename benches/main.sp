@@ -5,10 +5,17 @@ trimamp main: the whole macro in a closed loop of gain -10 around the bridge
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points and transients of the macro failed without it. dvdd
+* rises in 1 us: a slow dvdd ramp under a rising vdd stopped transients on a
+* too-small time step near dvdd = 0.7 V.
+.options rshunt=1e12
+
 * ---- supplies, bridge, sensor signal ---------------------------------------
 vdd   vdd  0   pwl(0 0 10u {vdd})
 vbr   vbr  0   pwl(0 0 10u {vdd})
-vdvdd dvdd 0   pwl(0 0 10u {dvdd})
+vdvdd dvdd 0   pwl(0 0 1u {dvdd})
 xbr   vbr  bp  bn bridge
 vsp   bps  bp  pwl(0 0 150u 0 151u 2.5m 250u 2.5m 251u -2.5m)
 vsn   bns  bn  pwl(0 0 150u 0 151u -2.5m 250u -2.5m 251u 2.5m)

@@ -5,6 +5,11 @@ trimamp noise: input noise from .noise, trim DAC at full scale, DC servo
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
+
 * ---- supplies, trim code ---------------------------------------------------
 * The two copies share only these ideal sources, so neither adds noise to
 * the other.

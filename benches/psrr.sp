@@ -5,6 +5,11 @@ trimamp psrr: supply rejection at trim codes 64 and 127, DC servo
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
+
 * ---- sources ---------------------------------------------------------------
 * vs puts the ripple on vdd (run 1), vi on each copy's input (run 2). The
 * bridges have their own DC supply vbr, so only the macro's pin carries the

@@ -13,10 +13,18 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 .param tdv = {600u*order}
 .param tvd = 10u
 
+* ---- options ---------------------------------------------------------------
+* 1 TOhm from every node to ground, as in the trim bench: a tt run stopped
+* on a too-small time step in its search without it (the comparator's idle
+* tail node floats). dvdd rises in 2 us: with 5 or 10 us, a vdd-first run
+* stopped on a too-small time step at dvdd = 0.7 V, where dvdd_low releases
+* the level shifters (failures, section 14).
+.options rshunt=1e12
+
 * ---- supplies --------------------------------------------------------------
 vdd   vdd  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
 vbr   vbr  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
-vdvdd dvdd 0   pwl(0 0 {tdv+0.1u} 0 {tdv+10.1u} {dvdd})
+vdvdd dvdd 0   pwl(0 0 {tdv+0.1u} 0 {tdv+2.1u} {dvdd})
 
 * ---- dvdd-domain inputs, each through 1 kOhm -------------------------------
 * The clock runs from 10 us after dvdd; rst_n and mode rise 5 us later and

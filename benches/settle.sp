@@ -5,6 +5,11 @@ trimamp settle: 0.1 % settling of the gain -10 loop, 100 mV output steps
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
+
 * ---- accuracy --------------------------------------------------------------
 * Tolerances are tight and steps at most 2 ns (tran's tmax) because 0.1 % of
 * the step is 100 uV.

@@ -5,6 +5,11 @@ trimamp slew: slew rate of the gain -10 loop, 4 V differential output steps
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
+
 * ---- accuracy --------------------------------------------------------------
 * steps of at most 2 ns against the 10 ns slope window
 .options reltol=1e-4

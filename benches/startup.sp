@@ -4,6 +4,13 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 * ============================================================================
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
+
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points and transients of the macro failed without it. dvdd
+* rises in 1 us: a slow dvdd ramp under a rising vdd stopped transients on a
+* too-small time step near dvdd = 0.7 V.
+.options rshunt=1e12
 .param tramp=1u
 
 * ---- options ---------------------------------------------------------------
@@ -22,7 +29,7 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 * for both ramps, while each transient starts from the ramp's 0 V.
 vdd   vdd  0   dc {vdd} pwl(0 0 {tramp} {vdd})
 vbr   vbr  0   dc {vdd} pwl(0 0 {tramp} {vdd})
-vdvdd dvdd 0   dc {dvdd} pwl(0 0 {tramp} {dvdd})
+vdvdd dvdd 0   dc {dvdd} pwl(0 0 1u {dvdd})
 xbr   vbr  bp  bn bridge
 
 * ---- gain -10 loop ---------------------------------------------------------

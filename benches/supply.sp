@@ -5,12 +5,19 @@ trimamp supply: current of the macro's vdd pin alone, idle, from a transient
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points and transients of the macro failed without it. dvdd
+* rises in 1 us: a slow dvdd ramp under a rising vdd stopped transients on a
+* too-small time step near dvdd = 0.7 V.
+.options rshunt=1e12
+
 * ---- supplies, bridge ------------------------------------------------------
 * The bridge and the trim code have their own sources, so that vdd carries
 * the macro's current alone.
 vdd   vdd  0   pwl(0 0 10u {vdd})
 vbr   vbr  0   pwl(0 0 10u {vdd})
-vdvdd dvdd 0   pwl(0 0 10u {dvdd})
+vdvdd dvdd 0   pwl(0 0 1u {dvdd})
 xbr   vbr  bp  bn bridge
 
 * ---- gain -10 loop ---------------------------------------------------------

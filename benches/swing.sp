@@ -5,6 +5,11 @@ trimamp swing: differential output swing of the gain -10 loop, DC sweep
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- solver ----------------------------------------------------------------
+* 1 TOhm from every node to ground: the comparator's idle tail node floats,
+* and operating points of the macro failed without it.
+.options rshunt=1e12
+
 * ---- sources ---------------------------------------------------------------
 vdd   vdd  0    {vdd}
 vbr   vbr  0    {vdd}

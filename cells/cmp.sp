@@ -62,10 +62,6 @@ XMPL2  rl   rh      vdd  vdd  sg13_hv_pmos w=1u   l=0.4u  ; rl pull-up by rh
 XMNL1  rl   dnb     rl1  vss  sg13_hv_nmos w=1u   l=0.45u ; rl pull-down, series top
 XMNL2  rl1  rh      vss  vss  sg13_hv_nmos w=1u   l=0.45u ; rl pull-down, series bottom
 
-* operating point: with strobe low the set-reset latch holds either state;
-* the nodeset picks rl high
-.nodeset v(rh)=0 v(rl)=3
-
 * ---- down-shift to dvdd ----------------------------------------------------
 * rl at vdd level: high turns the NMOS on and holds the PMOS off
 * (VGS > 0); low gives the PMOS |VGS| = dvdd, 6.7 uA/um at ss_cold

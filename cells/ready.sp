@@ -95,10 +95,6 @@ XNI3   nrdy  vt    vss   vss sg13_hv_nmos w=0.3u l=2u
 XPI4   rdyh  nrdy  vdd   vdd sg13_hv_pmos w=0.6u l=0.4u  ; vdd-domain flag
 XNI4   rdyh  nrdy  vss   vss sg13_hv_nmos w=0.3u l=0.45u
 
-* operating point: the regenerative timer holds either state; the nodeset
-* starts it settled (ready high), as a static bench finds it
-.nodeset v(vt)=3 v(nrdy)=0
-
 * ---- ready output: two hv inverters at dvdd --------------------------------
 * rdyh low or vdd absent gives ready = 0; widths for 1.08 V of gate drive
 * at ss_cold

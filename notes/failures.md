@@ -268,10 +268,14 @@ Each entry: what failed, in which run; the cause; the fix.
   comparator, the ready flag and the twelve level shifters joined the
   macro. In a static bench the comparator's set-reset latch and the ready
   timer hold either state, and the pair's sources t float between the off
-  tail switch and the off pair; gmin stepping did not settle there. Fix:
-  nodesets inside cmp (rl high, t at 2.3 V) and ready (timer settled), and
-  vntol 10 nV in the operating-point decks (1 nV failed at sample 1, code
-  56). A reset device holding t at vss solved the operating point but broke
+  tail switch and the off pair; gmin stepping did not settle there.
+  Nodesets inside cmp (rl high, t at 2.3 V) and ready (timer settled)
+  mended single points but failed others, and in CI they broke the
+  transient benches at tt (main and startup stopped on too-small time
+  steps, ac and noise fell back to transient operating points), so they
+  were taken out. Fix: 1 TOhm from every node to ground (rshunt) and vntol
+  10 nV in the trim, model and dac decks; 8 of 8 trim samples then solve
+  every point. A reset device holding t at vss solved the operating point but broke
   the comparator: a +LSB/4 decision read 0 at ff_hot (cmp_step) and the
   ss_cold transient stopped on a too-small time step at the strobe; taken
   out.
@@ -288,4 +292,14 @@ Each entry: what failed, in which run; the cause; the fix.
   superposition, with a row on its error at codes 63 and 127), and the
   reported-only benches (cmrr, psrr, swing, slew, settle) moved to `make
   datasheet-benches`.
+- selftrim in CI: two of the seven runs stopped on a too-small time step:
+  tt dvdd first at 934 us, inside the search, and tt vdd first (sample 2)
+  at 606 us, with dvdd at 0.7 V on its 10 us ramp. The first ran through
+  with 1 TOhm from every node to ground (rshunt, as in the trim bench) or
+  with gear integration; the second with neither, but it ran through with
+  an ideal dvdd_low in place of the ready cell's, and with dvdd rising in
+  1 or 2 us (5 us failed too). Fix, as far as found: rshunt in the deck and
+  a 2 us dvdd ramp. Not understood: why the ready cell's dvdd_low, still
+  high and steady at that moment, stops the solver while an ideal one does
+  not. A Schmitt feedback on its detector node did not help.
 
