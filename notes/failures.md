@@ -298,8 +298,13 @@ Each entry: what failed, in which run; the cause; the fix.
   with 1 TOhm from every node to ground (rshunt, as in the trim bench) or
   with gear integration; the second with neither, but it ran through with
   an ideal dvdd_low in place of the ready cell's, and with dvdd rising in
-  1 or 2 us (5 us failed too). Fix, as far as found: rshunt in the deck and
-  a 2 us dvdd ramp. Not understood: why the ready cell's dvdd_low, still
-  high and steady at that moment, stops the solver while an ideal one does
-  not. A Schmitt feedback on its detector node did not help.
+  1 or 2 us (5 us failed too). The same stop hit main (dvdd on a 10 us
+  ramp) and startup (dvdd on the 1 ms ramp) at tt, each near dvdd = 0.7 V.
+  Fix, as far as found: rshunt in every macro deck, dvdd rising in 1 us in
+  the benches (2 us in selftrim, vdd first). Not understood: the stop comes
+  and goes with any one of the four cells' wire-load estimates taken out,
+  and goes with all of them out or with an ideal dvdd_low, so it is a
+  near-singular point of the solver rather than one element; a Schmitt
+  feedback on the dvdd_low detector did not help. A chip whose dvdd ramps
+  slowly under a live vdd is not simulated.
 
