@@ -279,7 +279,8 @@ not yet:
      - fixed: ``cmp_step`` decides all four right at the five corners
        (wrong = 0); the gain at the LSB/4 strobe equals that at the 1 mV
        strobe within 0.03 %, so no history is left (ss_cold 609.3 V/V at
-       both); the ``selftrim`` rows are met at every corner (SELFTRIM_RUN)
+       both); the ``selftrim`` rows, dvdd first, are met at every corner
+       (CI run on 9347f91, extracted amplifier blocks)
    * - DR16
      - A power-up calibration can run on an unpowered amplifier, and
        latch-type level shifters with both inputs low hold any state.
@@ -288,12 +289,18 @@ not yet:
        defined default while dvdd is absent or rst_n is low.
      - the ``selftrim`` run in both supply orders; the ``ready`` and
        ``lshift`` design benches
-     - fixed: ``ready`` rises at vdd 2.63 to 2.86 V and 27 to 46 us later
-       over the corners and stays low with a dead bias; every shifter is
+     - partly fixed: ``ready`` rises at vdd 2.63 to 2.86 V and 27 to 46 us
+       later over the corners (design bench, schematic) and stays low with
+       a dead bias; every shifter is
        held by dvdd_low (high below 0.73 to 0.92 V of dvdd) at sw_in
        closed and the others open; the search starts only once ready is
-       high in both supply orders, and ``selftrim_done`` and
-       ``selftrim_vfirst_done`` hold at every corner (SELFTRIM_RUN)
+       high, and ``selftrim_done`` holds at every corner with dvdd first
+       (CI run on 9347f91). Open for vdd first: at tt the run without
+       mismatch (32.0 uV, code 63) and sample 2 (8.1 uV, code 76) finish
+       (``signoff sim ... selftrim --corner tt --at order=1 --samples 2``
+       on a287034, schematic self-trim blocks), but sample 1 stops on a
+       too-small time step at dvdd = 0.7 V, where dvdd_low releases the
+       shifters; its rows stand in ``signoff/pending``
    * - DR17
      - A stage2-alone row with x1 driven at a fixed level rails the
        outputs at two of three corners.
@@ -313,7 +320,8 @@ not yet:
        after done.
      - the ``selftrim`` run
      - fixed: ``benches/selftrim.sp`` runs the whole macro in the gain -10
-       loop and reads vod/11 from 10 to 20 us after done (SELFTRIM_RUN)
+       loop and reads vod/11 from 10 to 20 us after done (CI run on
+       9347f91)
    * - DR19
      - A macro assembled before the self-trim blocks exist has the wrong
        pins, LVS and LEF once they arrive.

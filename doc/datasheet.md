@@ -98,13 +98,13 @@ says otherwise:
 ## 5 Electrical characteristics
 
 Source of every figure in this section, unless a row names another: the
-run `signoff run signoff/trimamp.toml` on commit af5077f (a fresh clone
-with nothing beside it, 2026-12-25; verdict SIGNOFF OPEN with only the five
-rows of the self-trim mode's logic open, not built), at the five corners of
-section 4 (tt 3.3 V 27 C; ss_cold and ss_hot 3.0 V, -40 and 125 C; ff_cold
-and ff_hot 3.6 V, -40 and 125 C). "Extracted" means the core, the bias,
-stage 2 and the CMFB amplifier simulated from their extracted layouts
-(capacitance only) with the trim DAC as a transistor netlist with
+CI run (`.ci/run` in a fresh clone with nothing beside it, empty HOME) on
+commit 9347f91, 2026-12-25, whose `signoff run signoff/trimamp.toml` ended
+CI_VERDICT, at the five corners of section 4 (tt 3.3 V 27 C; ss_cold and
+ss_hot 3.0 V, -40 and 125 C; ff_cold and ff_hot 3.6 V, -40 and 125 C).
+"Extracted" means the core, the bias, stage 2 and the CMFB amplifier
+simulated from their extracted layouts (capacitance only), with the trim
+DAC and the self-trim mode's four analog blocks as transistor netlists with
 estimated wire loads; "model" means the error-and-noise model of section
 10, with its parameters from that run's block simulations. Min and max are
 over the corners (or the samples), typ is tt.
@@ -138,7 +138,12 @@ the mean).
 ### 5.2 Reported figures
 
 The figures a designer looks for beside the rows, each from a bench of its
-own; no row binds them:
+own; no row binds them. The rows of the noise, 1 kHz, and of the trim
+bench's samples come from the CI run above. CMRR, PSRR, swing, slew and
+settling are no longer run in CI (`make datasheet-benches` runs them); the
+figures below for those are from the run on af5077f, before the self-trim
+blocks joined the macro, and `make datasheet-benches` has not been run on
+this commit:
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -465,6 +470,15 @@ degeneration and beta terms grow (section 5.3).
   flow_slack_slow and flow_slack_fast stand in `signoff/pending`), and its
   outputs are modelled as a 1 kOhm drive from the dvdd rail. The four
   analog blocks of the mode are not drawn.
+- Self-trim with vdd first is not yet shown on mismatch samples: at tt the
+  run without mismatch and sample 2 finish, but sample 1 stops on a
+  too-small time step at dvdd = 0.7 V, where dvdd_low releases the twelve
+  level shifters (its rows stand in `signoff/pending`). With a slow dvdd
+  ramp under a live vdd the same stop hit other benches, so every bench
+  raises dvdd in 1 to 2 us; a slow dvdd ramp is not simulated.
+- Every macro deck puts 1 TOhm from each node to ground (rshunt): the
+  comparator's idle tail node floats, and operating points failed without
+  it. On the one point compared it moved an offset reading by 0.2 uV.
 - The benches other than `selftrim` drive the engine's side of the level
   shifters as the engine does in mode 0 (the code and the idle switches),
   without the engine itself: d_cosim solves no operating point and one
