@@ -59,7 +59,7 @@ The two commands:
   drawn blocks' GDS in `build/gds/` and their LEF in `build/lef/`), `make
   rtl` (the engine compiled by Icarus for ngspice's d_cosim, in
   `build/rtl/`), then `signoff run` on each configuration in `signoff/`.
-  CI_TIME.
+  32 minutes on 8 cores (188 CPU-minutes).
 - `make`: the layouts, then `signoff run signoff/trimamp.toml` and its
   table of results.
 
@@ -73,59 +73,72 @@ run's deck and log beside them.
 
 ## Results
 
-Source: `signoff run signoff/trimamp.toml` on commit af5077f, in a fresh
-clone with nothing beside it, 2026-12-25 (27 min 12 s on 8 cores), corners
-tt, ss_cold, ss_hot, ff_cold, ff_hot; the trim rows on 40 fixed-seed
-mismatch samples at tt. Verdict: SIGNOFF OPEN, with only the five rows of
-the self-trim mode's logic open (not built, listed in `signoff/pending`);
-every other row is met, the stretch row of the trimmed drift too, the goal
-model_sigma_error is 0.047 (within 0.3), and both planted circuit faults
-are caught. Each drawn block alone (`signoff/core.toml`, `bias.toml`,
-`stage2.toml`, `cmfb.toml`) ends SIGNOFF PASS. The whole CI (`.ci/run` in a
-fresh clone with nothing beside it and an empty HOME) on d1e7dee, whose
-circuits, benches and layouts are those of af5077f, wrote the same
-values.csv with the same verdicts, 209 tests passing, in 32 min 4 s.
+Source: `.ci/run` in a fresh clone with nothing beside it and an empty
+HOME, on commit 9347f91, 2026-12-25: 246 pytest tests passing; `make
+layout`; `make rtl`; `signoff run` on each configuration in `signoff/`.
+The four drawn blocks alone (`signoff/core.toml`, `bias.toml`,
+`stage2.toml`, `cmfb.toml`) end SIGNOFF PASS. `signoff/trimamp.toml` ends
+SIGNOFF OPEN: every failing item stands in `signoff/pending`, namely the
+three rows of the engine's OpenROAD flow (not built) and the five rows of
+the self-trim run with vdd first on two mismatch samples at tt, whose
+sample 1 stops on a too-small time step at dvdd = 0.7 V (sample 2 finishes
+with 8.1 uV). Every other row is met, the stretch row of the trimmed drift
+too; the goal model_sigma_error is 0.047 (within 0.3); all four planted
+faults are caught. CI took 1927 s on 8 cores and 11266 CPU-s, over the
+7200 CPU-s that a 2-core machine would need to stay inside CI's limit.
 
-The table holds the specification's rows. Each row gives its limit, the
-worst value over the corners (or the mismatch samples) and where it fell,
-the least and greatest values, and the verdict. "On the schematic" is the
-command's wording for a row of a configuration of kind models; every
-block but the trim DAC is simulated from its extracted layout. The
-model's sigma row is the error-and-noise model's figure. The full
-table, with the project's own guard rows and the datasheet's reported
-figures, is in the datasheet.
+The table holds the specification's rows and the self-trim rows of the
+project's own. Each row gives its limit, the worst value over the corners
+(or the mismatch samples) and where it fell, the least and greatest
+values, and the verdict. "On the schematic" is the command's wording for a
+row of a configuration of kind models; core, bias, stage2 and cmfb are
+simulated from their extracted layouts, the trim DAC and the self-trim
+blocks from their netlists. The full table is in the datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC differential gain (extracted core) | at least 80 | 89.573 | dB | ff_hot | 89.573 | 100.15 | met on the schematic |
-| Unity-gain frequency (extracted core) | at least 8 | 14.165 | MHz | ss_hot | 14.165 | 22.533 | met on the schematic |
-| Differential phase margin | at least 55 | 60.893 | deg | ff_cold | 60.893 | 79.946 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | 67.507 | deg | ff_cold | 67.507 | 74.01 | met on the schematic |
-| Input noise density at 100 kHz, DAC at full scale | at most 20 | 14.947 | nV/rtHz | ss_hot | 10.466 | 14.947 | met on the schematic |
-| Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.362 | nV/rtHz | tt | 30.613 | 47.061 | measured on the schematic (stretch) |
-| Supply current, idle, taken from a transient | at most 1.2 | 0.63783 | mA | tt | 0.63783 | 0.63783 | met on the schematic |
-| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.019835 | % | tt | 0.019835 | 0.019835 | met on the schematic |
-| Closed-loop gain error of the whole macro | at most 0.5 | 0.050219 | % | ff_hot | 0.016161 | 0.050219 | met on the schematic |
-| Output common mode from half the supply | at most 30 | 4.0265 | mV | ss_hot | 0.442 | 4.0265 | met on the schematic |
-| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 36.632 | us | ss_cold | 19.253 | 36.632 | met on the schematic |
-| Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0713 | mV | ss_cold temp=27 vdd=3.3 | 4.0713 | 4.0758 | met on the schematic |
-| Largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.2 | uV | ff_cold temp=27 vdd=3.3 | 64.13 | 64.2 | met on the schematic |
-| Input offset after trim, magnitude, every sample | at most 150 | 63.003 | uV | tt sample 7 | 4.7633 | 63.003 | met on the schematic |
+| DC differential gain (extracted core) | at least 80 | 89.572 | dB | ff_hot | 89.572 | 100.15 | met on the schematic |
+| Unity-gain frequency (extracted core) | at least 8 | 13.526 | MHz | ss_hot | 13.526 | 21.328 | met on the schematic |
+| Differential phase margin | at least 55 | 59.161 | deg | ff_cold | 59.161 | 76.902 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | 67.474 | deg | ff_cold | 67.474 | 73.986 | met on the schematic |
+| Input noise density at 100 kHz, DAC at full scale | at most 20 | 15.242 | nV/rtHz | ss_hot | 10.54 | 15.242 | met on the schematic |
+| Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.408 | nV/rtHz | tt | 30.639 | 47.156 | measured on the schematic (stretch) |
+| Supply current, idle, taken from a transient | at most 1.2 | 0.64494 | mA | tt | 0.64494 | 0.64494 | met on the schematic |
+| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.01984 | % | tt | 0.01984 | 0.01984 | met on the schematic |
+| Closed-loop gain error of the whole macro | at most 0.5 | 0.050225 | % | ff_hot | 0.016164 | 0.050225 | met on the schematic |
+| Output common mode from half the supply | at most 30 | 4.0278 | mV | ss_hot | 0.44179 | 4.0278 | met on the schematic |
+| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 36.658 | us | ss_cold | 19.269 | 36.658 | met on the schematic |
+| Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0745 | mV | ss_cold temp=27 vdd=3.3 | 4.0745 | 4.0778 | met on the schematic |
+| Largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.23 | uV | ff_cold temp=27 vdd=3.3 | 64.18 | 64.23 | met on the schematic |
+| Input offset after trim, magnitude, every sample | at most 150 | 63.071 | uV | tt sample 7 | 4.9033 | 63.071 | met on the schematic |
 | Untrimmed input offset, sigma of 40 samples (reported) | no limit | 323.5 | uV | tt, sigma of 40 samples | 323.5 | 323.5 | measured on the schematic (stretch) |
-| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.75443 | uV/C | tt sample 25 | 0.020972 | 0.75443 | met on the schematic (stretch) |
+| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.7557 | uV/C | tt sample 25 | 0.020598 | 0.7557 | met on the schematic (stretch) |
 | Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 338.83 | uV | tt | 338.83 | 338.83 | measured on the schematic (stretch) |
-| Self-checking bench of the trim-search engine around the model: failed checks | at most 0 |  |  |  |  |  | not measured (pending: not built) |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured (pending: not built) |
-| Stock OpenROAD flow of the engine: routing and DRC violations | at most 0 |  |  |  |  |  | not measured (pending: not built) |
-| Worst setup and hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured (pending: not built) |
-| Worst setup and hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured (pending: not built) |
+| Self-checking bench of the trim-search engine around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stock OpenROAD flow of the engine: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup and hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup and hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| self-trim, dvdd first: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.377 | uV | ff_hot order=0 | 29.023 | 32.377 | met on the schematic |
+| self-trim, dvdd first: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=0 | 143 | 143 | met on the schematic |
+| self-trim, dvdd first: done raised and held (1) | at least 1 | 1 |  | tt order=0 | 1 | 1 | met on the schematic |
+| self-trim, dvdd first: least bias current from the calibration's start to the reading | at least 5 | 7.9516 | uA | ss_cold order=0 | 7.9516 | 14.721 | met on the schematic |
+| self-trim, dvdd first: output common mode from half the supply while the offset is read | at most 30 | 4.0279 | mV | ss_hot order=0 | 0.44175 | 4.0279 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: trimmed offset, magnitude, vod/11 after done | at most 150 |  | uV |  |  |  | not measured |
+| self-trim, vdd first, 2 mismatch samples: calibration time, its start to done, 1 MHz clock | at most 500 |  | us |  |  |  | not measured |
+| self-trim, vdd first, 2 mismatch samples: done raised and held (1) | at least 1 |  |  |  |  |  | not measured |
+| self-trim, vdd first, 2 mismatch samples: least bias current from the calibration's start to the reading | at least 5 |  | uA |  |  |  | not measured |
+| self-trim, vdd first, 2 mismatch samples: output common mode from half the supply while the offset is read | at most 30 |  | mV |  |  |  | not measured |
+| self-trim, dvdd first, typical corner: trimmed offset, magnitude | at most 150 | 32.011 | uV | tt order=0 | 32.011 | 32.011 | met on the schematic |
 
 ![open-loop response](doc/img/ac.png)
 ![trimmed offset against temperature](doc/img/offset_temp.png)
 
-Drawn by `make plots` (`doc/plots.py`) from the tables of the same run: the
-open-loop response at each corner, and the trimmed offset of each of the 40
-samples against temperature (trimmed once at 27 C, 3.3 V).
+Drawn by `make plots` (`doc/plots.py`) from the tables of the run on
+af5077f, before the self-trim blocks joined the macro (not redrawn from
+the run above): the open-loop response at each corner, and the trimmed
+offset of each of the 40 samples against temperature (trimmed once at
+27 C, 3.3 V).
 
 ## Integration
 
@@ -133,7 +146,7 @@ The macro's pins, in the order of `cells/trimamp.sp`:
 
 | pin | direction | domain | levels | load or source |
 |---|---|---|---|---|
-| vdd | supply | vdd | 3.0 to 3.6 V | IDD_TT mA at tt, idle |
+| vdd | supply | vdd | 3.0 to 3.6 V | 0.645 mA at tt, idle |
 | vss | ground | both | 0 V | the macro's only substrate tie; the engine's ground too |
 | dvdd | supply | dvdd | 1.08 to 1.32 V | the engine and the low side of the level shifters; leakage only from the analog cells |
 | inp, inn | analog input | vdd | common mode vdd/2 | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; each input reaches the gate of a 320u/2u PMOS pair side through sw_in (about 100 Ohm at tt, 201 Ohm at ss_hot) |

@@ -100,7 +100,7 @@ says otherwise:
 Source of every figure in this section, unless a row names another: the
 CI run (`.ci/run` in a fresh clone with nothing beside it, empty HOME) on
 commit 9347f91, 2026-12-25, whose `signoff run signoff/trimamp.toml` ended
-CI_VERDICT, at the five corners of section 4 (tt 3.3 V 27 C; ss_cold and
+SIGNOFF OPEN (every failing item in `signoff/pending`: the engine's flow rows, not built, and the self-trim rows with vdd first on mismatch samples), at the five corners of section 4 (tt 3.3 V 27 C; ss_cold and
 ss_hot 3.0 V, -40 and 125 C; ff_cold and ff_hot 3.6 V, -40 and 125 C).
 "Extracted" means the core, the bias, stage 2 and the CMFB amplifier
 simulated from their extracted layouts (capacitance only), with the trim
@@ -116,24 +116,31 @@ Each row of the specification, its limit, and what the run measured:
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
 | DC differential gain | open loop, servo at DC | 89.6 (ff_hot) | 98.1 | 100.1 | >= 80 | dB | `ac`, extracted |
-| unity-gain frequency | open loop | 14.17 (ss_hot) | 18.07 | 22.53 | >= 8 | MHz | `ac`, extracted |
-| phase margin | open loop | 60.9 (ff_cold) | 71.3 | 79.9 | >= 55 | deg | `ac`, extracted |
+| unity-gain frequency | open loop | 13.53 (ss_hot) | 17.18 | 21.33 | >= 8 | MHz | `ac`, extracted |
+| phase margin | open loop | 59.2 (ff_cold) | 69.0 | 76.9 | >= 55 | deg | `ac`, extracted |
 | CMFB loop phase margin | double injection at vcmfb | 67.5 (ff_cold) | 70.9 | 74.0 | >= 45 | deg | `cmloop`, extracted |
-| input noise at 100 kHz | code 127, bridge included | 10.47 | 12.39 | 14.95 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
-| supply current | idle, tt | | 0.638 | | <= 1.2 | mA | `supply`, extracted |
+| input noise at 100 kHz | code 127, bridge included | 10.54 | 12.52 | 15.24 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
+| supply current | idle, tt | | 0.645 | | <= 1.2 | mA | `supply`, extracted |
 | closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.050 (ff_hot) | <= 0.5 | % | `main`, extracted |
 | output common mode from vdd/2 | gain -10 loop | 0.44 | 1.54 | 4.03 (ss_hot) | <= 30 | mV | `main`, extracted |
-| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.3 | 27.5 | 36.6 (ss_cold) | <= 100 | us | `startup`, extracted |
-| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.071 (ss) | 4.074 | 4.076 | >= 4.0 | mV | `dac`, extracted |
-| largest trim step | 27 C, 3.3 V, each corner's process | 64.13 | 64.17 | 64.20 (ff) | <= 65 | uV | `dac`, extracted |
-| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 4.76 | 31.4 (mean) | 63.0 | <= 150 | uV | `trim`, extracted |
+| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.3 | 27.5 | 36.7 (ss_cold) | <= 100 | us | `startup`, extracted |
+| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.074 (ss) | 4.076 | 4.078 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.35 uV) |
+| largest trim step | 27 C, 3.3 V, each corner's process | 64.18 | 64.21 | 64.23 (ff) | <= 65 | uV | `dac`, as above |
+| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 4.90 | 31.4 (mean) | 63.1 | <= 150 | uV | `trim`, extracted |
 | untrimmed offset, sigma | tt, 40 samples | | 323.5 | | reported | uV | `trim`, extracted |
 | model's untrimmed sigma | tt | | 338.8 | | within 30 % of 323.5: 4.7 % | uV | `model`, model |
-| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.021 | 0.29 (mean) | 0.75 | <= 1 (stretch) | uV/C | `trim`, extracted |
+| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.021 | 0.29 (mean) | 0.76 | <= 1 (stretch) | uV/C | `trim`, extracted |
+| engine's self-checking bench, failed checks | 179 cases around the sign model | | 0 | | <= 0 | | `logic`, RTL |
+| engine's reset test, unknown outputs | inputs x until reset | | 0 | | <= 0 | | `logic`, RTL |
+| engine's OpenROAD flow: violations and slack | | | | | 0, >= 0 | | not built (pending) |
 
-Every row is met, the stretch row of the drift too (all 40 samples). The
-40 samples' untrimmed offsets have a mean of -14 uV (0.3 standard errors of
-the mean).
+Every row is met but the three rows of the engine's flow, which is not
+built; the stretch row of the drift is met by all 40 samples. The 40
+samples' untrimmed offsets have a mean of -14 uV (0.3 standard errors of
+the mean). Beside the run of af5077f, before the self-trim blocks, sw_in's
+series resistance adds 0.3 nV/rtHz at ss_hot (14.95 before) and the
+switches' and comparator's loads take 0.6 MHz of UGF and 1.7 deg of phase
+margin at the worst corners.
 
 ### 5.2 Reported figures
 
@@ -147,8 +154,8 @@ this commit:
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| input noise at 1 kHz | code 127, bridge included | 30.6 | 37.4 | 47.1 (ss_hot) | nV/rtHz | `noise`, extracted |
-| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.72 | 8.40 | 10.65 | nV/rtHz | `noise`, extracted |
+| input noise at 1 kHz | code 127, bridge included | 30.6 | 37.4 | 47.2 (ss_hot) | nV/rtHz | `noise`, extracted |
+| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.83 | 8.60 | 11.06 | nV/rtHz | `noise`, extracted |
 | CMRR at DC (1 Hz) | code 64, no mismatch | 137.2 | 140.0 | 142.6 | dB | `cmrr`, extracted |
 | CMRR at 10 kHz | code 64, no mismatch | 137.4 | 140.2 | 142.4 | dB | `cmrr`, extracted |
 | CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.5 | dB | `cmrr`, extracted |
@@ -165,12 +172,12 @@ this commit:
 | slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 14.4 | 17.1 | 21.1 | V/us | `slew`, extracted |
 | slew rate, 20 to 80 %, slower edge | as above | 10.4 | 13.7 | 18.1 | V/us | `slew`, extracted |
 | 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.570 | 0.671 | 0.791 (ss_hot) | us | `settle`, extracted |
-| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.9 | 35.5 (mean) | 120.9 | uV | `trim`, extracted |
-| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 5.8 | 42.0 (mean) | 78.7 | uV | `trim`, extracted |
-| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -36.5 | | 89.8 | uV | `trim`, extracted |
-| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -62.4 | | 129.3 | uV | `trim`, extracted |
-| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.68 | 64.17 (mean) | 64.48 | uV | `trim`, extracted; sigma 0.31 % |
-| largest single step of a sample | as above, with the carry DNL | 64.6 | 67.6 (mean) | 76.5 | uV | `trim`, extracted |
+| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.7 | 35.5 (mean) | 120.5 | uV | `trim`, extracted |
+| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 6.1 | 42.1 (mean) | 78.9 | uV | `trim`, extracted |
+| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -37.1 | | 89.9 | uV | `trim`, extracted |
+| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -62.1 | | 129.2 | uV | `trim`, extracted |
+| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.72 | 64.21 (mean) | 64.52 | uV | `trim`, extracted; sigma 0.32 % |
+| largest single step of a sample | as above, with the carry DNL | 64.7 | 67.7 (mean) | 76.6 | uV | `trim`, extracted |
 | trim code found | as above | 54 | 63 (mean) | 75 | | `trim`, extracted |
 
 CMRR at code 127 is set by the DAC itself: at full scale all 127 units feed
@@ -198,9 +205,9 @@ the benches' figures on the transistors:
 | their degeneration resistors | 86.7 | 68.4 | 111.9 | 73.6 | 119.5 | uV |
 | stage 2 | 1.4 | 1.1 | 1.9 | 1.2 | 3.3 | uV |
 | thermal noise at 100 kHz, bridge included, model | 11.94 | 10.54 | 14.39 | 10.09 | 13.71 | nV/rtHz |
-| the same, `noise` bench (thermal and flicker) | 12.39 | 10.92 | 14.95 | 10.47 | 14.26 | nV/rtHz |
+| the same, `noise` bench (thermal and flicker) | 12.52 | 11.06 | 15.24 | 10.54 | 14.42 | nV/rtHz |
 | thermal noise, amplifier alone, model | 7.72 | 6.84 | 9.86 | 6.12 | 8.83 | nV/rtHz |
-| the same, `noise` bench | 8.40 | 7.41 | 10.65 | 6.72 | 9.66 | nV/rtHz |
+| the same, `noise` bench | 8.60 | 7.62 | 11.06 | 6.83 | 9.90 | nV/rtHz |
 | gm1 Rb (DR5) | 7.47 | 7.89 | 6.99 | 8.11 | 7.16 | |
 | gm6 Rb (DR5) | 17.32 | 17.32 | 16.49 | 17.99 | 16.96 | |
 | replica compression x = dV/(2 Vov) (DR13, row <= 0.2) | 0.138 | 0.160 | 0.097 | 0.178 | 0.108 | |
@@ -215,9 +222,10 @@ the benches' figures on the transistors:
 The model's sigma lies 4.7 % above the 40 transistor samples' 323.5 uV
 (the 40-sample sigma itself has a relative spread of about 11 %); its
 per-sample LSB spread (0.30 %) matches the transistors' (0.31 %, `trim`).
-Its thermal noise lies 7 to 9 % below the bench's amplifier-alone density,
-which also holds the flicker noise (about 3 nV/rtHz at 100 kHz at tt) and
-the DAC reference's noise that the model leaves out. gm1 Rb moves -6.4 to
+Its thermal noise lies 10 to 12 % below the bench's amplifier-alone density,
+which also holds the flicker noise (about 3 nV/rtHz at 100 kHz at tt),
+the DAC reference's noise and sw_in's series resistance that the model
+leaves out. gm1 Rb moves -6.4 to
 +8.5 % from tt over the corners, outside DR5's +-5 % target (the UGF row
 holds with 77 % margin at the worst corner); gm6 Rb moves -4.7 to +3.9 %.
 
@@ -373,13 +381,38 @@ tt.
 
 The whole macro calibrating itself, in the gain -10 loop of section 9 with
 the bridge balanced, from power-up on the 1 ms supply ramp (`selftrim`,
-SELFTRIM_SOURCE): dvdd first with the clock running through the ramp, on
-two fixed-seed mismatch samples at each corner, and vdd first (dvdd at
-600 us) without mismatch:
+CI run on 9347f91, the amplifier's drawn blocks extracted): dvdd first
+with the clock running through the ramp at every corner, without
+mismatch, and vdd first (dvdd at 600 us) on two fixed-seed mismatch
+samples at tt:
 
-SELFTRIM_TABLE
+| run | corner | code found | trimmed offset | calibration, start to done | output common mode | least bias current |
+|---|---|---|---|---|---|---|
+| dvdd first, no mismatch | tt | 63 | 32.0 uV | 143 us | 1.54 mV | 10.24 uA |
+| dvdd first, no mismatch | ss_cold | 63 | 29.0 uV | 143 us | 0.44 mV | 7.95 uA |
+| dvdd first, no mismatch | ss_hot | 63 | 29.2 uV | 143 us | 4.03 mV | 11.50 uA |
+| dvdd first, no mismatch | ff_cold | 63 | 31.7 uV | 143 us | 0.51 mV | 10.07 uA |
+| dvdd first, no mismatch | ff_hot | 63 | 32.4 uV | 143 us | 3.47 mV | 14.72 uA |
+| vdd first, mismatch sample 2 | tt | 76 | 8.1 uV | 143 us | 4.05 mV | 10.25 uA |
+| vdd first, mismatch sample 1 | tt | stopped: too-small time step at dvdd = 0.7 V (section 11) | | | | |
 
-SELFTRIM_YIELD
+Without mismatch the offset is the systematic one of the extracted blocks
+plus the one-sided residual: the search ends on code 63, half a step
+(29 to 32 uV, with the step at each corner's supply) above zero, as
+`sar_trim` does for a zero offset. The rows of the project's own hold the
+trimmed offset within 150 uV, the calibration within 500 us, done at 1,
+the bias above 5 uA and the output common mode within 30 mV of vdd/2.
+
+Trimmed where it works, a part keeps the residual of the search at that
+supply and temperature: the model's yield row, which trims each of its
+20000 samples at the corner itself, reads 100 % within 150 uV at all five
+corners (`model`, CI run above), against 98.0 % at 125 C and 3.0 V for the
+same parts trimmed once at 27 C and 3.3 V (tt, `make model-sweep` on
+1a81d75, section 10). On the transistors the comparison is `make
+selftrim-samples` (40 samples at tt, 10 at each end of temperature and
+supply, self-trim against the tester's trim on the same seeds); it has not
+been run on this commit, and `runs/selftrim-samples.md` does not exist
+yet.
 
 ## 9 Application
 
@@ -490,12 +523,22 @@ What was run for this datasheet, all on 2026-12-25:
 
 | run | commit | result |
 |---|---|---|
-| `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`) | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
+| `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 246 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | 9347f91 | the four drawn blocks SIGNOFF PASS; trimamp SIGNOFF OPEN, with only the engine's three flow rows (not built) and the five vdd-first self-trim rows (sample 1 stops on a too-small time step) failing, all in `signoff/pending`; the goal met (0.047); 4 of 4 planted faults caught (bias start-up, divider slip, the engine's kept-bit sign, the comparator's output node); 1927 s on 8 cores, 11266 CPU-s |
+| `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`), before the self-trim mode | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the source of the CMRR, PSRR, swing, slew and settling figures of section 5.2 and of the curves of section 6; the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
 | `signoff run` on signoff/core.toml, bias.toml, stage2.toml, cmfb.toml | bf26189 to 138aaa2 | SIGNOFF PASS each (DRC, LVS, LEF, extraction, the block's row, own rule counts; the core's layout fault caught) |
 | `make crossings` (the drawn blocks extracted) | e9297c7 | runs/crossings.md: every row held at the seven crossings (gain 89.3 dB, UGF 15.8 MHz, PM 65.6 deg, CM PM 68.8 deg, noise 14.70 nV/rtHz, start-up 36.5 us, trim step 64.03 to 64.29 uV and range 4.065 mV or more at the worst crossing) |
 | the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
 
-Not run for this datasheet: a layout of the trim DAC, the assembled macro,
-silicon.
+Also run on the self-trim blocks, while designing (schematic, one corner
+at a time with `signoff sim`): the design benches of calsw, ready, lshift,
+cmp and cmp_step in `benches/blocks/` at the five corners, the cmp offset
+on 20 mismatch samples at tt, the logic bench with its planted fault in a
+copy, and the trim bench on 8 samples at tt after each change of the
+operating-point options.
+
+Not run for this datasheet: `make datasheet-benches`, `make
+selftrim-samples` and `make crossings` on the self-trim blocks; a layout of
+the trim DAC, of the self-trim blocks and of the assembled macro; the
+engine's OpenROAD flow; silicon.
