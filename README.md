@@ -187,7 +187,7 @@ Outside CI: `make model-sweep` (the model over 100,000 samples a corner,
 3.0 to 3.6 V, -40 to 125 C: `runs/model-sweep.md`), `make crossings` (the
 benches at the corner crossings: `runs/crossings.md`), `make
 datasheet-benches` (the reported-only benches cmrr, psrr, swing, slew and
-settle at every corner: `runs/datasheet-benches.md`), `make
+settle at every corner: `runs/datasheet-benches.md`, run on a288840), `make
 selftrim-samples` (the self-trim run against the tester's trim on the same
 seeds, 40 samples at tt and 10 at each end of temperature and supply:
 `runs/selftrim-samples.md`), `make plots` (the datasheet's curves from a
@@ -254,5 +254,5 @@ run's folder, `SPEC=...`), `make layout-png` (the drawn blocks' pictures),
   `plots.py` and `img/`.
   `notes/failures.md`: design failures, cause and fix. `runs/`: records of
   runs too long for CI (`model-sweep.md`, `crossings.md`,
-  `divider-width.md`, and the two make targets' records when they are
-  run).
+  `divider-width.md`, `datasheet-benches.md`; `selftrim-samples.md`
+  once `make selftrim-samples` is run).

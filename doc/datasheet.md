@@ -145,33 +145,32 @@ margin at the worst corners.
 ### 5.2 Reported figures
 
 The figures a designer looks for beside the rows, each from a bench of its
-own; no row binds them. The rows of the noise, 1 kHz, and of the trim
-bench's samples come from the CI run above. CMRR, PSRR, swing, slew and
-settling are no longer run in CI (`make datasheet-benches` runs them); the
-figures below for those are from the run on af5077f, before the self-trim
-blocks joined the macro, and `make datasheet-benches` has not been run on
-this commit:
+own; no row binds them. The noise and the trim bench's figures come from
+the CI run above. CMRR, PSRR, swing, slew and settling are no longer run in
+CI: their figures come from `make datasheet-benches` on a288840 (the
+circuits and benches of the CI run; runs/datasheet-benches.md), at the same
+five corners:
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | input noise at 1 kHz | code 127, bridge included | 30.6 | 37.4 | 47.2 (ss_hot) | nV/rtHz | `noise`, extracted |
 | input noise at 100 kHz, amplifier alone | bridge noiseless | 6.83 | 8.60 | 11.06 | nV/rtHz | `noise`, extracted |
-| CMRR at DC (1 Hz) | code 64, no mismatch | 137.2 | 140.0 | 142.6 | dB | `cmrr`, extracted |
-| CMRR at 10 kHz | code 64, no mismatch | 137.4 | 140.2 | 142.4 | dB | `cmrr`, extracted |
-| CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.5 | dB | `cmrr`, extracted |
-| CMRR at 10 kHz | code 127, no mismatch | 94.4 | 96.5 | 98.4 | dB | `cmrr`, extracted |
-| CMRR at DC, code 64 | tt, 20 mismatch samples | 118.7 | | 159.1 | dB | `cmrr`, extracted |
-| CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 116.4 | | 148.2 | dB | `cmrr`, extracted |
-| CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 97.1 | | 99.0 | dB | `cmrr`, extracted |
-| PSRR at DC (1 Hz), referred to the input | code 64 | 100.4 | 100.6 | 100.7 | dB | `psrr`, extracted |
-| PSRR at 10 kHz | code 64 | 100.5 | 100.8 | 101.1 | dB | `psrr`, extracted |
-| PSRR at DC (1 Hz) | code 127 (full-scale correction) | 58.3 | 58.5 | 58.6 | dB | `psrr`, extracted |
-| PSRR at 10 kHz | code 127 | 58.4 | 58.7 | 59.0 | dB | `psrr`, extracted |
-| differential output swing | gain -10 loop, incremental gain within 1 % | 5.17 (ss_hot) | 6.01 | 6.70 | Vpp | `swing`, extracted |
-| single-ended output at the swing's ends | gain -10 loop | 0.11 to 2.80 | 0.15 to 3.15 | 0.26 to 3.47 | V | `swing`, extracted |
-| slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 14.4 | 17.1 | 21.1 | V/us | `slew`, extracted |
-| slew rate, 20 to 80 %, slower edge | as above | 10.4 | 13.7 | 18.1 | V/us | `slew`, extracted |
-| 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.570 | 0.671 | 0.791 (ss_hot) | us | `settle`, extracted |
+| CMRR at DC (1 Hz) | code 64, no mismatch | 137.1 | 140.0 | 142.6 | dB | `make datasheet-benches`, extracted |
+| CMRR at 10 kHz | code 64, no mismatch | 137.3 | 140.1 | 142.1 | dB | `make datasheet-benches`, extracted |
+| CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.4 | dB | `make datasheet-benches`, extracted |
+| CMRR at 10 kHz | code 127, no mismatch | 94.4 | 96.5 | 98.4 | dB | `make datasheet-benches`, extracted |
+| CMRR at DC, code 64 | tt, 20 mismatch samples | 118.7 | | 159.4 | dB | `make datasheet-benches`, extracted |
+| CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 116.2 | | 147.2 | dB | `make datasheet-benches`, extracted |
+| CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 97.4 | | 98.8 | dB | `make datasheet-benches`, extracted |
+| PSRR at DC (1 Hz), referred to the input | code 64 | 100.4 | 100.5 | 100.7 | dB | `make datasheet-benches`, extracted |
+| PSRR at 10 kHz | code 64 | 100.5 | 100.8 | 101.1 | dB | `make datasheet-benches`, extracted |
+| PSRR at DC (1 Hz) | code 127 (full-scale correction) | 58.3 | 58.5 | 58.6 | dB | `make datasheet-benches`, extracted |
+| PSRR at 10 kHz | code 127 | 58.4 | 58.7 | 59.0 | dB | `make datasheet-benches`, extracted |
+| differential output swing | gain -10 loop, incremental gain within 1 % | 5.17 (ss_hot) | 6.01 | 6.70 | Vpp | `make datasheet-benches`, extracted |
+| single-ended output at the swing's ends | gain -10 loop | 0.11 to 2.80 | 0.15 to 3.15 | 0.26 to 3.47 | V | `make datasheet-benches`, extracted |
+| slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 13.8 | 16.7 | 20.8 | V/us | `make datasheet-benches`, extracted |
+| slew rate, 20 to 80 %, slower edge | as above | 10.5 | 13.9 | 18.2 | V/us | `make datasheet-benches`, extracted |
+| 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.605 | 0.694 | 0.797 (ss_cold) | us | `make datasheet-benches`, extracted |
 | trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.7 | 35.5 (mean) | 120.5 | uV | `trim`, extracted |
 | trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 6.1 | 42.1 (mean) | 78.9 | uV | `trim`, extracted |
 | trimmed offset at -40 C, signed | 3.3 V, 40 samples | -37.1 | | 89.9 | uV | `trim`, extracted |
@@ -240,7 +239,8 @@ sample is now 0.75 uV/C (run of section 5).
 ## 6 Typical curves
 
 Drawn by `make plots` (`python3 doc/plots.py build/signoff/trimamp/spec`)
-from the folder of the run on af5077f named in section 5; the drawn blocks
+from the folder of the run on af5077f (section 12), before the self-trim
+blocks joined the macro, and not redrawn since; the drawn blocks
 by `make layout-png` (layout/png.py). Core, bias, stage 2 and CMFB
 extracted, the trim DAC a transistor netlist.
 
@@ -524,7 +524,7 @@ What was run for this datasheet, all on 2026-12-25:
 | run | commit | result |
 |---|---|---|
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 246 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | 9347f91 | the four drawn blocks SIGNOFF PASS; trimamp SIGNOFF OPEN, with only the engine's three flow rows (not built) and the five vdd-first self-trim rows (sample 1 stops on a too-small time step) failing, all in `signoff/pending`; the goal met (0.047); 4 of 4 planted faults caught (bias start-up, divider slip, the engine's kept-bit sign, the comparator's output node); 1927 s on 8 cores, 11266 CPU-s |
-| `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`), before the self-trim mode | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the source of the CMRR, PSRR, swing, slew and settling figures of section 5.2 and of the curves of section 6; the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
+| `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`), before the self-trim mode | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the source of the curves of section 6; the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
 | `signoff run` on signoff/core.toml, bias.toml, stage2.toml, cmfb.toml | bf26189 to 138aaa2 | SIGNOFF PASS each (DRC, LVS, LEF, extraction, the block's row, own rule counts; the core's layout fault caught) |
 | `make crossings` (the drawn blocks extracted) | e9297c7 | runs/crossings.md: every row held at the seven crossings (gain 89.3 dB, UGF 15.8 MHz, PM 65.6 deg, CM PM 68.8 deg, noise 14.70 nV/rtHz, start-up 36.5 us, trim step 64.03 to 64.29 uV and range 4.065 mV or more at the worst crossing) |
 | the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
@@ -538,7 +538,10 @@ on 20 mismatch samples at tt, the logic bench with its planted fault in a
 copy, and the trim bench on 8 samples at tt after each change of the
 operating-point options.
 
-Not run for this datasheet: `make datasheet-benches`, `make
-selftrim-samples` and `make crossings` on the self-trim blocks; a layout of
+`make datasheet-benches` on a288840 (the circuits of 9347f91): every bench
+ran at the five corners, its guard rows met (runs/datasheet-benches.md).
+
+Not run for this datasheet: `make selftrim-samples` and `make crossings`
+on the self-trim blocks; a layout of
 the trim DAC, of the self-trim blocks and of the assembled macro; the
 engine's OpenROAD flow; silicon.
