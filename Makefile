@@ -33,8 +33,9 @@ model-sweep: layout
 	$(PYTHON) model/sweep.py
 
 SPEC ?= build/signoff/trimamp/spec
+CURVES ?= build/datasheet/trim_curves/spec
 plots:
-	$(PYTHON) doc/plots.py $(SPEC)
+	$(PYTHON) doc/plots.py $(SPEC) $(CURVES)
 
 # drawn blocks: layout/NAME.py writes build/gds/NAME.gds, Magic its LEF
 # build/lef/NAME.lef; its picture is doc/img/NAME.png

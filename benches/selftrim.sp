@@ -7,11 +7,18 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 .include cells/trimamp.sp
 .include benches/lib/rig.sp
 
-* ---- supply order ----------------------------------------------------------
-* order 0: dvdd first, vdd ramps over 1 ms from 10 us
-* order 1: vdd first, dvdd arrives at 600 us, vdd at 2.0 V or so
+* ---- supply order and ramp -------------------------------------------------
+* Both come from the row (no default here, so a row cannot leave them out).
+* order 0: dvdd first, vdd ramps over tramp from 10 us
+* order 1: vdd first, dvdd arrives at 600 us, vdd at 2.0 V or so on the
+* 1 ms ramp
+* The run ends 230 us after the ramp: ready's delay (46 us at most), the
+* search (146 clocks) and the reading 10 to 20 us after done.
 .param tdv = {600u*order}
 .param tvd = 10u
+.param tck = {max(tdv+10u, tvd+tramp/2)}
+.param tstop = {tvd+tramp+230u}
+.csparam tstop = {tstop}
 
 * ---- options ---------------------------------------------------------------
 * 1 TOhm from every node to ground, as in the trim bench: a tt run stopped
@@ -22,18 +29,21 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 .options rshunt=1e12
 
 * ---- supplies --------------------------------------------------------------
-vdd   vdd  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
-vbr   vbr  0   pwl(0 0 {tvd} 0 {tvd+1m} {vdd})
+vdd   vdd  0   pwl(0 0 {tvd} 0 {tvd+tramp} {vdd})
+vbr   vbr  0   pwl(0 0 {tvd} 0 {tvd+tramp} {vdd})
 vdvdd dvdd 0   pwl(0 0 {tdv+0.1u} 0 {tdv+2.1u} {dvdd})
 
 * ---- dvdd-domain inputs, each through 1 kOhm -------------------------------
-* The clock runs from 10 us after dvdd; rst_n and mode rise 5 us later and
-* cal 10 us later, long before ready, each 0.3 us off a clock edge: an
-* input that moves on the edge reaches the engine as x and its edge is lost.
-vrst  rsts 0   pwl(0 0 {tdv+15.3u} 0 {tdv+15.31u} {dvdd})
-vmode mods 0   pwl(0 0 {tdv+15.3u} 0 {tdv+15.31u} {dvdd})
-vcal  cals 0   pwl(0 0 {tdv+20.3u} 0 {tdv+20.31u} {dvdd})
-vclk  clks 0   pulse(0 {dvdd} {tdv+10u} 20n 20n 480n 1u)
+* The clock starts at tck, halfway up the vdd ramp or 10 us after dvdd if
+* that is later: until then rst_n holds the engine in reset with dvdd
+* present (dvdd first), and the run pays for no clock edges. rst_n and mode
+* rise 5 us after the clock starts and cal 10 us after, long before ready,
+* each 0.3 us off a clock edge: an input that moves on the edge reaches the
+* engine as x and its edge is lost.
+vrst  rsts 0   pwl(0 0 {tck+5.3u} 0 {tck+5.31u} {dvdd})
+vmode mods 0   pwl(0 0 {tck+5.3u} 0 {tck+5.31u} {dvdd})
+vcal  cals 0   pwl(0 0 {tck+10.3u} 0 {tck+10.31u} {dvdd})
+vclk  clks 0   pulse(0 {dvdd} {tck} 20n 20n 480n 1u)
 rrst  rsts rst_n 1k
 rmode mods mode  1k
 rcal  cals cal   1k
@@ -63,7 +73,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(ready) v(xdut.sw_short) v(xdut.sw_in) v(vdd) v(dvdd)
 + v(xdut.xana.xbias.nr) v(rb) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6)
-tran 0.1u 1.3m 0 1u
+tran 0.1u $&tstop 0 1u
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
 let ib = v(xdut.xana.xbias.nr)/v(rb)*1e-6

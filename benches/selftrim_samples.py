@@ -6,8 +6,9 @@ trim bench of benches/selftrim_samples.toml run on the same fixed-seed
 mismatch samples, one `signoff sim` run a bench and condition, each with its
 own output folder under build/selftrim-samples/: 40 samples at tt and 10 at
 each of tt_m40, tt_125, tt_3v0 and tt_3v6, each sample trimmed where it runs
-by both. runs/selftrim-samples.md gets every sample's codes and trimmed
-offsets side by side, and, from the tt run of the trim bench, the offsets of
+by both (at tt the trim bench is trim_curves, the same search with the
+datasheet's extra points). runs/selftrim-samples.md gets every sample's
+codes and trimmed offsets side by side, and, from that tt run, the offsets of
 the same samples trimmed once at 27 C and 3.3 V and taken to the other
 conditions. The file is generated: it says so.
 
@@ -100,8 +101,9 @@ def main():
     runs = [("tt", args.tt)] + [(c, args.ends) for c in ENDS if args.ends]
     folders, printed = {}, []
     for corner, n in runs:
-        for bench in ("selftrim", "trim"):
-            folders[bench, corner], lines = run(bench, corner, n)
+        trim_bench = "trim_curves" if corner == "tt" else "trim"
+        for key, bench in (("selftrim", "selftrim"), ("trim", trim_bench)):
+            folders[key, corner], lines = run(bench, corner, n)
             printed += [f"{bench} at {corner}, {n} samples:", *lines, ""]
 
     # the tt trim bench's samples, trimmed once, at each end

@@ -3,8 +3,11 @@
 # =============================================================================
 """Draw the datasheet's typical curves from the tables a sign-off run left.
 
-Usage: python3 doc/plots.py BUILD_SPEC_FOLDER   (e.g. build/signoff/trimamp/spec,
-the folder that `signoff run signoff/trimamp.toml` leaves). Needs matplotlib.
+Usage: python3 doc/plots.py BUILD_SPEC_FOLDER [CURVES_SPEC_FOLDER]
+(e.g. build/signoff/trimamp/spec, the folder that `signoff run
+signoff/trimamp.toml` leaves, and build/datasheet/trim_curves/spec, which
+`make datasheet-benches` leaves; the second defaults to the first). Needs
+matplotlib.
 
 Writes into doc/img/, each from files of the given folder only:
   ac.png             open-loop differential gain and phase, each corner
@@ -18,6 +21,7 @@ Writes into doc/img/, each from files of the given folder only:
                      (trim/tt_sample_N/command.log)
   offset_temp.png    trimmed offset, signed, of each sample at -40, 27, 125 C
   offset_supply.png  trimmed offset, signed, of each sample at 3.0, 3.3, 3.6 V
+                     (trim_curves/tt_sample_N/command.log of the second folder)
   startup.png        vdd, vocm, bias current and differential output after
                      the 1 us and the 1 ms supply ramp at tt
                      (startup/tt/startup_1us.txt, startup_1ms.txt, startup_op.txt)
@@ -145,9 +149,9 @@ def load_hist(spec):
     return data, core_netlist(d for _, d in samples.sample_dirs(trim))
 
 
-def _trimmed_over(spec, points):
+def _trimmed_over(spec, points, bench="trim"):
     """(x values, array samples x points) of the signed trimmed offsets."""
-    trim = run_dir(spec, "trim")
+    trim = run_dir(spec, bench)
     _, v = samples.read_samples(trim, [name for _, name in points])
     xs = [x for x, _ in points]
     return (xs, np.column_stack([v[name] for _, name in points])), \
@@ -158,8 +162,8 @@ def load_temp(spec):
     return _trimmed_over(spec, TEMPS)
 
 
-def load_supply(spec):
-    return _trimmed_over(spec, SUPPLIES)
+def load_supply(curves):
+    return _trimmed_over(curves, SUPPLIES, "trim_curves")
 
 
 def load_startup(spec):
@@ -312,25 +316,28 @@ def draw_startup(data, netlist):
 
 
 # ---- the plots --------------------------------------------------------------
-PLOTS = (("ac.png",            load_ac,      draw_ac),
-         ("noise.png",         load_noise,   draw_noise),
-         ("dac.png",           load_dac,     draw_dac),
-         ("offset_hist.png",   load_hist,    draw_hist),
-         ("offset_temp.png",   load_temp,    draw_temp),
-         ("offset_supply.png", load_supply,  draw_supply),
-         ("startup.png",       load_startup, draw_startup))
+# each from the sign-off run's folder, or from the datasheet run's (curves)
+PLOTS = (("ac.png",            "spec",   load_ac,      draw_ac),
+         ("noise.png",         "spec",   load_noise,   draw_noise),
+         ("dac.png",           "spec",   load_dac,     draw_dac),
+         ("offset_hist.png",   "spec",   load_hist,    draw_hist),
+         ("offset_temp.png",   "spec",   load_temp,    draw_temp),
+         ("offset_supply.png", "curves", load_supply,  draw_supply),
+         ("startup.png",       "spec",   load_startup, draw_startup))
 
 
-def main(spec, out=IMG):
+def main(spec, out=IMG, curves=None):
     """Draw every plot whose files read; return the list of those not drawn."""
-    spec, out = Path(spec), Path(out)
-    if not spec.is_dir():
-        raise MeasureError(f"{spec}: no such folder")
+    roots = {"spec": Path(spec), "curves": Path(curves or spec)}
+    out = Path(out)
+    for folder in roots.values():
+        if not folder.is_dir():
+            raise MeasureError(f"{folder}: no such folder")
     out.mkdir(parents=True, exist_ok=True)
     failed = []
-    for name, load, draw in PLOTS:
+    for name, root, load, draw in PLOTS:
         try:
-            data, netlist = load(spec)
+            data, netlist = load(roots[root])
         except MeasureError as err:
             print(f"plots.py: {name} not drawn: {err}", file=sys.stderr)
             failed.append(name)
@@ -344,10 +351,10 @@ def main(spec, out=IMG):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
     try:
-        not_drawn = main(sys.argv[1])
+        not_drawn = main(sys.argv[1], curves=sys.argv[2] if len(sys.argv) == 3 else None)
     except MeasureError as err:
         raise SystemExit(f"plots.py: {err}") from None
     if not_drawn:

@@ -151,11 +151,15 @@ def make_spec(root, noise_at=NOISE_AT, signed=True):
         d = run(spec, "trim", f"tt_sample_{n}")
         lines = ["code = 60", "search: 64:- 32:+", f"offset_uv = {3.0 * n}",
                  f"untrimmed_uv = {-300.0 * n + 500}"]
+        curves = list(lines)
         if signed:
             lines += [f"trimmed_uv = {-3.0 * n}", f"trimmed_m40_uv = {-40.0 - n}",
-                      f"trimmed_125_uv = {125.0 + n}", f"trimmed_3v0_uv = {-30.0 - n}",
-                      f"trimmed_3v6_uv = {36.0 + n}"]
+                      f"trimmed_125_uv = {125.0 + n}"]
+            curves += [f"trimmed_uv = {-3.0 * n}", f"trimmed_3v0_uv = {-30.0 - n}",
+                       f"trimmed_3v6_uv = {36.0 + n}"]
         (d / "command.log").write_text("\n".join(lines) + "\n")
+        d = run(spec, "trim_curves", f"tt_sample_{n}")
+        (d / "command.log").write_text("\n".join(curves) + "\n")
     return spec
 
 
@@ -265,7 +269,9 @@ def test_all_plots_drawn(plots, tmp_path):
     (lambda s: (s / "startup/tt/startup_op.txt").unlink(), ["startup.png"]),
     (lambda s: (s / "ac/tt/cells.spice").unlink(), ["ac.png"]),
     (lambda s: (s / "trim/tt_sample_3/command.log").write_text("trimmed_uv = 1\n"),
-     ["offset_hist.png", "offset_temp.png", "offset_supply.png"]),
+     ["offset_hist.png", "offset_temp.png"]),
+    (lambda s: (s / "trim_curves/tt_sample_2/command.log").write_text("trimmed_3v0_uv = x\n"),
+     ["offset_supply.png"]),
 ])
 def test_missing_or_garbled_file_stops_its_plot(plots, tmp_path, harm, lost):
     spec = make_spec(tmp_path)
@@ -290,3 +296,12 @@ def test_command_line_fails_without_data(tmp_path):
     p = subprocess.run([sys.executable, script, str(tmp_path / "absent")],
                        capture_output=True, text=True)
     assert p.returncode != 0 and "no such folder" in p.stderr
+
+
+def test_supply_curves_from_their_own_folder(plots, tmp_path):
+    spec = make_spec(tmp_path / "a")
+    other = make_spec(tmp_path / "b")
+    (other / "trim_curves/tt_sample_1/command.log").write_text("trimmed_uv = -3\n")
+    out = tmp_path / "img"
+    assert plots.main(spec, out, curves=other) == ["offset_supply.png"]
+    assert plots.main(spec, out, curves=spec) == []

@@ -116,14 +116,17 @@ table gives what each does and what it prints.
 | supply | the gain -10 loop of main, supplies ramped in 10 us, the bridge and the code on their own sources; averaged from 150 to 200 us | idd_ma of the macro's pin alone |
 | startup | the gain -10 loop, code 127; an operating point at the full supply gives the bias and the output at this corner; then 1 us and 1 ms ramps from 0 V, timed from the ramp's end; vocm against vdd/2, the bias within 2 %, vod within 0.5 LSB at the input (352 uV at the output), each held to the end | settle_us (the worse ramp), settled flags, ib_ua |
 | main | 22.5 kOhm in behind the bridge's 2.5 kOhm, 250 kOhm back (gain -10), supplies ramped in 10 us, bridge steps of +-5 mV at 150 and 250 us, code 127 | gain_err_pct, vocm_err_mv, trim_mv (the correction at zero input, over the noise gain 11) |
-| dac | the servo nulls the output at each of the 128 codes at 27 C, 3.3 V; the offset is minus the servo's input | range_mv, step_uv, lsb_uv, vod_mv, ib_ua |
+| dac | the servo nulls the output at codes 0, 1, 2, 4, 8, 16, 32, 64, 63 and 127 at 27 C, 3.3 V; the offset is minus the servo's input; the 128 codes by superposition of the single bits | range_mv, step_uv, lsb_uv, superposition_uv (the sum's error at 63 and 127), vod_mv, ib_ua |
 | psrr | two copies at codes 64 and 127; 1 V AC on vdd, then 1 V AC differential at the input, divided at 1 Hz and 10 kHz | psrr_dc_*, psrr_10k_* |
 | cmrr | two copies at codes 64 and 127; 1 V AC common mode, then differential; 20 mismatch samples at tt | cmrr_dc_*, cmrr_10k_* |
 | swing | the gain -10 loop, DC sweep of the bridge signal +-400 mV in 0.5 mV steps, code 64 | the output range where the incremental gain stays within 1 % of its value at zero |
 | slew | the gain -10 loop, a 4 V differential output step each way (5 ns edges through the bridge) | the largest dV/dt over 10 ns and the 20 to 80 % slope of the slower edge |
 | settle | the gain -10 loop, a 100 mV differential output step each way | the time until the output stays within 0.1 % (100 uV) of its final value |
-| trim | command bench: one ngspice process a mismatch sample, the sign-only search at 27 C, 3.3 V, then the trimmed offset over temperature and supply | offset_uv, untrimmed_uv, drift_uvc, lsb_uv, step_uv, range_mv |
+| trim | command bench: one ngspice process a mismatch sample, the sign-only search at 27 C, 3.3 V, then the trimmed offset at -40, 27 and 125 C (12 operating points) | offset_uv, untrimmed_uv, drift_uvc, trimmed_uv, trimmed_m40_uv, trimmed_125_uv, ib_ua |
+| trim_curves | the trim bench with `--curves` (benches/datasheet.toml, outside CI): 10 more points a sample, code 0, 127 and each single bit, and the trimmed code at 3.0 and 3.6 V | as trim, and offset_3v0_uv, offset_3v6_uv, lsb_uv, step_uv, range_mv, superposition_uv |
 | model | command bench: the block simulation at code 0 and each single-bit code, then the error-and-noise model | sigma_uv and the model's other figures |
+| logic | command bench in Icarus: the engine's self-checking bench on the 179 vectors of tests/cases/selftrim_vectors.txt, and the reset test with every input x until reset | failures, reset_unknown |
+| selftrim | the whole macro with the engine in d_cosim, in main's gain -10 loop, from power-up; vdd on a ramp of tramp (1 ms, or 50 us for the fault's short run); order 0 dvdd first, the clock from halfway up the ramp; order 1 vdd first, dvdd at 600 us and the clock 10 us later; clk 1 MHz, 20 ns edges through 1 kOhm; cal raised before ready | done, cal_us, offset_uv (vod/11 from 10 to 20 us after done), ib_ua, vocm_mv, code |
 
 The drawn blocks' own benches (`benches/core.sp`, `bias.sp`, `stage2.sp`,
 `cmfb.sp`) hold one block with a bias stand-in or, for the bias, its

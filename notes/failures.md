@@ -308,3 +308,25 @@ Each entry: what failed, in which run; the cause; the fix.
   feedback on the dvdd_low detector did not help. A chip whose dvdd ramps
   slowly under a live vdd is not simulated.
 
+
+## 15 CI cost of the macro benches
+- CI on 7ae2949 spent 10130 CPU-s against 7200. The trim bench took 26
+  operating points a sample, 14 of them for figures that no row reads
+  (each sample's DAC by superposition, the trimmed code at 3.0 and 3.6 V,
+  27 C twice). Fix: CI's trim reads the search, the trimmed code, codes 63
+  and 64 and the code at -40 and 125 C (12 points, 66 CPU-s a sample at
+  tt); the rest moved to trim_curves in `make datasheet-benches`.
+- selftrim: about 26 time points a microsecond over the whole run, set by
+  the clock pulse's four corners a period (each a breakpoint that restarts
+  the step small). A sharpened sine clock (no breakpoints, step held to
+  100 ns) cut a 290 us run from 187 to 126 CPU-s, but the engine then
+  counted wrong: done came 127 us after the start instead of 143 (the
+  clock seen twice on some edges); with a 200 ns step the run stopped on a
+  too-small time step inside the search. Not used. Fix: the pulse clock
+  stays, and starts halfway up the vdd ramp in the dvdd-first runs, with
+  rst_n holding the engine in reset until then (19263 time points at tt
+  instead of 33882, 340 CPU-s; the same code, offset and 143 us).
+- The planted faults reran whole rows at every corner: startup (5 runs,
+  733 CPU-s), model_yield (5 runs) and the 1.3 ms selftrim run. Fix: each
+  fault aims at a row of one corner (startup_tt, trim_step_tt, and
+  selftrim_tt on a 50 us vdd ramp, 177 CPU-s).
