@@ -93,6 +93,14 @@ def cmrr(d):
     say("cmrr_10k_db", min(r[64][1], r[127][1]))
 
 
+def _uniform(t, step):
+    """An evenly spaced grid over a simulator's time points (which bunch at
+    every edge), so that a window's mean weighs time, not points."""
+    if len(t) < 2 or not np.all(np.diff(t) >= 0) or t[-1] <= t[0]:
+        raise MeasureError("time points are not increasing")
+    return np.arange(t[0], t[-1] + 0.5 * step, step)
+
+
 def _window(t, x, t0, t1):
     m = (t >= t0) & (t <= t1)
     if m.sum() < 2:
@@ -239,26 +247,31 @@ def settle(d):
     say("ib_ua", float(np.min(table.column(s, "ib"))) * 1e6)
 
 
+SELFTRIM_STEP = 0.1e-6   # resampling grid of the selftrim run's raw time points
+
+
 def selftrim(d):
     """The self-trim run: done, the calibration's time from its last start
     (sw_short closing) to done, and the trimmed offset, vod/11 averaged from
     10 to 20 us after done with the loop closed again (DR18); the least bias
     current and the worst output common mode over that window."""
-    s = table.read(d / "selftrim_t.txt")
-    t = table.column(s, "time")
-    level = 0.5 * float(np.max(table.column(s, "dvdd")))
-    cal = figures.calibration(t, table.column(s, "sw_short"), table.column(s, "cal_done"), level)
+    raw = table.read(d / "selftrim_t.txt")
+    t = _uniform(table.column(raw, "time"), SELFTRIM_STEP)
+    s = {name: np.interp(t, table.column(raw, "time"), table.column(raw, name))
+         for name in ("vod", "vocm", "ib", "cal_done", "sw_short", "dvdd", *(f"co{k}" for k in range(7)))}
+    level = 0.5 * float(np.max(s["dvdd"]))
+    cal = figures.calibration(t, s["sw_short"], s["cal_done"], level)
     if cal is None:
         say("done", 0.0)
         return
     t_start, t_done = cal
     say("done", 1.0)
     say("cal_us", (t_done - t_start) * 1e6)
-    vod = float(np.mean(_window(t, table.column(s, "vod"), t_done + 10e-6, t_done + 20e-6)))
+    vod = float(np.mean(_window(t, s["vod"], t_done + 10e-6, t_done + 20e-6)))
     say("offset_uv", figures.input_referred(vod, NOISE_GAIN) * 1e6)
-    say("ib_ua", float(np.min(_window(t, table.column(s, "ib"), t_start, t_done + 20e-6))) * 1e6)
-    say("vocm_mv", float(np.max(np.abs(_window(t, table.column(s, "vocm"), t_done + 10e-6, t_done + 20e-6)))) * 1e3)
-    say("code", float(sum(1 << k for k in range(7) if table.column(s, f"co{k}")[-1] > level)))
+    say("ib_ua", float(np.min(_window(t, s["ib"], t_start, t_done + 20e-6))) * 1e6)
+    say("vocm_mv", float(np.max(np.abs(_window(t, s["vocm"], t_done + 10e-6, t_done + 20e-6)))) * 1e3)
+    say("code", float(sum(1 << k for k in range(7) if s[f"co{k}"][-1] > level)))
 
 
 BENCHES = {"ac": ac, "cmloop": cmloop, "noise": noise, "supply": supply,

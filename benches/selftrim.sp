@@ -12,21 +12,25 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 * order 0: dvdd first, vdd ramps over tramp from 10 us
 * order 1: vdd first, dvdd arrives at 600 us, vdd at 2.0 V or so on the
 * 1 ms ramp
-* The run ends 230 us after the ramp: ready's delay (46 us at most), the
-* search (146 clocks) and the reading 10 to 20 us after done.
+* The run ends 25 us after done, past the reading 10 to 20 us after it, or
+* 230 us after the ramp if done never rises: ready's delay (46 us at most),
+* the search (146 clocks) and the reading.
 .param tdv = {600u*order}
 .param tvd = 10u
 .param tck = {max(tdv+10u, tvd+tramp/2)}
 .param tstop = {tvd+tramp+230u}
 .csparam tstop = {tstop}
+.csparam dhalf = {dvdd/2}
 
 * ---- options ---------------------------------------------------------------
-* 1 TOhm from every node to ground, as in the trim bench: a tt run stopped
-* on a too-small time step in its search without it (the comparator's idle
-* tail node floats). dvdd rises in 2 us: with 5 or 10 us, a vdd-first run
-* stopped on a too-small time step at dvdd = 0.7 V, where dvdd_low releases
-* the level shifters (failures, section 14).
+* 1 TOhm from every node to ground, as in the trim bench: the comparator's
+* idle tail node floats. Gear integration: with the trapezoidal rule, three
+* of eight runs stopped on a too-small time step, at the dvdd_low release
+* or inside the search, each on a NaN that an unbounded Newton step of the
+* kit's models left behind, and any change to the macro moved the stops
+* (failures, sections 14 and 16). dvdd rises in 2 us.
 .options rshunt=1e12
+.options method=gear
 
 * ---- supplies --------------------------------------------------------------
 vdd   vdd  0   pwl(0 0 {tvd} 0 {tvd+tramp} {vdd})
@@ -36,7 +40,7 @@ vdvdd dvdd 0   pwl(0 0 {tdv+0.1u} 0 {tdv+2.1u} {dvdd})
 * ---- dvdd-domain inputs, each through 1 kOhm -------------------------------
 * The clock starts at tck, halfway up the vdd ramp or 10 us after dvdd if
 * that is later: until then rst_n holds the engine in reset with dvdd
-* present (dvdd first), and the run pays for no clock edges. rst_n and mode
+* present, and the run pays for no clock edges. rst_n and mode
 * rise 5 us after the clock starts and cal 10 us after, long before ready,
 * each 0.3 us off a clock edge: an input that moves on the edge reaches the
 * engine as x and its edge is lost.
@@ -73,14 +77,21 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(done) v(ready) v(xdut.sw_short) v(xdut.sw_in) v(vdd) v(dvdd)
 + v(xdut.xana.xbias.nr) v(rb) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6)
+stop when v(done) > $&dhalf
 tran 0.1u $&tstop 0 1u
+let last = length(time) - 1
+if time[last] < $&tstop - 1u
+  let tend = time[last] + 25u
+  delete all
+  stop when time > $&tend
+  resume
+end
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
 let ib = v(xdut.xana.xbias.nr)/v(rb)*1e-6
 let sw_short = v(xdut.sw_short)
 let dvdd = v(dvdd)
 let cal_done = v(done)
-linearize vod vocm ib cal_done sw_short dvdd co0 co1 co2 co3 co4 co5 co6
 wrdata selftrim_t.txt vod vocm ib cal_done sw_short dvdd co0 co1 co2 co3 co4 co5 co6
 .endc
 .end

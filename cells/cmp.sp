@@ -74,5 +74,13 @@ CWXN   xn      vss 2f  ; estimate
 CWDP   dp      vss 2f  ; estimate
 CWDN   dn      vss 2f  ; estimate
 CWQ    q       vss 10f ; estimate
+CWT    t       vss 2f  ; estimate
+CWTC   tc      vss 1f  ; estimate, two devices apart
+CWDPB  dpb     vss 2f  ; estimate
+CWDNB  dnb     vss 2f  ; estimate
+CWRH   rh      vss 2f  ; estimate
+CWRL   rl      vss 2f  ; estimate
+CWRH1  rh1     vss 1f  ; estimate, two devices apart
+CWRL1  rl1     vss 1f  ; estimate, two devices apart
 
 .ends cmp

@@ -468,3 +468,39 @@ def test_selftrim_post_needs_its_columns(tmp_path):
     (tmp_path / "selftrim_t.txt").unlink()
     with pytest.raises(MeasureError):
         _post(tmp_path, "selftrim")
+
+
+def test_selftrim_post_weighs_time_not_points(tmp_path):
+    """Raw simulator points crowd where the output sits at +1 mV in the first
+    half of the reading window and spread where it sits at -1 mV: the mean is
+    0 uV by time, not the +1 mV side's weight by points."""
+    _selftrim_table(tmp_path, 900e-6, 1050e-6, 0.0)
+    lines = (tmp_path / "selftrim_t.txt").read_text().splitlines()
+    head, rows = lines[0], [ln.split() for ln in lines[1:]]
+    keep = []
+    for r in rows:
+        t = float(r[0])
+        if 1060e-6 <= t < 1065e-6:
+            r[1] = f"{1e-3:.9e}"
+            keep.append(r)
+            for k in range(1, 10):
+                extra = list(r)
+                extra[0] = f"{t + k * 1e-8:.9e}"
+                keep.append(extra)
+        elif 1065e-6 <= t <= 1070e-6:
+            r[1] = f"{-1e-3:.9e}"
+            keep.append(r)
+        else:
+            keep.append(r)
+    (tmp_path / "selftrim_t.txt").write_text(head + "\n" + "\n".join(" ".join(r) for r in keep) + "\n")
+    got = _post(tmp_path, "selftrim")
+    assert abs(got["offset_uv"]) < 10.0
+
+
+def test_selftrim_post_fails_on_time_going_back(tmp_path):
+    _selftrim_table(tmp_path, 900e-6, 1050e-6, 1e-4)
+    lines = (tmp_path / "selftrim_t.txt").read_text().splitlines()
+    lines[100], lines[101] = lines[101], lines[100]
+    (tmp_path / "selftrim_t.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        _post(tmp_path, "selftrim")

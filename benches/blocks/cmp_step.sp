@@ -5,6 +5,11 @@ cmp_step: self-trim sign read after a large residual, then one of LSB/4
 .include cells/trimamp_analog.sp
 .include benches/lib/rig.sp
 
+* ---- options ---------------------------------------------------------------
+* 1 TOhm from every node to ground, as in the macro's decks: the comparator's
+* idle tail floats.
+.options rshunt=1e12
+
 * ---- sequence timing, 1 MHz clock ------------------------------------------
 * A cycle is the engine's bit: 8 clocks of reset (sw_out, sw_x1), 8 of
 * integration, 1 of strobe; cmp_q is read on the edge that starts the next.

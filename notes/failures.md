@@ -307,7 +307,36 @@ Each entry: what failed, in which run; the cause; the fix.
   near-singular point of the solver rather than one element; a Schmitt
   feedback on the dvdd_low detector did not help. A chip whose dvdd ramps
   slowly under a live vdd is not simulated.
-
+- selftrim, vdd first, sample 1 at tt: the stop at dvdd = 0.7 V is a NaN.
+  With ngspice's debug output every retry read "node bp is nan", and the
+  node named is only the first one in the matrix (with xdut placed first in
+  the deck it read nbias). The kit's MOS and resistors run through OSDI,
+  which evaluates from the last Newton iterate, and PSP103 has no $limit, so
+  one wild iterate in a rejected step leaves a NaN that every retry inherits
+  down to 1e-18 s. This is why the stop comes and goes with any change: 1 fF
+  on every node (cshunt) moved it to 474 us (the amplifier leaving the rail
+  at vdd = 1.55 V), a 50 ns step limit to 601.36 us. Not mended.
+- selftrim, vdd first: from the same state at 599 us, 16 dvdd ramps (start
+  moved by 0 to 0.13 us, 1, 2, 5 and 10 us long) stopped in 9 runs, all at
+  dvdd = 0.62 to 0.74 V. Every 1 us ramp ran through and every 10 us ramp
+  stopped; without mismatch 6 of 8 slow ramps stopped, with dvdd held at 0
+  none. With the shifters' input inverters, the comparator's output stage,
+  the ready cell's dvdd side and the engine's outputs all fed from a fixed
+  1.2 V, 8 of 8 slow ramps ran through. Put back alone, the shifters' inputs
+  (4 of 8), the ready cell (6 of 8) and the engine's outputs (6 of 8) each
+  brought the stop back, the comparator did not. The last points before a
+  stop show either a shifter latch pushed slowly through its trip by an
+  input whose gate follows dvdd (xlsin's x at 1.94 V with sw_in at 0.54 V)
+  or the detector node dlo falling fast just before the release. Not
+  mended.
+- selftrim, vdd first, tried and not kept: t6's shifter on set, so that
+  every default equals the engine's reset outputs (code 64, sw_in closed)
+  and no latch flips at the release, left 3 of 12 ramps stopping against 8
+  of 12, and sample 1 then ran past 601 us but stopped at 987 us inside the
+  search (cause unrecorded). The series switch placed below the input device
+  in lshift stopped every run at 176 us, where dvdd_low rises at vdd = 0.55
+  V and clears twelve latches sitting near vdd/2. With that default and an
+  ideal dvdd_low at 0.7 V, 7 of 12 ramps stopped, each at the release.
 
 ## 15 CI cost of the macro benches
 - CI on 7ae2949 spent 10130 CPU-s against 7200. The trim bench took 26
@@ -330,3 +359,33 @@ Each entry: what failed, in which run; the cause; the fix.
   733 CPU-s), model_yield (5 runs) and the 1.3 ms selftrim run. Fix: each
   fault aims at a row of one corner (startup_tt, trim_step_tt, and
   selftrim_tt on a 50 us vdd ramp, 177 CPU-s).
+
+## 16 the comparator's unloaded inner nodes
+- selftrim, mismatch sample 1 at tt: vdd first, the run stopped on a
+  too-small time step at 601 us (dvdd at 0.7 V, "trouble with node bp");
+  dvdd first on a 50 us ramp, at 151.068 us, 58 ns after a strobe, while
+  the set-reset latch turned over ("cause unrecorded"). The comparator had
+  wire-load estimates on xp, xn, dp, dn and q only; t, tc, dpb, dnb, rh,
+  rl, rh1 and rl1 carried the devices' own capacitance alone. Fix: an
+  estimate on each (1 to 2 fF); both runs then ran through (code 58,
+  16.5 uV, the trim bench's code for that seed). This mends the two runs,
+  not the cause: the stop is a NaN from an unbounded Newton step (section
+  14), and any change to the macro can move it to another run.
+- cmp_step at ff_cold then stopped on a too-small time step at 5.5 us: the
+  bench had no rshunt, which every macro deck has for the comparator's
+  floating idle tail. Fix: rshunt in cmp_step.
+- With the clock starting halfway up the ramp and those estimates, three of
+  the eight selftrim runs stopped instead (ss_cold in the search at
+  1.05 ms, ff_cold at 447 us on the ramp, vdd-first sample 2 at 601 us).
+  Gear integration with reltol 1e-4 (the known remedy for the kit's MOS)
+  ran four times slower; gear alone ran all eight through at about 1.1
+  times the trapezoidal rule's cost (407 against 423 s at tt). With the
+  clock starting at 65 % of the ramp instead of half, gear stopped once
+  more (tt, 933 us, cause unrecorded). Fix: the selftrim deck uses gear,
+  with the clock from half the ramp. Gear does not remove the cause
+  (section 14), so a change to the macro or the deck must be rerun on all
+  eight runs.
+- Ending the run 25 us after done (ngspice's stop and resume) left
+  linearize padding the data to the nominal end with zeros, so done read
+  as falling again. Fix: the deck writes the simulator's own time points
+  and the post resamples them to a 0.1 us grid.
