@@ -12,13 +12,15 @@ codes and trimmed offsets side by side, and, from that tt run, the offsets of
 the same samples trimmed once at 27 C and 3.3 V and taken to the other
 conditions. The file is generated: it says so.
 
-Usage: selftrim_samples.py [--tt N] [--ends N] [--jobs N] (default 40 and
-10 samples; a smaller run says so in the record).
+Usage: selftrim_samples.py [--tt N] [--ends N] [--jobs N] [--workers N]
+(default 40 and 10 samples, one signoff sim at a time; a smaller run says
+so in the record).
 """
 
 import argparse
 import datetime
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,15 +106,18 @@ def main():
     parser.add_argument("--tt", type=int, default=40)
     parser.add_argument("--ends", type=int, default=10)
     parser.add_argument("--jobs", type=int, default=0, help="cores for each signoff sim (default: its own)")
+    parser.add_argument("--workers", type=int, default=1, help="signoff sim runs at once")
     args = parser.parse_args()
 
     runs = [("tt", args.tt)] + [(c, args.ends) for c in ENDS if args.ends]
+    jobs = [(key, bench, corner, n) for corner, n in runs
+            for key, bench in (("selftrim", "selftrim"), ("trim", "trim_curves" if corner == "tt" else "trim"))]
+    with ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(lambda j: run(j[1], j[2], j[3], args.jobs), jobs))
     folders, printed = {}, []
-    for corner, n in runs:
-        trim_bench = "trim_curves" if corner == "tt" else "trim"
-        for key, bench in (("selftrim", "selftrim"), ("trim", trim_bench)):
-            folders[key, corner], lines = run(bench, corner, n, args.jobs)
-            printed += [f"{bench} at {corner}, {n} samples:", *lines, ""]
+    for (key, bench, corner, n), (folder, lines) in zip(jobs, results):
+        folders[key, corner] = folder
+        printed += [f"{bench} at {corner}, {n} samples:", *lines, ""]
 
     # the tt trim bench's samples, trimmed once, at each end
     once = {c: {} for c in ENDS}

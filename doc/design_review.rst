@@ -279,8 +279,11 @@ not yet:
      - fixed: ``cmp_step`` decides all four right at the five corners
        (wrong = 0); the gain at the LSB/4 strobe equals that at the 1 mV
        strobe within 0.03 %, so no history is left (ss_cold 609.3 V/V at
-       both); the ``selftrim`` rows, dvdd first, are met at every corner
-       (CI run on 9347f91, extracted amplifier blocks)
+       both); rerun with the comparator's wire-load estimates on every
+       inner node (``signoff sim benches/blocks/cmp_step.toml cmp_step``
+       at each corner, on the circuits of 3779f3c): wrong = 0 at all five;
+       the ``selftrim`` rows, dvdd first, are met at every corner (CI run
+       on 3779f3c, extracted amplifier blocks)
    * - DR16
      - A power-up calibration can run on an unpowered amplifier, and
        latch-type level shifters with both inputs low hold any state.
@@ -289,18 +292,16 @@ not yet:
        defined default while dvdd is absent or rst_n is low.
      - the ``selftrim`` run in both supply orders; the ``ready`` and
        ``lshift`` design benches
-     - partly fixed: ``ready`` rises at vdd 2.63 to 2.86 V and 27 to 46 us
+     - fixed: ``ready`` rises at vdd 2.63 to 2.86 V and 27 to 46 us
        later over the corners (design bench, schematic) and stays low with
-       a dead bias; every shifter is
-       held by dvdd_low (high below 0.73 to 0.92 V of dvdd) at sw_in
-       closed and the others open; the search starts only once ready is
-       high, and ``selftrim_done`` holds at every corner with dvdd first
-       (CI run on 9347f91). Open for vdd first: at tt the run without
-       mismatch (32.0 uV, code 63) and sample 2 (8.1 uV, code 76) finish
-       (``signoff sim ... selftrim --corner tt --at order=1 --samples 2``
-       on a287034, schematic self-trim blocks), but sample 1 stops on a
-       too-small time step at dvdd = 0.7 V, where dvdd_low releases the
-       shifters; its rows stand in ``signoff/pending``
+       a dead bias; every shifter is held by dvdd_low (high below 0.73 to
+       0.92 V of dvdd) at sw_in closed and the others open; the search
+       starts only once ready is high. ``selftrim_done`` holds at every
+       corner with dvdd first, and with vdd first on both mismatch samples
+       at tt (sample 1: code 58, 16.5 uV; sample 2: code 76, 8.1 uV; CI run
+       on 3779f3c). The runs use Gear integration: with the trapezoidal
+       rule they stopped on a NaN of the models at points that moved with
+       every change (failure log, sections 14 and 16)
    * - DR17
      - A stage2-alone row with x1 driven at a fixed level rails the
        outputs at two of three corners.

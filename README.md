@@ -65,8 +65,9 @@ The two commands:
 
 One bench at one corner, while designing: `signoff sim
 signoff/trimamp.toml ac --corner tt` (a few seconds; `trim` with
-`--samples 2` takes about five minutes). A drawn block alone:
-`make layout-bias` and `signoff run signoff/bias.toml` (under a minute).
+`--samples 2` takes about a minute, `selftrim` six to eight). A drawn
+block alone: `make layout-bias` and `signoff run signoff/bias.toml` (under
+a minute).
 Results land in `build/signoff/NAME/`: `spec/table.md` and
 `spec/values.csv` for the rows, `report.json` for every check, and each
 run's deck and log beside them.
@@ -187,11 +188,13 @@ Outside CI: `make model-sweep` (the model over 100,000 samples a corner,
 3.0 to 3.6 V, -40 to 125 C: `runs/model-sweep.md`), `make crossings` (the
 benches at the corner crossings: `runs/crossings.md`), `make
 datasheet-benches` (the reported-only benches cmrr, psrr, swing, slew and
-settle at every corner: `runs/datasheet-benches.md`, run on a288840), `make
+settle at every corner, and trim_curves, the trim bench with each sample's
+DAC and its trimmed code at 3.0 and 3.6 V on the 40 samples at tt:
+`runs/datasheet-benches.md`, last run on a288840 before trim_curves), `make
 selftrim-samples` (the self-trim run against the tester's trim on the same
 seeds, 40 samples at tt and 10 at each end of temperature and supply:
 `runs/selftrim-samples.md`), `make plots` (the datasheet's curves from a
-run's folder, `SPEC=...`), `make layout-png` (the drawn blocks' pictures),
+sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`), `make layout-png` (the drawn blocks' pictures),
 `make pending`. `.ci/run` installs what these use and runs `make test`.
 
 ## Layout of the project

@@ -365,7 +365,7 @@ sign-off rows):
 | block | what it does | figures |
 |---|---|---|
 | calsw | sw_in in series with each input, sw_short to an internal vdd/2 (rhigh divider), sw_x1 from x1p to x1n, sw_out from outp to outn; hv transmission gates | sw_in 103 Ohm at tt, 201 Ohm at ss_hot (at most 250); sw_x1 1.3 to 2.4 kOhm, sw_out 0.6 to 1.9 kOhm; 1.1 fF on each x1 node, equal on both; divider 1.7 to 5.1 uA |
-| cmp | PMOS-input clocked latch (one 10 uA pbias unit, switched) on outp and outn, a set-reset latch that holds the decision, an hv inverter at dvdd | offset sigma 1.42 mV (20 mismatch samples, tt), 1.12 mV from the pair's area; decisions within 28 to 85 ns; 41 to 74 fF per input while idle, 137 to 151 fF while the strobe is high (the pair's channels); no static current |
+| cmp | PMOS-input clocked latch (one 10 uA pbias unit, switched) on outp and outn, a set-reset latch that holds the decision, an hv inverter at dvdd; a wire-load estimate on every inner node | offset sigma 1.36 mV (20 mismatch samples, tt), 1.13 mV from the pair's area; decisions within 28 to 87 ns; 41 to 74 fF per input while idle, 56 to 151 fF while the strobe is high (the pair's channels, more on the side left conducting); no static current |
 | lshift | dvdd to vdd, cross-coupled latch with clear and set inputs held by dvdd_low while dvdd is absent; twelve of them (seven code bits, four switches, the strobe) | 1.3 to 7.3 ns each edge from 1.08 V to 3.6 V and from 1.32 V to 3.0 V, every corner; at most 1.5 nA static |
 | ready | vdd threshold (rhigh divider against a degenerated NMOS), bias-running check, a 1.84 pF timer from pbias, output at dvdd; dvdd_low from an NMOS at dvdd | rises at vdd 2.63 to 2.86 V, 27 to 46 us later, falls within 1.3 us; low with a dead bias; dvdd_low falls at dvdd 0.73 to 0.92 V; 3.5 to 5.6 uA |
 
@@ -381,10 +381,12 @@ tt.
 
 The whole macro calibrating itself, in the gain -10 loop of section 9 with
 the bridge balanced, from power-up on the 1 ms supply ramp (`selftrim`,
-CI run on 9347f91, the amplifier's drawn blocks extracted): dvdd first
-with the clock running through the ramp at every corner, without
-mismatch, and vdd first (dvdd at 600 us) on two fixed-seed mismatch
-samples at tt:
+CI run on 3779f3c, the amplifier's drawn blocks extracted): dvdd first at
+every corner without mismatch, the engine held in reset until the clock
+starts halfway up the ramp, and vdd first (dvdd at 600 us, the clock 10 us
+later) on two fixed-seed mismatch samples at tt. A shorter run at tt, vdd
+rising in 50 us, is the bench of the planted comparator fault. Each run
+ends 25 us after done:
 
 | run | corner | code found | trimmed offset | calibration, start to done | output common mode | least bias current |
 |---|---|---|---|---|---|---|
@@ -393,8 +395,9 @@ samples at tt:
 | dvdd first, no mismatch | ss_hot | 63 | 29.2 uV | 143 us | 4.03 mV | 11.50 uA |
 | dvdd first, no mismatch | ff_cold | 63 | 31.7 uV | 143 us | 0.51 mV | 10.07 uA |
 | dvdd first, no mismatch | ff_hot | 63 | 32.4 uV | 143 us | 3.47 mV | 14.72 uA |
+| vdd first, mismatch sample 1 | tt | 58 | 16.5 uV | 143 us | 7.63 mV | 10.27 uA |
 | vdd first, mismatch sample 2 | tt | 76 | 8.1 uV | 143 us | 4.05 mV | 10.25 uA |
-| vdd first, mismatch sample 1 | tt | stopped: too-small time step at dvdd = 0.7 V (section 11) | | | | |
+| dvdd first, vdd in 50 us, no mismatch | tt | 63 | 32.0 uV | 143 us | 1.54 mV | 10.42 uA |
 
 Without mismatch the offset is the systematic one of the extracted blocks
 plus the one-sided residual: the search ends on code 63, half a step
@@ -503,12 +506,14 @@ degeneration and beta terms grow (section 5.3).
   flow_slack_slow and flow_slack_fast stand in `signoff/pending`), and its
   outputs are modelled as a 1 kOhm drive from the dvdd rail. The four
   analog blocks of the mode are not drawn.
-- Self-trim with vdd first is not yet shown on mismatch samples: at tt the
-  run without mismatch and sample 2 finish, but sample 1 stops on a
-  too-small time step at dvdd = 0.7 V, where dvdd_low releases the twelve
-  level shifters (its rows stand in `signoff/pending`). With a slow dvdd
-  ramp under a live vdd the same stop hit other benches, so every bench
-  raises dvdd in 1 to 2 us; a slow dvdd ramp is not simulated.
+- The selftrim runs use Gear integration. With the trapezoidal rule they
+  stopped on a too-small time step at points that moved with any change
+  to the macro (where dvdd_low releases the level shifters, or inside the
+  search): a Newton step of the kit's models, which have no limiting, left
+  a NaN (failure log, sections 14 and 16). Gear ran all eight runs of the
+  CI through but does not remove the cause, so a change to the macro must
+  be rerun on all of them. Every bench raises dvdd in 1 to 2 us; a slow
+  dvdd ramp under a live vdd is not simulated.
 - Every macro deck puts 1 TOhm from each node to ground (rshunt): the
   comparator's idle tail node floats, and operating points failed without
   it. On the one point compared it moved an offset reading by 0.2 uV.
