@@ -322,7 +322,7 @@ not yet:
      - the ``selftrim`` run
      - fixed: ``benches/selftrim.sp`` runs the whole macro in the gain -10
        loop and reads vod/11 from 10 to 20 us after done (CI run on
-       9347f91)
+       3779f3c)
    * - DR19
      - A macro assembled before the self-trim blocks exist has the wrong
        pins, LVS and LEF once they arrive.

@@ -59,7 +59,7 @@ The two commands:
   drawn blocks' GDS in `build/gds/` and their LEF in `build/lef/`), `make
   rtl` (the engine compiled by Icarus for ngspice's d_cosim, in
   `build/rtl/`), then `signoff run` on each configuration in `signoff/`.
-  32 minutes on 8 cores (188 CPU-minutes).
+  28 minutes on 8 cores (170 CPU-minutes).
 - `make`: the layouts, then `signoff run signoff/trimamp.toml` and its
   table of results.
 
@@ -75,18 +75,17 @@ run's deck and log beside them.
 ## Results
 
 Source: `.ci/run` in a fresh clone with nothing beside it and an empty
-HOME, on commit 9347f91, 2026-12-25: 246 pytest tests passing; `make
+HOME, on commit 3779f3c, 2026-12-26: 250 pytest tests passing; `make
 layout`; `make rtl`; `signoff run` on each configuration in `signoff/`.
 The four drawn blocks alone (`signoff/core.toml`, `bias.toml`,
 `stage2.toml`, `cmfb.toml`) end SIGNOFF PASS. `signoff/trimamp.toml` ends
-SIGNOFF OPEN: every failing item stands in `signoff/pending`, namely the
-three rows of the engine's OpenROAD flow (not built) and the five rows of
-the self-trim run with vdd first on two mismatch samples at tt, whose
-sample 1 stops on a too-small time step at dvdd = 0.7 V (sample 2 finishes
-with 8.1 uV). Every other row is met, the stretch row of the trimmed drift
-too; the goal model_sigma_error is 0.047 (within 0.3); all four planted
-faults are caught. CI took 1927 s on 8 cores and 11266 CPU-s, over the
-7200 CPU-s that a 2-core machine would need to stay inside CI's limit.
+SIGNOFF OPEN: the only failing items are the three rows of the engine's
+OpenROAD flow (not built), which stand in `signoff/pending`. Every other
+row is met, the self-trim rows with vdd first on two mismatch samples and
+the stretch row of the trimmed drift too; the goal model_sigma_error is
+0.047 (within 0.3); all four planted faults are caught. CI took 1656 s on
+8 cores and 10218 CPU-s, over the 7200 CPU-s that a 2-core machine would
+need to stay inside CI's limit.
 
 The table holds the specification's rows and the self-trim rows of the
 project's own. Each row gives its limit, the worst value over the corners
@@ -101,36 +100,61 @@ blocks from their netlists. The full table is in the datasheet.
 | DC differential gain (extracted core) | at least 80 | 89.572 | dB | ff_hot | 89.572 | 100.15 | met on the schematic |
 | Unity-gain frequency (extracted core) | at least 8 | 13.526 | MHz | ss_hot | 13.526 | 21.328 | met on the schematic |
 | Differential phase margin | at least 55 | 59.161 | deg | ff_cold | 59.161 | 76.902 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | 67.474 | deg | ff_cold | 67.474 | 73.986 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | 67.473 | deg | ff_cold | 67.473 | 73.986 | met on the schematic |
 | Input noise density at 100 kHz, DAC at full scale | at most 20 | 15.242 | nV/rtHz | ss_hot | 10.54 | 15.242 | met on the schematic |
 | Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.408 | nV/rtHz | tt | 30.639 | 47.156 | measured on the schematic (stretch) |
 | Supply current, idle, taken from a transient | at most 1.2 | 0.64494 | mA | tt | 0.64494 | 0.64494 | met on the schematic |
 | Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.01984 | % | tt | 0.01984 | 0.01984 | met on the schematic |
-| Closed-loop gain error of the whole macro | at most 0.5 | 0.050225 | % | ff_hot | 0.016164 | 0.050225 | met on the schematic |
+| Closed-loop gain error of the whole macro | at most 0.5 | 0.050225 | % | ff_hot | 0.016162 | 0.050225 | met on the schematic |
 | Output common mode from half the supply | at most 30 | 4.0278 | mV | ss_hot | 0.44179 | 4.0278 | met on the schematic |
-| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 36.658 | us | ss_cold | 19.269 | 36.658 | met on the schematic |
+| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 36.651 | us | ss_cold | 19.275 | 36.651 | met on the schematic |
 | Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0745 | mV | ss_cold temp=27 vdd=3.3 | 4.0745 | 4.0778 | met on the schematic |
 | Largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.23 | uV | ff_cold temp=27 vdd=3.3 | 64.18 | 64.23 | met on the schematic |
-| Input offset after trim, magnitude, every sample | at most 150 | 63.071 | uV | tt sample 7 | 4.9033 | 63.071 | met on the schematic |
+| Input offset after trim, magnitude, every sample | at most 150 | 63.068 | uV | tt sample 7 | 4.9033 | 63.068 | met on the schematic |
 | Untrimmed input offset, sigma of 40 samples (reported) | no limit | 323.5 | uV | tt, sigma of 40 samples | 323.5 | 323.5 | measured on the schematic (stretch) |
-| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.7557 | uV/C | tt sample 25 | 0.020598 | 0.7557 | met on the schematic (stretch) |
+| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.75572 | uV/C | tt sample 25 | 0.020611 | 0.75572 | met on the schematic (stretch) |
 | Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 338.83 | uV | tt | 338.83 | 338.83 | measured on the schematic (stretch) |
 | Self-checking bench of the trim-search engine around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow of the engine: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| self-trim, dvdd first: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.377 | uV | ff_hot order=0 | 29.023 | 32.377 | met on the schematic |
-| self-trim, dvdd first: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=0 | 143 | 143 | met on the schematic |
-| self-trim, dvdd first: done raised and held (1) | at least 1 | 1 |  | tt order=0 | 1 | 1 | met on the schematic |
-| self-trim, dvdd first: least bias current from the calibration's start to the reading | at least 5 | 7.9516 | uA | ss_cold order=0 | 7.9516 | 14.721 | met on the schematic |
-| self-trim, dvdd first: output common mode from half the supply while the offset is read | at most 30 | 4.0279 | mV | ss_hot order=0 | 0.44175 | 4.0279 | met on the schematic |
-| self-trim, vdd first, 2 mismatch samples: trimmed offset, magnitude, vod/11 after done | at most 150 |  | uV |  |  |  | not measured |
-| self-trim, vdd first, 2 mismatch samples: calibration time, its start to done, 1 MHz clock | at most 500 |  | us |  |  |  | not measured |
-| self-trim, vdd first, 2 mismatch samples: done raised and held (1) | at least 1 |  |  |  |  |  | not measured |
-| self-trim, vdd first, 2 mismatch samples: least bias current from the calibration's start to the reading | at least 5 |  | uA |  |  |  | not measured |
-| self-trim, vdd first, 2 mismatch samples: output common mode from half the supply while the offset is read | at most 30 |  | mV |  |  |  | not measured |
-| self-trim, dvdd first, typical corner: trimmed offset, magnitude | at most 150 | 32.011 | uV | tt order=0 | 32.011 | 32.011 | met on the schematic |
+| ac: differential output at the operating point, servo on | at most 20 | 0.035053 | mV | ff_hot | 0.029057 | 0.035053 | met on the schematic |
+| ac: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
+| cmloop: differential output at the operating point, servo on | at most 20 | 0.035053 | mV | ff_hot | 0.029057 | 0.035053 | met on the schematic |
+| cmloop: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
+| noise: differential output at the operating point, code 127, servo on | at most 20 | 4.4713 | mV | ff_hot | 3.6992 | 4.4713 | met on the schematic |
+| noise: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
+| dac: largest differential output over its ten operating points, servo on | at most 20 | 4.0818 | mV | ff_cold temp=27 vdd=3.3 | 4.0784 | 4.0818 | met on the schematic |
+| dac: least bias current over its ten operating points | at least 5 | 9.2593 | uA | ss_cold temp=27 vdd=3.3 | 9.2593 | 11.88 | met on the schematic |
+| dac: step and range are judged on the sum of the single-bit points; its error at codes 63 and 127 | at most 8 | 0.3057 | uV | ss_cold temp=27 vdd=3.3 | 0.2718 | 0.3057 | met on the schematic |
+| supply: bias current while the current is measured | at least 5 | 10.426 | uA | tt | 10.426 | 10.426 | met on the schematic |
+| main: bias current while the loop is measured | at least 5 | 7.9575 | uA | ss_cold | 7.9575 | 15.132 | met on the schematic |
+| main: trim correction at code 127 seen at zero input, referred to the input | at least 3 | 3.695 | mV | ss_cold | 3.695 | 4.4648 | met on the schematic |
+| startup: the bias's end value at the full supply, against which both ramps are judged | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
+| trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.4017 | uA | tt sample 35 | 8.4017 | 9.4476 | met on the schematic |
+| model: share of 20000 fixed-seed model samples trimmed within 150 uV | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
+| model: the replica's compression x = dV/(2 Vov) (DR13) | at most 0.2 | 0.1783 |  | ff_cold | 0.096507 | 0.1783 | met on the schematic |
+| model: least bias current of the block simulation's operating points | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
+| model: thermal input noise at 100 kHz with the bridge (beside noise_100k) | no limit | 11.938 | nV/rtHz | tt | 10.091 | 14.391 | measured on the schematic (stretch) |
+| model: thermal input noise at 100 kHz, amplifier alone (beside noise_amp) | no limit | 7.7227 | nV/rtHz | tt | 6.1196 | 9.8568 | measured on the schematic (stretch) |
+| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.6007 | nV/rtHz | tt | 6.8343 | 11.062 | measured on the schematic (stretch) |
+| model: gm1 Rb, the pair's gm per side times Rb at the corner (DR5) | no limit | 7.4705 |  | tt | 6.9947 | 8.1086 | measured on the schematic (stretch) |
+| model: gm6 Rb, the second stage's gm times Rb at the corner (DR5) | no limit | 17.316 |  | tt | 16.494 | 17.991 | measured on the schematic (stretch) |
+| model: the trim step its block simulation reads at the corner | no limit | 64.191 | uV | tt | 58.2 | 70.345 | measured on the schematic (stretch) |
+| startup, typical corner: settling after the supply ramp, fast and slow ramps | at most 100 | 27.498 | us | tt | 27.498 | 27.498 | met on the schematic |
+| trim DAC, typical corner: largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.2 | uV | tt temp=27 vdd=3.3 | 64.2 | 64.2 | met on the schematic |
+| self-trim, dvdd first: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.377 | uV | ff_hot order=0 tramp=0.001 | 29.023 | 32.377 | met on the schematic |
+| self-trim, dvdd first: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=0 tramp=0.001 | 143 | 143 | met on the schematic |
+| self-trim, dvdd first: done raised and held (1) | at least 1 | 1 |  | tt order=0 tramp=0.001 | 1 | 1 | met on the schematic |
+| self-trim, dvdd first: least bias current from the calibration's start to the reading | at least 5 | 7.9516 | uA | ss_cold order=0 tramp=0.001 | 7.9516 | 14.721 | met on the schematic |
+| self-trim, dvdd first: output common mode from half the supply while the offset is read | at most 30 | 4.0279 | mV | ss_hot order=0 tramp=0.001 | 0.44175 | 4.0279 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: trimmed offset, magnitude, vod/11 after done | at most 150 | 16.484 | uV | tt order=1 tramp=0.001 sample 1 | 8.0703 | 16.484 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=1 tramp=0.001 sample 1 | 143 | 143 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: done raised and held (1) | at least 1 | 1 |  | tt order=1 tramp=0.001 sample 1 | 1 | 1 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: least bias current from the calibration's start to the reading | at least 5 | 10.25 | uA | tt order=1 tramp=0.001 sample 2 | 10.25 | 10.274 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: output common mode from half the supply while the offset is read | at most 30 | 7.6319 | mV | tt order=1 tramp=0.001 sample 1 | 4.0482 | 7.6319 | met on the schematic |
+| self-trim, dvdd first, typical corner, vdd on a 50 us ramp: trimmed offset, magnitude | at most 150 | 32.011 | uV | tt order=0 tramp=5e-05 | 32.011 | 32.011 | met on the schematic |
 
 ![open-loop response](doc/img/ac.png)
 ![trimmed offset against temperature](doc/img/offset_temp.png)
@@ -242,20 +266,20 @@ sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`), `make
   operating-point checks, the plots' readers, `layout/rules.py`, the DAC
   netlist's generator, the logic bench's reader and the engine's vectors
   (`tests/cases/selftrim_vectors.txt`, written by
-  `tests/cases/selftrim_vectors.py` from `sar_trim`); `tests/faults/`: planted faults
-  (patches applied to a copy by signoff): `bias_startup_open` (the bias's
-  start-up injector cut, caught by `startup`), `trimdac_divider_slip` (the
-  count of the DAC divider's outer bars typed 19 for 109, caught by the
-  model's yield row), `core_load_via` (the Via2 left out between the
-  core's load buses and the x1 trunks, caught by LVS), `selftrim_keep_sign`
-  (the engine keeps a trial bit on the wrong sign, caught by `logic`) and
+  `tests/cases/selftrim_vectors.py` from `sar_trim`); `tests/faults/`:
+  planted faults (patches applied to a copy by signoff): `core_load_via`
+  (the Via2 left out between the core's load buses and the x1 trunks,
+  caught by LVS), `selftrim_keep_sign` (the engine keeps a trial bit on
+  the wrong sign, caught by `logic`), and three aimed at a row of one
+  corner: `bias_startup_open` (the bias's start-up injector cut, caught by
+  `startup_tt`), `trimdac_divider_slip` (the count of the DAC divider's
+  outer bars typed 19 for 109, caught by `trim_step_tt`) and
   `cmp_output_node` (the comparator's output taken from the latch's other
-  node, caught by the `selftrim` row at tt).
+  node, caught by `selftrim_tt`, the run at tt with vdd rising in 50 us).
 - `doc/`: `datasheet.md`; `design_review.rst`, the review table (every
   finding, its fix, the run that shows it, its status); `design.md`, the
   blocks' shared interface numbers, polarity and design-time figures;
   `plots.py` and `img/`.
   `notes/failures.md`: design failures, cause and fix. `runs/`: records of
   runs too long for CI (`model-sweep.md`, `crossings.md`,
-  `divider-width.md`, `datasheet-benches.md`; `selftrim-samples.md`
-  once `make selftrim-samples` is run).
+  `divider-width.md`, `datasheet-benches.md`, `selftrim-samples.md`).

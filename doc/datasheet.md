@@ -99,9 +99,11 @@ says otherwise:
 
 Source of every figure in this section, unless a row names another: the
 CI run (`.ci/run` in a fresh clone with nothing beside it, empty HOME) on
-commit 9347f91, 2026-12-25, whose `signoff run signoff/trimamp.toml` ended
-SIGNOFF OPEN (every failing item in `signoff/pending`: the engine's flow rows, not built, and the self-trim rows with vdd first on mismatch samples), at the five corners of section 4 (tt 3.3 V 27 C; ss_cold and
-ss_hot 3.0 V, -40 and 125 C; ff_cold and ff_hot 3.6 V, -40 and 125 C).
+commit 3779f3c, 2026-12-26, whose `signoff run signoff/trimamp.toml` ended
+SIGNOFF OPEN (every failing item in `signoff/pending`: the three rows of
+the engine's flow, not built), at the five corners of section 4 (tt 3.3 V
+27 C; ss_cold and ss_hot 3.0 V, -40 and 125 C; ff_cold and ff_hot 3.6 V,
+-40 and 125 C).
 "Extracted" means the core, the bias, stage 2 and the CMFB amplifier
 simulated from their extracted layouts (capacitance only), with the trim
 DAC and the self-trim mode's four analog blocks as transistor netlists with
@@ -124,8 +126,8 @@ Each row of the specification, its limit, and what the run measured:
 | closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.050 (ff_hot) | <= 0.5 | % | `main`, extracted |
 | output common mode from vdd/2 | gain -10 loop | 0.44 | 1.54 | 4.03 (ss_hot) | <= 30 | mV | `main`, extracted |
 | start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.3 | 27.5 | 36.7 (ss_cold) | <= 100 | us | `startup`, extracted |
-| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.074 (ss) | 4.076 | 4.078 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.35 uV) |
-| largest trim step | 27 C, 3.3 V, each corner's process | 64.18 | 64.21 | 64.23 (ff) | <= 65 | uV | `dac`, as above |
+| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.074 (ss) | 4.076 | 4.078 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.31 uV) |
+| largest trim step | 27 C, 3.3 V, each corner's process | 64.18 | 64.20 | 64.23 (ff) | <= 65 | uV | `dac`, as above |
 | input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 4.90 | 31.4 (mean) | 63.1 | <= 150 | uV | `trim`, extracted |
 | untrimmed offset, sigma | tt, 40 samples | | 323.5 | | reported | uV | `trim`, extracted |
 | model's untrimmed sigma | tt | | 338.8 | | within 30 % of 323.5: 4.7 % | uV | `model`, model |
@@ -145,11 +147,16 @@ margin at the worst corners.
 ### 5.2 Reported figures
 
 The figures a designer looks for beside the rows, each from a bench of its
-own; no row binds them. The noise and the trim bench's figures come from
-the CI run above. CMRR, PSRR, swing, slew and settling are no longer run in
-CI: their figures come from `make datasheet-benches` on a288840 (the
-circuits and benches of the CI run; runs/datasheet-benches.md), at the same
-five corners:
+own; no row binds them. The noise figures, the trimmed offsets at -40 and
+125 C and the codes found come from the CI run above. The trimmed offsets
+at 3.0 and 3.6 V and each sample's step come from the CI run on 9347f91,
+whose trim bench still read them (they are now trim_curves of `make
+datasheet-benches`, not yet run); the circuits have changed since by
+capacitance only, so their operating points are the same. CMRR, PSRR,
+swing, slew and settling are not run in CI: their figures come from `make
+datasheet-benches` on a288840 (the circuits of 9347f91, before the
+comparator's added wire-load estimates; runs/datasheet-benches.md), at the
+same five corners:
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -171,12 +178,12 @@ five corners:
 | slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 13.8 | 16.7 | 20.8 | V/us | `make datasheet-benches`, extracted |
 | slew rate, 20 to 80 %, slower edge | as above | 10.5 | 13.9 | 18.2 | V/us | `make datasheet-benches`, extracted |
 | 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.605 | 0.694 | 0.797 (ss_cold) | us | `make datasheet-benches`, extracted |
-| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.7 | 35.5 (mean) | 120.5 | uV | `trim`, extracted |
-| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 6.1 | 42.1 (mean) | 78.9 | uV | `trim`, extracted |
+| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.7 | 35.5 (mean) | 120.5 | uV | `trim` on 9347f91, extracted |
+| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 6.1 | 42.1 (mean) | 78.9 | uV | `trim` on 9347f91, extracted |
 | trimmed offset at -40 C, signed | 3.3 V, 40 samples | -37.1 | | 89.9 | uV | `trim`, extracted |
 | trimmed offset at 125 C, signed | 3.3 V, 40 samples | -62.1 | | 129.2 | uV | `trim`, extracted |
-| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.72 | 64.21 (mean) | 64.52 | uV | `trim`, extracted; sigma 0.32 % |
-| largest single step of a sample | as above, with the carry DNL | 64.7 | 67.7 (mean) | 76.6 | uV | `trim`, extracted |
+| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.72 | 64.21 (mean) | 64.52 | uV | `trim` on 9347f91, extracted; sigma 0.32 % |
+| largest single step of a sample | as above, with the carry DNL | 64.7 | 67.7 (mean) | 76.6 | uV | `trim` on 9347f91, extracted |
 | trim code found | as above | 54 | 63 (mean) | 75 | | `trim`, extracted |
 
 CMRR at code 127 is set by the DAC itself: at full scale all 127 units feed
@@ -524,10 +531,11 @@ degeneration and beta terms grow (section 5.3).
 
 ## 12 Sign-off record
 
-What was run for this datasheet, all on 2026-12-25:
+What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 
 | run | commit | result |
 |---|---|---|
+| `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 250 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | 3779f3c | the four drawn blocks SIGNOFF PASS; trimamp SIGNOFF OPEN, with only the engine's three flow rows (not built, in `signoff/pending`) failing; every self-trim row met, vdd first on both samples too; the goal met (0.047); 4 of 4 planted faults caught, each on a row of one corner; 1656 s on 8 cores, 10218 CPU-s (over the 7200 CPU-s budget) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 246 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | 9347f91 | the four drawn blocks SIGNOFF PASS; trimamp SIGNOFF OPEN, with only the engine's three flow rows (not built) and the five vdd-first self-trim rows (sample 1 stops on a too-small time step) failing, all in `signoff/pending`; the goal met (0.047); 4 of 4 planted faults caught (bias start-up, divider slip, the engine's kept-bit sign, the comparator's output node); 1927 s on 8 cores, 11266 CPU-s |
 | `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`), before the self-trim mode | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the source of the curves of section 6; the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
 | `signoff run` on signoff/core.toml, bias.toml, stage2.toml, cmfb.toml | bf26189 to 138aaa2 | SIGNOFF PASS each (DRC, LVS, LEF, extraction, the block's row, own rule counts; the core's layout fault caught) |
@@ -536,12 +544,40 @@ What was run for this datasheet, all on 2026-12-25:
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
 
+The CPU time of the CI run on 3779f3c by bench, summed over its runs from
+the first to the last file each run folder holds (one ngspice thread a
+run, eight runs at once); `.ci/run` measured 10218 CPU-s for `make test`
+in all:
+
+| configuration | bench | runs | CPU time (s) |
+|---|---|---|---|
+| trimamp | trim | 40 | 3538 |
+| trimamp | selftrim | 8 | 3344 |
+| trimamp | startup | 5 | 1160 |
+| trimamp | main | 5 | 376 |
+| trimamp | model | 5 | 342 |
+| trimamp | dac | 5 | 319 |
+| trimamp | noise | 5 | 217 |
+| trimamp | cmloop | 5 | 121 |
+| trimamp | ac | 5 | 100 |
+| trimamp | supply | 1 | 50 |
+| trimamp | logic | 1 | 1 |
+| trimamp, faults | cmp_output_node (selftrim_tt) | 1 | 268 |
+| trimamp, faults | bias_startup_open (startup_tt, with the bias's layout) | 1 | 229 |
+| trimamp, faults | trimdac_divider_slip (trim_step_tt) | 1 | 55 |
+| trimamp, faults | selftrim_keep_sign (logic) | 1 | 3 |
+| bias, cmfb, core, stage2 | DRC, LVS, extraction, benches, core's fault | | under 50 each (wall) |
+
 Also run on the self-trim blocks, while designing (schematic, one corner
 at a time with `signoff sim`): the design benches of calsw, ready, lshift,
 cmp and cmp_step in `benches/blocks/` at the five corners, the cmp offset
 on 20 mismatch samples at tt, the logic bench with its planted fault in a
 copy, and the trim bench on 8 samples at tt after each change of the
-operating-point options.
+operating-point options. After the comparator's added wire-load estimates
+(on the circuits of 3779f3c): cmp_decide, cmp_kick and cmp_idd at the five
+corners, cmp_offset on 20 samples at tt, and cmp_step at the five corners
+(section 8); the selftrim bench's eight runs with Gear integration before
+the CI run.
 
 `make datasheet-benches` on a288840 (the circuits of 9347f91): every bench
 ran at the five corners, its guard rows met (runs/datasheet-benches.md).
