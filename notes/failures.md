@@ -389,3 +389,17 @@ Each entry: what failed, in which run; the cause; the fix.
   linearize padding the data to the nominal end with zeros, so done read
   as falling again. Fix: the deck writes the simulator's own time points
   and the post resamples them to a 0.1 us grid.
+
+## 17 self-trim samples at -40 C
+- `make selftrim-samples` with gear and a 1 us step cap: three of ten
+  mismatch samples at tt_m40 (seeds 1, 6 and 9) stopped on a too-small
+  time step ("cause unrecorded"), seeds 6 and 9 at 17.2 to 17.9 us with
+  vdd near 0.5 V on its 50 us ramp, seed 1 at 135 us inside the search;
+  the other seven and the first runs at tt and 125 C ran through. On seed
+  6 cut at 25 us, gmin 1e-11 stopped at the same point; the trapezoidal
+  rule and a 0.2 us step cap both ran past it. Fix: the selftrim deck caps
+  the step at 0.2 us (gear kept). Seeds 1, 6 and 9 then ran through to
+  done (codes 58, 68 and 62, 16.9 to 25.2 uV), and seed 2, which had run
+  at 1 us, gave the same code (75) and offset (23.89 uV); each run cost
+  about 1.1 times as much. As with gear (section 16), the cap moves the
+  Newton steps away from the NaN without removing its cause.
