@@ -20,6 +20,8 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 .param tck = {max(tdv+10u, tvd+tramp/2)}
 .param tstop = {tvd+tramp+230u}
 .csparam tstop = {tstop}
+.param tmax = 1u
+.csparam tmax = {tmax}
 .csparam dhalf = {dvdd/2}
 
 * ---- options ---------------------------------------------------------------
@@ -28,11 +30,12 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 * of eight runs stopped on a too-small time step, at the dvdd_low release
 * or inside the search, each on a NaN that an unbounded Newton step of the
 * kit's models left behind, and any change to the macro moved the stops
-* (failures, sections 14 and 16). The time step is capped at 0.2 us: with
-* 1 us, three of ten mismatch samples at -40 C still stopped (at 17 us on
-* the vdd ramp, and inside the search); 0.2 us ran the three through, and
-* a fourth sample that had run at 1 us gave the same code and offset
-* (failures, section 17). dvdd rises in 2 us.
+* (failures, sections 14 and 16). dvdd rises in 2 us.
+* Step cap tmax, 1 us unless set: with 1 us, three of ten mismatch samples
+* at -40 C stopped (at 17 us on the vdd ramp, and inside the search) and
+* ran through at 0.2 us, where a sample at tt that had run at 1 us stopped
+* instead (failures, section 17); `make selftrim-samples` runs a stopped
+* sample's corner again at 0.2 us.
 .options rshunt=1e12
 .options method=gear
 
@@ -82,7 +85,7 @@ set wr_vecnames
 save v(outp) v(outn) v(done) v(ready) v(xdut.sw_short) v(xdut.sw_in) v(vdd) v(dvdd)
 + v(xdut.xana.xbias.nr) v(rb) v(co0) v(co1) v(co2) v(co3) v(co4) v(co5) v(co6)
 stop when v(done) > $&dhalf
-tran 0.1u $&tstop 0 0.2u
+tran 0.1u $&tstop 0 $&tmax
 let last = length(time) - 1
 if time[last] < $&tstop - 1u
   let tend = time[last] + 25u
