@@ -397,9 +397,15 @@ Each entry: what failed, in which run; the cause; the fix.
   vdd near 0.5 V on its 50 us ramp, seed 1 at 135 us inside the search;
   the other seven and the first runs at tt and 125 C ran through. On seed
   6 cut at 25 us, gmin 1e-11 stopped at the same point; the trapezoidal
-  rule and a 0.2 us step cap both ran past it. Fix: the selftrim deck caps
-  the step at 0.2 us (gear kept). Seeds 1, 6 and 9 then ran through to
-  done (codes 58, 68 and 62, 16.9 to 25.2 uV), and seed 2, which had run
-  at 1 us, gave the same code (75) and offset (23.89 uV); each run cost
-  about 1.1 times as much. As with gear (section 16), the cap moves the
-  Newton steps away from the NaN without removing its cause.
+  rule and a 0.2 us step cap both ran past it. With the cap at 0.2 us,
+  seeds 1, 6 and 9 ran through to done (codes 58, 68 and 62, 16.9 to
+  25.2 uV) and seed 2, which had run at 1 us, gave the same code (75) and
+  offset (23.89 uV), at about 1.1 times the cost; but in the next sample
+  run at that cap, seed 4 at tt, which had run through at 1 us, stopped at
+  150.04 us ("trouble with node bp"). The cap moves the Newton steps away
+  from one NaN and onto another; it does not remove the cause (sections
+  14 and 16). Fix, for the records only: the deck keeps 1 us unless its
+  parameter tmax is set (the CI rows do not set it), and `make
+  selftrim-samples` runs a corner with a stopped sample again at 0.2 us,
+  takes the second run's figures for the stopped samples and records how
+  far the two runs agree on the others. The cause stays open.
