@@ -216,8 +216,9 @@ settle at every corner, and trim_curves, the trim bench with each sample's
 DAC and its trimmed code at 3.0 and 3.6 V on the 40 samples at tt:
 `runs/datasheet-benches.md`, last run on a288840 before trim_curves), `make
 selftrim-samples` (the self-trim run against the tester's trim on the same
-seeds, 40 samples at tt and 10 at each end of temperature and supply:
-`runs/selftrim-samples.md`), `make plots` (the datasheet's curves from a
+seeds, 40 samples at tt and 10 at each end of temperature and supply, a
+corner with a run stopped by the simulator run again with the step capped
+at 0.2 us: `runs/selftrim-samples.md`), `make plots` (the datasheet's curves from a
 sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`), `make layout-png` (the drawn blocks' pictures),
 `make pending`. `.ci/run` installs what these use and runs `make test`.
 

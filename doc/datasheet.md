@@ -245,11 +245,13 @@ sample is now 0.75 uV/C (run of section 5).
 
 ## 6 Typical curves
 
-Drawn by `make plots` (`python3 doc/plots.py build/signoff/trimamp/spec`)
-from the folder of the run on af5077f (section 12), before the self-trim
-blocks joined the macro, and not redrawn since; the drawn blocks
-by `make layout-png` (layout/png.py). Core, bias, stage 2 and CMFB
-extracted, the trim DAC a transistor netlist.
+Drawn by `make plots` (`python3 doc/plots.py SPEC CURVES`): SPEC the
+sign-off folder of the CI run on 3779f3c (section 12), CURVES the folder
+of the trim_curves bench of `make selftrim-samples` (section 8), which
+gives the trimmed offset against supply; the drawn blocks by `make
+layout-png` (layout/png.py). Core, bias, stage 2 and CMFB extracted, the
+trim DAC a transistor netlist, the self-trim blocks in the macro and in
+mode 0.
 
 Open-loop differential gain and phase at each corner (`ac`):
 
@@ -517,9 +519,13 @@ degeneration and beta terms grow (section 5.3).
   stopped on a too-small time step at points that moved with any change
   to the macro (where dvdd_low releases the level shifters, or inside the
   search): a Newton step of the kit's models, which have no limiting, left
-  a NaN (failure log, sections 14 and 16). Gear ran all eight runs of the
-  CI through but does not remove the cause, so a change to the macro must
-  be rerun on all of them. Every bench raises dvdd in 1 to 2 us; a slow
+  a NaN (failure log, sections 14 and 16). Gear, with the step capped at
+  1 us, ran all eight runs of the CI through but does not remove the
+  cause, so a change to the macro must be rerun on all of them. On
+  mismatch samples it still stops now and then (three of ten at -40 C);
+  a 0.2 us cap runs those through but stops on others (failure log,
+  section 17), so `make selftrim-samples` runs a corner with a stopped
+  sample again at 0.2 us and records which samples took that run. Every bench raises dvdd in 1 to 2 us; a slow
   dvdd ramp under a live vdd is not simulated.
 - Every macro deck puts 1 TOhm from each node to ground (rshunt): the
   comparator's idle tail node floats, and operating points failed without

@@ -409,3 +409,11 @@ Each entry: what failed, in which run; the cause; the fix.
   selftrim-samples` runs a corner with a stopped sample again at 0.2 us,
   takes the second run's figures for the stopped samples and records how
   far the two runs agree on the others. The cause stays open.
+- A lead, read from every node of seed 6's run cut at 25 us (all 7140
+  vectors saved): over the last two accepted steps before the stop, the
+  largest moves were the setb and clrb nodes of all twelve level shifters
+  (0.15 to 0.26 V a step, rising with vdd near 0.5 V) and the output of
+  the sw_x1 shifter's latch turning over. lshift's inner nodes (x, y,
+  inb, n1, n2, setb, clrb) carry no wire-load estimate, as the
+  comparator's had none before section 16. Not yet tried: estimates on
+  them (a change to every macro run, so with a rerun of all of them).
