@@ -299,9 +299,12 @@ not yet:
        starts only once ready is high. ``selftrim_done`` holds at every
        corner with dvdd first, and with vdd first on both mismatch samples
        at tt (sample 1: code 58, 16.5 uV; sample 2: code 76, 8.1 uV; CI run
-       on 3779f3c). The runs use Gear integration: with the trapezoidal
-       rule they stopped on a NaN of the models at points that moved with
-       every change (failure log, sections 14 and 16)
+       on 3779f3c, and again on a744971). The runs use Gear integration
+       with the step capped at 1 us: with the trapezoidal rule they
+       stopped on a NaN of the models at points that moved with every
+       change (failure log, sections 14 and 16); on mismatch samples
+       (``make selftrim-samples``) gear still stops now and then, and a
+       second run at a 0.2 us cap stands in (section 17)
    * - DR17
      - A stage2-alone row with x1 driven at a fixed level rails the
        outputs at two of three corners.

@@ -87,6 +87,21 @@ the stretch row of the trimmed drift too; the goal model_sigma_error is
 8 cores and 10218 CPU-s, over the 7200 CPU-s that a 2-core machine would
 need to stay inside CI's limit.
 
+`.ci/run` ran again the same way on commit a744971, 2026-12-26 (the
+selftrim deck's step cap made a parameter, same value; the sample run's
+second pass; tests): 258 pytest tests passing, the same verdicts, and a
+table equal row for row to the one below. It ran beside `make
+selftrim-samples` (that run lowered in priority), so its times, 2811 s on
+8 cores and 13108 CPU-s, are not an idle machine's.
+
+Outside CI, `make selftrim-samples` (sims started on 20f0d60, the record
+written on a744971 with only documents changed; schematic, drawn blocks
+extracted): 80 of 80 mismatch samples trimmed themselves within 150 uV
+(40 at tt, 10 at each of -40 C, 125 C, 3.0 V and 3.6 V; worst 68.0 uV at
+125 C), 76 on the code that the tester's search finds for the same seed;
+the same samples trimmed once at 27 C and 3.3 V reach up to 120.5 uV at
+3.0 V (`runs/selftrim-samples.md`, datasheet section 8).
+
 The table holds the specification's rows and the self-trim rows of the
 project's own. Each row gives its limit, the worst value over the corners
 (or the mismatch samples) and where it fell, the least and greatest

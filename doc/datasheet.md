@@ -246,9 +246,10 @@ sample is now 0.75 uV/C (run of section 5).
 ## 6 Typical curves
 
 Drawn by `make plots` (`python3 doc/plots.py SPEC CURVES`): SPEC the
-sign-off folder of the CI run on 3779f3c (section 12), CURVES the folder
-of the trim_curves bench of `make selftrim-samples` (section 8), which
-gives the trimmed offset against supply; the drawn blocks by `make
+sign-off folder of the CI run on a744971 (section 12; the run on 3779f3c
+drew the same pictures to the byte), CURVES the folder of the trim_curves
+bench of `make selftrim-samples` (section 8, the same 40 seeds at tt),
+which gives the trimmed offset against supply; the drawn blocks by `make
 layout-png` (layout/png.py). Core, bias, stage 2 and CMFB extracted, the
 trim DAC a transistor netlist, the self-trim blocks in the macro and in
 mode 0.
@@ -420,11 +421,45 @@ supply and temperature: the model's yield row, which trims each of its
 20000 samples at the corner itself, reads 100 % within 150 uV at all five
 corners (`model`, CI run above), against 98.0 % at 125 C and 3.0 V for the
 same parts trimmed once at 27 C and 3.3 V (tt, `make model-sweep` on
-1a81d75, section 10). On the transistors the comparison is `make
-selftrim-samples` (40 samples at tt, 10 at each end of temperature and
-supply, self-trim against the tester's trim on the same seeds); it has not
-been run on this commit, and `runs/selftrim-samples.md` does not exist
-yet.
+1a81d75, section 10).
+
+On the transistors, `make selftrim-samples` (runs/selftrim-samples.md,
+sims started on 20f0d60, record written on a744971 with only documents
+changed; schematic, the amplifier's drawn blocks extracted) ran the
+selftrim deck, dvdd first with vdd rising in 50 us, on 40 fixed-seed
+mismatch samples at tt and on 10 at each of -40 C, 125 C (3.3 V), 3.0 V
+and 3.6 V (27 C), and the tester's search (`trim`) on the same seeds at
+the same points. Every part trimmed itself within 150 uV:
+
+| condition | samples | self-trim within 150 uV | worst self-trimmed offset | codes equal to the tester's search | trimmed once at 27 C, 3.3 V: worst offset there |
+|---|---|---|---|---|---|
+| tt, 27 C, 3.3 V | 40 | 40 | 60.3 uV | 39 | (the trim point) |
+| -40 C, 3.3 V | 10 | 10 | 56.2 uV | 10 | 89.9 uV |
+| 125 C, 3.3 V | 10 | 10 | 68.0 uV | 9 | 96.3 uV |
+| 27 C, 3.0 V | 10 | 10 | 58.8 uV | 8 | 120.5 uV |
+| 27 C, 3.6 V | 10 | 10 | 67.5 uV | 10 | 72.3 uV |
+
+Where the codes differ (four of 80), the residual at the disputed code
+was 1.4 to 4.8 uV from zero and the two searches read its sign
+differently: at tt seed 7 the engine kept code 63 at +1.4 uV where the
+tester's search ended on 62 at 63.1 uV; at 125 C seed 9 it ended on 60 at
+68.0 uV where the tester kept 61 at +3.3 uV. The engine's comparator,
+1.36 mV sigma behind a gain of 528 to 917 V/V, reads a residual to about
+1.5 to 2.6 uV (one sigma), so its residual runs from a few uV below zero
+to a few uV above one step, one-sided as `sar_trim`'s. The ten samples
+of each end, trimmed once, also stay within 150 uV, so they do not show
+the model's 2 % loss at 125 C and 3.0 V; what they show is the spread:
+up to 120.5 uV trimmed once against at most 68.0 uV trimmed there.
+
+Nine of the 80 selftrim runs stopped short at the 1 us step cap, and
+their corner ran again at 0.2 us: tt seed 27 and -40 C seeds 1, 6 and 9
+on a too-small time step (section 11), and at 3.0 V seeds 6, 7 and 8 and
+at 3.6 V seeds 1 and 2 on `signoff sim`'s 30-minute limit, while a CI run
+shared the machine at a higher priority (failure log, section 17). The
+stopped samples take the 0.2 us figures; on the 58 samples that ran
+through at both caps the codes and offsets are the same to 0.01 uV. At
+0.2 us three other runs stopped (tt seeds 4 and 35, 3.0 V seed 3; all
+three ran through at 1 us).
 
 ## 9 Application
 
@@ -541,6 +576,8 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 
 | run | commit | result |
 |---|---|---|
+| `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 258 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | a744971 | the same verdicts as on 3779f3c, and a table of rows equal to its row for row (the circuits are the same; the selftrim deck's step cap became a parameter of the same value); 4 of 4 planted faults caught; run beside `make selftrim-samples`, so its times (2811 s on 8 cores, 13108 CPU-s) are not an idle machine's |
+| `make selftrim-samples` (`python3 benches/selftrim_samples.py --tt 40 --ends 10 --jobs 3 --workers 3`) | 20f0d60 (record written on a744971, documents changed) | runs/selftrim-samples.md: 80 of 80 samples trimmed themselves within 150 uV (worst 68.0 uV), 76 on the tester's code (section 8); nine runs from the second pass at 0.2 us |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 250 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | 3779f3c | the four drawn blocks SIGNOFF PASS; trimamp SIGNOFF OPEN, with only the engine's three flow rows (not built, in `signoff/pending`) failing; every self-trim row met, vdd first on both samples too; the goal met (0.047); 4 of 4 planted faults caught, each on a row of one corner; 1656 s on 8 cores, 10218 CPU-s (over the 7200 CPU-s budget) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 246 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | 9347f91 | the four drawn blocks SIGNOFF PASS; trimamp SIGNOFF OPEN, with only the engine's three flow rows (not built) and the five vdd-first self-trim rows (sample 1 stops on a too-small time step) failing, all in `signoff/pending`; the goal met (0.047); 4 of 4 planted faults caught (bias start-up, divider slip, the engine's kept-bit sign, the comparator's output node); 1927 s on 8 cores, 11266 CPU-s |
 | `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`), before the self-trim mode | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the source of the curves of section 6; the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
@@ -588,7 +625,8 @@ the CI run.
 `make datasheet-benches` on a288840 (the circuits of 9347f91): every bench
 ran at the five corners, its guard rows met (runs/datasheet-benches.md).
 
-Not run for this datasheet: `make selftrim-samples` and `make crossings`
-on the self-trim blocks; a layout of
+Not run for this datasheet: `make crossings` and `make
+datasheet-benches` on the self-trim blocks (the latter last ran on
+a288840); a layout of
 the trim DAC, of the self-trim blocks and of the assembled macro; the
 engine's OpenROAD flow; silicon.

@@ -402,7 +402,9 @@ Each entry: what failed, in which run; the cause; the fix.
   25.2 uV) and seed 2, which had run at 1 us, gave the same code (75) and
   offset (23.89 uV), at about 1.1 times the cost; but in the next sample
   run at that cap, seed 4 at tt, which had run through at 1 us, stopped at
-  150.04 us ("trouble with node bp"). The cap moves the Newton steps away
+  150.04 us ("trouble with node bp"), and in the whole second run at
+  0.2 us seed 35 at tt and seed 3 at 3.0 V stopped too (both had run
+  through at 1 us). The cap moves the Newton steps away
   from one NaN and onto another; it does not remove the cause (sections
   14 and 16). Fix, for the records only: the deck keeps 1 us unless its
   parameter tmax is set (the CI rows do not set it), and `make
@@ -417,3 +419,12 @@ Each entry: what failed, in which run; the cause; the fix.
   inb, n1, n2, setb, clrb) carry no wire-load estimate, as the
   comparator's had none before section 16. Not yet tried: estimates on
   them (a change to every macro run, so with a rerun of all of them).
+- Six selftrim runs of that sample run (tt_3v0 seeds 6, 7 and 8; tt_3v6
+  the run without mismatch and seeds 1 and 2) were cut by `signoff sim`'s
+  30-minute limit a run: `.ci/run` had been started beside the sample run
+  with the sample run's processes lowered in priority (nice 10), and a
+  run that needs about 5 CPU-minutes got too little of the machine while
+  the CI's eight processes ran. Not a fault of the circuit or the
+  simulator. Fix: none in the project; the sample run took those corners
+  again in its second run (at 0.2 us), and a sample run is not to share
+  the machine with CI at a lower priority.
