@@ -92,7 +92,13 @@ selftrim deck's step cap made a parameter, same value; the sample run's
 second pass; tests): 258 pytest tests passing, the same verdicts, and a
 table equal row for row to the one below. It ran beside `make
 selftrim-samples` (that run lowered in priority), so its times, 2811 s on
-8 cores and 13108 CPU-s, are not an idle machine's.
+8 cores and 13108 CPU-s, are not an idle machine's. On commit cc7f38b
+(documents and the sample record changed since a744971) it ran again on
+an otherwise idle machine: exit 0, 258 tests, the same verdicts and the
+same values.csv to the byte, 1117 s on 8 cores and 7110 CPU-s. That is
+inside the 7200 CPU-s budget by 90 s, where the run on 3779f3c measured
+10218 CPU-s for the same simulations, so the margin is not one to rely
+on.
 
 Outside CI, `make selftrim-samples` (sims started on 20f0d60, the record
 written on a744971 with only documents changed; schematic, drawn blocks
