@@ -7,9 +7,9 @@ mismatch samples, one `signoff sim` run a bench and condition, each with its
 own output folder under build/selftrim-samples/: 40 samples at tt and 10 at
 each of tt_m40, tt_125, tt_3v0 and tt_3v6, each sample trimmed where it runs
 by both (at tt the trim bench is trim_curves, the same search with the
-datasheet's extra points). A corner where a selftrim run stopped short
-(the simulator's too-small time step, section 17 of the failure log) runs
-again with the step capped at 0.2 us in place of 1 us; a stopped sample
+datasheet's extra points). A corner where a selftrim run gave no figures
+(a too-small time step of the simulator, or a run cut by signoff sim's
+time limit; section 17 of the failure log) runs again with the step capped at 0.2 us in place of 1 us; a stopped sample
 takes the second run's figures, and the record says which did and how far
 the two runs agree where both ran through. runs/selftrim-samples.md gets every sample's
 codes and trimmed offsets side by side, and, from that tt run, the offsets of
@@ -162,7 +162,7 @@ def main():
         folders[key, corner] = folder
         printed += [f"{bench} at {corner}, {n} samples:", *lines, ""]
 
-    # a corner with a stopped selftrim sample runs again at the other step cap
+    # a corner with a selftrim sample that gave no figures runs again at the other step cap
     again = [(corner, n) for corner, n in runs
              if any("error" in figures(folders["selftrim", corner], corner, k, "post.log", ["code"])
                     for k in range(1, n + 1))]
