@@ -98,7 +98,9 @@ an otherwise idle machine: exit 0, 258 tests, the same verdicts and the
 same values.csv to the byte, 1117 s on 8 cores and 7110 CPU-s. That is
 inside the 7200 CPU-s budget by 90 s, where the run on 3779f3c measured
 10218 CPU-s for the same simulations, so the margin is not one to rely
-on.
+on: a further run on 18bcdb7 (a docstring changed), `CI=true bash .ci/run`
+in a fresh clone with the login environment, gave the same values.csv in 1173 s and
+7268 CPU-s, 68 s over the budget.
 
 Outside CI, `make selftrim-samples` (sims started on 20f0d60, the record
 written on a744971 with only documents changed; schematic, drawn blocks

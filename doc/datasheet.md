@@ -576,6 +576,7 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 
 | run | commit | result |
 |---|---|---|
+| `CI=true bash .ci/run` in a fresh clone, the machine otherwise idle | 18bcdb7 | exit 0; 258 tests; the same verdicts and values.csv as on cc7f38b; 4 of 4 planted faults caught; 1173 s on 8 cores, 7268 CPU-s (over the 7200 CPU-s budget) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | cc7f38b | exit 0; 258 tests; the same verdicts and the same values.csv as on a744971; 4 of 4 planted faults caught; 1117 s on 8 cores, 7110 CPU-s (the run on 3779f3c measured 10218 CPU-s for the same simulations) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 258 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | a744971 | the same verdicts as on 3779f3c, and a table of rows equal to its row for row (the circuits are the same; the selftrim deck's step cap became a parameter of the same value); 4 of 4 planted faults caught; run beside `make selftrim-samples`, so its times (2811 s on 8 cores, 13108 CPU-s) are not an idle machine's |
 | `make selftrim-samples` (`python3 benches/selftrim_samples.py --tt 40 --ends 10 --jobs 3 --workers 3`) | 20f0d60 (record written on a744971, documents changed) | runs/selftrim-samples.md: 80 of 80 samples trimmed themselves within 150 uV (worst 68.0 uV), 76 on the tester's code (section 8); nine runs from the second pass at 0.2 us |
