@@ -18,9 +18,19 @@ XMLC  dr    pbias vdd vdd sg13_hv_pmos w=224u l=2u ng=14   ; core M0
 XMLP  dr    pbias vdd vdd sg13_hv_pmos w=320u l=2u ng=20   ; stage2 M7
 XMLN  dr    pbias vdd vdd sg13_hv_pmos w=320u l=2u ng=20   ; stage2 M8
 XMLF  dr    pbias vdd vdd sg13_hv_pmos w=48u  l=2u ng=3    ; cmfb M11
-XMLD1 dr    pbias vdd vdd sg13_hv_pmos w=16u  l=2u         ; trimdac tail stacks
-XMLD2 dr    pbias vdd vdd sg13_hv_pmos w=16u  l=2u
-XMLD3 dr    pbias vdd vdd sg13_hv_pmos w=16u  l=2u
+XMLD11 d11  pbias vdd vdd sg13_hv_pmos w=16u  l=2u         ; trimdac replica tail, 3 x 3 stack
+XMLD12 d12  pbias d11 vdd sg13_hv_pmos w=16u  l=2u
+XMLD13 dr   pbias d12 vdd sg13_hv_pmos w=16u  l=2u
+XMLD21 d21  pbias vdd vdd sg13_hv_pmos w=16u  l=2u
+XMLD22 d22  pbias d21 vdd sg13_hv_pmos w=16u  l=2u
+XMLD23 dr   pbias d22 vdd sg13_hv_pmos w=16u  l=2u
+XMLD31 d31  pbias vdd vdd sg13_hv_pmos w=16u  l=2u
+XMLD32 d32  pbias d31 vdd sg13_hv_pmos w=16u  l=2u
+XMLD33 dr   pbias d32 vdd sg13_hv_pmos w=16u  l=2u
+XMLT  dr    pbias vdd vdd sg13_hv_pmos w=16u  l=2u         ; cmp tail
+XMLRC dr    pbias vdd vdd sg13_hv_pmos w=2u   l=2u         ; ready: vlow load
+XMLRB dr    pbias vdd vdd sg13_hv_pmos w=1.6u l=2u         ; ready: vbs mirror
+XMLRT dr    pbias vdd vdd sg13_hv_pmos w=0.3u l=8u         ; ready: timer
 
 * ---- nbias loads: the core's fixed loads, drains at vdd/2 ------------------
 XMLA  dr    nbias 0   0   sg13_hv_nmos w=34u  l=8u ng=2    ; core M3A

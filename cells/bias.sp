@@ -5,7 +5,7 @@
 .subckt bias vdd vss pbias nbias
 
 * ---- K-pair (NMOS, L=2u at the density of stage 2's M5/M6) -----------------
-* unit         10 uA in 8 um = 1.25 uA/um (1.25 uA/sq), M5/M6's density,
+* unit         10 uA in 8u/2u = 1.25 uA/um, 2.5 uA/sq: M5/M6's density,
 *              so that gm6*Rz tracks gm1(unit)*Rb
 * L=2u         for ro (ro*Id ~ 33 V); sigma(VT) = 7 mV*um/sqrt(16 um^2)
 *              = 1.75 mV

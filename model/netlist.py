@@ -15,7 +15,7 @@ Role of a MOS device, within its cell:
                      degeneration node (an rppd chain to vss)
   stage2   cs        NMOS, gate x1p / x1n (M5 / M6)
            pload     PMOS, gate pbias, one end on outp / outn (M7 / M8)
-  trimdac  unit      PMOS, gate vg, drain s<k> (bit k's group)
+  trimdac  unit      PMOS, gate vg, one end on s<k> (bit k's group)
            rep       PMOS, gate na (side a) or nb (side b): the replica pair
            rtail     PMOS, gate pbias: the replica's tail stack
            mir_a     NMOS, gate da (NA diode and NB mirror)
@@ -194,24 +194,31 @@ def stage2_roles(insts):
 
 
 def dac_roles(insts):
+    """Each role by its gate and either end: extraction swaps drain and source."""
     mos = [i for i in insts if i.kind]
+    pmos = [i for i in mos if i.kind == "p"]
+    nmos = [i for i in mos if i.kind == "n"]
     r = {"unit": {}}
-    for i in mos:
-        m = re.fullmatch(r"s(\d)", i.nodes[0])
-        if i.kind == "p" and i.nodes[1] == "vg" and m:
-            r["unit"].setdefault(int(m.group(1)), []).append(i)
+    for i in pmos:
+        bits = [int(n[1]) for n in _ends(i) if re.fullmatch(r"s\d", n)]
+        if i.nodes[1] == "vg" and len(bits) == 1:
+            r["unit"].setdefault(bits[0], []).append(i)
     if sorted(r["unit"]) != list(range(7)):
         raise NetlistError(f"trimdac: unit groups found for bits {sorted(r['unit'])}, not 0..6")
-    r["rep_a"] = _need([i for i in mos if i.kind == "p" and i.nodes[1] == "na"], "replica side a", "trimdac")
-    r["rep_b"] = _need([i for i in mos if i.kind == "p" and i.nodes[1] == "nb"], "replica side b", "trimdac")
-    r["rtail"] = _need([i for i in mos if i.kind == "p" and i.nodes[1] == "pbias"], "replica tail", "trimdac")
-    da = [i for i in mos if i.kind == "n" and i.nodes[1] == "da"]
-    r["na"] = _need([i for i in da if i.nodes[0] == "da"], "NA diode", "trimdac")
-    r["nb"] = _need([i for i in da if i.nodes[0] == "db"], "NB mirror", "trimdac")
-    db = [i for i in mos if i.kind == "n" and i.nodes[1] == "db"]
-    r["nd"] = _need([i for i in db if i.nodes[0] == "db"], "ND diode", "trimdac")
-    r["ns"] = _need([i for i in db if i.nodes[0] == "vr"], "NS mirror", "trimdac")
-    r["ref"] = _need([i for i in mos if i.kind == "p" and i.nodes[1] == "vr" and i.nodes[0] == "vr"],
+    r["rep_a"] = _need([i for i in pmos if i.nodes[1] == "na" and "da" in _ends(i)],
+                       "replica side a", "trimdac")
+    r["rep_b"] = _need([i for i in pmos if i.nodes[1] == "nb" and "db" in _ends(i)],
+                       "replica side b", "trimdac")
+    r["rtail"] = _need([i for i in pmos if i.nodes[1] == "pbias"], "replica tail", "trimdac")
+    r["na"] = _need([i for i in nmos if i.nodes[1] == "da" and _ends(i) == {"da", "vss"}],
+                    "NA diode", "trimdac")
+    r["nb"] = _need([i for i in nmos if i.nodes[1] == "da" and _ends(i) == {"db", "vss"}],
+                    "NB mirror", "trimdac")
+    r["nd"] = _need([i for i in nmos if i.nodes[1] == "db" and _ends(i) == {"db", "vss"}],
+                    "ND diode", "trimdac")
+    r["ns"] = _need([i for i in nmos if i.nodes[1] == "db" and _ends(i) == {"vr", "vss"}],
+                    "NS mirror", "trimdac")
+    r["ref"] = _need([i for i in pmos if i.nodes[1] == "vr" and _ends(i) == {"vr", "vdd"}],
                      "reference diode", "trimdac")
     return r
 

@@ -106,6 +106,35 @@ class Spice:
                 raise SpiceError(f"{name} is not a number")
         return got
 
+    def nodes(self, prefix):
+        """Every node voltage of the last operating point whose name starts
+        with prefix: {name: value}. Read through `print all` and kept out of
+        the log (thousands of lines a point)."""
+        self.p.stdin.write(f"print all\necho {MARK}\n")
+        self.p.stdin.flush()
+        got, bad = {}, []
+        for text in self.p.stdout:
+            s = text.strip()
+            if s == MARK:
+                break
+            if ERROR.search(s):
+                bad.append(s)
+            name, eq, value = s.partition(" = ")
+            if not eq or "#" in name or not name.startswith(prefix):
+                continue
+            try:
+                got[name] = float(value)
+            except ValueError:
+                bad.append(s)
+        else:
+            raise SpiceError("ngspice ended during 'print all'")
+        self.log.write(f"> print all: {len(got)} nodes under {prefix}\n")
+        if bad:
+            raise SpiceError(f"'print all': {bad[0]}")
+        if not got:
+            raise SpiceError(f"'print all': no node under {prefix}")
+        return got
+
     def many(self, exprs):
         """Evaluate many named expressions in one exchange: {name: value}."""
         if not exprs:
@@ -155,11 +184,13 @@ READ = {"vod": "v(outp)-v(outn)", "vin": "v(inp)-v(inn)", "ib": "v(xdut.xbias.nr
         "vdd": "v(vdd)"}
 
 
-def point_faults(v, unity):
+def point_faults(v, unity, inner=None):
     """What makes an operating point no solution of a working macro: a dead
-    bias, a node outside the rails (a false point once read x1p at 56 V),
-    the output common mode off vdd/2, or, at unity servo gain, an output the
-    servo did not null. An empty list is a point the search may read."""
+    bias, a node outside the rails (a false point once read x1p at 56 V; a
+    false point inside the DAC shows only on its inner nodes, given in
+    inner as {name: volts}), the output common mode off vdd/2, or, at unity
+    servo gain, an output the servo did not null. An empty list is a point
+    the search may read."""
     missing = [k for k in READ if k not in v]
     if missing:
         return [f"not read: {', '.join(missing)}"]
@@ -169,9 +200,11 @@ def point_faults(v, unity):
     faults = []
     if not v["ib"] >= IBIAS_MIN:
         faults.append(f"dead bias: {v['ib'] * 1e6:.3g} uA")
-    for node in ("x1p", "x1n", "outp", "outn"):
-        if not -RAIL_MARGIN <= v[node] <= v["vdd"] + RAIL_MARGIN:
-            faults.append(f"{node} at {v[node]:.4g} V, outside 0 to {v['vdd']:.3g} V")
+    nodes = {k: v[k] for k in ("x1p", "x1n", "outp", "outn")}
+    nodes.update(inner or {})
+    for node, volts in nodes.items():
+        if not -RAIL_MARGIN <= volts <= v["vdd"] + RAIL_MARGIN:
+            faults.append(f"{node} at {volts:.4g} V, outside 0 to {v['vdd']:.3g} V")
     vocm = 0.5 * (v["outp"] + v["outn"]) - 0.5 * v["vdd"]
     if abs(vocm) > VOCM_MAX:
         faults.append(f"output common mode {vocm * 1e3:+.1f} mV from vdd/2")
@@ -201,7 +234,7 @@ class Sample:
         self.s.cmd("op")
         v = self.s.values(**READ)
         self.ibmin = min(self.ibmin, v["ib"])
-        faults = point_faults(v, unity=ks == SERVO_GAIN)
+        faults = point_faults(v, unity=ks == SERVO_GAIN, inner=self.s.nodes("xdut."))
         if faults:
             raise SpiceError(f"code {code}, ks {ks}: " + "; ".join(faults))
         return v

@@ -309,6 +309,54 @@ def test_garbled_or_missing_netlist_fails(tmp_path):
         netlist.read_cells(f)
 
 
+DAC = """* made-up DAC, some devices with drain and source swapped as extraction leaves them
+.subckt trimdac vdd vss t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias
+X1 rt na da rt sg13_hv_pmos w=23u l=16u
+X2 db nb rt rt sg13_hv_pmos w=23u l=16u
+X3 rt pbias vdd vdd sg13_hv_pmos w=16u l=2u
+X4 vss da da vss sg13_hv_nmos w=9.6u l=80u
+X5 db da vss vss sg13_hv_nmos w=9.6u l=80u
+X6 vss db db vss sg13_hv_nmos w=7.5u l=80u
+X7 vr db vss vss sg13_hv_nmos w=7.5u l=80u
+X8 vdd vr vr vdd sg13_hv_pmos w=0.4u l=45u
+X9 vr vr vdd vdd sg13_hv_pmos w=0.4u l=45u
+X10 vdd vdd vdd vdd sg13_hv_pmos w=0.4u l=45u
+{units}
+X99 x1p t0 s0 vdd sg13_hv_pmos w=1u l=0.5u
+.ends trimdac
+"""
+
+
+def _dac_units(swap_bits=()):
+    lines = []
+    for k in range(7):
+        for j in range(2 ** k):
+            ends = ("vdd", f"s{k}") if k in swap_bits and j % 2 else (f"s{k}", "vdd")
+            lines.append(f"XU{k}_{j} {ends[0]} vg {ends[1]} vdd sg13_hv_pmos w=0.4u l=45u")
+    return "\n".join(lines)
+
+
+def test_dac_roles_by_either_end(tmp_path):
+    f = tmp_path / "d.spice"
+    f.write_text(DAC.format(units=_dac_units(swap_bits=(1, 6))))
+    r = netlist.dac_roles(netlist.read_cells(f)["trimdac"][1])
+    assert {k: len(v) for k, v in r["unit"].items()} == {k: 2 ** k for k in range(7)}
+    assert [i.name for i in r["rep_a"]] == ["x1"] and [i.name for i in r["rep_b"]] == ["x2"]
+    assert [i.name for i in r["na"]] == ["x4"] and [i.name for i in r["nb"]] == ["x5"]
+    assert [i.name for i in r["nd"]] == ["x6"] and [i.name for i in r["ns"]] == ["x7"]
+    assert [i.name for i in r["ref"]] == ["x8", "x9"]      # the dummy x10 and switch x99 in no role
+
+
+def test_dac_role_missing_fails(tmp_path):
+    f = tmp_path / "d.spice"
+    f.write_text(DAC.format(units=_dac_units()).replace("X7 vr db vss", "X7 vr vss vss"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.dac_roles(netlist.read_cells(f)["trimdac"][1])
+    f.write_text(DAC.format(units=_dac_units().replace("XU3_0 s3", "XU3_0 vdd")))
+    r = netlist.dac_roles(netlist.read_cells(f)["trimdac"][1])
+    assert len(r["unit"][3]) == 7                           # a unit off its group is not counted
+
+
 def test_numbers_with_suffixes():
     assert netlist.number("0.2m") == pytest.approx(2e-4)
     assert netlist.number("20u") == pytest.approx(2e-5)

@@ -28,6 +28,22 @@ def spice(tmp_path):
     s.close()
 
 
+def test_nodes_reads_every_voltage_under_a_prefix(tmp_path):
+    deck = tmp_path / "d.sp"
+    deck.write_text("sub\nv1 a 0 3\nx1 a 0 half\n.subckt half p q\nr1 p m 1k\nr2 m q 2k\n"
+                    ".ends\n.end\n")
+    s = Spice(deck, tmp_path)
+    try:
+        s.cmd("op")
+        got = s.nodes("x1.")
+        assert got == pytest.approx({"x1.m": 2.0})       # 3 V * 2k / 3k, no branch current
+        assert set(s.nodes("")) == {"a", "x1.m"}
+        with pytest.raises(SpiceError):
+            s.nodes("xnone.")
+    finally:
+        s.close()
+
+
 def test_known_divider_and_reset(spice):
     spice.cmd("op")
     assert spice.values(vb="v(b)")["vb"] == pytest.approx(2.0, rel=1e-6)
@@ -115,6 +131,15 @@ def test_dead_bias_fails():
     assert point_faults(point(ib=5.1e-6), unity=True) == []
 
 
+def test_inner_node_out_of_the_rails_fails():
+    inner = {"xdut.xdac.vg": 2.2, "xdut.xdac.rt": 2.9}
+    assert point_faults(GOOD, unity=True, inner=inner) == []
+    for node, volts in (("xdut.xdac.rt", 3.32), ("xdut.xdac.vg", -0.05)):
+        faults = point_faults(GOOD, unity=True, inner={**inner, node: volts})
+        assert len(faults) == 1 and node in faults[0]
+    assert point_faults(GOOD, unity=True, inner={"xdut.xdac.rt": 3.3009}) == []   # within 1 mV
+
+
 def test_garbled_or_missing_reading_fails():
     assert point_faults(point(x1p=float("nan")), unity=True)
     assert point_faults(point(outn="1.65"), unity=True)
@@ -137,8 +162,19 @@ class Pipe:
     def values(self, **exprs):
         return {k: self.v[k] for k in exprs}
 
+    def nodes(self, prefix):
+        return {k: x for k, x in self.inner.items() if k.startswith(prefix)}
+
+    inner = {"xdut.xdac.vg": 2.2, "xdut.xdac.na": 1.68}
+
 
 def test_sample_raises_on_a_railed_point():
     with pytest.raises(SpiceError, match="x1p at 56"):
         Sample(Pipe(point(x1p=56.0)), 3.3).op(5, ks=1e-3)
     assert Sample(Pipe(GOOD), 3.3).op(5, ks=1)["vin"] == GOOD["vin"]
+
+
+def test_sample_raises_on_an_inner_node_out_of_the_rails(monkeypatch):
+    monkeypatch.setattr(Pipe, "inner", {"xdut.xdac.vg": 2.2, "xdut.xdac.da": 4.1})
+    with pytest.raises(SpiceError, match="xdut.xdac.da at 4.1"):
+        Sample(Pipe(GOOD), 3.3).op(5, ks=1)
