@@ -25,11 +25,12 @@ Writes into doc/img/, each from files of the given folder only:
   startup.png        vdd, vocm, bias current and differential output after
                      the 1 us and the 1 ms supply ramp at tt
                      (startup/tt/startup_1us.txt, startup_1ms.txt, startup_op.txt)
-Each title says whether the core was extracted, read from the cells.spice
+Each title names the blocks simulated from their layouts, read from the cells.spice
 of every run folder it uses. A plot whose files are missing or garbled is
 not written: the script names the file and what is wrong, draws the others,
 and exits 1. doc/img/core.png is drawn by layout/png.py, not here."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -65,25 +66,34 @@ def run_dir(spec, *parts):
     return d
 
 
-def core_netlist(dirs):
-    """'extracted core' or 'schematic core', from the header signoff writes
-    above the core in each run folder's cells.spice ('* core, extracted by
-    ...' or '* core'); folders that disagree raise."""
+def extracted_blocks(dirs):
+    """Which blocks the runs simulated from their layouts, from the header
+    signoff writes above each cell in every run folder's cells.spice ('* core,
+    extracted by ...' or '* core' right above '.subckt core'): 'bias, core
+    extracted; others schematic', 'schematic' or 'all blocks extracted'.
+    Folders that disagree, or a netlist with no core header, raise."""
     seen = set()
     for d in dirs:
         path = Path(d) / "cells.spice"
         if not path.is_file():
             raise MeasureError(f"{path}: no such netlist")
         lines = [ln.strip() for ln in path.read_text(errors="replace").splitlines()]
-        if any(ln.startswith("* core, extracted by ") for ln in lines):
-            seen.add("extracted core")
-        elif "* core" in lines:
-            seen.add("schematic core")
-        else:
+        extracted, schematic = [], []
+        for ln, nxt in zip(lines, lines[1:] + [""]):
+            m = re.fullmatch(r"\* (\w+), extracted by .*", ln)
+            if m:
+                extracted.append(m.group(1))
+            elif re.fullmatch(r"\* \w+", ln) and nxt.lower().startswith(f".subckt {ln[2:].lower()} "):
+                schematic.append(ln[2:])
+        if "core" not in extracted + schematic:
             raise MeasureError(f"{path}: no core header line")
+        seen.add((tuple(sorted(extracted)), bool(schematic)))
     if len(seen) != 1:
-        raise MeasureError(f"the run folders disagree on the core: {sorted(seen)}")
-    return seen.pop()
+        raise MeasureError(f"the run folders disagree on the extracted blocks: {sorted(seen)}")
+    extracted, schematic = seen.pop()
+    if not extracted:
+        return "schematic"
+    return f"{', '.join(extracted)} extracted" + ("; others schematic" if schematic else "")
 
 
 # ---- the data of each plot --------------------------------------------------
@@ -94,7 +104,7 @@ def load_ac(spec):
     for c, d in zip(CORNERS, dirs):
         t = table.read(d / "ac_h.txt", complex_names=("h",))
         curves[c] = (table.column(t, "frequency"), t["h"])
-    return curves, core_netlist(dirs)
+    return curves, extracted_blocks(dirs)
 
 
 def load_dac(spec):
@@ -111,7 +121,7 @@ def load_dac(spec):
                                                                     figures.DAC_POINTS))[0]
         except MeasureError as err:
             raise MeasureError(f"{log}: {err}") from None
-    return curves, core_netlist(dirs)
+    return curves, extracted_blocks(dirs)
 
 
 def load_noise(spec):
@@ -131,7 +141,7 @@ def load_noise(spec):
                 raise MeasureError(f"{dirs[c] / name}: a frequency or density is not positive")
             spectra.append((f, en))
         curves[c] = spectra
-    return {"curves": curves, "worst": worst, "at": at}, core_netlist(dirs.values())
+    return {"curves": curves, "worst": worst, "at": at}, extracted_blocks(dirs.values())
 
 
 def load_hist(spec):
@@ -146,7 +156,7 @@ def load_hist(spec):
             raise
         _, v = samples.read_samples(trim, ["untrimmed_uv", "offset_uv"])
         data = {"untrimmed": v["untrimmed_uv"], "trimmed": v["offset_uv"], "signed": False}
-    return data, core_netlist(d for _, d in samples.sample_dirs(trim))
+    return data, extracted_blocks(d for _, d in samples.sample_dirs(trim))
 
 
 def _trimmed_over(spec, points, bench="trim"):
@@ -155,7 +165,7 @@ def _trimmed_over(spec, points, bench="trim"):
     _, v = samples.read_samples(trim, [name for _, name in points])
     xs = [x for x, _ in points]
     return (xs, np.column_stack([v[name] for _, name in points])), \
-        core_netlist(d for _, d in samples.sample_dirs(trim))
+        extracted_blocks(d for _, d in samples.sample_dirs(trim))
 
 
 def load_temp(spec):
@@ -186,7 +196,7 @@ def load_startup(spec):
                       "vocm": table.column(s, "vocm"), "ib": table.column(s, "ib"),
                       "vod": table.column(s, "vod")})
     end = {"ib": float(table.column(op, "ibop")[0]), "vod": float(table.column(op, "vodop")[0])}
-    return {"ramps": ramps, "end": end}, core_netlist([d])
+    return {"ramps": ramps, "end": end}, extracted_blocks([d])
 
 
 # ---- drawing ----------------------------------------------------------------

@@ -21,6 +21,7 @@ The file is generated: it says so, with the commit and the command.
 
 import datetime
 import json
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -159,6 +160,20 @@ def section(corner, pts, res, untrimmed):
     return lines
 
 
+def netlists(folders):
+    """'bias, core extracted, the other blocks schematic', from the headers
+    signoff writes above each cell in the runs' cells.spice."""
+    seen = set()
+    for path in (p for f in folders for p in sorted(Path(f).rglob("cells.spice"))):
+        text = path.read_text(errors="replace")
+        seen.add(tuple(sorted(re.findall(r"^\* (\w+), extracted by ", text, re.M))))
+    if len(seen) != 1:
+        raise RuntimeError(f"the runs disagree on the extracted blocks, or none was found: {seen}")
+    blocks = seen.pop()
+    return (f"{', '.join(blocks)} extracted, the other blocks schematic" if blocks
+            else "every block schematic")
+
+
 def main():
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         folders = list(pool.map(simulate, list(CORNERS)))
@@ -172,8 +187,8 @@ def main():
             f"{datetime.date.today().isoformat()}.", "",
             "Model figures (model/), with parameters from block simulations: "
             f"`signoff sim {CONFIG} model --corner C --at vdd=3.0,3.3,3.6 --at temp=-40,27,125` "
-            "for each corner C below (its process and passives; the core extracted, the other "
-            f"blocks schematic). {SAMPLES} fixed-seed samples (seed {SEED}) a corner, each "
+            f"for each corner C below (its process and passives; {netlists(folders)}). "
+            f"{SAMPLES} fixed-seed samples (seed {SEED}) a corner, each "
             "trimmed once by sar_trim at 27 C and 3.3 V and read at every point with its code "
             "kept. Yield: |trimmed offset| <= 150 uV.", ""]
     for corner, folder in zip(list(CORNERS), folders):

@@ -176,7 +176,7 @@ def plots():
 def test_noise_worst_corner_both_orders(plots, tmp_path):
     data, netlist = plots.load_noise(make_spec(tmp_path / "a"))
     assert data["worst"] == "ss_hot" and list(data["curves"]) == ["tt", "ss_hot"]
-    assert netlist == "extracted core"
+    assert netlist == "core extracted"
     swapped = dict(NOISE_AT, ss_hot=11.0, ss_cold=15.0)
     data, _ = plots.load_noise(make_spec(tmp_path / "b", swapped))
     assert data["worst"] == "ss_cold" and list(data["curves"]) == ["tt", "ss_cold"]
@@ -233,19 +233,26 @@ def test_trimmed_bins_hold_every_sample(plots):
         assert bins[-1] >= 150
 
 
-def test_core_netlist(plots, tmp_path):
+def test_extracted_blocks(plots, tmp_path):
     a = run(tmp_path, "a")
     b = run(tmp_path, "b", core="* The cells of bench x\n* core\n.subckt core a b\n.ends core\n")
     c = run(tmp_path, "c", core=".subckt core a b\n.ends core\n")
-    assert plots.core_netlist([a]) == "extracted core"
-    assert plots.core_netlist([b]) == "schematic core"
+    mixed = ("* The cells of bench x\n* core, extracted by Magic\n.subckt core a b\n.ends core\n"
+             "* bias, extracted by Magic\n.subckt bias a\n.ends bias\n"
+             "* trimdac\n.subckt trimdac a b\n.ends trimdac\n")
+    m = run(tmp_path, "m", core=mixed)
+    assert plots.extracted_blocks([a]) == "core extracted"
+    assert plots.extracted_blocks([b]) == "schematic"
+    assert plots.extracted_blocks([m]) == "bias, core extracted; others schematic"
     with pytest.raises(MeasureError, match="disagree"):
-        plots.core_netlist([a, b])
+        plots.extracted_blocks([a, b])
+    with pytest.raises(MeasureError, match="disagree"):
+        plots.extracted_blocks([a, m])
     with pytest.raises(MeasureError, match="no core header"):
-        plots.core_netlist([c])
+        plots.extracted_blocks([c])
     (a / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="no such netlist"):
-        plots.core_netlist([a])
+        plots.extracted_blocks([a])
 
 
 # ---- every plot drawn, or named as not drawn --------------------------------
