@@ -399,8 +399,9 @@ The cases S1 to S6, read on the signed-off design:
      - The rig's ``rbmeter`` (a replica of Rb fed 1 uA) gives the corner's
        Rb to every bench and to the trim and model benches; the typed
        value is gone.
-     - every bench's ``ib_ua``; ``bias.ib_nr_ua`` beside the replica
-       diode's reading in ``signoff/bias.toml``
+     - every bench's ``ib_ua``; the bias bench prints ``ib_nr_ua`` (a
+       figure with no row) beside its replica diode's ``ib_ua``, which the
+       row ``ib`` of ``signoff/bias.toml`` judges
      - fixed
    * - S3
      - Stale comments: cmfb's and core's notes on the Rs units, and this
