@@ -414,9 +414,9 @@ The cases S1 to S6, read on the signed-off design:
    * - S4
      - The datasheet said that no sample exceeds 150 uV at any
        temperature or supply of the ``trim`` bench; that holds for the
-       40 samples of the CI run only (a 320-sample run had one at 157 uV at
-       125 C, 3.3 V, and one drifting 1.03 uV/C, at the model sweep's
-       rates).
+       40 samples of the CI run only, and the model sweep's rates
+       (``runs/model-sweep.md``) put a few samples in a few hundred above
+       150 uV at 125 C or above 1 uV/C.
      - medium
      - Stated as a 40-sample figure beside the model's rates.
      - the datasheet's trim section

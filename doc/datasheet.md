@@ -191,10 +191,10 @@ x1p, and the common-mode current then reaches the two sides unequally, so
 about 97 dB holds even without mismatch; at code 64 mismatch sets it. PSRR
 at code 127 is the cost of the ratio step (design review DR14): the
 correction is a fraction of vdd, so a full-scale correction C moves by
-C/3.3 V per volt, 20 log(3.3 V/4.07 mV) = 58.2 dB. The slew rate grows with
-the step (about 10, 17 and 20 V/us for 2, 4 and 5 V steps at tt, `slew`
-bench's design runs): within the output swing the pair steers its whole
-tail only in part, so the figure is the loop's, not I_tail/Cc (17.5 V/us).
+C/3.3 V per volt, 20 log(3.3 V/4.07 mV) = 58.2 dB. The slew rate is the
+gain -10 loop's for the 4 V step of the `slew` bench: within the output
+swing the pair steers its whole tail only in part, so the figure is not
+I_tail/Cc (17.5 V/us), and it grows with the step.
 
 ### 5.3 The model beside the transistors
 
@@ -518,10 +518,9 @@ passives), trimmed once at 27 C and 3.3 V and read at 3.0, 3.3, 3.6 V and
 The 40 transistor samples of the CI run agree as far as 40 samples can:
 none drifts above 1 uV/C (worst 0.75 uV/C) and none exceeds 150 uV at
 any temperature or supply of the `trim` bench (section 5.2). That is a
-40-sample figure, which cannot resolve rates of 0.5 to 2 %: a 320-sample
-run of the same bench had one sample at 157 uV at 125 C and 3.3 V and one
-drifting 1.03 uV/C, as the model's rates above lead one to expect (case S4
-of the review table). Off the trim point the offset grows mainly
+40-sample figure, which cannot resolve rates of 0.5 to 2 %: at the
+model's rates above, a few samples in a few hundred exceed 150 uV at
+125 C or drift above 1 uV/C (case S4 of the review table). Off the trim point the offset grows mainly
 where the supply moves the correction (DR6) and at 125 C, where the
 degeneration and beta terms grow (section 5.3).
 
