@@ -9,6 +9,7 @@ trimamp ac: open-loop differential response of the whole macro, DC servo
 * 1 TOhm from every node to ground: the comparator's idle tail node floats,
 * and operating points of the macro failed without it.
 .options rshunt=1e12
+.param cl=5p
 
 * ---- supplies --------------------------------------------------------------
 vdd   vdd  0    {vdd}
@@ -25,8 +26,8 @@ xsv   outp outn bps bns inp inn servo ks=1
 xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
 xidle dvdd swin swsh swx1 swout stb engine_idle
 xcode dvdd t0   t1 t2 t3 t4 t5 t6 tcode code=64
-cl1   outp 0    5p
-cl2   outn 0    5p
+cl1   outp 0    {cl}
+cl2   outn 0    {cl}
 
 * ---- Rb at the corner ------------------------------------------------------
 xrb   rb   rbmeter

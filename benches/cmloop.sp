@@ -8,7 +8,7 @@ trimamp cmloop: common-mode loop return ratio by double injection at vcmfb
 * 1 TOhm from every node to ground: the comparator's idle tail node floats,
 * and operating points of the macro failed without it.
 .options rshunt=1e12
-.param vi=1 ii=0
+.param vi=1 ii=0 cl=5p
 
 * ---- supplies, bridge, servo, trim code ------------------------------------
 vdd     vdd  0    {vdd}
@@ -52,8 +52,8 @@ vvy     vcmn vcmy dc 0
 iinj    0    vcmn dc 0 ac {ii}
 
 * ---- loads -----------------------------------------------------------------
-cl1     outp 0    5p
-cl2     outn 0    5p
+cl1     outp 0    {cl}
+cl2     outn 0    {cl}
 
 * ---- Rb at the corner ------------------------------------------------------
 xrb     rb   rbmeter

@@ -2,13 +2,14 @@
 # datasheet_runs.py - the datasheet's reported-only benches, outside CI
 # =============================================================================
 """Run by `make datasheet-benches` (outside CI). Each bench of
-benches/datasheet.toml (cmrr, psrr, swing, slew, settle, trim_curves) runs
-once with `signoff sim` at every corner of the lock (cmrr also on its 20
-fixed-seed mismatch samples at tt, trim_curves on its 40 at tt only), each
-with its own output folder under build/datasheet/. runs/datasheet-benches.md
-gets the lines that signoff sim printed for each (figures and rows, misses
-too), the commit and the date; a run that fails is entered as failed with
-its last lines. The file is generated: it says so."""
+benches/datasheet.toml (cmrr, psrr, swing, slew, settle, dac_sweep,
+trim_curves) runs once with `signoff sim` at every corner of the lock (cmrr
+also on its 20 fixed-seed mismatch samples at tt, trim_curves on its 40 at
+tt only), each with its own output folder under build/datasheet/.
+runs/datasheet-benches.md gets the lines that signoff sim printed for each
+(figures and rows, misses too), the commit and the date; a run that fails
+is entered as failed with its last lines. The file is generated: it says
+so."""
 
 import datetime
 import sys
@@ -21,7 +22,7 @@ from benches.records import revision, sim  # noqa: E402
 
 CONFIG = "benches/datasheet.toml"
 OUT = ROOT / "runs" / "datasheet-benches.md"
-BENCHES = ["cmrr", "psrr", "swing", "slew", "settle", "trim_curves"]
+BENCHES = ["cmrr", "psrr", "swing", "slew", "settle", "dac_sweep", "trim_curves"]
 
 
 def run(bench):

@@ -188,6 +188,59 @@ def dac(d):
     say("superposition_uv", sup_err * 1e6)
 
 
+def dac_sweep(d):
+    """The same figures from all 128 codes measured, and the superposition's
+    largest error over them."""
+    log = d / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such log")
+    got = figures.code_offsets(log.read_text())
+    v = np.array([got[c] for c in range(128)])
+    built = figures.dac_by_superposition(got[0], [got[1 << k] for k in range(7)])
+    rng, step = figures.trim_range_step(v)
+    say("range_mv", rng * 1e3)
+    say("step_uv", step * 1e6)
+    say("lsb_uv", abs(got[127] - got[0]) / 127 * 1e6)
+    say("superposition_uv", float(np.max(np.abs(built - v))) * 1e6)
+
+
+STEP_TOL = 64e-6      # one trim step: the offset's allowed move over the common-mode range
+GAIN_DROP = 0.5       # the open-loop gain may fall to half (6 dB) of its value at the centre
+IB_MIN_UA = 5.0
+
+
+def pins(d):
+    """Input common-mode range from the deck's cm_point lines (level,
+    offset, open-loop gain at 1 Hz, bias current in uA): the run of levels
+    around vdd/2 with the offset within one trim step of its value there,
+    the gain within 6 dB and the bias alive. Also the least bias current
+    inside the range."""
+    log = d / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such log")
+    rows, centre = [], []
+    for line in log.read_text().splitlines():
+        words = line.split()
+        try:
+            if words[:1] == ["cm_centre"]:
+                centre.append(float(words[1]))
+            elif words[:1] == ["cm_point"]:
+                rows.append([float(x) for x in words[1:]])
+                if len(rows[-1]) != 4:
+                    raise ValueError
+        except (ValueError, IndexError):
+            raise MeasureError(f"garbled line: {line!r}") from None
+    if not rows or len(centre) != 1:
+        raise MeasureError(f"{log}: no cm_point lines or no single cm_centre line")
+    vcm, vos, gain, ib = np.array(rows).T
+    k = int(np.argmin(np.abs(vcm - centre[0])))
+    good = (gain >= GAIN_DROP * gain[k]) & (ib >= IB_MIN_UA)
+    lo, hi = figures.cm_range(vcm, vos, good, centre[0], STEP_TOL)
+    say("cm_low_v", lo)
+    say("cm_high_v", hi)
+    say("ib_ua", float(np.min(ib[(vcm >= lo) & (vcm <= hi)])))
+
+
 # ---- swing, slew and settling of the gain -10 loop --------------------------
 
 def swing(d):
@@ -275,7 +328,7 @@ def selftrim(d):
 
 
 BENCHES = {"ac": ac, "cmloop": cmloop, "noise": noise, "supply": supply,
-           "main": main_loop, "startup": startup, "dac": dac, "psrr": psrr,
+           "main": main_loop, "startup": startup, "dac": dac, "dac_sweep": dac_sweep, "pins": pins, "psrr": psrr,
            "cmrr": cmrr, "swing": swing, "slew": slew, "settle": settle,
            "selftrim": selftrim}
 

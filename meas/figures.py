@@ -188,3 +188,26 @@ def calibration(t, start, done, level):
     if len(starts) == 0:
         raise MeasureError("done rises with no calibration started before it")
     return float(starts[-1]), t_done
+
+
+def cm_range(vcm, vos, good, centre, tol):
+    """The input common-mode range: the lowest and highest levels of the
+    unbroken run of sweep points around the one nearest centre whose offset
+    lies within tol of that point's offset and whose reading is good (the
+    servo nulled, the bias alive). Returns (low, high) in volts, at the
+    sweep's own resolution."""
+    vcm, vos, good = (np.asarray(x) for x in (vcm, vos, good))
+    if not (vcm.shape == vos.shape == good.shape) or len(vcm) < 3 or np.any(np.diff(vcm) <= 0):
+        raise MeasureError("a common-mode range needs one rising sweep of three points or more")
+    if not (np.all(np.isfinite(vcm)) and np.all(np.isfinite(vos))):
+        raise MeasureError("a common-mode point is not finite")
+    k = int(np.argmin(np.abs(vcm - centre)))
+    inside = good.astype(bool) & (np.abs(vos - vos[k]) <= tol)
+    if not inside[k]:
+        raise MeasureError(f"the point at {vcm[k]:.3g} V nearest the centre is no good reading")
+    lo = hi = k
+    while lo > 0 and inside[lo - 1]:
+        lo -= 1
+    while hi < len(vcm) - 1 and inside[hi + 1]:
+        hi += 1
+    return float(vcm[lo]), float(vcm[hi])

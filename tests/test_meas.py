@@ -504,3 +504,57 @@ def test_selftrim_post_fails_on_time_going_back(tmp_path):
     (tmp_path / "selftrim_t.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         _post(tmp_path, "selftrim")
+
+
+def _dac_sweep_post(tmp_path, vos):
+    import io
+    import contextlib
+    from benches import post
+    (tmp_path / "run.log").write_text("\n".join(f"dac_vos {c} {vos(c):.12e}" for c in range(128)))
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        post.dac_sweep(tmp_path)
+    return {k: float(v) for k, v in (line.split(" = ") for line in out.getvalue().splitlines())}
+
+
+def test_dac_sweep_post_measures_every_code(tmp_path):
+    """64 uV steps from +4.064 mV, one carry 6 uV long at 63 -> 64: the
+    step is 70 uV, the range 4.064 mV - 32 uV, and the superposition of
+    the single-bit points misses by 6 uV at every code from 64 up but 64."""
+    def vos(c):
+        return 4.064e-3 - 64e-6 * c - (6e-6 if c >= 64 and c != 64 else 0.0)
+    got = _dac_sweep_post(tmp_path, vos)
+    assert got["step_uv"] == pytest.approx(70.0)
+    assert got["superposition_uv"] == pytest.approx(6.0)
+    assert got["lsb_uv"] == pytest.approx((64e-6 * 127 + 6e-6) / 127 * 1e6)
+    (tmp_path / "run.log").write_text("dac_vos 0 1e-3\n")
+    from benches import post
+    with pytest.raises(MeasureError):
+        post.dac_sweep(tmp_path)
+
+
+def test_cm_range_around_the_centre_in_both_directions():
+    """Offset flat within 64 uV from 0.5 to 2.2 V, off beyond; a point with
+    a broken reading at 2.4 V and a flat stretch beyond it: the range stops
+    at the first point out, whichever side."""
+    vcm = np.round(np.arange(0.1, 3.21, 0.1), 3)
+    vos = np.where((vcm >= 0.5) & (vcm <= 2.2), 10e-6, 500e-6)
+    vos[(vcm > 2.45)] = 10e-6
+    good = np.ones_like(vcm, dtype=bool)
+    good[np.isclose(vcm, 2.4)] = False
+    assert figures.cm_range(vcm, vos, good, 1.65, 64e-6) == pytest.approx((0.5, 2.2))
+    flipped = vos.copy()
+    flipped[np.isclose(vcm, 0.6)] = 80e-6          # 70 uV off: out, so low end 0.7
+    assert figures.cm_range(vcm, flipped, good, 1.65, 64e-6) == pytest.approx((0.7, 2.2))
+    good[np.isclose(vcm, 1.9)] = False
+    assert figures.cm_range(vcm, vos, good, 1.65, 64e-6) == pytest.approx((0.5, 1.8))
+
+
+def test_cm_range_fails_on_bad_input():
+    vcm = np.array([1.0, 1.5, 2.0])
+    with pytest.raises(MeasureError):
+        figures.cm_range(vcm, np.zeros(3), np.array([True, False, True]), 1.5, 64e-6)
+    with pytest.raises(MeasureError):
+        figures.cm_range(vcm[::-1], np.zeros(3), np.ones(3, bool), 1.5, 64e-6)
+    with pytest.raises(MeasureError):
+        figures.cm_range(vcm, np.array([0, np.nan, 0]), np.ones(3, bool), 1.5, 64e-6)

@@ -1,0 +1,59 @@
+trimamp dac_sweep: input-referred offset at all 128 trim codes, DC servo
+* ============================================================================
+* dac_sweep.sp - input-referred offset at all 128 trim codes
+* ============================================================================
+.include cells/trimamp_analog.sp
+.include benches/lib/rig.sp
+.param code=0
+
+* ---- options ---------------------------------------------------------------
+* vntol 10 nV and 1 TOhm from every node to ground, as in the trim bench:
+* the comparator's idle tail node floats, and gmin stepping failed there
+.options reltol=1e-5 vntol=1e-8 rshunt=1e12
+* Skip plain Newton and go straight to gmin stepping. From the previous
+* code's solution Newton once settled on a false point of the macro at ss
+* (x1p at 56 V), and gmin stepping solves every code.
+.options noopiter
+
+* ---- supplies, bridge, servo -----------------------------------------------
+vdd   vdd  0    {vdd}
+vbr   vbr  0    {vdd}
+vdvdd dvdd 0    {dvdd}
+xbr   vbr  bp   bn bridge
+xsv   outp outn bp bn inp inn servo ks=1
+
+* ---- device, trim code, loads ----------------------------------------------
+xdut  vdd 0 dvdd inp inn outp outn t0 t1 t2 t3 t4 t5 t6 swin swsh swx1 swout stb cmpq rdy trimamp_analog
+xidle dvdd swin swsh swx1 swout stb engine_idle
+xcode dvdd t0   t1 t2 t3 t4 t5 t6 tcode code={code}
+cl1   outp 0    5p
+cl2   outn 0    5p
+
+* ---- Rb at the corner ------------------------------------------------------
+xrb   rb   rbmeter
+
+.control
+* ---- every code: offset, differential output, bias -------------------------
+let vodmax = 0
+let ibmin = 1
+* the servo leaves minus each code's offset across the inputs
+let k = 0
+while k < 128
+  alterparam code = $&const.k
+  reset
+  op
+  let vosk = -(v(inp)-v(inn))
+  echo "dac_vos $&const.k $&vosk"
+  let const.vodmax = max(const.vodmax, abs(v(outp)-v(outn)))
+  let const.ibmin = min(const.ibmin, v(xdut.xbias.nr)/v(rb)*1e-6)
+  let const.k = const.k + 1
+end
+
+* ---- guards ----------------------------------------------------------------
+setplot const
+let vod_mv = vodmax*1e3
+let ib_ua = ibmin*1e6
+echo "vod_mv = $&vod_mv"
+echo "ib_ua = $&ib_ua"
+.endc
+.end
