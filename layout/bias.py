@@ -1,21 +1,10 @@
 # =============================================================================
 # bias.py - layout of the beta-multiplier bias from the kit's PCells
 # =============================================================================
-"""Builds cell `bias` (cells/bias.sp) and writes build/gds/bias.gds.
-
-Run by $PYTHON_EXE. Units are um. Transistors are wired as in core.py: a
-Metal2 strip on every source, drain and gate finger, Metal3 buses across
-each row. Metal4 trunks join the rows and carry the ports to the top edge.
-Bottom to top: Rb as 13 vertical rppd bars (dummy, 11 in series, dummy),
-the NMOS row D A A M A A D with the start-up's XSK and XSI at its right
-end, then one n-well at vdd holding the PMOS row D P1 P2 P2 P1 D, an n-tap
-strip and the start-up pull-up XSU. A substrate-tie ring runs around it all.
-"""
-from draw import Drawing
+from draw import EDGE, Drawing
 
 d = Drawing("bias")
 rect, via, pcell, mos, bus, pin, text = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin, d.text
-
 
 
 def trunk(net, y0, y1, taps):
@@ -36,6 +25,7 @@ YP = 22.0                        # PMOS row
 YT = 31.0                        # n-tap strip, vdd
 YU = 34.0                        # XSU
 RX0, RX1, RY0, RY1 = -4.0, 44.0, 0.0, 37.0                 # substrate-tie ring
+FX0, FY0, FX1, FY1 = RX0 - EDGE, RY0 - EDGE, RX1 + EDGE, RY1 + 1.0 + EDGE   # boundary
 WELL = (-1.2, 20.2, 41.7, 35.6)  # n-well at vdd, also its TGO
 
 # Metal3 buses, relative to the row's y
@@ -124,11 +114,14 @@ trunk("ns", YN + 6.7, YU - 0.8, [(YN, NBANDS)])
 # ---- substrate-tie ring, vss ------------------------------------------------
 d.tie_ring(RX0, RY0, RX1, RY1)
 
-# ---- ports and inner net names ----------------------------------------------
-pin("m4", "vdd", TRUNK["vdd"] + 0.5, RY1 - 1.5)
-pin("m4", "pbias", TRUNK["pbias"] + 0.5, RY1 - 1.5)
-pin("m4", "nbias", TRUNK["nbias"] + 0.5, RY1 - 1.5)
-pin("m1", "vss", RX0 + 0.5, 20.0)
+# ---- ports: Metal4 trunks up through the top edge, vss down from the ring ---
+d.boundary(FX0, FY0, FX1, FY1)
+for net in ("vdd", "pbias", "nbias"):
+    pin("m4", net, TRUNK[net], RY1 - 1.0, TRUNK[net] + 1.0, FY1)
+VSS_PIN = (RX0 + 1.0, RX0 + 3.0)                           # 2 um of Metal1 onto the ring
+pin("m1", "vss", VSS_PIN[0], FY0, VSS_PIN[1], RY0 + 0.5)
+
+# ---- inner net names --------------------------------------------------------
 text("m4", "nr", TRUNK["nr"] + 0.5, YR + 5.5)
 text("m4", "ns", TRUNK["ns"] + 0.5, YN + 12.0)
 

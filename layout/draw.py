@@ -1,10 +1,6 @@
 # =============================================================================
 # draw.py - shared drawing helpers of the layout scripts
 # =============================================================================
-"""Boxes, cut arrays, via stacks, kit PCells, multi-finger MOS with their
-strips, and pins, in um, for one top cell. Each layout script in layout/
-makes one Drawing, draws into it and writes build/gds/CELL.gds. Run by
-$PYTHON_EXE (klayout.db and the kit's sg13g2_pycell_lib)."""
 import os
 import sys
 
@@ -21,12 +17,14 @@ GDS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build"
 LAYER = {"activ": 1, "gatpoly": 5, "cont": 6, "nsd": 7, "psd": 14, "nwell": 31, "tgo": 44,
          "m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134,
          "via1": 19, "via2": 29, "via3": 49, "via4": 66, "topvia1": 125, "topvia2": 133,
-         "extblock": 111}
+         "extblock": 111, "prboundary": 189}
 METAL = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 # cut between METAL[i] and METAL[i+1]: layer, size, space, enclosure
 CUT = [("via1", 0.19, 0.22, 0.05), ("via2", 0.19, 0.22, 0.05), ("via3", 0.19, 0.22, 0.05),
        ("via4", 0.19, 0.22, 0.05), ("topvia1", 0.42, 0.42, 0.42)]
-PIN = 2                          # pin purpose: Magic's LEF takes its pins from it
+EDGE = 0.5                       # boundary outside the substrate-tie ring
+PIN = 2                          # pin purpose: the abstract takes its pins from it
+BOUNDARY = 4                     # prBoundary's boundary purpose
 
 
 def nm(v):
@@ -71,12 +69,23 @@ class Drawing:
         for i in range(a, b):
             self.cuts(*CUT[i], x0, y0, x1, y1)
 
-    def pin(self, metal, text, x, y, half=0.15):
-        """A port of the top cell: a pin shape on the metal's pin purpose with
-        its label, over the net's own drawn metal."""
+    def boundary(self, x0, y0, x1, y1):
+        """The cell's outline: every port must reach it."""
+        self.frame = (x0, y0, x1, y1)
+        self.rect("prboundary", x0, y0, x1, y1, BOUNDARY)
+
+    def pin(self, metal, text, x0, y0, x1, y1):
+        """A port of the top cell: a strap of the net's metal, the same box on
+        the pin purpose and its label. The box must reach the boundary."""
+        fx0, fy0, fx1, fy1 = self.frame
+        if not (x0 <= fx0 or y0 <= fy0 or x1 >= fx1 or y1 >= fy1):
+            raise ValueError(f"pin {text} at ({x0}, {y0}; {x1}, {y1}) does not reach the boundary")
+        if x0 < fx0 or y0 < fy0 or x1 > fx1 or y1 > fy1:
+            raise ValueError(f"pin {text} at ({x0}, {y0}; {x1}, {y1}) leaves the boundary")
+        self.rect(metal, x0, y0, x1, y1)
         layer = self.ly.layer(LAYER[metal], PIN)
-        self.top.shapes(layer).insert(db.Box(nm(x - half), nm(y - half), nm(x + half), nm(y + half)))
-        self.top.shapes(layer).insert(db.Text(text, nm(x), nm(y)))
+        self.top.shapes(layer).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+        self.top.shapes(layer).insert(db.Text(text, nm((x0 + x1) / 2), nm((y0 + y1) / 2)))
 
     def text(self, metal, net, x, y):
         """A name for an inner net, on the metal's text purpose (datatype 25)."""
@@ -146,9 +155,13 @@ class Drawing:
 
     # ---- output ---------------------------------------------------------------
     def write(self):
+        box = self.top.bbox()
+        if (box.left, box.bottom, box.right, box.top) != tuple(nm(v) for v in self.frame):
+            raise ValueError(f"{self.name}: drawing {self.top.dbbox()} reaches past the "
+                             f"boundary {self.frame}")
         path = os.path.normpath(os.path.join(GDS_DIR, self.name + ".gds"))
         os.makedirs(GDS_DIR, exist_ok=True)
         self.ly.write(path)
-        box = self.top.dbbox()
-        print(f"{self.name}.py: wrote {path}, {box.width():.1f} x {box.height():.1f} um")
+        size = self.top.dbbox()
+        print(f"{self.name}.py: wrote {path}, {size.width():.2f} x {size.height():.2f} um")
         return path

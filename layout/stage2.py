@@ -1,19 +1,7 @@
 # =============================================================================
 # stage2.py - layout of the second stage from the kit's PCells
 # =============================================================================
-"""Builds cell `stage2` (cells/stage2.sp) and writes build/gds/stage2.gds.
-
-Run by $PYTHON_EXE (klayout.db and the kit's sg13g2_pycell_lib). Units are
-um, and the block's axis is x = 0. Floorplan, bottom to top: the two Cc side
-by side with the four Rz segments between them, a substrate-tie strip, the
-x1 buses, the NMOS row (M5/M6), a substrate-tie strip, the PMOS row (M7/M8)
-in its n-well between two n-tap strips, and the pbias bus. Each row is 20
-units of two fingers, M5 (M7) in the odd columns counted from the left and
-M6 (M8) in the even ones, so the row maps onto itself about the axis with
-the sides exchanged. Metal3 buses run across the rows and Metal2 trunks at
-the row ends join them. A substrate-tie ring runs around it all.
-"""
-from draw import Drawing
+from draw import EDGE, Drawing
 
 d = Drawing("stage2")
 rect, cuts, via, pcell, bus, pin = d.rect, d.cuts, d.via, d.pcell, d.bus, d.pin
@@ -25,6 +13,9 @@ L, NG = 2, 2                           # every unit: L=2u, two fingers
 YN, FN = 82.9, 8.0                     # NMOS row: origin, finger width
 YP, FP = 99.0, 16.0                    # PMOS row
 RX0, RX1, RY0, RY1 = -85.0, 85.0, -4.0, 122.5    # substrate-tie ring
+FX0, FY0, FX1, FY1 = RX0 - EDGE, RY0 - EDGE, RX1 + EDGE, RY1 + 1.0 + EDGE   # boundary
+STRAP = 2.0                            # half width of the vdd and vss straps on the axis
+PIN_DEPTH = 1.5                        # pin boxes, from the boundary inwards
 TRUNK = {"outp": -65.0, "vss": -67.0, "vdd": -69.0}   # Metal2, 1 um wide, left ends (outn: -outp)
 
 # Metal3 buses of each row, relative to its origin. The two x1 buses lie
@@ -102,11 +93,11 @@ rect("tgo", X0 - 0.6, YN - 1.4, -X0 + 0.6, YN + FN + 0.6)
 
 # ---- x1 buses: x1p upper on the left, lower on the right; x1n mirrored ------
 YU0, YU1, YL0, YL1 = YN + X1_UPPER[0], YN + X1_UPPER[1], YN + X1_LOWER[0], YN + X1_LOWER[1]
-X1_END = X0 + (COLUMNS - 2) * PITCH + 4.3                  # past the last gate strip
-rect("m3", RX0, YU0, -0.7, YU1)                            # x1p, from its port
+X1_END = -X0                                               # the rows' right end, past the last gate strip
+rect("m3", FX0, YU0, -0.7, YU1)                            # x1p, from its port
 rect("m3", 0.7, YL0, X1_END, YL1)
-rect("m3", -0.25, YU0, RX1, YU1)                           # x1n, from its port
-rect("m3", -X1_END, YL0, 0.25, YL1)
+rect("m3", -0.25, YU0, X1_END, YU1)                        # x1n, from its port
+rect("m3", FX0, YL0, 0.25, YL1)
 via("m3", "m4", -1.3, YU0, -0.7, YU1)                      # x1p over Metal4
 rect("m4", -1.3, YU0, 1.3, YU1)
 rect("m4", 0.7, YL0, 1.3, YU1)
@@ -122,7 +113,7 @@ for c in range(COLUMNS):
 bus(PBANDS, YP, *OUT_SPAN, "outp", TRUNK["outp"])
 bus(PBANDS, YP, *mirrored(*OUT_SPAN), "outn", -TRUNK["outp"] - 1.0)
 bus(PBANDS, YP, TRUNK["vdd"], -TRUNK["vdd"], "vdd")
-bus(PBANDS, YP, RX0, RX1, "pbias")
+bus(PBANDS, YP, FX0, RX1, "pbias")
 YT = (YP - 2.4, YP + FP + 4.0)                                    # n-tap strips, vdd
 for yt in YT:
     pcell("ntap1", X0 - 0.3, yt, w=f"{-2 * X0 + 0.6:.2f}u", l="1u")
@@ -175,13 +166,23 @@ for side in (-1, 1):
 # ---- substrate-tie ring, vss ------------------------------------------------
 d.tie_ring(RX0, RY0, RX1, RY1)
 
-# ---- port labels ------------------------------------------------------------
-pin("m2", "vdd", TRUNK["vdd"] + 0.5, YP + 8.0)
-pin("m1", "vss", RX0 + 0.5, 40.0)
-pin("m3", "x1p", RX0 + 0.5, (YU0 + YU1) / 2)
-pin("m3", "x1n", RX1 - 0.5, (YU0 + YU1) / 2)
-pin("m2", "outp", TRUNK["outp"] + 0.5, YN - 1.0)
-pin("m2", "outn", -TRUNK["outp"] - 0.5, YN - 1.0)
-pin("m3", "pbias", RX0 + 0.5, YP + 18.1)
+# ---- ports ------------------------------------------------------------------
+# x1p, x1n and pbias leave the left edge, outp and outn the right one (their
+# NMOS-row buses carried on), vdd the top and vss the bottom, each on a strap
+# of 4 um on the axis for the stage's 0.4 to 0.6 mA.
+d.boundary(FX0, FY0, FX1, FY1)
+rect("m3", OUT_SPAN[1], YN + NROW["outp"][0][0], FX1, YN + NROW["outp"][0][1])
+rect("m3", -TRUNK["outp"], YN + NROW["outn"][0][0], FX1, YN + NROW["outn"][0][1])
+via("m3", "m4", -STRAP, YP + PBANDS["vdd"][0][0], STRAP, YP + PBANDS["vdd"][0][1])
+rect("m4", -STRAP, YP + PBANDS["vdd"][0][0], STRAP, FY1)
+via("m3", "m5", -STRAP, YN + NROW["vss"][0][0], STRAP, YN + NROW["vss"][0][1])
+rect("m5", -STRAP, FY0, STRAP, YN + NROW["vss"][0][1])
+pin("m3", "x1p", FX0, YU0, FX0 + PIN_DEPTH, YU1)
+pin("m3", "x1n", FX0, YL0, FX0 + PIN_DEPTH, YL1)
+pin("m3", "pbias", FX0, YP + PBANDS["pbias"][0][0], FX0 + PIN_DEPTH, YP + PBANDS["pbias"][0][1])
+pin("m3", "outp", FX1 - PIN_DEPTH, YN + NROW["outp"][0][0], FX1, YN + NROW["outp"][0][1])
+pin("m3", "outn", FX1 - PIN_DEPTH, YN + NROW["outn"][0][0], FX1, YN + NROW["outn"][0][1])
+pin("m4", "vdd", -STRAP, FY1 - PIN_DEPTH, STRAP, FY1)
+pin("m5", "vss", -STRAP, FY0, STRAP, FY0 + PIN_DEPTH)
 
 d.write()
