@@ -1,28 +1,16 @@
 # =============================================================================
 # cmfb.py - layout of the CMFB amplifier from the kit's PCells
 # =============================================================================
-"""Builds cell `cmfb` (cells/cmfb.sp) and writes build/gds/cmfb.gds.
-
-Run by $PYTHON_EXE. Units are um. Transistors are wired as in the core: a
-Metal2 strip on every source, drain and gate finger, Metal3 buses across
-each row, Metal2 trunks at the sides. The circuit is one stack mirrored
-about a vertical axis, bottom to top: the two rppd strings, a substrate-tie
-strip, the diodes XMD1 (left) and XMD2 (right), the pair as D A B B A D in
-its own well at tc, and the tail XM11 in its well at vdd. The vref divider
-stands on the right as four vertical rhigh bars: dummy, XRREF1, XRREF2,
-dummy. Their height sets the cell's. A substrate-tie ring runs around it
-all.
-"""
-from draw import Drawing
+from draw import EDGE, Drawing
 
 d = Drawing("cmfb")
 rect, via, pcell, mos, bus, pin, text = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin, d.text
 
 
-
 # ---- floorplan --------------------------------------------------------------
 AX = 17.5                        # mirror axis of the stack
 RX0, RX1, RY0, RY1 = 0.0, AX + 33.0, 0.0, 205.5   # substrate-tie ring
+FX0, FY0, FX1, FY1 = RX0 - EDGE, RY0 - EDGE, RX1 + EDGE, RY1 + 1.0 + EDGE   # boundary
 YS = 3.0                         # rppd strings, bottom of the bodies
 YT = 40.5                        # substrate-tie strip over the strings
 YD = 44.5                        # diodes
@@ -32,7 +20,8 @@ YR = 4.0                         # rhigh bars, bottom of the bodies
 
 LEFT = {"vcmfb": AX - 12.5, "tc": AX - 14.5}                 # Metal2 trunks, 1 um wide
 RIGHT = {"nd2": AX + 11.5, "vref": AX + 13.5, "tc": AX + 15.5, "vdd": AX + 17.5}
-EDGE = AX - 16.0                 # left end of the port stubs
+PORTS_X = FX0                    # left end of the port stubs: the boundary
+PIN_DEPTH = 1.5                  # pin boxes, from the boundary inwards
 
 # ---- rppd strings: RD1 D C B A | A B C D RD2, mirrored ----------------------
 PR = 3.2                         # bar pitch
@@ -82,8 +71,8 @@ for x, kind in zip(XU, ROW):
     drain, gate = UNIT[kind]
     mos("pmosHV", x, YP, 10, 2, 1, drain, "tc", gate, PAIR_BANDS)
 bus(PAIR_BANDS, YP, XU[0] + 1.09, RIGHT["vdd"] + 1.0, "vdd", RIGHT["vdd"])
-bus(PAIR_BANDS, YP, EDGE, XU[4] + 2.68, "vcmfb", LEFT["vcmfb"])
-bus(PAIR_BANDS, YP, EDGE, XU[4] + 1.59, "vcms")
+bus(PAIR_BANDS, YP, PORTS_X, XU[4] + 2.68, "vcmfb", LEFT["vcmfb"])
+bus(PAIR_BANDS, YP, PORTS_X, XU[4] + 1.59, "vcms")
 bus(PAIR_BANDS, YP, LEFT["tc"], RIGHT["tc"] + 1.0, "tc")
 for x in (LEFT["tc"], RIGHT["tc"]):
     via("m2", "m3", x, YP + 4.5, x + 1.0, YP + 5.3)
@@ -104,7 +93,7 @@ mos("pmosHV", X11, Y11, 48, 2, 3, "tc", "vdd", "pbias", TAIL_BANDS)
 bus(TAIL_BANDS, Y11, LEFT["tc"], RIGHT["tc"] + 1.0, "tc")
 for x in (LEFT["tc"], RIGHT["tc"]):
     via("m2", "m3", x, Y11 + 0.5, x + 1.0, Y11 + 2.0)
-bus(TAIL_BANDS, Y11, EDGE, X11 + W11, "pbias")
+bus(TAIL_BANDS, Y11, PORTS_X, X11 + W11, "pbias")
 bus(TAIL_BANDS, Y11, X11, RIGHT["vdd"] + 1.0, "vdd", RIGHT["vdd"])
 d.vdd_well(X11, Y11, W11, RIGHT["vdd"])
 
@@ -137,15 +126,22 @@ text("m2", "vref", RIGHT["vref"] + 0.5, 20.0)
 # ---- substrate-tie ring, vss ------------------------------------------------
 d.tie_ring(RX0, RY0, RX1, RY1)
 
-# ---- nbias: a port of the interface that this cut leaves unused -------------
-rect("m3", EDGE, Y11 + 11.0, EDGE + 2.0, Y11 + 11.8)
-
 # ---- ports ------------------------------------------------------------------
-pin("m2", "vdd", RIGHT["vdd"] + 0.5, Y11 + 10.0)
-pin("m1", "vss", RX0 + 0.5, 100.0)
-pin("m3", "vcms", EDGE + 0.5, YP + 3.5)
-pin("m3", "vcmfb", EDGE + 0.5, YP + 2.1)
-pin("m3", "pbias", EDGE + 0.5, Y11 + 8.0)
-pin("m3", "nbias", EDGE + 0.5, Y11 + 11.4)
+# The inputs and vcmfb leave the left edge on their Metal3 buses, vdd the top
+# on its trunk and vss the bottom from the ring. nbias is a port of the
+# interface that this cut leaves unused: a stub.
+d.boundary(FX0, FY0, FX1, FY1)
+NBIAS_Y = (Y11 + 11.0, Y11 + 11.8)
+rect("m3", PORTS_X, NBIAS_Y[0], PORTS_X + 2.0, NBIAS_Y[1])
+rect("m2", RIGHT["vdd"], YR + 201.0, RIGHT["vdd"] + 1.0, FY1)
+VSS_PIN = (RX0 + 1.0, RX0 + 3.0)                           # 2 um of Metal1 onto the ring
+
+pin("m2", "vdd", RIGHT["vdd"], FY1 - PIN_DEPTH, RIGHT["vdd"] + 1.0, FY1)
+pin("m1", "vss", VSS_PIN[0], FY0, VSS_PIN[1], RY0 + 0.5)
+for net, (y0, y1) in (("vcms", PAIR_BANDS["vcms"][0]), ("vcmfb", PAIR_BANDS["vcmfb"][0])):
+    pin("m3", net, PORTS_X, YP + y0, PORTS_X + PIN_DEPTH, YP + y1)
+pin("m3", "pbias", PORTS_X, Y11 + TAIL_BANDS["pbias"][0][0], PORTS_X + PIN_DEPTH,
+    Y11 + TAIL_BANDS["pbias"][0][1])
+pin("m3", "nbias", PORTS_X, NBIAS_Y[0], PORTS_X + PIN_DEPTH, NBIAS_Y[1])
 
 d.write()

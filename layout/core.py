@@ -1,23 +1,10 @@
 # =============================================================================
 # core.py - layout of the core from the kit's PCells
 # =============================================================================
-"""Builds cell `core` (cells/core.sp) and writes build/gds/core.gds.
-
-Run by $PYTHON_EXE (klayout.db and the kit's sg13g2_pycell_lib). Units are
-um. Every transistor gets the same wiring: Metal1 on each source/drain
-strip, a Metal2 strip over it, a poly bar under the fingers with a contact
-and a Metal2 strip on each finger; Metal3 buses run across each row of
-devices and take a Via2 from the strips of their net. Metal2 trunks at the
-sides join the rows. Floorplan, bottom to top: the degeneration resistors
-RS3/RS4 (two bars a side) and a substrate-tie strip; the loads, mirrored about the array's
-axis; the 4 x 6 input pair with an n-tap strip under and over every row;
-the tail M0 on the axis; Ccm above it. The four Rcm units stand on the
-right, full height; a substrate-tie ring runs around it all.
-"""
-from draw import Drawing
+from draw import EDGE, Drawing
 
 d = Drawing("core")
-rect, cuts, via, pcell, mos, bus, label = d.rect, d.cuts, d.via, d.pcell, d.mos, d.bus, d.pin
+rect, cuts, via, pcell, mos, bus, pin = d.rect, d.cuts, d.via, d.pcell, d.mos, d.bus, d.pin
 
 
 # ---- floorplan --------------------------------------------------------------
@@ -30,6 +17,14 @@ PAIR_BANDS = {"vdd": [BAND[0], BAND[6]], "x1p": [BAND[1]], "inp": [BAND[2]], "ta
 UNIT = {"A": ("x1p", "inp"), "B": ("x1n", "inn"), "D": ("tail", "vdd")}   # drain, gate
 XL, XR = -8.5, 73.32             # ends of the array's buses (over the trunks)
 TRUNK = {"tail": -8.0, "inp": -6.0, "x1p": -4.0, "x1n": 67.82, "inn": 69.82, "vdd": 71.82}   # mirrored
+RX0, RX1, RY0, RY1 = -15.0, 97.0, -55.0, 175.0     # the substrate-tie ring
+FX0, FY0, FX1, FY1 = RX0 - EDGE, RY0 - EDGE, RX1 + EDGE, RY1 + 1.0 + EDGE   # boundary
+PIN_DEPTH = 1.5                  # pin boxes, from the boundary inwards
+
+
+def mirror(x):
+    return 2 * AXIS - x
+
 
 # ---- input pair: 4 x 6 units w=80u l=2u ng=4, ABBA over BAAB, dummy ring ----
 for r, row in enumerate(PATTERN):
@@ -52,14 +47,16 @@ M0_BANDS = {"tail": [(1.0, 4.0)], "pbias": [(6.0, 9.0)], "vdd": [(11.0, 14.0)]}
 X0, Y0, W0 = AXIS - (14 * 2.38 + 0.3) / 2, 101.0, 14 * 2.38 + 0.3
 mos("pmosHV", X0, Y0, 224, 2, 14, "tail", "vdd", "pbias", M0_BANDS)
 bus(M0_BANDS, Y0, XL, X0 + W0, "tail", TRUNK["tail"])
-bus(M0_BANDS, Y0, -12.0, X0 + W0, "pbias")                # to the port
+bus(M0_BANDS, Y0, FX0, X0 + W0, "pbias")                  # to the port
 bus(M0_BANDS, Y0, X0, XR, "vdd", TRUNK["vdd"])
 d.vdd_well(X0, Y0, W0, TRUNK["vdd"])
 
 # ---- trunks (Metal2) at the array's sides -----------------------------------
 YL = -26.0                       # the loads' row
-LOAD_BANDS = {"s3": [(0.4, 1.4)], "s4": [(2.1, 3.1)], "vss": [(3.8, 4.8)], "x1p": [(5.5, 6.5)],
-              "x1n": [(7.2, 8.2)], "nbias": [(8.9, 9.9)], "vcmfb": [(10.6, 11.6)]}
+YTIE = (-6.0, -29.0)             # substrate-tie strips over and under the loads, vss
+XTIE = (-10.0, 74.0)             # their Metal2 joins
+LOAD_BANDS = {"s3": [(0.4, 1.4)], "s4": [(2.1, 3.1)], "vcmfb": [(3.8, 4.8)], "x1p": [(5.5, 6.5)],
+              "vss": [(7.2, 8.2)], "x1n": [(8.9, 9.9)], "nbias": [(10.6, 11.6)]}   # x1 mirrored about vss
 rect("m2", TRUNK["tail"], -2.4, TRUNK["tail"] + 1.0, Y0 + 4.0)
 rect("m2", TRUNK["vdd"], BAND[0][0], TRUNK["vdd"] + 1.0, Y0 + 18.4)
 rect("m2", TRUNK["inp"], PY + BAND[2][0], TRUNK["inp"] + 1.0, 2 * PY + BAND[2][1])
@@ -67,13 +64,15 @@ rect("m2", TRUNK["inn"], PY + BAND[4][0], TRUNK["inn"] + 1.0, 2 * PY + BAND[4][1
 for net in ("x1p", "x1n"):
     rect("m2", TRUNK[net], YL + LOAD_BANDS[net][0][0], TRUNK[net] + 1.0, 2 * PY + BAND[5][1])
 
-RX0, RX1, RY0, RY1 = -15.0, 97.0, -55.0, 175.0     # the substrate-tie ring (below)
-
-# ---- ports inp, inn, x1p, x1n: stubs on the left edge -----------------------
-# Row y = PY's buses, extended; they lie mirrored about its tail bus.
-for net, band in (("x1p", BAND[1]), ("inp", BAND[2]), ("inn", BAND[4]), ("x1n", BAND[5])):
-    rect("m3", RX0, PY + band[0], XL, PY + band[1])
-    label("m3", net, RX0 + 0.5, PY + (band[0] + band[1]) / 2)
+# ---- ports inp, inn on the left edge, x1p, x1n on the right ----------------
+# Row y = PY's buses, carried on to the boundary; each pair lies mirrored
+# about the row's tail bus.
+for net in ("inp", "inn"):
+    (b0, b1), = PAIR_BANDS[net]
+    rect("m3", FX0, PY + b0, XL, PY + b1)
+for net in ("x1p", "x1n"):
+    (b0, b1), = PAIR_BANDS[net]
+    rect("m3", XR, PY + b0, FX1, PY + b1)
 
 # ---- loads: halves ABBA about the axis, dummy fingers at the row ends -------
 # Each half keeps one orientation, so M3x and M4x see the same.
@@ -92,15 +91,16 @@ XLE, XRE = 2 * AXIS - x + 1.0, x - 1.0                     # the row's ends
 rect("tgo", XLE - 1.0, YL - 1.4, XRE + 1.0, YL + 18.0)
 for net in ("x1p", "x1n"):
     bus(LOAD_BANDS, YL, min(XLE, TRUNK[net]), max(XRE, TRUNK[net] + 1.0), net, TRUNK[net])
-bus(LOAD_BANDS, YL, -10.0, 75.0, "vss")
-bus(LOAD_BANDS, YL, -12.0, XRE, "nbias")                  # both cross the x1p trunk
-bus(LOAD_BANDS, YL, -12.0, XRE, "vcmfb")
-for yt in (-6.0, -29.0):                                   # substrate-tie strips, vss
-    pcell("ptap1", -10.5, yt, w="86u", l="1u")
-for xs in (-10.0, 74.0):                                   # join them and the vss bus
-    rect("m2", xs, -29.0, xs + 1.0, -5.0)
-    via("m1", "m2", xs, -29.0, xs + 1.0, -28.0)
-    via("m1", "m2", xs, -6.0, xs + 1.0, -5.0)
+bus(LOAD_BANDS, YL, XTIE[0], XTIE[1] + 1.0, "vss")
+GATE_END = mirror(TRUNK["x1p"] - 0.5)                     # both cross both x1 trunks alike
+bus(LOAD_BANDS, YL, FX0, GATE_END, "nbias")
+bus(LOAD_BANDS, YL, FX0, GATE_END, "vcmfb")
+for yt in YTIE:
+    pcell("ptap1", XTIE[0] - 0.5, yt, w="86u", l="1u")
+for xs in XTIE:                                            # join them and the vss bus
+    rect("m2", xs, YTIE[1], xs + 1.0, YTIE[0] + 1.0)
+    via("m1", "m2", xs, YTIE[1], xs + 1.0, YTIE[1] + 1.0)
+    via("m1", "m2", xs, YTIE[0], xs + 1.0, YTIE[0] + 1.0)
     via("m2", "m3", xs, YL + LOAD_BANDS["vss"][0][0], xs + 1.0, YL + LOAD_BANDS["vss"][0][1])
 
 # ---- Rs: rppd w=4u l=35u, cross-quad about the axis, a dummy row over and under
@@ -120,22 +120,25 @@ for xs, net in ((XLO, "s3"), (XRO, "s4")):
     via("m1", "m2", xs, R1 - 0.5, xs + 0.3, R1 + 0.5)
     via("m2", "m3", xs, YL + LOAD_BANDS[net][0][0], xs + 0.3, YL + LOAD_BANDS[net][0][1])
     bus(LOAD_BANDS, YL, min(xs, XLE), max(xs + 0.3, XRE), net)
-via("m1", "m2", XLI, R1 - 1.8, XLI + 0.3, R1 - 0.8)       # rs3: RS3A inner to RS3B inner
-rect("m2", XLI, R1 - 3.05, XLI + 0.3, R1 - 0.8)
-rect("m2", XLI, R1 - 3.05, XRI + 0.3, R1 - 2.55)
-rect("m2", XRI, R2 - 1.5, XRI + 0.3, R1 - 2.55)
-via("m1", "m2", XRI, R2 - 1.5, XRI + 0.3, R2 - 0.5)
-via("m1", "m3", XRI, R1 - 0.5, XRI + 0.3, R1 + 1.0)       # rs4: RS4A inner to RS4B inner
-rect("m3", XRI, R1 - 2.8, XRI + 0.3, R1 - 0.5)
-rect("m3", XLI, R1 - 2.8, XRI + 0.3, R1 - 2.3)
-rect("m3", XLI, R2 - 1.0, XLI + 0.3, R1 - 2.3)
-via("m1", "m3", XLI, R2 - 1.0, XLI + 0.3, R2 + 0.5)
+# rs3 and rs4 take the same path mirrored: a Via1 on the upper bar's inner
+# head, a Metal2 jog to a column between the heads, down it, and a Metal3
+# jog onto the lower bar's inner head. The two Metal3 jogs pass at
+# different heights, so the sides see the same metals and the same cuts.
+C3, C4 = AXIS - 0.45, AXIS + 0.15                          # Metal2 columns, 0.3 wide
+for head, column, low, jog in ((XLI, C3, XRI, (R2 + 0.3, R2 + 1.3)),    # rs3
+                               (XRI, C4, XLI, (R2 - 1.3, R2 - 0.3))):   # rs4
+    via("m1", "m2", head, R1 - 0.5, head + 0.3, R1 + 0.5)
+    rect("m2", min(head, column), R1 - 0.5, max(head, column) + 0.3, R1 + 0.5)
+    rect("m2", column, jog[0], column + 0.3, R1 + 0.5)
+    via("m2", "m3", column, jog[0], column + 0.3, jog[1])
+    rect("m3", min(low, column), jog[0], max(low, column) + 0.3, jog[1])
+    via("m1", "m3", low, jog[0], low + 0.3, jog[1])
 for xs in (XLO, XRO):                                      # RS4B, RS3B outer ends and the
     rect("m1", xs, RY0 + 0.5, xs + 0.3, ROWS[2] - 0.1)    # lower dummies' to the ring
 for xs in (XLI, XRI):
     rect("m1", xs, RY0 + 0.5, xs + 0.3, ROWS[3] - 0.1)
 for xs in (XLO, XLI, XRI, XRO):                            # upper dummies to the tie strip
-    rect("m1", xs, ROWS[0] - 3.9, xs + 0.3, -28.1)
+    rect("m1", xs, ROWS[0] - 3.9, xs + 0.3, YTIE[1] + 0.9)
 
 # ---- Rcm: four rhigh w=1u l=200u on the right, P2 N2 N1 P1 from the array ---
 # A dummy bar each side, its ends on vss.
@@ -152,39 +155,61 @@ for xk in (XRC[0], XRC[3]):                                # rcp: P2 and P1, bot
     rect("m1", xk + 0.1, YR0 - 3.0, xk + 0.9, YR0 - 0.2)
     via("m1", "m2", xk - 0.1, YR0 - 3.0, xk + 1.1, YR0 - 2.0)
 rect("m2", XRC[0] - 0.1, YR0 - 3.0, XRC[3] + 1.1, YR0 - 2.0)
+VCMS_X = (70.0, 80.1)            # vcms: TopMetal1 from the plates to the port
+OUTN_Y = (YR1 + 2.8, YR1 + 3.8)  # outn: Metal3 over the top
+OUTP_Y = (YR1 + 4.5, YR1 + 5.5)  # outp: Metal2 over the top
+VCMS_STACK = (78.4, YR1 + 0.7, VCMS_X[1], YR1 + 2.4)
 for xk in XRC[:2]:                                         # vcms: P2 and N2, top
     rect("m1", xk + 0.1, YR1 + 0.2, xk + 0.9, YR1 + 0.8)
-rect("m1", 78.4, YR1 + 0.7, XRC[1] + 0.9, YR1 + 2.4)
-via("m1", "tm1", 78.4, YR1 + 0.7, 80.1, YR1 + 2.4)
-rect("m1", XRC[2] + 0.1, YR1 + 0.2, XRC[2] + 0.9, YR1 + 3.8)   # outn: N1, top
-via("m1", "m3", XRC[2] - 0.1, YR1 + 2.8, XRC[2] + 1.1, YR1 + 3.8)
-rect("m3", 46.0, YR1 + 2.8, XRC[2] + 1.1, YR1 + 3.8)
-rect("m1", XRC[3] + 0.1, YR1 + 0.2, XRC[3] + 0.9, YR1 + 5.5)   # outp: P1, top
-via("m1", "m2", XRC[3] - 0.1, YR1 + 4.5, XRC[3] + 1.1, YR1 + 5.5)
-rect("m2", 62.0, YR1 + 4.5, XRC[3] + 1.1, YR1 + 5.5)
+rect("m1", VCMS_STACK[0], VCMS_STACK[1], XRC[1] + 0.9, VCMS_STACK[3])
+via("m1", "tm1", *VCMS_STACK)
+rect("m1", XRC[2] + 0.1, YR1 + 0.2, XRC[2] + 0.9, OUTN_Y[1])   # outn: N1, top
+via("m1", "m3", XRC[2] - 0.1, OUTN_Y[0], XRC[2] + 1.1, OUTN_Y[1])
+rect("m1", XRC[3] + 0.1, YR1 + 0.2, XRC[3] + 0.9, OUTP_Y[1])   # outp: P1, top
+via("m1", "m2", XRC[3] - 0.1, OUTP_Y[0], XRC[3] + 1.1, OUTP_Y[1])
 
 # ---- Ccm: two cmim 18.3u x 18.3u above M0, top plates at vcms ---------------
-pcell("cmim", 37.0, 140.0, w="18.3u", l="18.3u")           # XCCMN (outn)
-pcell("cmim", 59.0, 140.0, w="18.3u", l="18.3u")           # XCCMP (outp)
-rect("tm1", 54.5, 148.0, 59.8, 150.0)                      # joins the top plates
-rect("tm1", 70.0, 157.5, 80.1, YR1 + 2.4)                  # to the vcms stack
-rect("m5", 46.0, 158.5, 48.0, YR1 + 3.8)                   # outn tab
-via("m3", "m5", 46.0, YR1 + 2.8, 48.0, YR1 + 3.8)
-rect("m5", 62.0, 158.5, 64.0, YR1 + 5.5)                   # outp tab
-via("m2", "m5", 62.0, YR1 + 4.5, 64.0, YR1 + 5.5)
+CCM_SIDE = 18.3
+XCN, XCP, YC = 37.0, 59.0, 140.0                           # XCCMN (outn), XCCMP (outp)
+TAB_N, TAB_P, TAB_W, TAB_Y = 46.0, 62.0, 2.0, 158.5        # bottom-plate tabs, Metal5
+pcell("cmim", XCN, YC, w=f"{CCM_SIDE}u", l=f"{CCM_SIDE}u")
+pcell("cmim", XCP, YC, w=f"{CCM_SIDE}u", l=f"{CCM_SIDE}u")
+rect("tm1", XCN + 17.5, YC + 8.0, XCP + 0.8, YC + 10.0)    # joins the top plates
+rect("tm1", VCMS_X[0], YC + 17.5, VCMS_X[1], VCMS_STACK[3])   # to the vcms stack
+rect("m3", TAB_N, OUTN_Y[0], XRC[2] + 1.1, OUTN_Y[1])
+rect("m5", TAB_N, TAB_Y, TAB_N + TAB_W, OUTN_Y[1])         # outn tab
+via("m3", "m5", TAB_N, OUTN_Y[0], TAB_N + TAB_W, OUTN_Y[1])
+rect("m2", TAB_P, OUTP_Y[0], XRC[3] + 1.1, OUTP_Y[1])
+rect("m5", TAB_P, TAB_Y, TAB_P + TAB_W, OUTP_Y[1])         # outp tab
+via("m2", "m5", TAB_P, OUTP_Y[0], TAB_P + TAB_W, OUTP_Y[1])
 
 # ---- substrate-tie ring, vss ------------------------------------------------
 d.tie_ring(RX0, RY0, RX1, RY1)
-rect("m1", RX0 + 0.5, -29.0 + 0.1, -10.0, -29.0 + 0.9)    # ring to the loads' tie strip
+rect("m1", RX0 + 0.5, YTIE[1] + 0.1, XTIE[0], YTIE[1] + 0.9)   # ring to the loads' tie strip
 
-# ---- port labels ------------------------------------------------------------
-label("m2", "vdd", TRUNK["vdd"] + 0.5, 60.0)
-label("m1", "vss", RX0 + 0.5, 0.0)
-label("m3", "pbias", -11.5, Y0 + 7.5)
-label("m3", "nbias", -11.5, YL + 9.4)
-label("m3", "vcmfb", -11.5, YL + 11.1)
-label("m2", "outp", 70.0, YR1 + 5.0)
-label("m3", "outn", 70.0, YR1 + 3.3)
-label("tm1", "vcms", 75.0, 162.0)
+# ---- ports ------------------------------------------------------------------
+# vdd leaves the top edge on a strap over the axis from M0's vdd bus, vss the
+# bottom from the ring; the biases leave the left edge, outp, outn and vcms
+# the top right corner.
+d.boundary(FX0, FY0, FX1, FY1)
+VDD_STRAP = (AXIS - 1.5, AXIS + 1.5)
+(b0, b1), = M0_BANDS["vdd"]
+via("m3", "m4", VDD_STRAP[0], Y0 + b0, VDD_STRAP[1], Y0 + b1)
+rect("m4", VDD_STRAP[0], Y0 + b0, VDD_STRAP[1], FY1)
+pin("m4", "vdd", VDD_STRAP[0], FY1 - PIN_DEPTH, VDD_STRAP[1], FY1)
+pin("m1", "vss", RX0 + 1.0, FY0, RX0 + 5.0, RY0 + 0.5)
+for net, bands, y in (("pbias", M0_BANDS, Y0), ("nbias", LOAD_BANDS, YL), ("vcmfb", LOAD_BANDS, YL),
+                      ("inp", PAIR_BANDS, PY), ("inn", PAIR_BANDS, PY)):
+    (b0, b1), = bands[net]
+    pin("m3", net, FX0, y + b0, FX0 + PIN_DEPTH, y + b1)
+for net in ("x1p", "x1n"):
+    (b0, b1), = PAIR_BANDS[net]
+    pin("m3", net, FX1 - PIN_DEPTH, PY + b0, FX1, PY + b1)
+rect("m2", XRC[3] + 1.1, OUTP_Y[0], FX1, OUTP_Y[1])
+pin("m2", "outp", FX1 - PIN_DEPTH, OUTP_Y[0], FX1, OUTP_Y[1])
+rect("m3", XRC[2] + 1.1, OUTN_Y[0], FX1, OUTN_Y[1])
+pin("m3", "outn", FX1 - PIN_DEPTH, OUTN_Y[0], FX1, OUTN_Y[1])
+rect("tm1", VCMS_X[0], YR1 + 2.4, VCMS_X[1], FY1)
+pin("tm1", "vcms", VCMS_X[0], FY1 - PIN_DEPTH, VCMS_X[1], FY1)
 
 d.write()
