@@ -121,7 +121,12 @@ via("m1", "m2", XR[1], YR + 200.35, XR[1] + 1.0, YR + 201.0)
 rect("m2", RIGHT["vdd"], YR + 200.35, XR[1] + 1.0, YR + 201.0)
 
 # The bench reads vref on the extracted block: the label keeps its name.
+# The others name the nets that the matching counts look for.
 text("m2", "vref", RIGHT["vref"] + 0.5, 20.0)
+text("m2", "tc", LEFT["tc"] + 0.5, YP + 10.0)
+text("m2", "nd2", RIGHT["nd2"] + 0.5, YD + 12.0)
+text("m2", "sd1", XD1 + 2.53, YD - 3.0)
+text("m2", "sd2", XD2 + 0.15, YD - 3.0)
 
 # ---- substrate-tie ring, vss ------------------------------------------------
 d.tie_ring(RX0, RY0, RX1, RY1)

@@ -187,6 +187,11 @@ via("m2", "m5", TAB_P, OUTP_Y[0], TAB_P + TAB_W, OUTP_Y[1])
 d.tie_ring(RX0, RY0, RX1, RY1)
 rect("m1", RX0 + 0.5, YTIE[1] + 0.1, XTIE[0], YTIE[1] + 0.9)   # ring to the loads' tie strip
 
+# ---- inner net names --------------------------------------------------------
+d.text("m2", "tail", TRUNK["tail"] + 0.5, 0.0)
+d.text("m2", "s3", XLO + 0.15, YL - 5.0)
+d.text("m2", "s4", XRO + 0.15, YL - 5.0)
+
 # ---- ports ------------------------------------------------------------------
 # vdd leaves the top edge on a strap over the axis from M0's vdd bus, vss the
 # bottom from the ring; the biases leave the left edge, outp, outn and vcms

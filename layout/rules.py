@@ -1,67 +1,6 @@
 # =============================================================================
-# rules.py - LU.b and wide-line spacing, measured on a GDS
+# rules.py - rule, matching and abstract counts of a drawn block
 # =============================================================================
-"""The project's own measurement of two of the kit's rules on any GDS.
-
-    python3 layout/rules.py GDS [--cell TOP] [--netlist SPICE]
-
-reads the GDS, takes its only top cell (or --cell), flattens it and prints
-one line `name = number` for each count below, then exits 0. A missing or
-unreadable file, a missing or ambiguous top cell, a --cell that is not in the
-file, or a layout with none of the layers below ends it with a message on
-stderr, no counts and exit status 2.
-
-Layers are read from their drawing datatypes only (pin, filler and text
-datatypes are not read); shapes of a layer are merged before they are
-measured, so shapes that touch or overlap are one shape.
-
-Derived layers, as "SG13G2 Layout Rules", Rev. 0.4, section 4.2 "Special
-Layer Configuration" defines them:
-  PWell           NOT (NWell OR PWell:block) OR PWell:drawing
-  nSD             NOT (pSD OR nSD:block) OR nSD:drawing
-  N+Activ         Activ AND nSD
-  substrate tie   (Activ AND pSD) inside PWell
-nBuLay does not enter the PWell of that table, so N+ Activ over nBuLay and
-outside NWell is counted; ThickGateOx changes neither rule.
-
-Printed counts:
-  lub_violations      LU.b (same document, section 7.2.2): the regions of
-                      N+Activ inside PWell that lie farther than 20 um from
-                      every substrate tie. Each connected part of the
-                      N+ area that is left after removing everything within
-                      20 um of a tie counts once, so one long N+ strip whose
-                      far end is out of reach counts 1, and two separate
-                      far areas count 2. The distance is Euclidean, to
-                      within 2 nm (a circle of 256 sides drawn outside the
-                      true one); a part exactly 20 um away is within reach.
-  lub_nplus_regions   (context, judges nothing) N+Activ regions inside PWell
-  lub_tie_regions     (context, judges nothing) substrate-tie regions
-  mN_wide_space       M1.e on Metal1, Mn.e on Metal2..5 (sections 5.16,
-                      5.17): facing edge pairs closer than 0.22 um (Metal1)
-                      or 0.24 um (Metal2..5) where at least one edge belongs
-                      to a part of a line wider than 0.30 um (Metal1) or
-                      0.39 um (Metal2..5) and runs along the other edge for
-                      more than 1.0 um
-  mN_wide10_space     M1.f, Mn.f: the same with 0.60 um, wider than 10 um,
-                      run more than 10 um, on Metal1..5
-  tm2_wide_space      TM2.bR (section 5.25): the same on TopMetal2 with
-                      5.0 um, wider than 5.0 um, run more than 50 um; it is
-                      measured inside IND regions too, where the kit's note
-                      leaves it unchecked
-
-How a wide-line pair is found. The wide part of a layer is what survives
-shrinking it by half the width limit and growing it back (a line exactly at
-the limit vanishes: "wider than" is strict). The layer's own space check
-(projection metrics, notches within one shape included) gives every facing
-edge pair closer than the rule's space; a pair counts when the part of one
-of its edges that lies on the boundary of a wide part projects onto the
-other edge over more than the run limit. The space is measured square to the
-edges; a pair exactly at the space passes. The check is shielded the way
-KLayout shields: a line hidden along its whole run behind a nearer one is
-not measured (the nearer one is, over the same run), and a shorter shape
-between two lines does not split their run.
-"""
-
 import argparse
 import math
 import os
@@ -241,6 +180,441 @@ def wide_space(metal, dbu, wider_um, run_um, space_um, name):
     return count
 
 
+# ---- matching: declared sets ------------------------------------------------
+# A unit is one gate (GatPoly over Activ) or one resistor body (GatPoly under
+# PolyRes), known by its kind and the nets it connects. A pattern
+#   (kind, gate, ends)          ends: the set of its two end nets, either order
+#   ("chain", first, None)      the resistor bars in series from net `first`
+# picks units; None stands for any net. Each set lists its groups (one or
+# more patterns each):
+#   centroid  every group's gate-area centroid within CENTROID_UM of the others
+#   mirror    the first group reflected about the two groups' axis is the second
+#   dummies   an extra pattern; every unit of the groups at the named ends
+#             (left, right, below, above) has a unit of it within DUMMY_REACH_UM
+#   dac       each group's centroid within CENTROID_UM of the first group's
+CENTROID_UM    = 0.01
+MIRROR_UM      = 0.01
+DUMMY_REACH_UM = 5.0
+CAP_RATIO      = 0.02    # a differential pair's capacitances may differ by 2 %
+
+
+def ends(*nets):
+    return frozenset(nets)
+
+
+def bit(k):
+    return ("pmos", "vg", ends(f"s{k}", "vdd"))
+
+
+SETS = {
+    "core": [
+        ("pair", "centroid", [[("pmos", "inp", ends("x1p", "tail"))],
+                              [("pmos", "inn", ends("x1n", "tail"))]]),
+        ("pair", "dummies", [[("pmos", "inp", ends("x1p", "tail")),
+                              ("pmos", "inn", ends("x1n", "tail"))],
+                             ("pmos", "vdd", ends("tail")), "left right below above"]),
+        ("loads nbias", "centroid", [[("nmos", "nbias", ends("x1p", "vss"))],
+                                     [("nmos", "nbias", ends("x1n", "vss"))]]),
+        ("loads vcmfb", "centroid", [[("nmos", "vcmfb", ends("x1p", "s3"))],
+                                     [("nmos", "vcmfb", ends("x1n", "s4"))]]),
+        ("loads", "dummies", [[("nmos", "nbias", ends("x1p", "vss")),
+                               ("nmos", "nbias", ends("x1n", "vss")),
+                               ("nmos", "vcmfb", ends("x1p", "s3")),
+                               ("nmos", "vcmfb", ends("x1n", "s4"))],
+                              ("nmos", "vss", ends("vss")), "left right"]),
+        ("Rs", "centroid", [[("chain", "s3", None)], [("chain", "s4", None)]]),
+        ("Rs", "dummies", [[("chain", "s3", None), ("chain", "s4", None)],
+                           ("res", None, ends("vss")), "below above"]),
+        ("Rcm", "centroid", [[("chain", "outp", None)], [("chain", "outn", None)]]),
+        ("Rcm", "dummies", [[("chain", "outp", None), ("chain", "outn", None)],
+                            ("res", None, ends("vss")), "left right"]),
+    ],
+    "bias": [
+        ("K pair", "centroid", [[("nmos", "nbias", ends("nbias", "vss"))],
+                                [("nmos", "nbias", ends("pbias", "nr"))]]),
+        ("K pair", "dummies", [[("nmos", "nbias", ends("nbias", "vss")),
+                                ("nmos", "nbias", ends("pbias", "nr"))],
+                               ("nmos", "vss", ends("vss")), "left right"]),
+        ("mirror", "centroid", [[("pmos", "pbias", ends("nbias", "vdd"))],
+                                [("pmos", "pbias", ends("pbias", "vdd"))]]),
+        ("mirror", "dummies", [[("pmos", "pbias", ends("nbias", "vdd")),
+                                ("pmos", "pbias", ends("pbias", "vdd"))],
+                               ("pmos", "vdd", ends("vdd")), "left right"]),
+        ("Rb", "dummies", [[("chain", "nr", None)], ("res", None, ends("vss")), "left right"]),
+    ],
+    "stage2": [
+        ("M5/M6", "mirror", [[("nmos", "x1p", ends("outp", "vss"))],
+                             [("nmos", "x1n", ends("outn", "vss"))]]),
+        ("M7/M8", "mirror", [[("pmos", "pbias", ends("outp", "vdd"))],
+                             [("pmos", "pbias", ends("outn", "vdd"))]]),
+        ("Rz", "mirror", [[("chain", "x1p", None)], [("chain", "x1n", None)]]),
+    ],
+    "cmfb": [
+        ("pair", "centroid", [[("pmos", "vcms", ends("vcmfb", "tc"))],
+                              [("pmos", "vref", ends("nd2", "tc"))]]),
+        ("pair", "dummies", [[("pmos", "vcms", ends("vcmfb", "tc")),
+                              ("pmos", "vref", ends("nd2", "tc"))],
+                             ("pmos", "vdd", ends("tc")), "left right"]),
+        ("diodes", "mirror", [[("nmos", "vcmfb", ends("vcmfb", "sd1"))],
+                              [("nmos", "nd2", ends("nd2", "sd2"))]]),
+        ("strings", "mirror", [[("chain", "sd1", None)], [("chain", "sd2", None)]]),
+        ("vref", "dummies", [[("res", None, ends("vdd", "vref")), ("res", None, ends("vref", "vss"))],
+                             ("res", None, ends("vss")), "left right"]),
+    ],
+    "trimdac": [
+        ("bits", "dac", [[bit(0)]] + [[bit(k)] for k in range(1, 7)]
+                        + [[("pmos", "vr", ends("vr", "vdd"))]]),
+    ],
+}
+
+# differential pairs of nets whose extracted capacitances must agree
+PAIRS = {
+    "core":    [("inp", "inn"), ("x1p", "x1n")],
+    "bias":    [],
+    "stage2":  [("x1p", "x1n"), ("outp", "outn")],
+    "cmfb":    [],
+    "trimdac": [("x1p", "x1n")],
+}
+
+MATCH_NAMES = ["centroid_sets_off", "mirror_sets_off", "end_dummies_missing",
+               "dac_groups_off", "pair_caps_off", "pair_caps_worst_pct",
+               "lef_pins_no_direction", "lef_pins_no_use", "lef_pins_no_access"]
+
+CONDUCTORS = [(6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0),
+              (66, 0), (67, 0), (125, 0), (126, 0), (133, 0), (134, 0)]
+GATPOLY, POLYRES, NWELL_L = (5, 0), (128, 0), (31, 0)
+LABELLED = {8: (8, 0), 10: (10, 0), 30: (30, 0), 50: (50, 0), 67: (67, 0),
+            126: (126, 0), 134: (134, 0)}
+LABEL_DATATYPES = (2, 25)
+
+
+# ---- matching: units from the drawing -------------------------------------
+class Unit:
+    def __init__(self, kind, gate, nets, box):
+        self.kind, self.gate, self.nets, self.box = kind, gate, nets, box
+        self.area = box.area()
+        self.centre = box.center()
+
+    def __repr__(self):
+        return f"{self.kind}({self.gate}; {sorted(self.nets)}) at {self.box}"
+
+
+def units(layout, cell):
+    """Every MOS gate and resistor body of the cell, with the names of the
+    nets it connects (from the top cell's labels; unlabelled nets get a name
+    of their own)."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(spec, name):
+        index = layout.find_layer(*spec)
+        if index is None:
+            return l2n.make_layer(name)
+        return l2n.make_layer(index, name)
+
+    activ = layer(ACTIV, "activ")
+    poly = layer(GATPOLY, "poly")
+    polyres = layer(POLYRES, "polyres")
+    nwell = flat(layout, cell, NWELL_L)
+    sd = activ - poly
+    wire_poly = poly - polyres
+    l2n.register(sd, "sd")
+    l2n.register(wire_poly, "wire_poly")
+    stack = [layer(spec, f"l{spec[0]}") for spec in CONDUCTORS]
+    for region in [sd, wire_poly] + stack:
+        l2n.connect(region)
+    l2n.connect(sd, stack[0])
+    l2n.connect(wire_poly, stack[0])
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    names = {}
+    by_layer = {spec: region for spec, region in zip(CONDUCTORS, stack)}
+    for gds_layer, spec in LABELLED.items():
+        for datatype in LABEL_DATATYPES:
+            index = layout.find_layer(gds_layer, datatype)
+            if index is None:
+                continue
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    net = l2n.probe_net(by_layer[spec], shape.text.trans.disp)
+                    if net is not None:
+                        names.setdefault(net.cluster_id, shape.text_string)
+
+    def name(region, point):
+        net = l2n.probe_net(region, point)
+        if net is None:
+            return None
+        return names.get(net.cluster_id, f"#{net.cluster_id}")
+
+    found = []
+    step = 5                                               # dbu beyond a gate edge
+    for gate in (activ & wire_poly).merged().each():
+        box = gate.bbox()
+        c = box.center()
+        g = name(wire_poly, c)
+        sides = [name(sd, db.Point(box.left - step, c.y)), name(sd, db.Point(box.right + step, c.y))]
+        if None in sides:
+            sides = [name(sd, db.Point(c.x, box.bottom - step)), name(sd, db.Point(c.x, box.top + step))]
+        if None in sides:
+            continue                                       # Activ under poly with no diffusion beside it
+        kind = "pmos" if nwell.interacting(db.Region(box)).count() else "nmos"
+        found.append(Unit(kind, g, frozenset(sides), box))
+    for body in polyres.merged().each():
+        box = body.bbox()
+        c = box.center()
+        if box.width() >= box.height():
+            probes = [db.Point(box.left - step, c.y), db.Point(box.right + step, c.y)]
+        else:
+            probes = [db.Point(c.x, box.bottom - step), db.Point(c.x, box.top + step)]
+        sides = [name(wire_poly, p) for p in probes]
+        if None in sides:
+            raise RulesError(f"resistor body at {box.to_dtype(layout.dbu)} has an open end")
+        found.append(Unit("res", None, frozenset(sides), box))
+    return found
+
+
+def pick(pattern, every):
+    """The units a pattern names."""
+    kind, gate, nets = pattern
+    if kind == "chain":
+        return chain(gate, every)
+    return [u for u in every if u.kind == kind and (gate is None or u.gate == gate)
+            and (nets is None or u.nets == nets)]
+
+
+def chain(first, every):
+    """Resistor bars in series from a net: the walk stops at a net that
+    joins other than two bars."""
+    bars = [u for u in every if u.kind == "res"]
+    taken, net = [], first
+    while True:
+        nxt = [u for u in bars if net in u.nets and u not in taken]
+        if len(nxt) != 1 or (taken and sum(net in u.nets for u in bars) != 2):
+            break
+        taken.append(nxt[0])
+        (net,) = nxt[0].nets - {net} or {net}
+    return taken
+
+
+def group(patterns, every, where):
+    picked = []
+    for pattern in patterns:
+        found = pick(pattern, every)
+        if not found:
+            raise RulesError(f"{where}: no unit matches {pattern}")
+        picked += [u for u in found if u not in picked]
+    return picked
+
+
+def centroid(members):
+    area = sum(u.area for u in members)
+    return (sum(u.centre.x * u.area for u in members) / area,
+            sum(u.centre.y * u.area for u in members) / area)
+
+
+def centroid_off(groups, dbu):
+    points = [centroid(g) for g in groups]
+    return any(math.hypot(a[0] - b[0], a[1] - b[1]) * dbu > CENTROID_UM
+               for a in points for b in points)
+
+
+def mirror_off(first, second, dbu):
+    """The first group reflected about the vertical axis of both is the second,
+    box for box within MIRROR_UM."""
+    boxes = [u.box for u in first + second]
+    axis2 = min(b.left for b in boxes) + max(b.right for b in boxes)
+    reflected = sorted((axis2 - b.right, b.bottom, axis2 - b.left, b.top) for b in (u.box for u in first))
+    other = sorted((b.left, b.bottom, b.right, b.top) for b in (u.box for u in second))
+    if len(reflected) != len(other):
+        return True
+    return any(abs(p - q) * dbu > MIRROR_UM for r, o in zip(reflected, other) for p, q in zip(r, o))
+
+
+def dummies_missing(active, dummy, sides, dbu):
+    """Ends (of the named sides) where some outermost unit has no dummy beside it."""
+    reach = DUMMY_REACH_UM / dbu
+
+    def beyond(a, b, side):
+        """b lies on `side` of a, overlapping it across, at a gap of d."""
+        if side in ("left", "right"):
+            if min(a.top, b.top) <= max(a.bottom, b.bottom):
+                return None
+            return a.left - b.right if side == "left" else b.left - a.right
+        if min(a.right, b.right) <= max(a.left, b.left):
+            return None
+        return a.bottom - b.top if side == "below" else b.bottom - a.top
+
+    missing = 0
+    for side in sides.split():
+        outer = [a for a in active
+                 if not any(b is not a and (beyond(a.box, b.box, side) or -1) >= 0 for b in active)]
+        if any(not any(0 <= (beyond(a.box, d.box, side) if beyond(a.box, d.box, side) is not None else -1) <= reach
+                       for d in dummy) for a in outer):
+            missing += 1
+    return missing
+
+
+def matching(layout, cell, block):
+    """centroid, mirror, dummy and DAC counts of a declared block."""
+    if block not in SETS:
+        raise RulesError(f"no matching sets are declared for {block}")
+    every = units(layout, cell)
+    dbu = layout.dbu
+    counts = dict.fromkeys(["centroid_sets_off", "mirror_sets_off", "end_dummies_missing",
+                            "dac_groups_off"], 0)
+    for name, kind, spec in SETS[block]:
+        where = f"{block} {name} ({kind})"
+        if kind == "centroid":
+            groups = [group(g, every, where) for g in spec]
+            counts["centroid_sets_off"] += centroid_off(groups, dbu)
+        elif kind == "mirror":
+            first, second = (group(g, every, where) for g in spec)
+            counts["mirror_sets_off"] += mirror_off(first, second, dbu)
+        elif kind == "dummies":
+            patterns, dummy_pattern, sides = spec
+            active = group(patterns, every, where)
+            dummy = [u for u in pick(dummy_pattern, every) if u not in active]
+            counts["end_dummies_missing"] += dummies_missing(active, dummy, sides, dbu)
+        elif kind == "dac":
+            groups = [group(g, every, where) for g in spec]
+            centre = centroid(groups[0])
+            counts["dac_groups_off"] += sum(
+                math.hypot(c[0] - centre[0], c[1] - centre[1]) * dbu > CENTROID_UM
+                for c in map(centroid, groups[1:]))
+        else:
+            raise RulesError(f"{where}: unknown kind of set")
+    return counts
+
+
+# ---- extracted capacitance --------------------------------------------------
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+def value(text):
+    low = text.lower().rstrip("f") if text.lower().endswith("ff") else text.lower()
+    try:
+        return float(low)
+    except ValueError:
+        pass
+    for suffix, scale in SUFFIX.items():
+        if low.endswith(suffix):
+            try:
+                return float(low[:-len(suffix)]) * scale
+            except ValueError:
+                break
+    raise RulesError(f"capacitor value {text!r} is not a number")
+
+
+def net_caps(path):
+    """Total capacitance on each net from the C elements of a netlist."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise RulesError(f"{path}: cannot read the netlist ({err})") from None
+    caps = {}
+    for line in text.splitlines():
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise RulesError(f"{path}: capacitor line not understood: {line!r}")
+        farad = value(fields[3])
+        for net in fields[1:3]:
+            caps[net.lower()] = caps.get(net.lower(), 0.0) + farad
+    return caps
+
+
+def pair_caps(path, pairs):
+    """(pairs whose capacitances differ by more than CAP_RATIO, the largest
+    difference in percent of the larger one)."""
+    caps = net_caps(path)
+    off, worst = 0, 0.0
+    for a, b in pairs:
+        for net in (a, b):
+            if caps.get(net, 0.0) <= 0.0:
+                raise RulesError(f"{path}: no capacitance on net {net}")
+        ratio = abs(caps[a] - caps[b]) / max(caps[a], caps[b])
+        off += ratio > CAP_RATIO
+        worst = max(worst, ratio)
+    return off, round(100 * worst, 3)
+
+
+# ---- the LEF abstract -------------------------------------------------------
+def read_lef(path):
+    """(boundary box in um, pins {name: {"direction", "use", "ports"}},
+    obstructions [(layer, x0, y0, x1, y1)]) of a one-macro LEF."""
+    try:
+        words = Path(path).read_text().replace(";", " ; ").split()
+    except (OSError, UnicodeDecodeError) as err:
+        raise RulesError(f"{path}: cannot read the LEF ({err})") from None
+    origin, size, pins, obs = None, None, {}, []
+    i, pin, layer, in_obs = 0, None, None, False
+    try:
+        while i < len(words):
+            w = words[i]
+            if w == "ORIGIN" and pin is None and not in_obs:
+                origin = (float(words[i + 1]), float(words[i + 2]))
+            elif w == "SIZE":
+                size = (float(words[i + 1]), float(words[i + 3]))
+            elif w == "PIN":
+                pin = words[i + 1]
+                pins[pin] = {"direction": None, "use": None, "ports": []}
+            elif w == "DIRECTION" and pin:
+                pins[pin]["direction"] = words[i + 1]
+            elif w == "USE" and pin:
+                pins[pin]["use"] = words[i + 1]
+            elif w == "OBS":
+                in_obs, pin = True, None
+            elif w == "LAYER":
+                layer = words[i + 1]
+            elif w == "RECT":
+                x0, y0, x1, y1 = (float(v) for v in words[i + 1:i + 5])
+                rect = (layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+                if in_obs:
+                    obs.append(rect)
+                elif pin:
+                    pins[pin]["ports"].append(rect)
+                else:
+                    raise RulesError(f"{path}: RECT outside a pin or OBS")
+            elif w == "END" and i + 1 < len(words):
+                if pin and words[i + 1] == pin:
+                    pin = None
+                elif in_obs and words[i + 1] not in ("END",) and words[i + 1] == ";":
+                    pass
+            if w == "END" and in_obs and (i + 1 >= len(words) or words[i + 1] not in (";",)):
+                pass
+            i += 1
+    except (IndexError, ValueError):
+        raise RulesError(f"{path}: LEF statement not understood near word {i}") from None
+    if size is None:
+        raise RulesError(f"{path}: no SIZE")
+    if not pins:
+        raise RulesError(f"{path}: no PIN")
+    ox, oy = origin or (0.0, 0.0)
+    return (-ox, -oy, -ox + size[0], -oy + size[1]), pins, obs
+
+
+def lef_counts(path):
+    frame, pins, obs = read_lef(path)
+    fx0, fy0, fx1, fy1 = frame
+    eps = 1e-6
+
+    def free(layer, x0, y0, x1, y1):
+        return not any(o[0] == layer and min(x1, o[3]) - max(x0, o[1]) > eps
+                       and min(y1, o[4]) - max(y0, o[2]) > eps for o in obs)
+
+    def reachable(rect):
+        layer, x0, y0, x1, y1 = rect
+        return (free(layer, fx0, y0, x0, y1) or free(layer, x1, y0, fx1, y1)
+                or free(layer, x0, fy0, x1, y0) or free(layer, x0, y1, x1, fy1))
+
+    return {"lef_pins_no_direction": sum(p["direction"] is None for p in pins.values()),
+            "lef_pins_no_use": sum(p["use"] is None for p in pins.values()),
+            "lef_pins_no_access": sum(not any(reachable(r) for r in p["ports"])
+                                      for p in pins.values())}
+
+
 # ---- measurement ------------------------------------------------------------
 def measure(path, cell_name=None):
     """Every count, in printing order, as a dict name -> int."""
@@ -276,22 +650,36 @@ def check_netlist(path, cell_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="LU.b and wide-line spacing counts of a GDS")
+        description="rule, matching and abstract counts of a drawn block")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only "
                         "top cell)")
     parser.add_argument("--netlist", help="the netlist the sign-off "
                         "simulates: it must hold a subcircuit of the cell")
+    parser.add_argument("--lef", help="the block's abstract; with --netlist, "
+                        "the matching and abstract counts are printed too")
     args = parser.parse_args(argv)
     try:
         if args.netlist:
             layout, cell = load(args.gds, args.cell)
             check_netlist(args.netlist, cell.name)
         counts = measure(args.gds, args.cell)
+        names = list(NAMES)
+        if args.lef:
+            if not args.netlist:
+                raise RulesError("--lef needs --netlist: the pair capacitances come from it")
+            layout, cell = load(args.gds, args.cell)
+            if cell.name not in PAIRS:
+                raise RulesError(f"no differential pairs are declared for {cell.name}")
+            counts.update(matching(layout, cell, cell.name))
+            counts["pair_caps_off"], counts["pair_caps_worst_pct"] = \
+                pair_caps(args.netlist, PAIRS[cell.name])
+            counts.update(lef_counts(args.lef))
+            names += MATCH_NAMES
     except RulesError as err:
         print(f"rules.py: {err}", file=sys.stderr)
         return 2
-    for name in NAMES:
+    for name in names:
         print(f"{name} = {counts[name]}")
     return 0
 
