@@ -338,8 +338,12 @@ def units(layout, cell):
             for shape in cell.shapes(index).each():
                 if shape.is_text():
                     net = l2n.probe_net(by_layer[spec], shape.text.trans.disp)
-                    if net is not None:
-                        names.setdefault(net.cluster_id, shape.text_string)
+                    if net is None:
+                        continue
+                    known = names.setdefault(net.cluster_id, shape.text_string)
+                    if known != shape.text_string:
+                        raise RulesError(f"labels {known} and {shape.text_string} name one "
+                                         "net: a short, or a label on the wrong net")
 
     def name(region, point):
         net = l2n.probe_net(region, point)
@@ -384,16 +388,18 @@ def pick(pattern, every):
 
 
 def chain(first, every):
-    """Resistor bars in series from a net: the walk stops at a net that
-    joins other than two bars."""
+    """Resistor bars in series from a net, on through unlabelled nets that
+    join exactly two bars."""
     bars = [u for u in every if u.kind == "res"]
     taken, net = [], first
     while True:
         nxt = [u for u in bars if net in u.nets and u not in taken]
-        if len(nxt) != 1 or (taken and sum(net in u.nets for u in bars) != 2):
+        if len(nxt) != 1:
             break
         taken.append(nxt[0])
         (net,) = nxt[0].nets - {net} or {net}
+        if not net.startswith("#") or sum(net in u.nets for u in bars) != 2:
+            break
     return taken
 
 
@@ -455,16 +461,14 @@ def dummies_missing(active, dummy, sides, dbu):
     return missing
 
 
-def matching(layout, cell, block):
-    """centroid, mirror, dummy and DAC counts of a declared block."""
-    if block not in SETS:
-        raise RulesError(f"no matching sets are declared for {block}")
+def matching(layout, cell, declared):
+    """centroid, mirror, dummy and DAC counts of the cell's declared sets."""
     every = units(layout, cell)
     dbu = layout.dbu
     counts = dict.fromkeys(["centroid_sets_off", "mirror_sets_off", "end_dummies_missing",
                             "dac_groups_off"], 0)
-    for name, kind, spec in SETS[block]:
-        where = f"{block} {name} ({kind})"
+    for name, kind, spec in declared:
+        where = f"{cell.name} {name} ({kind})"
         if kind == "centroid":
             groups = [group(g, every, where) for g in spec]
             counts["centroid_sets_off"] += centroid_off(groups, dbu)
@@ -577,13 +581,10 @@ def read_lef(path):
                     pins[pin]["ports"].append(rect)
                 else:
                     raise RulesError(f"{path}: RECT outside a pin or OBS")
-            elif w == "END" and i + 1 < len(words):
-                if pin and words[i + 1] == pin:
-                    pin = None
-                elif in_obs and words[i + 1] not in ("END",) and words[i + 1] == ";":
-                    pass
-            if w == "END" and in_obs and (i + 1 >= len(words) or words[i + 1] not in (";",)):
-                pass
+            elif w == "END" and pin and i + 1 < len(words) and words[i + 1] == pin:
+                pin = None
+            elif w == "MACRO" or (w == "END" and in_obs and words[i + 1] != ";"):
+                in_obs = False
             i += 1
     except (IndexError, ValueError):
         raise RulesError(f"{path}: LEF statement not understood near word {i}") from None
@@ -669,9 +670,9 @@ def main(argv=None):
             if not args.netlist:
                 raise RulesError("--lef needs --netlist: the pair capacitances come from it")
             layout, cell = load(args.gds, args.cell)
-            if cell.name not in PAIRS:
-                raise RulesError(f"no differential pairs are declared for {cell.name}")
-            counts.update(matching(layout, cell, cell.name))
+            if cell.name not in SETS or cell.name not in PAIRS:
+                raise RulesError(f"no matching sets are declared for {cell.name}")
+            counts.update(matching(layout, cell, SETS[cell.name]))
             counts["pair_caps_off"], counts["pair_caps_worst_pct"] = \
                 pair_caps(args.netlist, PAIRS[cell.name])
             counts.update(lef_counts(args.lef))

@@ -76,7 +76,7 @@ def stack(lo, hi, side, x0, y0, x1, y1):
 
 
 def nbands(column):
-    upper, lower = ("x1p", "x1n") if column < COLUMNS // 2 else ("x1n", "x1p")
+    upper, lower = ("x1n", "x1p") if column < COLUMNS // 2 else ("x1p", "x1n")
     return {**NROW, upper: [X1_UPPER], lower: [X1_LOWER]}
 
 
@@ -91,18 +91,19 @@ bus(NROW, YN, *mirrored(*OUT_SPAN), "outn", -TRUNK["outp"] - 1.0)
 bus(NROW, YN, TRUNK["vss"], -TRUNK["vss"], "vss")
 rect("tgo", X0 - 0.6, YN - 1.4, -X0 + 0.6, YN + FN + 0.6)
 
-# ---- x1 buses: x1p upper on the left, lower on the right; x1n mirrored ------
+# ---- x1 buses: x1p lower on the left, upper on the right; x1n mirrored ------
+# Both leave the left edge, x1p under x1n, in the order of the core's pins.
 YU0, YU1, YL0, YL1 = YN + X1_UPPER[0], YN + X1_UPPER[1], YN + X1_LOWER[0], YN + X1_LOWER[1]
 X1_END = -X0                                               # the rows' right end, past the last gate strip
-rect("m3", FX0, YU0, -0.7, YU1)                            # x1p, from its port
+rect("m3", FX0, YU0, -0.7, YU1)                            # x1n, from its port
 rect("m3", 0.7, YL0, X1_END, YL1)
-rect("m3", -0.25, YU0, X1_END, YU1)                        # x1n, from its port
+rect("m3", -0.25, YU0, X1_END, YU1)                        # x1p, from its port
 rect("m3", FX0, YL0, 0.25, YL1)
-via("m3", "m4", -1.3, YU0, -0.7, YU1)                      # x1p over Metal4
+via("m3", "m4", -1.3, YU0, -0.7, YU1)                      # x1n over Metal4
 rect("m4", -1.3, YU0, 1.3, YU1)
 rect("m4", 0.7, YL0, 1.3, YU1)
 via("m3", "m4", 0.7, YL0, 1.3, YL1)
-via("m2", "m3", -0.25, YL0, 0.25, YL1)                     # x1n under Metal2
+via("m2", "m3", -0.25, YL0, 0.25, YL1)                     # x1p under Metal2
 rect("m2", -0.25, YL0, 0.25, YU1)
 via("m2", "m3", -0.25, YU0, 0.25, YU1)
 
@@ -157,8 +158,8 @@ for side in (-1, 1):
     box("m1", side, -6.73, YR - 1.0, -3.27, YR - 0.1)
     box("m1", side, -6.73, YR + 3.5, -5.77, YR + 6.5)    # x1 strap, up between two columns' gate strips
     stack("m1", "m2", side, -6.75, YR + 5.5, -5.75, YR + 6.5)
-    box("m2", side, -6.5, YR + 5.5, -6.0, YU1)
-    stack("m2", "m3", side, -6.75, YU0, -5.75, YU1)
+    box("m2", side, -6.5, YR + 5.5, -6.0, YL1)            # onto the lower bus: x1p left, x1n right
+    stack("m2", "m3", side, -6.75, YL0, -5.75, YL1)
     box("m1", side, -4.23, YR + 3.5, -3.27, YR + 4.6)     # nz stack and TopMetal1 strap
     stack("m1", "tm1", side, -4.75, YR + 4.5, -2.75, YR + 6.5)
     box("tm1", side, -8.0, YR + 4.5, -2.75, YR + 6.5)
@@ -177,8 +178,8 @@ via("m3", "m4", -STRAP, YP + PBANDS["vdd"][0][0], STRAP, YP + PBANDS["vdd"][0][1
 rect("m4", -STRAP, YP + PBANDS["vdd"][0][0], STRAP, FY1)
 via("m3", "m5", -STRAP, YN + NROW["vss"][0][0], STRAP, YN + NROW["vss"][0][1])
 rect("m5", -STRAP, FY0, STRAP, YN + NROW["vss"][0][1])
-pin("m3", "x1p", FX0, YU0, FX0 + PIN_DEPTH, YU1)
-pin("m3", "x1n", FX0, YL0, FX0 + PIN_DEPTH, YL1)
+pin("m3", "x1p", FX0, YL0, FX0 + PIN_DEPTH, YL1)
+pin("m3", "x1n", FX0, YU0, FX0 + PIN_DEPTH, YU1)
 pin("m3", "pbias", FX0, YP + PBANDS["pbias"][0][0], FX0 + PIN_DEPTH, YP + PBANDS["pbias"][0][1])
 pin("m3", "outp", FX1 - PIN_DEPTH, YN + NROW["outp"][0][0], FX1, YN + NROW["outp"][0][1])
 pin("m3", "outn", FX1 - PIN_DEPTH, YN + NROW["outn"][0][0], FX1, YN + NROW["outn"][0][1])
