@@ -132,3 +132,145 @@ The drawn blocks' own benches (`benches/core.sp`, `bias.sp`, `stage2.sp`,
 `cmfb.sp`) hold one block with a bias stand-in or, for the bias, its
 mirror loads. The design-time benches in `benches/blocks/` size the
 blocks and are not part of the sign-off.
+
+## 8 Drawn blocks
+
+Each drawn block is a KLayout script in `layout/` that places the kit's
+PCells (library SG13_dev) and draws the wires as boxes. It is run by
+`$PYTHON_EXE` and writes `build/gds/NAME.gds`; `layout/lef.py` then writes
+the abstract `build/lef/NAME.lef`. Units are um. Every transistor is wired
+alike: Metal1 and a Metal2 strip on each source and drain strip, a poly bar
+under the fingers with a contact and a Metal2 strip on each finger, and
+Metal3 buses across each row that take a Via2 from the strips of their net.
+Trunks at the row ends join the rows. A substrate-tie ring (ptap1, 1 um)
+runs around every block, and the boundary (prBoundary) lies 0.5 um outside
+it. The floorplans are listed below, bottom to top.
+
+| block | floorplan |
+|---|---|
+| core | Rs as a cross-quad of rppd bars (RS3A RS4A over RS4B RS3B) with a dummy row over and under, then a substrate-tie strip; the loads, M4A M3A M4B M3B from the axis outwards in each half (ABBA) with a dummy finger at each row end; the 4 x 6 input pair (D D D D D D / D A B B A D / D B A A B D / D D D D D D) with an n-tap strip under and over every row; the tail M0 on the axis; Ccm above it. The four Rcm units (P2 N2 N1 P1) stand on the right at full height with a dummy bar each side. |
+| bias | Rb as 13 vertical rppd bars (dummy, 11 in series, dummy); the NMOS row D A A M A A D with the start-up's XSK and XSI at its right end; one n-well at vdd holding the PMOS row D P1 P2 P2 P1 D, an n-tap strip and the start-up pull-up XSU. Metal4 trunks join the rows. |
+| stage2 | The two Cc side by side with the four Rz segments between them; a substrate-tie strip; the x1 buses; the NMOS row (M5/M6); a substrate-tie strip; the PMOS row (M7/M8) in its n-well between two n-tap strips; the pbias bus. Each row is 20 units of two fingers, M5 (M7) in the odd columns from the left and M6 (M8) in the even ones, so the row maps onto itself about the axis (x = 0) with the sides exchanged. |
+| cmfb | One stack mirrored about a vertical axis: the two rppd strings, a substrate-tie strip, the diodes XMD1 (left) and XMD2 (right), the pair as D A B B A D in its own well at tc, and the tail XM11 in its well at vdd. The vref divider stands on the right as four rhigh bars (dummy, XRREF1, XRREF2, dummy), whose height sets the cell's. |
+
+The x1 bands of the core's load row are ordered so that x1p and x1n lie
+mirrored about the vss band, and the nbias and vcmfb buses run on past the
+x1n trunk so that they cross both x1 trunks alike. rs3 and rs4, which cross
+between the Rs rows, take the same path mirrored (a Via1, a Metal2 column,
+a Metal3 jog), so both sides of Rs see the same metals and the same cuts.
+
+## 9 Pins and abstracts
+
+Every port is a strap of its net's metal that reaches the boundary, with the
+same box on the metal's pin purpose (datatype 2) and the port's label on it.
+The LEF written by `layout/lef.py` takes each pin from these boxes alone,
+gives it the direction and use of the block's table in `lef.py`, sets SIZE
+to the drawn cell and covers the whole cell with an obstruction on every
+metal that carries geometry, cut back only where a pin sits. Inputs leave
+the left edge and outputs the right one, so that in the macro the core
+(next to the inputs) and stage2 (next to the outputs) face each other with
+x1 between them. x1p lies under x1n on both edges, so the two x1 nets run
+side by side with equal lengths. vdd leaves the top edge and vss the bottom
+one. Stage 2 draws 0.4 to 0.6 mA, so its supplies are 4 um straps on the
+axis with via arrays; the other blocks draw 160 uA or less. A block drawn
+later (the trim DAC) follows the same convention.
+
+The pins of the four blocks are listed below. Position is the pin's centre
+along its edge, from the boundary's lower or left corner.
+
+| block | pin | edge | layer | width (um) | position (um) | direction | use |
+|---|---|---|---|---|---|---|---|
+| core | vdd | top | Metal4 | 3.00 | 47.91 | INOUT | POWER |
+| core | vss | bottom | Metal1 | 4.00 | 3.50 | INOUT | GROUND |
+| core | inp | left | Metal3 | 1.80 | 86.55 | INPUT | ANALOG |
+| core | inn | left | Metal3 | 1.80 | 92.25 | INPUT | ANALOG |
+| core | x1p | right | Metal3 | 1.80 | 83.70 | OUTPUT | ANALOG |
+| core | x1n | right | Metal3 | 1.80 | 95.10 | OUTPUT | ANALOG |
+| core | pbias | left | Metal3 | 3.00 | 164.00 | INPUT | ANALOG |
+| core | nbias | left | Metal3 | 1.00 | 40.60 | INPUT | ANALOG |
+| core | vcmfb | left | Metal3 | 1.00 | 33.80 | INPUT | ANALOG |
+| core | outp | right | Metal2 | 1.00 | 227.50 | INPUT | ANALOG |
+| core | outn | right | Metal3 | 1.00 | 225.80 | INPUT | ANALOG |
+| core | vcms | top | TopMetal1 | 10.10 | 90.55 | OUTPUT | ANALOG |
+| bias | vdd | top | Metal4 | 1.00 | 26.00 | INOUT | POWER |
+| bias | vss | bottom | Metal1 | 2.00 | 2.50 | INOUT | GROUND |
+| bias | pbias | top | Metal4 | 1.00 | 21.00 | OUTPUT | ANALOG |
+| bias | nbias | top | Metal4 | 1.00 | 10.00 | OUTPUT | ANALOG |
+| stage2 | vdd | top | Metal4 | 4.00 | 85.50 | INOUT | POWER |
+| stage2 | vss | bottom | Metal5 | 4.00 | 85.50 | INOUT | GROUND |
+| stage2 | x1p | left | Metal3 | 1.00 | 83.00 | INPUT | ANALOG |
+| stage2 | x1n | left | Metal3 | 1.00 | 84.60 | INPUT | ANALOG |
+| stage2 | outp | right | Metal3 | 1.60 | 88.80 | OUTPUT | ANALOG |
+| stage2 | outn | right | Metal3 | 1.60 | 94.00 | OUTPUT | ANALOG |
+| stage2 | pbias | left | Metal3 | 1.00 | 121.60 | INPUT | ANALOG |
+| cmfb | vdd | top | Metal2 | 1.00 | 36.00 | INOUT | POWER |
+| cmfb | vss | bottom | Metal1 | 2.00 | 2.50 | INOUT | GROUND |
+| cmfb | vcms | left | Metal3 | 0.80 | 66.00 | INPUT | ANALOG |
+| cmfb | vcmfb | left | Metal3 | 0.80 | 64.60 | OUTPUT | ANALOG |
+| cmfb | pbias | left | Metal3 | 1.50 | 89.30 | INPUT | ANALOG |
+| cmfb | nbias | left | Metal3 | 0.80 | 92.70 | INPUT | ANALOG |
+
+The trim DAC's table in `lef.py` gives vdd POWER, vss GROUND, t6..t0 INPUT
+SIGNAL, x1p and x1n OUTPUT ANALOG, and pbias and nbias INPUT ANALOG.
+
+## 10 Rule, matching and abstract counts
+
+Each drawn block's `rules` bench runs `layout/rules.py` on its GDS, its LEF
+and the extracted netlist that the sign-off simulates, and prints counts
+that rows of `signoff/lib/rules.toml` hold at zero. A count that cannot be
+computed (a missing or unreadable file, a top cell that is not the
+netlist's, a declared set that is not found, two labels on one net) ends the
+script with a message and no counts.
+
+The rule counts read the GDS flattened, from the drawing datatypes, with
+the shapes of a layer merged. They use the derived layers of "SG13G2 Layout
+Rules" (Rev. 0.4, section 4.2): PWell is NOT (NWell OR PWell:block) OR
+PWell:drawing, nSD is NOT (pSD OR nSD:block) OR nSD:drawing, N+Activ is
+Activ AND nSD, and a substrate tie is Activ AND pSD inside PWell. The table
+below gives each count.
+
+| count | rule | what is counted |
+|---|---|---|
+| lub_violations | LU.b (section 7.2.2) | each connected part of N+Activ in PWell that lies farther than 20 um from every substrate tie, the distance Euclidean to 2 nm; lub_nplus_regions and lub_tie_regions are printed beside it and judge nothing |
+| mN_wide_space | M1.e, Mn.e (sections 5.16, 5.17) | facing edge pairs closer than 0.22 um (Metal1) or 0.24 um (Metal2..5) where one edge belongs to a part wider than 0.30 um (Metal1) or 0.39 um and runs along the other for more than 1.0 um |
+| mN_wide10_space | M1.f, Mn.f | the same with 0.60 um, wider than 10 um, run above 10 um |
+| tm2_wide_space | TM2.bR (section 5.25) | the same on TopMetal2 with 5.0 um, wider than 5.0 um, run above 50 um, inside IND regions too |
+
+The wide part of a layer is what survives shrinking it by half the width
+limit and growing it back, so a line exactly at the limit is not wide. The
+space is measured square to the edges and shielded as KLayout shields: a
+line hidden along its whole run behind a nearer one is not measured, and a
+shorter shape between two lines does not split their run.
+
+The matching counts find every MOS gate (GatPoly over Activ) and every
+resistor body (PolyRes) in the GDS, with the nets it connects from the
+block's own connectivity (diffusion, poly, contacts, metals and vias) and
+the labels of the top cell. Inner nets that a set needs are labelled on
+their metal's text purpose (the core's tail, s3 and s4; the cmfb's tc, nd2,
+sd1 and sd2). Each block declares its sets once, in `rules.py`, by what
+each device connects. The counts are listed below.
+
+| count | what is counted |
+|---|---|
+| centroid_sets_off | common-centroid sets whose groups' gate-area centroids differ by more than 0.01 um |
+| mirror_sets_off | mirrored sets whose first group, reflected about the vertical axis of the whole set, is not the second to 0.01 um |
+| end_dummies_missing | declared ends (left, right, below, above) of a set where an outer unit has no dummy within 5 um beside it, one per end |
+| dac_groups_off | DAC groups whose gate-area centroid lies more than 0.01 um from that of t0's single unit |
+| pair_caps_off | differential pairs of nets whose total capacitance in the extracted netlist differs by more than 2 % of the larger; pair_caps_worst_pct is printed beside it |
+| lef_pins_no_direction, lef_pins_no_use | LEF pins without DIRECTION or USE |
+| lef_pins_no_access | LEF pins none of whose shapes has a straight way to the boundary clear of the cover on its layer |
+
+The declared sets follow the architecture's matching table, as below.
+
+| block | sets |
+|---|---|
+| core | pair M1/M2 (centroid, dummies at all four sides), loads M3A/M4A and M3B/M4B (centroid, dummies at the row ends), Rs (centroid, dummy rows), Rcm (centroid, dummy bars); pairs inp/inn and x1p/x1n |
+| bias | XM1 against XM2A..D and XP1 against XP2 (centroid, dummies at the row ends), Rb (dummy bars) |
+| stage2 | M5/M6, M7/M8 and Rz (mirrored); pairs x1p/x1n and outp/outn |
+| cmfb | XM9/XM10 (centroid, dummies), XMD1/XMD2 and their strings (mirrored), the vref bars (dummies) |
+| trimdac | bits 1 to 6 (PMOS with drain on s1..s6 and gate vg) and the diode fingers (drain and gate on vr) against t0's unit; pair x1p/x1n |
+
+A resistor group is written as the bars in series from a net, followed
+through unlabelled nets that join exactly two bars. The counts run on the
+signed-off GDS in a few seconds. pytest covers the counting code on small
+layouts, netlists and LEF files drawn in the tests.
