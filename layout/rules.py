@@ -264,6 +264,8 @@ SETS = {
     "trimdac": [
         ("bits", "dac", [[bit(0)]] + [[bit(k)] for k in range(1, 7)]
                         + [[("pmos", "vr", ends("vr", "vdd"))]]),
+        ("array", "dummies", [[bit(k) for k in range(7)] + [("pmos", "vr", ends("vr", "vdd"))],
+                              ("pmos", "vdd", ends("vdd")), "left right below above"]),
     ],
 }
 
@@ -451,12 +453,14 @@ def dummies_missing(active, dummy, sides, dbu):
             return None
         return a.bottom - b.top if side == "below" else b.bottom - a.top
 
+    def near(a, others, side, limit):
+        gaps = (beyond(a.box, b.box, side) for b in others if b is not a)
+        return any(gap is not None and 0 <= gap <= limit for gap in gaps)
+
     missing = 0
     for side in sides.split():
-        outer = [a for a in active
-                 if not any(b is not a and (beyond(a.box, b.box, side) or -1) >= 0 for b in active)]
-        if any(not any(0 <= (beyond(a.box, d.box, side) if beyond(a.box, d.box, side) is not None else -1) <= reach
-                       for d in dummy) for a in outer):
+        outer = [a for a in active if not near(a, active, side, math.inf)]
+        if any(not near(a, dummy, side, reach) for a in outer):
             missing += 1
     return missing
 

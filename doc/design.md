@@ -268,7 +268,7 @@ The declared sets follow the architecture's matching table, as below.
 | bias | XM1 against XM2A..D and XP1 against XP2 (centroid, dummies at the row ends), Rb (dummy bars) |
 | stage2 | M5/M6, M7/M8 and Rz (mirrored); pairs x1p/x1n and outp/outn |
 | cmfb | XM9/XM10 (centroid, dummies), XMD1/XMD2 and their strings (mirrored), the vref bars (dummies) |
-| trimdac | bits 1 to 6 (PMOS with drain on s1..s6 and gate vg) and the diode fingers (drain and gate on vr) against t0's unit; pair x1p/x1n |
+| trimdac | bits 1 to 6 (PMOS with drain on s1..s6 and gate vg) and the diode fingers (drain and gate on vr) against t0's unit, the array (dummies at all four sides); pair x1p/x1n |
 
 A resistor group is written as the bars in series from a net, followed
 through unlabelled nets that join exactly two bars. The counts run on the
