@@ -93,14 +93,16 @@ bus(PBANDS, YP, X0, X0 + 5 * PITCH + 2.68, "nbias")
 # ---- n-tap strip and XSU (w=0.3u l=40u, gate at vss) ------------------------
 pcell("ntap1", -0.5, YT, w="23u", l="1u")
 via("m1", "m4", TRUNK["vdd"], YT + 0.03, TRUNK["vdd"] + 1.0, YT + 0.97)
-pcell("pmosHV", 0.0, YU, w="0.3u", l="40u", ng="1")
+XSU_L = 40.0                     # XSU's gate length; its drain strip follows the gate
+XSU_GATE = 30.0                  # left edge of XSU's gate contact
+pcell("pmosHV", 0.0, YU, w="0.3u", l=f"{XSU_L:.0f}u", ng="1")
 rect("m1", 0.0, YT + 0.5, 0.3, YU + 0.3)                   # source down to the n-tap
-rect("m1", 40.38, YU - 1.0, 40.68, YU + 0.3)               # drain: ns
+rect("m1", XSU_L + 0.38, YU - 1.0, XSU_L + 0.68, YU + 0.3)  # drain: ns
 via("m1", "m4", TRUNK["ns"], YU - 1.8, TRUNK["ns"] + 1.0, YU - 0.8)
-rect("gatpoly", 30.0, YU + 0.4, 30.6, YU + 1.3)            # gate contact, up to the ring
-rect("cont", 30.22, YU + 0.98, 30.38, YU + 1.14)
-rect("m1", 30.0, YU + 0.9, 30.6, YU + 1.22)
-rect("m1", 30.15, YU + 0.9, 30.45, RY1 + 0.5)
+rect("gatpoly", XSU_GATE, YU + 0.4, XSU_GATE + 0.6, YU + 1.3)   # gate contact, up to the ring
+rect("cont", XSU_GATE + 0.22, YU + 0.98, XSU_GATE + 0.38, YU + 1.14)
+rect("m1", XSU_GATE, YU + 0.9, XSU_GATE + 0.6, YU + 1.22)
+rect("m1", XSU_GATE + 0.15, YU + 0.9, XSU_GATE + 0.45, RY1 + 0.5)
 rect("nwell", *WELL)
 rect("tgo", *WELL)
 

@@ -142,27 +142,29 @@ for side, out in ((-1, "outp"), (1, "outn")):
     stack("m2", "m3", side, xd, YP + PBANDS["vdd"][0][0], xd + 1.0, YP + PBANDS["vdd"][0][1])
     box("m2", side, xo, YC, xo + 1.0, YP + PBANDS[out][0][1])
     stack("m2", "m5", side, xo, YC, xo + 1.0, YC + 1.8)
-    box("m5", side, xo, 73.0, xo + 1.0, YC + 1.8)           # onto the bottom plate
+    box("m5", side, xo, YC - 0.8, xo + 1.0, YC + 1.8)       # onto the bottom plate
 
 # ---- Cc: two cmim 73u x 73u side by side, bottom plates at the outputs ------
-pcell("cmim", -80.6, 0.0, w="73u", l="73u")                # XCCP: outp left
-pcell("cmim", 7.6, 0.0, w="73u", l="73u")                  # XCCN: outn right
+CC, CC_GAP = 73.0, 7.6                                     # side of each Cc, its inner edge from the axis
+pcell("cmim", -CC_GAP - CC, 0.0, w=f"{CC:.0f}u", l=f"{CC:.0f}u")   # XCCP: outp left
+pcell("cmim", CC_GAP, 0.0, w=f"{CC:.0f}u", l=f"{CC:.0f}u")         # XCCN: outn right
 
 # ---- Rz: two rppd segments a side between the caps, mirrored ----------------
 # outer bar from x1, inner bar to nz, joined at the bottom; drawn for the
 # outp side and mirrored for the outn side
 YR = 64.0
+RZ_OUT, RZ_IN = -6.75, -4.25                               # left edges of the two bars
 for side in (-1, 1):
-    for xb in (-6.75, -4.25):
+    for xb in (RZ_OUT, RZ_IN):
         pcell("rppd", at(side, xb, xb + 1.0)[0], YR, w="1u", l="3.5u", b="0")
-    box("m1", side, -6.73, YR - 1.0, -3.27, YR - 0.1)
-    box("m1", side, -6.73, YR + 3.5, -5.77, YR + 6.5)    # x1 strap, up between two columns' gate strips
-    stack("m1", "m2", side, -6.75, YR + 5.5, -5.75, YR + 6.5)
-    box("m2", side, -6.5, YR + 5.5, -6.0, YL1)            # onto the lower bus: x1p left, x1n right
-    stack("m2", "m3", side, -6.75, YL0, -5.75, YL1)
-    box("m1", side, -4.23, YR + 3.5, -3.27, YR + 4.6)     # nz stack and TopMetal1 strap
-    stack("m1", "tm1", side, -4.75, YR + 4.5, -2.75, YR + 6.5)
-    box("tm1", side, -8.0, YR + 4.5, -2.75, YR + 6.5)
+    box("m1", side, RZ_OUT + 0.02, YR - 1.0, RZ_IN + 0.98, YR - 0.1)
+    box("m1", side, RZ_OUT + 0.02, YR + 3.5, RZ_OUT + 0.98, YR + 6.5)   # x1 strap, up between two columns' gate strips
+    stack("m1", "m2", side, RZ_OUT, YR + 5.5, RZ_OUT + 1.0, YR + 6.5)
+    box("m2", side, RZ_OUT + 0.25, YR + 5.5, RZ_OUT + 0.75, YL1)   # onto the lower bus: x1p left, x1n right
+    stack("m2", "m3", side, RZ_OUT, YL0, RZ_OUT + 1.0, YL1)
+    box("m1", side, RZ_IN + 0.02, YR + 3.5, RZ_IN + 0.98, YR + 4.6)     # nz stack and TopMetal1 strap
+    stack("m1", "tm1", side, RZ_IN - 0.5, YR + 4.5, RZ_IN + 1.5, YR + 6.5)
+    box("tm1", side, RZ_OUT - 1.25, YR + 4.5, RZ_IN + 1.5, YR + 6.5)
 
 # ---- substrate-tie ring, vss ------------------------------------------------
 d.tie_ring(RX0, RY0, RX1, RY1)
