@@ -37,7 +37,7 @@ CURVES ?= build/datasheet/trim_curves/spec
 plots:
 	$(PYTHON) doc/plots.py $(SPEC) $(CURVES)
 
-# drawn blocks: layout/NAME.py writes build/gds/NAME.gds, Magic its LEF
+# drawn blocks: layout/NAME.py writes build/gds/NAME.gds, layout/lef.py its LEF
 # build/lef/NAME.lef; its picture is doc/img/NAME.png
 DRAWN := core bias stage2 cmfb
 .PHONY: layout layout-png

@@ -1,12 +1,6 @@
 # =============================================================================
 # test_rules.py - LU.b and wide-line counts on small layouts
 # =============================================================================
-"""Tests of layout/rules.py on layouts drawn here with klayout.db and
-written into pytest's tmp_path: each rule at, just inside and just outside
-its limits of space, width and run, on each metal; LU.b by distance, by well
-and by tie; counts that do not follow the order shapes were written in; and
-inputs that must fail."""
-
 import importlib.util
 import subprocess
 import sys
