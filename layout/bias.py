@@ -1,21 +1,10 @@
 # =============================================================================
 # bias.py - layout of the beta-multiplier bias from the kit's PCells
 # =============================================================================
-"""Builds cell `bias` (cells/bias.sp) and writes build/gds/bias.gds.
-
-Run by $PYTHON_EXE. Units are um. Transistors are wired as in core.py: a
-Metal2 strip on every source, drain and gate finger, Metal3 buses across
-each row. Metal4 trunks join the rows and carry the ports to the top edge.
-Bottom to top: Rb as 13 vertical rppd bars (dummy, 11 in series, dummy),
-the NMOS row D A A M A A D with the start-up's XSK and XSI at its right
-end, then one n-well at vdd holding the PMOS row D P1 P2 P2 P1 D, an n-tap
-strip and the start-up pull-up XSU. A substrate-tie ring runs around it all.
-"""
-from draw import Drawing
+from draw import EDGE, Drawing
 
 d = Drawing("bias")
 rect, via, pcell, mos, bus, pin, text = d.rect, d.via, d.pcell, d.mos, d.bus, d.pin, d.text
-
 
 
 def trunk(net, y0, y1, taps):
@@ -36,6 +25,7 @@ YP = 22.0                        # PMOS row
 YT = 31.0                        # n-tap strip, vdd
 YU = 34.0                        # XSU
 RX0, RX1, RY0, RY1 = -4.0, 44.0, 0.0, 37.0                 # substrate-tie ring
+FX0, FY0, FX1, FY1 = RX0 - EDGE, RY0 - EDGE, RX1 + EDGE, RY1 + 1.0 + EDGE   # boundary
 WELL = (-1.2, 20.2, 41.7, 35.6)  # n-well at vdd, also its TGO
 
 # Metal3 buses, relative to the row's y
@@ -103,14 +93,16 @@ bus(PBANDS, YP, X0, X0 + 5 * PITCH + 2.68, "nbias")
 # ---- n-tap strip and XSU (w=0.3u l=40u, gate at vss) ------------------------
 pcell("ntap1", -0.5, YT, w="23u", l="1u")
 via("m1", "m4", TRUNK["vdd"], YT + 0.03, TRUNK["vdd"] + 1.0, YT + 0.97)
-pcell("pmosHV", 0.0, YU, w="0.3u", l="40u", ng="1")
+XSU_L = 40.0                     # XSU's gate length; its drain strip follows the gate
+XSU_GATE = 30.0                  # left edge of XSU's gate contact
+pcell("pmosHV", 0.0, YU, w="0.3u", l=f"{XSU_L:.0f}u", ng="1")
 rect("m1", 0.0, YT + 0.5, 0.3, YU + 0.3)                   # source down to the n-tap
-rect("m1", 40.38, YU - 1.0, 40.68, YU + 0.3)               # drain: ns
+rect("m1", XSU_L + 0.38, YU - 1.0, XSU_L + 0.68, YU + 0.3)  # drain: ns
 via("m1", "m4", TRUNK["ns"], YU - 1.8, TRUNK["ns"] + 1.0, YU - 0.8)
-rect("gatpoly", 30.0, YU + 0.4, 30.6, YU + 1.3)            # gate contact, up to the ring
-rect("cont", 30.22, YU + 0.98, 30.38, YU + 1.14)
-rect("m1", 30.0, YU + 0.9, 30.6, YU + 1.22)
-rect("m1", 30.15, YU + 0.9, 30.45, RY1 + 0.5)
+rect("gatpoly", XSU_GATE, YU + 0.4, XSU_GATE + 0.6, YU + 1.3)   # gate contact, up to the ring
+rect("cont", XSU_GATE + 0.22, YU + 0.98, XSU_GATE + 0.38, YU + 1.14)
+rect("m1", XSU_GATE, YU + 0.9, XSU_GATE + 0.6, YU + 1.22)
+rect("m1", XSU_GATE + 0.15, YU + 0.9, XSU_GATE + 0.45, RY1 + 0.5)
 rect("nwell", *WELL)
 rect("tgo", *WELL)
 
@@ -124,11 +116,14 @@ trunk("ns", YN + 6.7, YU - 0.8, [(YN, NBANDS)])
 # ---- substrate-tie ring, vss ------------------------------------------------
 d.tie_ring(RX0, RY0, RX1, RY1)
 
-# ---- ports and inner net names ----------------------------------------------
-pin("m4", "vdd", TRUNK["vdd"] + 0.5, RY1 - 1.5)
-pin("m4", "pbias", TRUNK["pbias"] + 0.5, RY1 - 1.5)
-pin("m4", "nbias", TRUNK["nbias"] + 0.5, RY1 - 1.5)
-pin("m1", "vss", RX0 + 0.5, 20.0)
+# ---- ports: Metal4 trunks up through the top edge, vss down from the ring ---
+d.boundary(FX0, FY0, FX1, FY1)
+for net in ("vdd", "pbias", "nbias"):
+    pin("m4", net, TRUNK[net], RY1 - 1.0, TRUNK[net] + 1.0, FY1)
+VSS_PIN = (RX0 + 1.0, RX0 + 3.0)                           # 2 um of Metal1 onto the ring
+pin("m1", "vss", VSS_PIN[0], FY0, VSS_PIN[1], RY0 + 0.5)
+
+# ---- inner net names --------------------------------------------------------
 text("m4", "nr", TRUNK["nr"] + 0.5, YR + 5.5)
 text("m4", "ns", TRUNK["ns"] + 0.5, YN + 12.0)
 
