@@ -39,7 +39,7 @@ plots:
 
 # drawn blocks: layout/NAME.py writes build/gds/NAME.gds, Magic its LEF
 # build/lef/NAME.lef; its picture is doc/img/NAME.png
-DRAWN := core bias stage2 cmfb
+DRAWN := core bias stage2 cmfb trimdac
 .PHONY: layout layout-png
 layout: $(addprefix layout-,$(DRAWN))
 

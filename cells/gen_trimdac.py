@@ -123,15 +123,6 @@ WSW, LSW = 1.0, 0.5
 WIP, LIP = 1.0, 0.4
 WIN, LIN = 0.5, 0.45
 
-# ---- wire-load estimates (fF, 0.2 fF/um of Metal2) --------------------------
-C_X1     = 30.0         # x1p, x1n: ~150 um to the core
-C_VG     = 40.0         # gate line across the 127 unit columns (~200 um)
-C_VR     = 30.0         # diode strap (~150 um)
-C_NREF   = 20.0         # replica, mirror and divider nets (~100 um each)
-C_T      = 10.0         # each t_k, tkb line (~50 um)
-PITCH_U  = 1.2          # um per unit column along a steering node
-
-
 def um(x):
     return f"{x:g}u"
 
@@ -248,17 +239,6 @@ def netlist():
         d.dev(f"XIN{k}", [f"t{k}b", f"t{k}", "vss", "vss"], "sg13_hv_nmos",
               f"w={um(WIN)} l={um(LIN)}")
 
-    # ---- wires
-    d.text()
-    d.title("wire loads: estimates (block not drawn), 0.2 fF/um of Metal2")
-    caps = [("CWX1P", "x1p", C_X1), ("CWX1N", "x1n", C_X1), ("CWVG", "vg", C_VG),
-            ("CWVR", "vr", C_VR), ("CWNA", "na", C_NREF), ("CWNB", "nb", C_NREF),
-            ("CWRT", "rt", C_NREF), ("CWDA", "da", C_NREF), ("CWDB", "db", C_NREF)]
-    caps += [(f"CWS{k}", f"s{k}", round(0.2 * (2**k * PITCH_U + 5.0), 1)) for k in range(7)]
-    for k in range(7):
-        caps += [(f"CWT{k}", f"t{k}", C_T), (f"CWTB{k}", f"t{k}b", C_T)]
-    for name, node, c in caps:
-        d.text(f"{name:<9} {node:<5} vss   {c:g}f ; estimate")
     d.text(".ends trimdac")
 
     return "\n".join(d.lines) + "\n"
