@@ -46,6 +46,33 @@ Iu = dI/128 and LSB = 2·Iu/gm1 = 0.971·c·(Ir/I1)·dV/128: device ratios
 times a fraction of vdd, with Vov1 cancelled. `cells/gen_trimdac.py` holds
 each size's reason.
 
+The DAC is drawn in `layout/trimdac.py` (340 x 287 um). The 127 units and
+the 128 fingers of the reference diode form one array of three rows of 87
+columns, each device turned so that its width runs along the row. Unit 0
+sits at the centre. The outer rows hold the groups of bits 1 to 6 in
+point-symmetric pairs (row over row, column against mirrored column) with
+22 diode fingers at each row's ends, and the middle row holds the other 84
+diode fingers either side of unit 0, so every group's centroid and the
+diode's lie on unit 0. A dummy unit closes each row, and one wide dummy
+device (l = 10 um) lies under and over the array. N-tap strips run between
+the rows, and three n-tap columns a side, in point-symmetric pairs, keep
+every unit within 20 um of a well tie (LU.a). The steering pairs and bit
+inverters stand in a column at the lower left, away from the gate line,
+which leaves the array on the right through the rhigh filter. The replica
+cross-quad, its tail stack and the NMOS mirror (NA NB NB NA, ND NS NS ND)
+are stacked on the right. The divider lies along the bottom as two rows of
+111 bars with a dummy at each end, R_top in the upper row and R_bot in the
+lower one, with R_mid's four bars at the centre of the two rows.
+
+The table below gives the pins.
+
+| pin | edge, metal |
+|---|---|
+| t6..t0 | bottom, Metal4 |
+| x1p, x1n | top, Metal4, side by side about the cell's axis |
+| pbias, nbias | right, Metal3 |
+| vdd, vss | Metal5 straps across the top and the bottom, 6 um and 7 um wide |
+
 ## 5 Polarity and currents
 
 inp is M1's gate and x1p is M1's drain, so inp rising lowers M1's current,

@@ -428,3 +428,21 @@ Each entry: what failed, in which run; the cause; the fix.
   simulator. Fix: none in the project; the sample run took those corners
   again in its second run (at 0.2 us), and a sample run is not to share
   the machine with CI at a lower priority.
+
+## 18 the drawn trim DAC
+
+- The first cut of `layout/trimdac.py` ran the t_k and t_kb lines in
+  Metal1 across the switch well's n-tap column, and the left dummy bars
+  of the divider reached the ring in Metal1 straight through the switch
+  slices: LVS found vdd shorted to vss and to every t pin. Fix: t_k in
+  Metal2 and t_kb in Metal3 over the tap, and the left dummies tied to
+  the ring by their own Metal1 line left of the divider.
+- Units of 45 um in a row with n-taps only between the rows left the
+  middle of every unit 23.8 um from a well tie (LU.a, 265 markers), and
+  the units' own pSD left 0.2 um gaps (pSD.b). Fix: three n-tap columns a
+  side in point-symmetric pairs of widened gaps, and one pSD shape over
+  each run of units between them.
+- The tap of nb was taken from the wrong head of the last R_mid bar, so
+  R_mid and R_bot were one resistor and XRB2's gate floated (LVS: rppd 2
+  against 3). Fix: the tap sits on the join between R_mid's last bar and
+  R_bot's first.
