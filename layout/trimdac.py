@@ -23,7 +23,9 @@ TAP_AFTER = (5, 19, 33)          # a column of taps after these |c|
 EXTRA     = 2.0                  # width a tap column adds to its gap
 DX = 6 * EXTRA                   # what the columns add to the array's width
 RX0, RY0, RX1, RY1 = 0.0, 0.0, 328.0 + DX, 286.0  # substrate-tie ring
-TOP = RY1 + 1.0                                  # the cell's upper edge
+TOP = RY1 + 1.0                                  # the tie ring's upper edge
+EDGE = 0.5                                       # boundary outside the tie ring
+FX0, FY0, FX1, FY1 = RX0 - EDGE, RY0 - EDGE, RX1 + EDGE, TOP + EDGE
 VSS_STRAP = (RY0, RY0 + 6.0)                     # Metal5 straps across the cell
 VDD_STRAP = (RY1 - 6.0, TOP)
 
@@ -500,25 +502,17 @@ for x in range(40, int(RX1) - 20, 30):
     via("m1", "m5", x, RY0 + 0.1, x + 8.0, RY0 + 0.9)
 
 # ---- ports ------------------------------------------------------------------
-layer = {m: d.ly.layer(n, 2) for m, n in (("m3", 30), ("m4", 50), ("m5", 67))}
-
-
-def port(metal, net, x0, y0, x1, y1):
-    """A pin shape at the cell's edge and its label."""
-    import klayout.db as kdb
-    d.top.shapes(layer[metal]).insert(kdb.Box(*(round(v * 1000) for v in (x0, y0, x1, y1))))
-    d.top.shapes(layer[metal]).insert(kdb.Text(net, round((x0 + x1) * 500), round((y0 + y1) * 500)))
-
-
-port("m5", "vss", RX0, VSS_STRAP[0], RX1, VSS_STRAP[1])
-port("m5", "vdd", RX0, VDD_STRAP[0], RX1, VDD_STRAP[1])
+d.boundary(FX0, FY0, FX1, FY1)
+pin = d.pin
+pin("m5", "vss", FX0, VSS_STRAP[0], FX1, VSS_STRAP[1])
+pin("m5", "vdd", FX0, VDD_STRAP[0], FX1, VDD_STRAP[1])
 for k in range(7):
-    port("m4", f"t{k}", T_LINE[k], RY0, T_LINE[k] + 0.4, RY0 + 1.0)
+    pin("m4", f"t{k}", T_LINE[k], FY0, T_LINE[k] + 0.4, RY0 + 1.0)
 for net in ("x1p", "x1n"):
-    port("m4", net, X1_PIN[net], TOP - 1.0, X1_PIN[net] + 1.0, TOP)
+    pin("m4", net, X1_PIN[net], TOP - 1.0, X1_PIN[net] + 1.0, FY1)
 b0, b1 = TBANDS["pbias"]
-port("m3", "pbias", RX1 - 1.0, YT + b0, RX1, YT + b1)
+pin("m3", "pbias", RX1 - 1.0, YT + b0, FX1, YT + b1)
 rect("m3", RX1 - 3.0, YT + 14.5, RX1, YT + 15.3)          # nbias: unused by this DAC
-port("m3", "nbias", RX1 - 1.0, YT + 14.5, RX1, YT + 15.3)
+pin("m3", "nbias", RX1 - 1.0, YT + 14.5, FX1, YT + 15.3)
 
 d.write()
