@@ -57,6 +57,10 @@ def macro_deck(title, header, netlist, root):
 ERROR = re.compile(r"\berror\b|aborted|too small|no such|cannot|undefined|unable|"
                    r"interrupted|transient op started", re.I)
 MARK = "@@done@@"
+# expressions sent at once by many(): ngspice answers while it reads, and a
+# pipe holds 64 kB, so a long batch deadlocks both ends on full pipes (2150
+# device values of the extracted DAC did)
+CHUNK = 200
 
 
 class SpiceError(RuntimeError):
@@ -139,10 +143,13 @@ class Spice:
         """Evaluate many named expressions in one exchange: {name: value}."""
         if not exprs:
             return {}
-        lines = []
-        for k, (name, expr) in enumerate(exprs.items()):
-            lines += [f"let q{k} = {expr}", f'echo "@@{k} $&q{k}"']
-        out = self.cmd("\n".join(lines))
+        items = list(exprs.items())
+        out = []
+        for start in range(0, len(items), CHUNK):
+            lines = []
+            for k, (name, expr) in enumerate(items[start:start + CHUNK], start):
+                lines += [f"let q{k} = {expr}", f'echo "@@{k} $&q{k}"']
+            out += self.cmd("\n".join(lines))
         got = {}
         for x in out:
             if x.startswith("@@"):

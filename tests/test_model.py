@@ -380,6 +380,29 @@ def test_many_reads_values_and_fails_on_a_missing_one(tmp_path):
         s.close()
 
 
+def test_many_reads_thousands_of_values(tmp_path):
+    """3000 expressions: more than a pipe holds in one batch, where both
+    ends once blocked on full pipes. A watchdog kills ngspice after 60 s."""
+    import threading
+    deck = tmp_path / "d.sp"
+    deck.write_text("divider\nv1 a 0 3\nr1 a b 1k\nr2 b 0 2k\n.end\n")
+    s = Spice(deck, tmp_path, log="m.log")
+    got = {}
+    try:
+        s.cmd("op")
+        worker = threading.Thread(target=lambda: got.update(
+            s.many({f"v{k}": f"v(b)*{k}" for k in range(3000)})))
+        worker.start()
+        worker.join(60)
+        if worker.is_alive():
+            s.p.kill()
+            pytest.fail("many() did not return within 60 s")
+        assert len(got) == 3000 and got["v2999"] == pytest.approx(2.0 * 2999)
+    finally:
+        if s.p.poll() is None:
+            s.close()
+
+
 # ---- the sweep over supply and temperature ---------------------------------------------
 def _grid(scale=lambda v, t: 1.0):
     from model import sweep
