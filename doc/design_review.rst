@@ -7,17 +7,19 @@ trimamp: the review table
 
 Every finding of every review of trimamp, in one table: the failing case,
 its severity, the fix or the reason for none, the test or run that covers
-it, and its status. The findings DR1 to DR21 are those of "trimamp: design
+it, and its status. The findings DR1 to DR30 are those of "trimamp: design
 review of the plan" (its first round, DR1 to DR10, held on the plan before
 any circuit; its second round, DR11 to DR14, held on the revised plan after
 the first cut; its third round, DR15 to DR21, held on the plan's sections
-beyond the specification and on the drawn core). R2.1 is the case of the
-second review of the plan; S1 to S6 are those of the review of the
-signed-off design.
+beyond the specification and on the drawn core; its fourth round, DR22 to
+DR30, held on the drawn blocks as a chip team would take them). R2.1 is the
+case of the second review of the plan; S1 to S6 are those of the review of
+the signed-off design; D1 to D6 are the repairs that the fourth round asked
+of the drawn blocks.
 
-A run names a bench of ``signoff/trimamp.toml`` (or ``signoff/core.toml``)
-and the run whose figures the README's table gives; a status says only what
-was run. "Bench built" means the check exists and runs in CI, not that the
+A run names a bench of ``signoff/trimamp.toml`` (or of a block's
+configuration) and the run whose figures the README's table gives; a status
+says only what was run. "Bench built" means the check exists and runs in CI, not that the
 row it serves is met. Severity: high (a locked row can pass on a broken
 circuit, or fails), medium (a target or a figure of the datasheet is
 wrong), low (a document or a margin).
@@ -362,8 +364,10 @@ not yet:
        and under; a dummy rhigh bar each side of Rcm.
      - ``signoff/core.toml`` (DRC, LVS, LEF, ``gain``, the fault
        ``core_load_via``)
-     - fixed: core SIGNOFF PASS with its LEF; every centroid pair now on
-       the axis
+     - fixed: core SIGNOFF PASS with its LEF; the counts
+       ``rules.centroid_sets_off``, ``rules.mirror_sets_off`` and
+       ``rules.end_dummies_missing`` of ``signoff/core.toml`` (the pair,
+       loads, Rs and Rcm declared in ``layout/rules.py``) at zero
 
 5 Review of the signed-off design
 ---------------------------------
