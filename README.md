@@ -63,14 +63,17 @@ The two commands:
 - `make`: the layouts, then `signoff run signoff/trimamp.toml` and its
   table of results.
 
-One bench at one corner, while designing: `signoff sim
-signoff/trimamp.toml ac --corner tt` (a few seconds; `trim` with
-`--samples 2` takes about a minute, `selftrim` six to eight). A drawn
-block alone: `make layout-bias` and `signoff run signoff/bias.toml` (under
-a minute).
-Results land in `build/signoff/NAME/`: `spec/table.md` and
-`spec/values.csv` for the rows, `report.json` for every check, and each
-run's deck and log beside them.
+The macro's benches simulate the drawn blocks from their layouts, so in a
+fresh clone run `make layout` (and `make rtl` for the self-trim run) before
+the first bench; `--schematic` runs a bench on the netlists instead. One
+bench at one corner, while designing: `signoff sim signoff/trimamp.toml ac
+--corner tt` (a few seconds; `trim` with `--samples 2` takes about a
+minute, `selftrim` four to six). It writes to
+`build/signoff/trimamp.sim.ac/` unless `--out DIR` is given. A drawn block
+alone: `make layout-bias` and `signoff run signoff/bias.toml` (under a
+minute). Results of `signoff run` land in `build/signoff/NAME/`:
+`spec/table.md` and `spec/values.csv` for the rows, `report.json` for every
+check, and each run's deck and log beside them.
 
 ## Results
 
