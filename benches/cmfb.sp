@@ -14,7 +14,7 @@ Ipb   pbias 0     10u
 XMNB  nbias nbias 0  0  sg13_hv_nmos w=8u l=2u    ; nbias diode
 Inb   vb    nbias 10u
 
-* ---- detector midpoint held at vdd/2 ---------------------------------------
+* ---- detector midpoint: vdd/2, then 20 mV above ----------------------------
 vcm   vcms  0  {vdd/2}
 
 * ---- diode current: a bench copy of XMD1 and its rppd string ---------------
@@ -40,5 +40,15 @@ echo "vref_err_mv = $&vref_err_mv"
 echo "vcmfb_v = $&vcmfb_v"
 echo "id1_ua = $&id1_ua"
 echo "idd_ua = $&idd_ua"
+
+* ---- loop sign and gain: vcms 20 mV high must pull vcmfb down ---------------
+* The first point's vcmfb is kept in a variable (six digits, 10 uV here),
+* because the second op opens a new plot without the first one's vectors.
+set vcmfb_mid = $&vcmfb_v
+let vcms_up = v(vdd)/2 + 0.02
+alter vcm dc = $&vcms_up
+op
+let vcmfb_drop_mv = ($vcmfb_mid - v(vcmfb))*1e3
+echo "vcmfb_drop_mv = $&vcmfb_drop_mv"
 .endc
 .end
