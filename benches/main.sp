@@ -42,7 +42,11 @@ xrb   rb   rbmeter
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 350u
+save v(bps) v(bp) v(bns) v(bn) v(outp) v(outn) v(vdd) v(xdut.xbias.nr) v(rb)
+* Step cap 0.5 us, where tstep alone would cap it at 0.1 us: the figures are
+* means of settled windows (gain error 0.01984 to 0.019833 % at tt, the rest
+* unmoved).
+tran 0.1u 350u 0 0.5u
 * the sensor signal: the open-circuit difference the two series sources add
 let vin = (v(bps)-v(bp))-(v(bns)-v(bn))
 let vod = v(outp)-v(outn)

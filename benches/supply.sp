@@ -39,7 +39,10 @@ xrb   rb   rbmeter
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 200u
+save i(vdd) v(outp) v(outn) v(vdd) v(xdut.xbias.nr) v(rb)
+* Step cap 0.5 us, where tstep alone would cap it at 0.1 us: the figures are
+* taken over the settled last 50 us.
+tran 0.1u 200u 0 0.5u
 let idd = -i(vdd)
 let vod = v(outp)-v(outn)
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
