@@ -428,3 +428,27 @@ Each entry: what failed, in which run; the cause; the fix.
   simulator. Fix: none in the project; the sample run took those corners
   again in its second run (at 0.2 us), and a sample run is not to share
   the machine with CI at a lower priority.
+
+## 18 block rows that could not fail (stage2, cmfb)
+- stage2's gain, vod and vocm rows held with M7/M8 at half width (gain
+  45.08 to 44.67 dB), because the bench's DC servo sets x1 to balance M5
+  against M7 whatever their sizes. Fix: rows on the block's supply current
+  (360 to 480 uA) and on x1's servoed level (0.62 to 1.5 V). In a copy with
+  M7/M8 at half width in the netlist and the layout (DRC and LVS clean),
+  idd read 201 to 202 uA at the five corners and x1 0.618 V at ff_hot, so
+  both rows failed.
+- cmfb's bench held vcms at vref, where the pair is balanced whatever its
+  polarity, so a swapped pair passed every row. Fix: a second operating
+  point at vcms = vdd/2 + 20 mV and the row loop_sign (vcmfb falls by at
+  least 10 mV: 23.2 to 32.5 mV over the corners). With the pair swapped in
+  the netlist and the layout (LVS clean) vcmfb rises by 22.9 to 32.0 mV,
+  and the swap is the block's planted fault.
+
+## 19 CI's CPU figure
+- `.ci/run` read the shell's children's CPU time after `make test` with
+  nothing subtracted, so apt-get and pip, run before it, were counted too,
+  and it divided by 100 whatever the clock tick. Fix: a reading before
+  `make test` is subtracted, the tick comes from `getconf CLK_TCK`, and user
+  and system time are printed apart. Against `/usr/bin/time -v` and a
+  subreaper that collects orphaned processes, a `signoff run` of cmfb and
+  stage2 under make gave the same total (46.8 s) and left no orphan.
