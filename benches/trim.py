@@ -57,6 +57,17 @@ from model.trim import sar_trim  # noqa: E402
 SIGN_GAIN = 1e-3
 
 
+# KLU solves the macro's operating points in about four fifths of the CPU
+# time of the default sparse solver, and the offsets agree within 2 nV. It
+# is set here and not in the shared deck, because KLU breaks .noise.
+def with_klu(deck):
+    """The deck with `.options klu` before its .end line."""
+    body, end = deck.rstrip().rsplit("\n", 1)
+    if end.strip().lower() != ".end":
+        raise ValueError("the deck does not end with .end")
+    return f"{body}\n.options klu\n{end}\n"
+
+
 def sign_reader(chip):
     """The trim search's read(code): the output's sign reading and the bias."""
     def read(code):
@@ -73,8 +84,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     deck = d / "trim.sp"
-    deck.write_text(macro_deck("trimamp trim search, one sample", header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
+    text = macro_deck("trimamp trim search, one sample", header=os.environ["SIGNOFF_HEADER"],
+                      netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
+    deck.write_text(with_klu(text))
     spice = Spice(deck, d)
     try:
         chip = Sample(spice, vdd)
