@@ -14,6 +14,9 @@ trimamp dac: input-referred offset at code 0, the single-bit codes, 63 and 127
 * code's solution Newton once settled on a false point of the macro at ss
 * (x1p at 56 V), and gmin stepping solves every code.
 .options noopiter
+* KLU: about a fifth less CPU than the default solver, the offsets the same
+* to 1 nV (it would break .noise, which this bench does not run)
+.options klu
 
 * ---- supplies, bridge, servo -----------------------------------------------
 vdd   vdd  0    {vdd}
