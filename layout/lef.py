@@ -21,7 +21,7 @@ METALS = [("Metal1",     8),
           ("Metal5",    67),
           ("TopMetal1", 126),
           ("TopMetal2", 134)]
-DRAWING, PIN = 0, 2
+PIN = 2
 
 # ---- pins -------------------------------------------------------------------
 #        port       direction  use
@@ -117,16 +117,6 @@ def ports(layout, cell):
             for net, layers in found.items()}
 
 
-def drawn(layout, cell, gds_layer):
-    """Every shape of a metal, drawing and pin purposes, the hierarchy flattened."""
-    region = db.Region()
-    for datatype in (DRAWING, PIN):
-        index = layout.find_layer(gds_layer, datatype)
-        if index is not None:
-            region += db.Region(cell.begin_shapes_rec(index))
-    return region.merged()
-
-
 # ---- writing ----------------------------------------------------------------
 def um(value, dbu):
     return f"{value * dbu:.3f}"
@@ -177,11 +167,11 @@ def abstract(cell_name, gds):
             lines += geometry(region, dbu, "        ")
         lines += ["    END", f"  END {net}"]
 
-    # cover: the whole cell on every metal drawn, less the pins on it
+    # cover: the whole cell on every metal, drawn or not, less the pins on it.
+    # A net of the chip routed over the block would couple into its inputs
+    # and x1, and the engine's power grid rings on both top metals.
     lines.append("  OBS")
-    for name, gds_layer in METALS:
-        if drawn(layout, cell, gds_layer).is_empty():
-            continue
+    for name, _ in METALS:
         cover = db.Region(frame)
         for layers in found.values():
             if name in layers:

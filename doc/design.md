@@ -193,7 +193,9 @@ same box on the metal's pin purpose (datatype 2) and the port's label on it.
 The LEF written by `layout/lef.py` takes each pin from these boxes alone,
 gives it the direction and use of the block's table in `lef.py`, sets SIZE
 to the drawn cell and covers the whole cell with an obstruction on every
-metal that carries geometry, cut back only where a pin sits. Inputs leave
+metal from Metal1 to TopMetal2, drawn or not, cut back only where a pin
+sits: a chip net routed over a block would couple into its inputs and x1,
+and the engine's power grid rings on both top metals. Inputs leave
 the left edge and outputs the right one, so that in the macro the core
 (next to the inputs) and stage2 (next to the outputs) face each other with
 x1 between them. x1p lies under x1n on both edges, so the two x1 nets run
