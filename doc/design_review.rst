@@ -440,3 +440,181 @@ The cases S1 to S6, read on the signed-off design:
        notes and the datasheet, each with its run; Rb is the rig's.
      - reading of the files
      - fixed
+
+6 Fourth round (the drawn blocks as a chip team would take them)
+-----------------------------------------------------------------
+
+The findings DR22 to DR30, held once bias, stage2 and cmfb were drawn and the
+core redrawn, and the repairs D1 to D6 that came with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 25 22 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by
+     - status
+   * - DR22
+     - Magic's plain ``lef write`` made each pin a whole net, gave no
+       DIRECTION or USE, covered only drawn shapes, left pins inside the
+       cell and took stage2's x1p and x1n out of opposite edges.
+     - high
+     - ``layout/lef.py`` writes each abstract from the drawing: the
+       labelled pin boxes alone, DIRECTION and USE from one table a block,
+       SIZE the drawn cell, a cover over the whole cell on every metal from
+       Metal1 to TopMetal2 cut back at the pins. Every pin box reaches the
+       prBoundary (``draw.py`` refuses one that does not); x1p and x1n leave
+       one edge side by side in core, stage2 and the DAC.
+     - the counts ``rules.lef_pins_no_direction``, ``lef_pins_no_use`` and
+       ``lef_pins_no_access`` of every block; signoff's ``lef`` check
+     - fixed: the five blocks SIGNOFF PASS with the counts at zero; in a
+       scratch copy, USE deleted from stage2's x1p made
+       ``lef_pins_no_use`` 1
+   * - DR23
+     - Nothing but a reading of the scripts checked the matching: LVS merges
+       parallel units and drops dummies tied to one rail.
+     - high
+     - ``layout/rules.py`` finds each gate and resistor body in the GDS by
+       what it connects and counts common-centroid sets off by more than
+       0.01 um, mirrored sets off their axis, missing end dummies, DAC
+       groups off the centre unit and pairs of nets whose extracted
+       capacitances differ by more than 2 %; the sets of each block are
+       declared once in it.
+     - the counts ``rules.centroid_sets_off``, ``mirror_sets_off``,
+       ``end_dummies_missing``, ``dac_groups_off``, ``pair_caps_off``;
+       ``tests/test_matching.py``
+     - fixed: every count zero in the five blocks; in a scratch copy of
+       ``layout/bias.py``, XM1 swapped with a K unit made
+       ``centroid_sets_off`` 1 and a missing end dummy made
+       ``end_dummies_missing`` 1
+   * - DR24
+     - stage2's servo balanced M5 against M7 whatever their sizes, and
+       cmfb's bench held vcms at vref, where a swapped pair balances too.
+     - high
+     - stage2 rows on its supply current (360 to 480 uA) and x1's servoed
+       level (0.62 to 1.5 V); cmfb's second point at vdd/2 + 20 mV and the
+       row ``loop_sign`` (vcmfb falls by at least 10 mV); the swapped pair
+       is cmfb's planted fault ``cmfb_pair_swap``.
+     - ``signoff/stage2.toml``, ``signoff/cmfb.toml`` with its fault
+     - fixed: M7/M8 at half width in a scratch copy (netlist and layout,
+       LVS clean) read 201 to 202 uA at the five corners and failed the
+       supply row; ``loop_sign`` 23.2 to 32.5 mV, and the swapped pair
+       (vcmfb rising) is caught
+   * - DR25
+     - CI's cost grows with every drawn block, and a later machine may
+       have 2 cores.
+     - medium
+     - ``.ci/run`` prints its wall and CPU time; the budget is 30 minutes on
+       8 cores and 120 CPU-minutes.
+     - ``.ci/run``'s last lines
+     - see DR26
+   * - DR26
+     - ``make test`` was near 120 CPU-minutes before the DAC was drawn.
+     - high
+     - The reported-only benches and the 128-code sweep are ``make
+       datasheet-benches``; ``dac`` judges step and range by superposition
+       with its own row; the faults aim at one-corner rows; the DAC keeps 8
+       dummy devices and 4 dummy bars; the operating points of ``trim`` and
+       ``dac`` use KLU, and ``startup``, ``main`` and ``supply`` save only
+       the nodes they read, with step caps.
+     - ``runs/ci.md`` (time by bench); the datasheet's CPU table
+     - see the README's record of the CI run
+   * - DR27
+     - The model took a device's first terminal as its drain and read the
+       DAC's nets by names an extraction does not keep.
+     - high
+     - ``dac_roles`` finds every role by its gate and either end; vg, vr,
+       s0..s6, na, nb, da, db and rt are labelled in the DAC's GDS.
+     - ``tests/test_model.py`` (a DAC netlist with swapped terminals);
+       ``model`` at every corner with the DAC extracted
+     - fixed: the model reads the extracted DAC (``model`` at tt: step
+       64.197 uV, yield 100 %)
+   * - DR28
+     - The trimdac row read ND's current by a device name that extraction
+       renumbers.
+     - high
+     - ``benches/trimdac.sp`` reads it through a bench copy of ND driven
+       from the labelled db, its drain held at db by a follower.
+     - ``signoff/trimdac.toml``
+     - fixed: unit current within 0.08 to 0.22 % of I_ND/128 at the five
+       corners; trimdac SIGNOFF PASS
+   * - DR29
+     - Tests of the GDS, the LEF and the extraction in pytest would run
+       before their inputs exist.
+     - medium
+     - The counts are figures of each block's ``rules`` command bench, held
+       at zero; pytest covers the counting code on small known cases.
+     - ``signoff/lib/rules.toml``; ``tests/test_matching.py``
+     - fixed
+   * - DR30
+     - Pins fenced off by cover, supply pins of one 0.3 um square, and top
+       metals left free under the engine's power ring.
+     - medium
+     - Pins reach the boundary; vdd and vss are straps (stage2 4 um on
+       Metal4 and Metal5 with via arrays, the DAC 6 and 7 um on Metal5);
+       the cover takes every metal.
+     - ``rules.lef_pins_no_access``; signoff's ``lef`` check
+     - fixed
+   * - D1
+     - ``point_faults`` checked x1p, x1n, outp and outn only, so a false
+       operating point inside the DAC (its replica or gate line) would
+       pass with a wrong offset.
+     - high
+     - Every operating point that ``trim`` and ``model`` read also holds
+       every node under the macro (read by ``print all``) within the
+       rails.
+     - ``tests/test_trim_bench.py`` (a reading with one inner node out of
+       the rails); ``trim`` and ``model``
+     - fixed
+   * - D2
+     - ``benches/bias.sp`` loaded pbias with 3 of the DAC's 9 pbias gates
+       and none of the comparator's or ready's.
+     - low
+     - The bench loads pbias as the macro does: the 3 x 3 replica tail
+       stack, the comparator's tail and ready's three mirrors.
+     - ``signoff/bias.toml``
+     - fixed: 10.49 uA at tt
+   * - D3
+     - ``cells/bias.sp`` said 10 uA in 8u/2u is 1.25 uA/sq.
+     - low
+     - It is 2.5 uA/sq (1.25 uA/um).
+     - reading of the file
+     - fixed
+   * - D4
+     - The README sent a new user to a bench that stops in a fresh clone
+       (no GDS yet), and its integration section did not say which views
+       exist or what a chip team needs (t pin loads, input range, output
+       load, input capacitance, the state at power-up).
+     - medium
+     - The README says to run ``make layout`` first or use
+       ``--schematic`` and where ``signoff sim`` writes; its integration
+       section opens with the views and gives those figures from
+       ``make datasheet-benches`` and ``dac_tpin``.
+     - reading of the README
+     - fixed
+   * - D5
+     - Figures that named no run (a 320-sample run, the slew rate at three
+       steps), a table that named a run no file holds, DR13's crossing
+       figure from an older record, plot titles that named the core alone,
+       and a yield section of the model sweep on the circuits before the
+       blocks were drawn.
+     - medium
+     - The figures without a record are removed; ``runs/ci.md`` holds the
+       CI run's tables (``benches/ci_record.py``); DR13 follows
+       ``runs/crossings.md``; the plot titles name every extracted block;
+       ``make model-sweep`` reruns on today's circuit.
+     - ``runs/``; ``tests/test_plots.py``
+     - fixed
+   * - D6
+     - The review table's S2 named a row that no configuration holds; the
+       layout scripts opened with floorplan walk-throughs and used literal
+       coordinates in later sections.
+     - low
+     - S2 names the figure as a figure; the walk-throughs and
+       ``rules.py``'s header are in ``doc/design.md``; coordinates are
+       named values.
+     - reading of the files
+     - fixed
