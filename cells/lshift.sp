@@ -41,8 +41,18 @@ XMPOB outb y    vdd  vdd  sg13_hv_pmos w=2u   l=0.4u  ; as XMPO
 XMNOB outb y    vss  vss  sg13_hv_nmos w=1u   l=0.45u ; as XMNO
 
 * ---- wire loads: estimates (block not drawn), 0.2 fF/um of Metal2 ----------
+* The inner nodes carry their few um of wire too: unloaded, the setb and
+* clrb nodes of all twelve shifters took the largest Newton steps just
+* before the macro's transients stopped on a too-small time step.
 CWIN   in      vss 5f  ; estimate
 CWO    out     vss 10f ; estimate
 CWOB   outb    vss 10f ; estimate
+CWX    x       vss 3f  ; latch node: two gates, three drains
+CWY    y       vss 3f  ; latch node, as x
+CWINB  inb     vss 2f  ; estimate
+CWN1   n1      vss 1f  ; series node
+CWN2   n2      vss 1f  ; series node
+CWSB   setb    vss 2f  ; one gate
+CWCB   clrb    vss 2f  ; one gate
 
 .ends lshift

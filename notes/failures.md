@@ -470,3 +470,15 @@ Each entry: what failed, in which run; the cause; the fix.
   and system time are printed apart. Against `/usr/bin/time -v` and a
   subreaper that collects orphaned processes, a `signoff run` of cmfb and
   stage2 under make gave the same total (46.8 s) and left no orphan.
+
+## 21 the self-trim run with the DAC drawn
+- With the extracted DAC in the macro, the vdd-first self-trim run of
+  mismatch sample 2 at tt stopped on a too-small time step at 600.5 us,
+  as dvdd came up and the twelve level shifters turned over (the other
+  three tt runs went through). The lead of section 17 pointed at the
+  shifters' inner nodes, which carried no wire load. Fix: wire-load
+  estimates on every inner node of `cells/lshift.sp` (x and y 3 fF, inb,
+  setb and clrb 2 fF, the series nodes 1 fF); sample 2 then ran through
+  (code 58 to 76 over the two samples, 9.4 to 12.8 uV). One run, so the
+  cause is not shown to be gone: the sample runs of section 17 were not
+  repeated.
