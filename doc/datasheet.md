@@ -376,7 +376,7 @@ sign-off rows):
 |---|---|---|
 | calsw | sw_in in series with each input, sw_short to an internal vdd/2 (rhigh divider), sw_x1 from x1p to x1n, sw_out from outp to outn; hv transmission gates | sw_in 103 Ohm at tt, 201 Ohm at ss_hot (at most 250); sw_x1 1.3 to 2.4 kOhm, sw_out 0.6 to 1.9 kOhm; 1.1 fF on each x1 node, equal on both; divider 1.7 to 5.1 uA |
 | cmp | PMOS-input clocked latch (one 10 uA pbias unit, switched) on outp and outn, a set-reset latch that holds the decision, an hv inverter at dvdd; a wire-load estimate on every inner node | offset sigma 1.36 mV (20 mismatch samples, tt), 1.13 mV from the pair's area; decisions within 28 to 87 ns; 41 to 74 fF per input while idle, 56 to 151 fF while the strobe is high (the pair's channels, more on the side left conducting); no static current |
-| lshift | dvdd to vdd, cross-coupled latch with clear and set inputs held by dvdd_low while dvdd is absent; twelve of them (seven code bits, four switches, the strobe) | 1.3 to 7.3 ns each edge from 1.08 V to 3.6 V and from 1.32 V to 3.0 V, every corner; at most 1.5 nA static |
+| lshift | dvdd to vdd, cross-coupled latch with clear and set inputs held by dvdd_low while dvdd is absent; twelve of them (seven code bits, four switches, the strobe) | 1.4 to 8.0 ns each edge from 1.08 V to 3.6 V and from 1.32 V to 3.0 V, every corner (with the inner nodes' wire-load estimates); at most 1.6 nA static |
 | ready | vdd threshold (rhigh divider against a degenerated NMOS), bias-running check, a 1.84 pF timer from pbias, output at dvdd; dvdd_low from an NMOS at dvdd | rises at vdd 2.63 to 2.86 V, 27 to 46 us later, falls within 1.3 us; low with a dead bias; dvdd_low falls at dvdd 0.73 to 0.92 V; 3.5 to 5.6 uA |
 
 The integrate-and-compare step was checked alone (design review DR15,
