@@ -6,9 +6,10 @@
 A signoff command bench (run once for each corner and sample, in the
 project's root). It writes one deck into $SIGNOFF_DIR that includes
 $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the cells), and
-drives a single ngspice process through it in pipe mode: `alterparam` and
-`reset` change the trim code, the servo and the supply, and keep the
-sample's mismatch. Every operating point that the search reads also reads
+drives a single ngspice process through it in pipe mode, so the sample
+keeps its mismatch. At 27 C and the corner's supply, `alter` sets the trim
+code, the servo and the supply; other points use `alterparam` and `reset`.
+Every operating point that the search reads also reads
 the bias current; a dead bias ends the run with an error (model.trim).
 Operating points go straight to gmin stepping (noopiter), as in the dac
 bench, where plain Newton once settled on a false point of the macro.
@@ -46,7 +47,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
-from model.spice import IBIAS_MIN, Sample, Spice, macro_deck, run_bench  # noqa: E402
+from model.spice import (IBIAS_MIN, READ, SERVO_GAIN, Sample, Spice, SpiceError,  # noqa: E402
+                         macro_deck, point_faults, run_bench)
 from model.trim import sar_trim  # noqa: E402
 
 # Sign readings: the servo at a gain of 1/1000 leaves a loop gain of about
@@ -66,6 +68,31 @@ def with_klu(deck):
     if end.strip().lower() != ".end":
         raise ValueError("the deck does not end with .end")
     return f"{body}\n.options klu\n{end}\n"
+
+
+class AlteredSample(Sample):
+    """Sample whose points at the deck's supply and temperature change the
+    code, servo gain and supply with `alter` and skip `reset`, which costs a
+    quarter of each point's CPU time. The other points (another temperature
+    or supply) go through Sample.op, whose reset also brings the deck's
+    parameters back in line."""
+
+    def op(self, code, ks, vdd=None, temp=None):
+        if temp is not None or (vdd is not None and vdd != self.vdd):
+            return super().op(code, ks, vdd=vdd, temp=temp)
+        for bit in range(7):
+            self.s.cmd(f"alter @e.xcode.et{bit}[gain] = {(code >> bit) & 1}")
+        self.s.cmd(f"alter @e.xsv.esp[gain] = {-ks / 2}")
+        self.s.cmd(f"alter @e.xsv.esn[gain] = {ks / 2}")
+        self.s.cmd(f"alter vdd dc = {self.vdd}")
+        self.s.cmd(f"alter vbr dc = {self.vdd}")
+        self.s.cmd("op")
+        v = self.s.values(**READ)
+        self.ibmin = min(self.ibmin, v["ib"])
+        faults = point_faults(v, unity=ks == SERVO_GAIN)
+        if faults:
+            raise SpiceError(f"code {code}, ks {ks}: " + "; ".join(faults))
+        return v
 
 
 def sign_reader(chip):
@@ -89,7 +116,7 @@ def main():
     deck.write_text(with_klu(text))
     spice = Spice(deck, d)
     try:
-        chip = Sample(spice, vdd)
+        chip = AlteredSample(spice, vdd)
         code, trail = sar_trim(sign_reader(chip), IBIAS_MIN)
         trimmed = chip.offset(code)
         v63, v64 = chip.offset(63), chip.offset(64)
