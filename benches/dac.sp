@@ -39,10 +39,24 @@ xrb   rb   rbmeter
 * ---- each point: offset, differential output, bias -------------------------
 let vodmax = 0
 let ibmin = 1
-* the servo leaves minus each code's offset across the inputs
+* Each code is set on tcode's bit sources by alter: a reset would rebuild
+* the circuit, about a quarter of each point's CPU time. The servo leaves
+* minus each code's offset across the inputs.
 foreach code 0 1 2 4 8 16 32 64 63 127
-  alterparam code = $code
-  reset
+  let bit = floor($code/1) - 2*floor($code/2)
+  alter @e.xcode.et0[gain] = $&bit
+  let bit = floor($code/2) - 2*floor($code/4)
+  alter @e.xcode.et1[gain] = $&bit
+  let bit = floor($code/4) - 2*floor($code/8)
+  alter @e.xcode.et2[gain] = $&bit
+  let bit = floor($code/8) - 2*floor($code/16)
+  alter @e.xcode.et3[gain] = $&bit
+  let bit = floor($code/16) - 2*floor($code/32)
+  alter @e.xcode.et4[gain] = $&bit
+  let bit = floor($code/32) - 2*floor($code/64)
+  alter @e.xcode.et5[gain] = $&bit
+  let bit = floor($code/64) - 2*floor($code/128)
+  alter @e.xcode.et6[gain] = $&bit
   op
   let vosk = -(v(inp)-v(inn))
   echo "dac_vos $code $&vosk"
