@@ -463,7 +463,8 @@ Each entry: what failed, in which run; the cause; the fix.
   step caps of 0.1 us (1 us ramp) and 0.5 us (main, supply), KLU in trim
   and dac, and codes, servo gain and supply set by `alter` at 27 C. At tt,
   per run: startup 159 to 72, main 59 to 25, supply 39 to 19, dac 53 to
-  36, trim 84 to 55 CPU-s a sample (two samples side by side). The
+  41 with KLU and 43 to 36 with alter, trim 84 to 55 CPU-s a sample (two
+  samples side by side). The
   figures moved by less than one step in time or 2 nV in offset. KLU was
   tried in main's transient and stopped on a too-small time step at
   15 us, so the transients keep the default solver.
