@@ -465,6 +465,8 @@ Each entry: what failed, in which run; the cause; the fix.
   per run: startup 159 to 72, main 59 to 25, supply 39 to 19, dac 53 to
   41 with KLU and 43 to 36 with alter, trim 84 to 55 CPU-s a sample (two
   samples side by side). The
-  figures moved by less than one step in time or 2 nV in offset. KLU was
+  figures moved by less than one step in time or 2 nV in offset, and the
+  dac's superposition error, a sum of offsets printed to 10 nV, by up to
+  0.05 uV (0.3057 to 0.3546 uV at ss_cold, against 8 uV). KLU was
   tried in main's transient and stopped on a too-small time step at
   15 us, so the transients keep the default solver.
