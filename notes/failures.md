@@ -455,18 +455,17 @@ Each entry: what failed, in which run; the cause; the fix.
 
 ## 20 CI over its CPU budget again
 - CI on 18bcdb7 spent 7268 CPU-s against 7200, before the trim DAC is
-  drawn. The startup, main and supply transients saved every node and
-  left the step cap at tstep (20 ns over the 1 us ramp's 200 us, 0.1 us in
-  main and supply). The trim and dac benches paid a `reset`, which
-  rebuilds the circuit, at every operating point (about 1.2 of 4.5 CPU-s
-  a point), and solved with the default sparse solver. Fix: save lists,
-  step caps of 0.1 us (1 us ramp) and 0.5 us (main, supply), KLU in trim
-  and dac, and codes, servo gain and supply set by `alter` at 27 C. At tt,
-  per run: startup 159 to 72, main 59 to 25, supply 39 to 19, dac 53 to
-  41 with KLU and 43 to 36 with alter, trim 84 to 55 CPU-s a sample (two
-  samples side by side). The
-  figures moved by less than one step in time or 2 nV in offset, and the
-  dac's superposition error, a sum of offsets printed to 10 nV, by up to
-  0.05 uV (0.3057 to 0.3546 uV at ss_cold, against 8 uV). KLU was
-  tried in main's transient and stopped on a too-small time step at
-  15 us, so the transients keep the default solver.
+  drawn. The startup, main and supply transients saved every node and left
+  the step cap at tstep (20 ns over the 1 us ramp's 200 us, 0.1 us in main
+  and supply). The trim and dac benches paid a `reset`, which rebuilds the
+  circuit, at every operating point (about 1.2 of 4.5 CPU-s a point), and
+  solved with the default sparse solver. Fix: save lists, step caps of 0.1
+  us (1 us ramp) and 0.5 us (main, supply), KLU in trim and dac, and
+  codes, servo gain and supply set by `alter` at 27 C. At tt, per run:
+  startup 159 to 72, main 59 to 25, supply 39 to 19, dac 53 to 41 with KLU
+  and 43 to 36 with alter, trim 84 to 55 CPU-s a sample (two samples side
+  by side). The figures moved by less than one step in time or 2 nV in
+  offset, and the dac's superposition error, a sum of offsets printed to
+  10 nV, by up to 0.05 uV (0.3057 to 0.3546 uV at ss_cold, against 8 uV).
+  KLU was tried in main's transient and stopped on a too-small time step
+  at 15 us, so the transients keep the default solver.
