@@ -89,7 +89,7 @@ class AlteredSample(Sample):
         self.s.cmd("op")
         v = self.s.values(**READ)
         self.ibmin = min(self.ibmin, v["ib"])
-        faults = point_faults(v, unity=ks == SERVO_GAIN)
+        faults = point_faults(v, unity=ks == SERVO_GAIN, inner=self.s.nodes("xdut."))
         if faults:
             raise SpiceError(f"code {code}, ks {ks}: " + "; ".join(faults))
         return v

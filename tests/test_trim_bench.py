@@ -178,3 +178,41 @@ def test_sample_raises_on_an_inner_node_out_of_the_rails(monkeypatch):
     monkeypatch.setattr(Pipe, "inner", {"xdut.xdac.vg": 2.2, "xdut.xdac.da": 4.1})
     with pytest.raises(SpiceError, match="xdut.xdac.da at 4.1"):
         Sample(Pipe(GOOD), 3.3).op(5, ks=1)
+
+
+# ---- the trim bench's altered points ----------------------------------------
+def _trim_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "trim.py"
+    spec = importlib.util.spec_from_file_location("trim_bench", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_altered_point_sets_code_servo_and_supply_without_reset():
+    bench = _trim_bench()
+    pipe = Pipe(GOOD)
+    bench.AlteredSample(pipe, 3.3).op(0b1000101, ks=1)
+    gains = [line.rsplit("= ", 1)[1] for line in pipe.sent if "xcode.et" in line]
+    assert gains == ["1", "0", "1", "0", "0", "0", "1"]          # bit 0 first
+    assert "alter @e.xsv.esp[gain] = -0.5" in pipe.sent and "alter @e.xsv.esn[gain] = 0.5" in pipe.sent
+    assert "alter vdd dc = 3.3" in pipe.sent and "reset" not in pipe.sent
+    pipe = Pipe(GOOD)
+    bench.AlteredSample(pipe, 3.3).op(5, ks=1, temp=125)         # another temperature: reset
+    assert "reset" in pipe.sent
+
+
+def test_altered_point_checks_inner_nodes(monkeypatch):
+    bench = _trim_bench()
+    monkeypatch.setattr(Pipe, "inner", {"xdut.xdac.vg": 2.2, "xdut.xdac.rt": -0.4})
+    with pytest.raises(SpiceError, match="xdut.xdac.rt"):
+        bench.AlteredSample(Pipe(GOOD), 3.3).op(64, ks=1)
+
+
+def test_klu_option_goes_before_end():
+    bench = _trim_bench()
+    assert bench.with_klu("t\nr1 a 0 1\n.end\n").splitlines()[-2:] == [".options klu", ".end"]
+    with pytest.raises(ValueError):
+        bench.with_klu("t\nr1 a 0 1\n")
