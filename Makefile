@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all signoff test pytest pending crossings model-sweep selftrim-samples datasheet-benches plots rtl clean
+.PHONY: all signoff test pytest pending crossings model-sweep selftrim-samples datasheet-benches ci-record plots rtl clean
 
 all: signoff
 
@@ -31,6 +31,10 @@ selftrim-samples: layout rtl
 
 model-sweep: layout
 	$(PYTHON) model/sweep.py
+
+# runs/ci.md from the folders that make test (or .ci/run) left in build/
+ci-record:
+	$(PYTHON) benches/ci_record.py
 
 SPEC ?= build/signoff/trimamp/spec
 CURVES ?= build/datasheet/trim_curves/spec

@@ -193,6 +193,16 @@ offset of each of the 40 samples against temperature (trimmed once at
 
 ## Integration
 
+Views that exist today: the transistor netlist of every block and of the
+top (`cells/`), the engine's RTL (`rtl/`), and for each of the five
+amplifier blocks (core, bias, stage2, cmfb, trimdac) a GDS written by
+`make layout` (`build/gds/NAME.gds`) and its LEF abstract
+(`build/lef/NAME.lef`), each block signed off alone. Views that do not
+exist yet: the macro's own GDS and LEF (the top is not assembled), layouts
+of the self-trim blocks (calsw, cmp, lshift, ready) and of the engine (its
+stock OpenROAD flow is not run), and any Liberty view (an analog macro is
+judged by its rows).
+
 The macro's pins, in the order of `cells/trimamp.sp`:
 
 | pin | direction | domain | levels | load or source |
@@ -200,9 +210,9 @@ The macro's pins, in the order of `cells/trimamp.sp`:
 | vdd | supply | vdd | 3.0 to 3.6 V | 0.645 mA at tt, idle |
 | vss | ground | both | 0 V | the macro's only substrate tie; the engine's ground too |
 | dvdd | supply | dvdd | 1.08 to 1.32 V | the engine and the low side of the level shifters; leakage only from the analog cells |
-| inp, inn | analog input | vdd | common mode vdd/2 | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; each input reaches the gate of a 320u/2u PMOS pair side through sw_in (about 100 Ohm at tt, 201 Ohm at ss_hot) |
-| outp, outn | analog output | vdd | common mode vdd/2 (within 30 mV); 6.0 V peak to peak differential at tt | 5 pF each, as in the benches; the detector's 570 kOhm to vcms and the comparator's gates inside |
-| t0 .. t6 | digital input | dvdd | static CMOS levels, 0 or dvdd; offset binary, t6 the most significant bit | the engine's inputs (a standard cell's pin); in mode 0 the engine passes them to the DAC |
+| inp, inn | analog input | vdd | common mode 0.35 to 2.55 V at tt (offset within one trim step of its value at vdd/2, gain within 6 dB) | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; 1.27 pF from inp to ground at 100 kHz, inn held (tt); each input reaches the gate of a 320u/2u PMOS pair side through sw_in (about 100 Ohm at tt, 201 Ohm at ss_hot) |
+| outp, outn | analog output | vdd | common mode vdd/2 (within 30 mV); 6.0 V peak to peak differential at tt | 5 pF each, as in the benches; at most 6 pF each keeps the differential phase margin at 55 deg at every corner (56.2 deg at ff_cold); the detector's 570 kOhm to vcms and the comparator's gates inside |
+| t0 .. t6 | digital input | dvdd | static CMOS levels, 0 or dvdd; offset binary, t6 the most significant bit | the engine's inputs, one standard-cell input each (2.3 fF for sg13g2_buf_1's A in the library) and its wire, once the engine is laid out. Inside, each bit's level shifter drives the DAC's inverter, one steering PMOS gate and the wire: 8.7 to 19.2 fF at tt (`dac_tpin`, extracted DAC) |
 | clk | digital input | dvdd | 1 MHz nominal, 0.5 to 2 MHz | the engine's clock |
 | rst_n | digital input | dvdd | low active, asynchronous | holds the engine in reset: sw_in closed, the other switches open, code 64; release it for mode 0 too |
 | mode | digital input | dvdd | 0: the DAC takes t6..t0; 1: the engine's code | |
@@ -211,26 +221,33 @@ The macro's pins, in the order of `cells/trimamp.sp`:
 | ready | digital output | dvdd | the vdd domain is up: bias running, vdd above 2.63 to 2.86 V, settled 27 to 46 us | two hv inverters at dvdd |
 | code_out0 .. code_out6 | digital output | dvdd | the code the DAC takes | |
 
-Four of the five blocks are drawn, each by a short KLayout script from the
-PDK's PCells, and each is signed off alone with DRC, LVS, extraction, a LEF
-abstract and one row on that block: `signoff/core.toml`,
-`signoff/bias.toml`, `signoff/stage2.toml` and `signoff/cmfb.toml`. The
-macro's benches simulate those four from their extracted netlists
-(capacitance only). The trim DAC and the four blocks of the self-trim
-mode (calsw, cmp, lshift, ready) are transistor netlists with estimated
-wire loads; the engine is RTL, simulated through d_cosim, and not yet run
-through the stock OpenROAD flow (its three flow rows stand in
-`signoff/pending`); the top cell is not assembled in layout, so the wires
-between the blocks are not yet in any simulation.
+At power-up the DAC's code follows the supplies: while dvdd is absent the
+level shifters are held cleared, so the DAC takes code 0 (the correction's
+negative end); once dvdd is up and rst_n is low, the engine gives code 64
+(mid-scale); in mode 0 after reset the DAC takes t6..t0. A chip that trims
+by the pins must therefore release rst_n with t6..t0 set and mode low.
 
-The table gives each drawn block's size.
+The five amplifier blocks are each drawn by a short KLayout script from the
+PDK's PCells and signed off alone (DRC, LVS, extraction, the LEF abstract,
+the project's rule, matching and abstract counts, and rows on the block).
+The table gives the rows that each configuration holds.
 
-| block | size | picture |
-|---|---|---|
-| core | 112.1 x 231.1 um | `doc/img/core.png` |
-| bias | 48.1 x 38.1 um | `doc/img/bias.png` |
-| stage2 | 170.1 x 127.6 um | `doc/img/stage2.png` |
-| cmfb | 50.6 x 206.6 um | `doc/img/cmfb.png` |
+| configuration | block | rows on the block alone | size |
+|---|---|---|---|
+| `signoff/core.toml` | core | first-stage gain at least 46 dB (CM loop closed by a bench servo), tail current at least 70 uA, differential x1 at most 20 mV; planted layout fault `core_load_via` | 113 x 232 um |
+| `signoff/bias.toml` | bias | bias current 5 to 20 uA after a supply ramp, with the macro's mirror loads on pbias and nbias | 49 x 39 um |
+| `signoff/stage2.toml` | stage2 | gain at least 40 dB with 5 pF and the detector, differential output at most 20 mV, output common mode within 30 mV, supply current 360 to 480 uA, x1's servoed level 0.62 to 1.5 V | 171 x 128.5 um |
+| `signoff/cmfb.toml` | cmfb | vref within 10 mV of vdd/2, diode current 7.5 to 30 uA, vcmfb falling by at least 10 mV for 20 mV of vcms; planted fault `cmfb_pair_swap` (the pair's inputs swapped) | 51.5 x 207.5 um |
+| `signoff/trimdac.toml` | trimdac | unit current within 2 % of the reference current over 128, the reference current 1.4 to 5.6 uA, supply current at most 20 uA | 341 x 288 um |
+
+Every bench of the macro simulates these five blocks from their extracted
+netlists (capacitance only). The blocks of the self-trim mode are
+transistor netlists with estimated wire loads; the engine is RTL,
+simulated through d_cosim, and not yet run through the stock OpenROAD flow
+(its three flow rows stand in `signoff/pending`). The top is not assembled
+in layout, so the wires between the blocks are not yet in any simulation.
+The blocks' pins and abstracts are described in "trimamp: block interfaces
+and first-cut sizing" (`doc/design.md`, sections 8 to 10).
 
 ## Commands
 
@@ -265,10 +282,13 @@ sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`), `make
   `selftrim_cosim.sv` (one input and one output vector), and in `rtl/tb/`
   its self-checking bench and its reset test, run by `benches/logic.py`.
 - `layout/`: one script a drawn block (`core.py`, `bias.py`, `stage2.py`,
-  `cmfb.py`) draws it from the PDK's PCells with the helpers of `draw.py`;
-  `lef.py` writes its LEF with Magic; `rules.py` counts LU.b and wide-line
-  spacing faults on a GDS (the project's own measurement of two of the
-  kit's rules); `png.py` draws a block's picture.
+  `cmfb.py`, `trimdac.py`) draws it from the PDK's PCells with the helpers
+  of `draw.py`; `lef.py` writes its LEF abstract from the drawing (pins with
+  direction and use, a cover over the whole cell); `rules.py` counts LU.b
+  and wide-line spacing faults on a GDS (the project's own measurement of
+  two of the kit's rules), and the matching, pair-capacitance and abstract
+  faults of a block from its GDS, extracted netlist and LEF; `png.py` draws
+  a block's picture.
 - `benches/`: the sign-off benches (plain ngspice decks), their rig
   (`benches/lib/rig.sp`: bridge, trim-code drivers, DC servo, Rb meter), `post.py`
   (figures from the decks' tables), `trim.py` (the trim search on the
@@ -290,17 +310,21 @@ sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`), `make
   model (Pelgrom sum, thermal noise, DAC weights and errors), the trim
   procedure `sar_trim`, the block simulation it reads, and the sweep.
 - `tests/`: pytest tests of `meas/`, `model/`, the ngspice driver and its
-  operating-point checks, the plots' readers, `layout/rules.py`, the DAC
+  operating-point checks, the plots' readers, `layout/rules.py` and its
+  matching and abstract counts, the record of a CI run, the DAC
   netlist's generator, the logic bench's reader and the engine's vectors
   (`tests/cases/selftrim_vectors.txt`, written by
   `tests/cases/selftrim_vectors.py` from `sar_trim`); `tests/faults/`:
   planted faults (patches applied to a copy by signoff): `core_load_via`
   (the Via2 left out between the core's load buses and the x1 trunks,
-  caught by LVS), `selftrim_keep_sign` (the engine keeps a trial bit on
-  the wrong sign, caught by `logic`), and three aimed at a row of one
-  corner: `bias_startup_open` (the bias's start-up injector cut, caught by
+  caught by LVS), `cmfb_pair_swap` (the CMFB pair's inputs swapped in the
+  netlist and the layout, caught by cmfb's `loop_sign`),
+  `selftrim_keep_sign` (the engine keeps a trial bit on the wrong sign,
+  caught by `logic`), and three aimed at a row of one corner:
+  `bias_startup_open` (the bias's start-up injector cut, caught by
   `startup_tt`), `trimdac_divider_slip` (the count of the DAC divider's
-  outer bars typed 19 for 109, caught by `trim_step_tt`) and
+  outer bars typed 19 for 109, in the netlist and so in the layout,
+  caught by `trim_step_tt`) and
   `cmp_output_node` (the comparator's output taken from the latch's other
   node, caught by `selftrim_tt`, the run at tt with vdd rising in 50 us).
 - `doc/`: `datasheet.md`; `design_review.rst`, the review table (every
