@@ -526,11 +526,14 @@ degeneration and beta terms grow (section 5.3).
 
 ## 11 Limits and what is not yet built
 
-- The core, the bias, stage 2 and the CMFB amplifier are drawn, each signed
-  off alone (DRC, LVS, LEF, one row on the block). The trim DAC is a
-  transistor netlist with estimated wire loads, and the top is not
+- The five amplifier blocks (core, bias, stage 2, the CMFB amplifier and
+  the trim DAC) are drawn, each signed off alone (DRC, LVS, its LEF
+  abstract, the rule, matching and abstract counts, rows on the block),
+  and every macro bench simulates them extracted. The self-trim blocks are
+  transistor netlists with estimated wire loads, and the top is not
   assembled in layout, so the wires between the blocks are in no
-  simulation yet. No pads or ESD are part of the macro.
+  simulation yet and the macro has no GDS or LEF of its own. No pads or
+  ESD are part of the macro.
 - The offset limit of 150 uV is met at 27 C and 3.3 V, where the trim is
   made. Over temperature and supply the trimmed offset moves (sections 5.2
   and 9): the 40 transistor samples of the run stay within 150 uV (worst
@@ -559,8 +562,12 @@ degeneration and beta terms grow (section 5.3).
   mismatch samples it still stops now and then (three of ten at -40 C);
   a 0.2 us cap runs those through but stops on others (failure log,
   section 17), so `make selftrim-samples` runs a corner with a stopped
-  sample again at 0.2 us and records which samples took that run. Every bench raises dvdd in 1 to 2 us; a slow
-  dvdd ramp under a live vdd is not simulated.
+  sample again at 0.2 us and records which samples took that run. With
+  the DAC drawn, one vdd-first run stopped as dvdd rose, and ran through
+  once the level shifters' inner nodes carried wire-load estimates
+  (failure log, section 22); the sample runs were not repeated on it.
+  Every bench raises dvdd in 1 to 2 us; a slow dvdd ramp under a live vdd
+  is not simulated.
 - Every macro deck puts 1 TOhm from each node to ground (rshunt): the
   comparator's idle tail node floats, and operating points failed without
   it. On the one point compared it moved an offset reading by 0.2 uV.
