@@ -71,7 +71,7 @@ The table below gives the pins.
 | t6..t0 | bottom, Metal4 |
 | x1p, x1n | top, Metal4, side by side about the cell's axis |
 | pbias, nbias | right, Metal3 |
-| vdd, vss | Metal5 straps across the top and the bottom, 6 um and 7 um wide |
+| vdd, vss | Metal5 straps across the whole width at the top (vdd, 7 um) and the bottom (vss, 6 um) |
 
 ## 5 Polarity and currents
 
@@ -204,7 +204,7 @@ one. Stage 2 draws 0.4 to 0.6 mA, so its supplies are 4 um straps on the
 axis with via arrays; the other blocks draw 160 uA or less. A block drawn
 later (the trim DAC) follows the same convention.
 
-The pins of the four blocks are listed below. Position is the pin's centre
+The pins of the five blocks are listed below. Position is the pin's centre
 along its edge, from the boundary's lower or left corner.
 
 | block | pin | edge | layer | width (um) | position (um) | direction | use |
@@ -238,9 +238,18 @@ along its edge, from the boundary's lower or left corner.
 | cmfb | vcmfb | left | Metal3 | 0.80 | 64.60 | OUTPUT | ANALOG |
 | cmfb | pbias | left | Metal3 | 1.50 | 89.30 | INPUT | ANALOG |
 | cmfb | nbias | left | Metal3 | 0.80 | 92.70 | INPUT | ANALOG |
+| trimdac | vdd | left and right | Metal5 | 7.00 | 284.00 | INOUT | POWER |
+| trimdac | vss | left and right | Metal5 | 6.00 | 3.50 | INOUT | GROUND |
+| trimdac | t6 .. t0 | bottom | Metal4 | 0.40 | 2.20 to 7.30, 0.85 apart | INPUT | SIGNAL |
+| trimdac | x1p | top | Metal4 | 1.00 | 169.25 | OUTPUT | ANALOG |
+| trimdac | x1n | top | Metal4 | 1.00 | 171.75 | OUTPUT | ANALOG |
+| trimdac | pbias | right | Metal3 | 0.80 | 272.40 | INPUT | ANALOG |
+| trimdac | nbias | right | Metal3 | 0.80 | 274.90 | INPUT | ANALOG |
 
-The trim DAC's table in `lef.py` gives vdd POWER, vss GROUND, t6..t0 INPUT
-SIGNAL, x1p and x1n OUTPUT ANALOG, and pbias and nbias INPUT ANALOG.
+The trim DAC's x1p and x1n leave its top edge 2.5 um apart, mirrored about
+its axis, so that the DAC placed under the x1 nets between core and stage2
+feeds both with equal lengths; t6..t0 leave its bottom edge at its left
+corner, next to the level shifters' place in the macro.
 
 ## 10 Rule, matching and abstract counts
 
