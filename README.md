@@ -254,16 +254,20 @@ and first-cut sizing" (`doc/design.md`, sections 8 to 10).
 Outside CI: `make model-sweep` (the model over 100,000 samples a corner,
 3.0 to 3.6 V, -40 to 125 C: `runs/model-sweep.md`), `make crossings` (the
 benches at the corner crossings: `runs/crossings.md`), `make
-datasheet-benches` (the reported-only benches cmrr, psrr, swing, slew and
-settle at every corner, and trim_curves, the trim bench with each sample's
-DAC and its trimmed code at 3.0 and 3.6 V on the 40 samples at tt:
-`runs/datasheet-benches.md`, last run on a288840 before trim_curves), `make
+datasheet-benches` (the reported-only benches cmrr, psrr, swing, slew,
+settle, the 128-code sweep `dac_sweep`, `pins` (input capacitance and
+common-mode range), ac and cmloop with 6 pF a side, at every corner, and
+trim_curves, the trim bench with each sample's DAC and its trimmed code at
+3.0 and 3.6 V on the 40 samples at tt: `runs/datasheet-benches.md`), `make
 selftrim-samples` (the self-trim run against the tester's trim on the same
 seeds, 40 samples at tt and 10 at each end of temperature and supply, a
 corner with a run stopped by the simulator run again with the step capped
-at 0.2 us: `runs/selftrim-samples.md`), `make plots` (the datasheet's curves from a
-sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`), `make layout-png` (the drawn blocks' pictures),
-`make pending`. `.ci/run` installs what these use and runs `make test`.
+at 0.2 us: `runs/selftrim-samples.md`), `make ci-record` (`runs/ci.md`, the
+verdicts, checks, rows and time by bench of the last `make test` or
+`.ci/run` in this folder), `make plots` (the datasheet's curves from a
+sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`),
+`make layout-png` (the drawn blocks' pictures), `make pending`. `.ci/run`
+installs what these use and runs `make test`.
 
 ## Layout of the project
 
