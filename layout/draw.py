@@ -2,14 +2,25 @@
 # draw.py - shared drawing helpers of the layout scripts
 # =============================================================================
 import os
+import shutil
 import sys
+import tempfile
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(PDK, "python"),
              os.path.join(PDK, "python", "pycell4klayout-api", "source", "python")]
 
+# The PCell library writes and deletes a preprocessed copy of a module under
+# one fixed name in the temp folder while it loads, so two layout scripts
+# started together (two fault builds) removed each other's file. Each
+# script loads it from a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells_")
+
 import klayout.db as db          # noqa: E402
 import sg13g2_pycell_lib         # noqa: E402,F401  registers library SG13_dev
+
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 GDS_DIR = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
 

@@ -499,3 +499,14 @@ Each entry: what failed, in which run; the cause; the fix.
   (code 58 to 76 over the two samples, 9.4 to 12.8 uV). One run, so the
   cause is not shown to be gone: the sample runs of section 17 were not
   repeated.
+
+## 23 a fault build that lost a race
+- In the CI run on e8b3331 the planted fault `trimdac_divider_slip` was
+  not caught but errored: its build (`make layout-trimdac` in signoff's
+  copy) stopped while the kit's PCell library loaded, on
+  `/tmp/bondpad_code_pre.py` missing. The library writes a preprocessed
+  copy of a module under that fixed name in the temp folder and deletes
+  it after loading, and the bias fault's build loaded it at the same
+  moment. Fix: `layout/draw.py` points Python's temp folder at a folder
+  of its own while the library loads; three rounds of three layout
+  scripts started together then all wrote their GDS.
