@@ -47,8 +47,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
-from model.spice import (IBIAS_MIN, READ, SERVO_GAIN, Sample, Spice, SpiceError,  # noqa: E402
-                         macro_deck, point_faults, run_bench)
+from model.spice import (IBIAS_MIN, AlteredSample, Spice, macro_deck,  # noqa: E402
+                         run_bench, with_klu)
 from model.trim import sar_trim  # noqa: E402
 
 # Sign readings: the servo at a gain of 1/1000 leaves a loop gain of about
@@ -57,42 +57,6 @@ from model.trim import sar_trim  # noqa: E402
 # open the operating point of a railed output failed every stepping method in
 # one of 40 samples (tt, sample 24, code 76) and fell back to a transient one.
 SIGN_GAIN = 1e-3
-
-
-# KLU solves the macro's operating points in about four fifths of the CPU
-# time of the default sparse solver, and the offsets agree within 2 nV. It
-# is set here and not in the shared deck, because KLU breaks .noise.
-def with_klu(deck):
-    """The deck with `.options klu` before its .end line."""
-    body, end = deck.rstrip().rsplit("\n", 1)
-    if end.strip().lower() != ".end":
-        raise ValueError("the deck does not end with .end")
-    return f"{body}\n.options klu\n{end}\n"
-
-
-class AlteredSample(Sample):
-    """Sample whose points at the deck's supply and temperature change the
-    code, servo gain and supply with `alter` and skip `reset`, which costs a
-    quarter of each point's CPU time. The other points (another temperature
-    or supply) go through Sample.op, whose reset also brings the deck's
-    parameters back in line."""
-
-    def op(self, code, ks, vdd=None, temp=None):
-        if temp is not None or (vdd is not None and vdd != self.vdd):
-            return super().op(code, ks, vdd=vdd, temp=temp)
-        for bit in range(7):
-            self.s.cmd(f"alter @e.xcode.et{bit}[gain] = {(code >> bit) & 1}")
-        self.s.cmd(f"alter @e.xsv.esp[gain] = {-ks / 2}")
-        self.s.cmd(f"alter @e.xsv.esn[gain] = {ks / 2}")
-        self.s.cmd(f"alter vdd dc = {self.vdd}")
-        self.s.cmd(f"alter vbr dc = {self.vdd}")
-        self.s.cmd("op")
-        v = self.s.values(**READ)
-        self.ibmin = min(self.ibmin, v["ib"])
-        faults = point_faults(v, unity=ks == SERVO_GAIN, inner=self.s.nodes("xdut."))
-        if faults:
-            raise SpiceError(f"code {code}, ks {ks}: " + "; ".join(faults))
-        return v
 
 
 def sign_reader(chip):

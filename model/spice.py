@@ -251,6 +251,42 @@ class Sample:
         return -self.op(code, ks=SERVO_GAIN, **kw)["vin"]
 
 
+# KLU solves the macro's operating points in about four fifths of the CPU
+# time of the default sparse solver, and the offsets agree within 2 nV. It
+# is set here and not in the shared deck, because KLU breaks .noise.
+def with_klu(deck):
+    """The deck with `.options klu` before its .end line."""
+    body, end = deck.rstrip().rsplit("\n", 1)
+    if end.strip().lower() != ".end":
+        raise ValueError("the deck does not end with .end")
+    return f"{body}\n.options klu\n{end}\n"
+
+
+class AlteredSample(Sample):
+    """Sample whose points at the deck's supply and temperature change the
+    code, servo gain and supply with `alter` and skip `reset`, which costs a
+    quarter of each point's CPU time. The other points (another temperature
+    or supply) go through Sample.op, whose reset also brings the deck's
+    parameters back in line."""
+
+    def op(self, code, ks, vdd=None, temp=None):
+        if temp is not None or (vdd is not None and vdd != self.vdd):
+            return super().op(code, ks, vdd=vdd, temp=temp)
+        for bit in range(7):
+            self.s.cmd(f"alter @e.xcode.et{bit}[gain] = {(code >> bit) & 1}")
+        self.s.cmd(f"alter @e.xsv.esp[gain] = {-ks / 2}")
+        self.s.cmd(f"alter @e.xsv.esn[gain] = {ks / 2}")
+        self.s.cmd(f"alter vdd dc = {self.vdd}")
+        self.s.cmd(f"alter vbr dc = {self.vdd}")
+        self.s.cmd("op")
+        v = self.s.values(**READ)
+        self.ibmin = min(self.ibmin, v["ib"])
+        faults = point_faults(v, unity=ks == SERVO_GAIN, inner=self.s.nodes("xdut."))
+        if faults:
+            raise SpiceError(f"code {code}, ks {ks}: " + "; ".join(faults))
+        return v
+
+
 def run_bench(main, name):
     """Run a command bench's main; any failure is a failed run (a message
     on stderr, exit status 1), never a figure."""

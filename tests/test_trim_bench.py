@@ -182,13 +182,8 @@ def test_sample_raises_on_an_inner_node_out_of_the_rails(monkeypatch):
 
 # ---- the trim bench's altered points ----------------------------------------
 def _trim_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "trim.py"
-    spec = importlib.util.spec_from_file_location("trim_bench", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    import model.spice
+    return model.spice
 
 
 def test_altered_point_sets_code_servo_and_supply_without_reset():
