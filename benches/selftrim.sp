@@ -17,7 +17,7 @@ trimamp selftrim: the self-trim mode from power-up, engine in d_cosim
 * the search (146 clocks) and the reading.
 .param tdv = {600u*order}
 .param tvd = 10u
-.param tck = {max(tdv+10u, tvd+tramp*2.4/vdd)}
+.param tck = {max(tdv+10u, tvd+tramp*2.55/vdd)}
 .param tstop = {tvd+tramp+230u}
 .csparam tstop = {tstop}
 .param tmax = 1u
@@ -45,10 +45,10 @@ vbr   vbr  0   pwl(0 0 {tvd} 0 {tvd+tramp} {vdd})
 vdvdd dvdd 0   pwl(0 0 {tdv+0.1u} 0 {tdv+2.1u} {dvdd})
 
 * ---- dvdd-domain inputs, each through 1 kOhm -------------------------------
-* The clock starts at tck, as vdd passes 2.4 V on its ramp (under ready's
-* lowest threshold of 2.63 V), or 10 us after dvdd if that is later: until
-* then rst_n holds the engine in reset with dvdd present, and the run pays
-* for no clock edges. rst_n and mode
+* The clock starts at tck, as vdd passes 2.55 V on its ramp (under ready's
+* lowest threshold of 2.63 V, and ready rises 27 us or more after it), or
+* 10 us after dvdd if that is later: until then rst_n holds the engine in
+* reset with dvdd present, and the run pays for no clock edges. rst_n and mode
 * rise 5 us after the clock starts and cal 10 us after, long before ready,
 * each 0.3 us off a clock edge: an input that moves on the edge reaches the
 * engine as x and its edge is lost.

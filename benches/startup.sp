@@ -60,10 +60,10 @@ let ib_ua = ibop*1e6
 echo "ib_ua = $&ib_ua"
 wrdata startup_op.txt ibop vodop
 * ---- 1 us ramp -------------------------------------------------------------
-* Step cap 0.1 us: left unset, ngspice caps the step at tstep (20 ns) for the
-* whole 200 us. The settle time moves by under one step (27.498 to 27.523 us
-* at tt).
-tran 20n 200u 0 0.1u
+* Step cap 0.2 us: left unset, ngspice caps the step at tstep (20 ns) for the
+* whole 200 us. The settle time moves by under one step (at tt, 30.086 us
+* with a 0.1 us cap, 30.108 us with 0.2 us).
+tran 20n 200u 0 0.2u
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
 let ib = v(xdut.xbias.nr)/v(rb)*1e-6
 let vsup = v(vdd)

@@ -7,8 +7,8 @@ A signoff command bench (run once for each corner and sample, in the
 project's root). It writes one deck into $SIGNOFF_DIR that includes
 $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the cells), and
 drives a single ngspice process through it in pipe mode, so the sample
-keeps its mismatch. At 27 C and the corner's supply, `alter` sets the trim
-code, the servo and the supply; other points use `alterparam` and `reset`.
+keeps its mismatch. `alter` sets the trim code, the servo and the supply,
+and `option temp` the temperature; no point resets the circuit.
 Every operating point that the search reads also reads
 the bias current; a dead bias ends the run with an error (model.trim).
 Operating points go straight to gmin stepping (noopiter), as in the dac

@@ -263,21 +263,23 @@ def with_klu(deck):
 
 
 class AlteredSample(Sample):
-    """Sample whose points at the deck's supply and temperature change the
-    code, servo gain and supply with `alter` and skip `reset`, which costs a
-    quarter of each point's CPU time. The other points (another temperature
-    or supply) go through Sample.op, whose reset also brings the deck's
-    parameters back in line."""
+    """Sample whose points change the code, servo gain and supply with
+    `alter`, and the temperature with `option temp`, and skip `reset`,
+    which rebuilds the circuit and cost a quarter of each point's CPU time.
+    The supply parameter is read only by the deck's two supply sources, so
+    altering them sets it; the same points through `reset` gave the same
+    offsets at -40 and 125 C."""
 
     def op(self, code, ks, vdd=None, temp=None):
-        if temp is not None or (vdd is not None and vdd != self.vdd):
-            return super().op(code, ks, vdd=vdd, temp=temp)
+        supply = vdd or self.vdd
         for bit in range(7):
             self.s.cmd(f"alter @e.xcode.et{bit}[gain] = {(code >> bit) & 1}")
         self.s.cmd(f"alter @e.xsv.esp[gain] = {-ks / 2}")
         self.s.cmd(f"alter @e.xsv.esn[gain] = {ks / 2}")
-        self.s.cmd(f"alter vdd dc = {self.vdd}")
-        self.s.cmd(f"alter vbr dc = {self.vdd}")
+        self.s.cmd(f"alter vdd dc = {supply}")
+        self.s.cmd(f"alter vbr dc = {supply}")
+        if temp is not None:
+            self.s.cmd(f"option temp={temp}")
         self.s.cmd("op")
         v = self.s.values(**READ)
         self.ibmin = min(self.ibmin, v["ib"])

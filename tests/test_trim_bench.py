@@ -195,8 +195,9 @@ def test_altered_point_sets_code_servo_and_supply_without_reset():
     assert "alter @e.xsv.esp[gain] = -0.5" in pipe.sent and "alter @e.xsv.esn[gain] = 0.5" in pipe.sent
     assert "alter vdd dc = 3.3" in pipe.sent and "reset" not in pipe.sent
     pipe = Pipe(GOOD)
-    bench.AlteredSample(pipe, 3.3).op(5, ks=1, temp=125)         # another temperature: reset
-    assert "reset" in pipe.sent
+    bench.AlteredSample(pipe, 3.3).op(5, ks=1, vdd=3.0, temp=125)   # another corner point
+    assert "option temp=125" in pipe.sent and "alter vbr dc = 3.0" in pipe.sent
+    assert "reset" not in pipe.sent and pipe.sent[-1] == "op"
 
 
 def test_altered_point_checks_inner_nodes(monkeypatch):
