@@ -498,7 +498,13 @@ Each entry: what failed, in which run; the cause; the fix.
   setb and clrb 2 fF, the series nodes 1 fF); sample 2 then ran through
   (code 58 to 76 over the two samples, 9.4 to 12.8 uV). One run, so the
   cause is not shown to be gone: the sample runs of section 17 were not
-  repeated.
+  repeated. Runs outside CI's rows since then show it is not: vdd first
+  on sample 2 at ff_cold (default solver) and at ss_cold (with KLU, an
+  experiment) stopped at 600.5 us, as dvdd rose ("trouble with node bp").
+  CI runs vdd first at tt only, where both samples run through.
+- KLU in the selftrim transient ran the dvdd-first run at ss_cold to the
+  same code and offset in three quarters of the time, but stopped on the
+  vdd-first sample above: the transients keep the default solver.
 
 ## 23 a fault build that lost a race
 - In the CI run on e8b3331 the planted fault `trimdac_divider_slip` was
