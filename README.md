@@ -330,7 +330,8 @@ installs what these use and runs `make test`.
   outer bars typed 19 for 109, in the netlist and so in the layout,
   caught by `trim_step_tt`) and
   `cmp_output_node` (the comparator's output taken from the latch's other
-  node, caught by `selftrim_tt`, the run at tt with vdd rising in 50 us).
+  node, caught by `selftrim_tt`, the typical corner's point of the
+  self-trim run).
 - `doc/`: `datasheet.md`; `design_review.rst`, the review table (every
   finding, its fix, the run that shows it, its status); `design.md`, the
   blocks' shared interface numbers, polarity and design-time figures;

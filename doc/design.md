@@ -153,7 +153,7 @@ table gives what each does and what it prints.
 | trim_curves | the trim bench with `--curves` (benches/datasheet.toml, outside CI): 10 more points a sample, code 0, 127 and each single bit, and the trimmed code at 3.0 and 3.6 V | as trim, and offset_3v0_uv, offset_3v6_uv, lsb_uv, step_uv, range_mv, superposition_uv |
 | model | command bench: the block simulation at code 0 and each single-bit code, then the error-and-noise model | sigma_uv and the model's other figures |
 | logic | command bench in Icarus: the engine's self-checking bench on the 179 vectors of tests/cases/selftrim_vectors.txt, and the reset test with every input x until reset | failures, reset_unknown |
-| selftrim | the whole macro with the engine in d_cosim, in main's gain -10 loop, from power-up; vdd on a ramp of tramp (1 ms, or 50 us for the fault's short run); order 0 dvdd first, the clock from vdd = 2.55 V on the ramp; order 1 vdd first, dvdd at 600 us and the clock from vdd = 2.55 V; clk 1 MHz, 20 ns edges through 1 kOhm; cal raised before ready | done, cal_us, offset_uv (vod/11 from 10 to 20 us after done), ib_ua, vocm_mv, code |
+| selftrim | the whole macro with the engine in d_cosim, in main's gain -10 loop, from power-up; vdd on a ramp of tramp (1 ms; 50 us in `make selftrim-samples`); order 0 dvdd first, the clock from vdd = 2.55 V on the ramp; order 1 vdd first, dvdd at 600 us and the clock from vdd = 2.55 V; clk 1 MHz, 20 ns edges through 1 kOhm; cal raised before ready | done, cal_us, offset_uv (vod/11 from 10 to 20 us after done), ib_ua, vocm_mv, code |
 
 The drawn blocks' own benches (`benches/core.sp`, `bias.sp`, `stage2.sp`,
 `cmfb.sp`) hold one block with a bias stand-in or, for the bias, its
