@@ -442,7 +442,8 @@ same parts trimmed once at 27 C and 3.3 V (tt, `make model-sweep` on
 
 On the transistors, `make selftrim-samples` (runs/selftrim-samples.md,
 sims started on 20f0d60, record written on a744971 with only documents
-changed; schematic, the amplifier's drawn blocks extracted) ran the
+changed; core, bias, stage2 and cmfb extracted, the trim DAC and the
+self-trim blocks as netlists, before the DAC was drawn; not rerun since) ran the
 selftrim deck, dvdd first with vdd rising in 50 us, on 40 fixed-seed
 mismatch samples at tt and on 10 at each of -40 C, 125 C (3.3 V), 3.0 V
 and 3.6 V (27 C), and the tester's search (`trim`) on the same seeds at
