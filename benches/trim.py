@@ -47,8 +47,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
-from model.spice import (IBIAS_MIN, AlteredSample, Spice, macro_deck,  # noqa: E402
-                         run_bench, with_klu)
+from model.spice import IBIAS_MIN, Sample, Spice, macro_deck, run_bench, with_klu  # noqa: E402
 from model.trim import sar_trim  # noqa: E402
 
 # Sign readings: the servo at a gain of 1/1000 leaves a loop gain of about
@@ -80,7 +79,7 @@ def main():
     deck.write_text(with_klu(text))
     spice = Spice(deck, d)
     try:
-        chip = AlteredSample(spice, vdd)
+        chip = Sample(spice, vdd)
         code, trail = sar_trim(sign_reader(chip), IBIAS_MIN)
         trimmed = chip.offset(code)
         v63, v64 = chip.offset(63), chip.offset(64)

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from . import netlist as nl
 from .point import Dev, Point, Res
-from .spice import AlteredSample, Spice, macro_deck, with_klu
+from .spice import Sample, Spice, macro_deck, with_klu
 
 CODES = [0, 1, 2, 4, 8, 16, 32, 64]
 READ_AT = 64              # devices are read at mid-scale
@@ -75,7 +75,7 @@ def simulate(header, netlist, root, workdir, vdd, temp):
              "na": f"v({PATH['trimdac']}.na)", "nb": f"v({PATH['trimdac']}.nb)"}
     spice = Spice(deck, workdir, log="model.log")
     try:
-        chip = AlteredSample(spice, vdd)
+        chip = Sample(spice, vdd)
         for code in CODES:
             pt.offsets[code] = chip.offset(code)
             if code == READ_AT:

@@ -2,8 +2,8 @@
 # spice.py - one ngspice process in pipe mode, fed a command at a time
 # =============================================================================
 """Drive one ngspice process through its standard input (ngspice -p), so
-that `alterparam` and `reset` keep a mismatch sample's draws across
-operating points (the trim search and the model's block simulations).
+that a mismatch sample keeps its draws across operating points (the trim
+search and the model's block simulations).
 Every reply is read up to a marker; any line that reports an error, a
 failed operating point or a fall-back to a transient operating point voids
 the command (SpiceError), never a figure."""
@@ -222,9 +222,14 @@ def point_faults(v, unity, inner=None):
 
 class Sample:
     """The macro of one mismatch sample in its DC bench (macro_deck), driven
-    through a Spice: each operating point sets the code, the servo's gain,
-    the supply and the temperature, keeps the sample's draws, and is read
-    only once point_faults finds nothing (else a SpiceError, never a figure)."""
+    through a Spice: each operating point sets the code, the servo's gain
+    and the supply with `alter` and the temperature with `option temp`,
+    keeps the sample's draws, and is read only once point_faults finds
+    nothing (else a SpiceError, never a figure). No point resets the
+    circuit: a reset rebuilt it and cost a quarter of each point's CPU time,
+    and the supply parameter is read only by the deck's two supply sources;
+    the same points through `alterparam` and `reset` gave the same offsets
+    at -40 and 125 C."""
 
     def __init__(self, spice, vdd):
         self.s = spice
@@ -232,10 +237,13 @@ class Sample:
         self.ibmin = float("inf")
 
     def op(self, code, ks, vdd=None, temp=None):
-        self.s.cmd(f"alterparam code={code}")
-        self.s.cmd(f"alterparam ks={ks}")
-        self.s.cmd(f"alterparam vdd={vdd or self.vdd}")
-        self.s.cmd("reset")
+        supply = vdd or self.vdd
+        for bit in range(7):
+            self.s.cmd(f"alter @e.xcode.et{bit}[gain] = {(code >> bit) & 1}")
+        self.s.cmd(f"alter @e.xsv.esp[gain] = {-ks / 2}")
+        self.s.cmd(f"alter @e.xsv.esn[gain] = {ks / 2}")
+        self.s.cmd(f"alter vdd dc = {supply}")
+        self.s.cmd(f"alter vbr dc = {supply}")
         if temp is not None:
             self.s.cmd(f"option temp={temp}")
         self.s.cmd("op")
@@ -260,33 +268,6 @@ def with_klu(deck):
     if end.strip().lower() != ".end":
         raise ValueError("the deck does not end with .end")
     return f"{body}\n.options klu\n{end}\n"
-
-
-class AlteredSample(Sample):
-    """Sample whose points change the code, servo gain and supply with
-    `alter`, and the temperature with `option temp`, and skip `reset`,
-    which rebuilds the circuit and cost a quarter of each point's CPU time.
-    The supply parameter is read only by the deck's two supply sources, so
-    altering them sets it; the same points through `reset` gave the same
-    offsets at -40 and 125 C."""
-
-    def op(self, code, ks, vdd=None, temp=None):
-        supply = vdd or self.vdd
-        for bit in range(7):
-            self.s.cmd(f"alter @e.xcode.et{bit}[gain] = {(code >> bit) & 1}")
-        self.s.cmd(f"alter @e.xsv.esp[gain] = {-ks / 2}")
-        self.s.cmd(f"alter @e.xsv.esn[gain] = {ks / 2}")
-        self.s.cmd(f"alter vdd dc = {supply}")
-        self.s.cmd(f"alter vbr dc = {supply}")
-        if temp is not None:
-            self.s.cmd(f"option temp={temp}")
-        self.s.cmd("op")
-        v = self.s.values(**READ)
-        self.ibmin = min(self.ibmin, v["ib"])
-        faults = point_faults(v, unity=ks == SERVO_GAIN, inner=self.s.nodes("xdut."))
-        if faults:
-            raise SpiceError(f"code {code}, ks {ks}: " + "; ".join(faults))
-        return v
 
 
 def run_bench(main, name):

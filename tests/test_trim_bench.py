@@ -189,13 +189,13 @@ def _trim_bench():
 def test_altered_point_sets_code_servo_and_supply_without_reset():
     bench = _trim_bench()
     pipe = Pipe(GOOD)
-    bench.AlteredSample(pipe, 3.3).op(0b1000101, ks=1)
+    bench.Sample(pipe, 3.3).op(0b1000101, ks=1)
     gains = [line.rsplit("= ", 1)[1] for line in pipe.sent if "xcode.et" in line]
     assert gains == ["1", "0", "1", "0", "0", "0", "1"]          # bit 0 first
     assert "alter @e.xsv.esp[gain] = -0.5" in pipe.sent and "alter @e.xsv.esn[gain] = 0.5" in pipe.sent
     assert "alter vdd dc = 3.3" in pipe.sent and "reset" not in pipe.sent
     pipe = Pipe(GOOD)
-    bench.AlteredSample(pipe, 3.3).op(5, ks=1, vdd=3.0, temp=125)   # another corner point
+    bench.Sample(pipe, 3.3).op(5, ks=1, vdd=3.0, temp=125)   # another corner point
     assert "option temp=125" in pipe.sent and "alter vbr dc = 3.0" in pipe.sent
     assert "reset" not in pipe.sent and pipe.sent[-1] == "op"
 
@@ -204,7 +204,7 @@ def test_altered_point_checks_inner_nodes(monkeypatch):
     bench = _trim_bench()
     monkeypatch.setattr(Pipe, "inner", {"xdut.xdac.vg": 2.2, "xdut.xdac.rt": -0.4})
     with pytest.raises(SpiceError, match="xdut.xdac.rt"):
-        bench.AlteredSample(Pipe(GOOD), 3.3).op(64, ks=1)
+        bench.Sample(Pipe(GOOD), 3.3).op(64, ks=1)
 
 
 def test_klu_option_goes_before_end():
