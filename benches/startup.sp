@@ -72,7 +72,9 @@ wrdata startup_1us.txt vocm ib vsup vod
 * ---- 1 ms ramp -------------------------------------------------------------
 alterparam tramp=1m
 reset
-tran 1u 1.2m
+* step 2 us: the bias and the CMFB follow the slow ramp, and the settle
+* time after it is read to a step
+tran 2u 1.2m
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
 let ib = v(xdut.xbias.nr)/v(rb)*1e-6
 let vsup = v(vdd)
