@@ -136,30 +136,32 @@ Each row of the specification, its limit, and what the run measured:
 |---|---|---|---|---|---|---|---|
 | DC differential gain | open loop, servo at DC | 89.6 (ff_hot) | 98.1 | 100.1 | >= 80 | dB | `ac`, extracted |
 | unity-gain frequency | open loop | 13.53 (ss_hot) | 17.18 | 21.33 | >= 8 | MHz | `ac`, extracted |
-| phase margin | open loop | 59.2 (ff_cold) | 69.0 | 76.9 | >= 55 | deg | `ac`, extracted |
-| CMFB loop phase margin | double injection at vcmfb | 67.5 (ff_cold) | 70.9 | 74.0 | >= 45 | deg | `cmloop`, extracted |
+| phase margin | open loop | 58.8 (ff_cold) | 68.7 | 76.7 | >= 55 | deg | `ac`, extracted |
+| CMFB loop phase margin | double injection at vcmfb | 67.4 (ff_cold) | 70.8 | 73.9 | >= 45 | deg | `cmloop`, extracted |
 | input noise at 100 kHz | code 127, bridge included | 10.54 | 12.52 | 15.24 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
 | supply current | idle, tt | | 0.645 | | <= 1.2 | mA | `supply`, extracted |
 | closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.050 (ff_hot) | <= 0.5 | % | `main`, extracted |
 | output common mode from vdd/2 | gain -10 loop | 0.44 | 1.54 | 4.03 (ss_hot) | <= 30 | mV | `main`, extracted |
-| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 19.3 | 27.5 | 36.7 (ss_cold) | <= 100 | us | `startup`, extracted |
-| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.074 (ss) | 4.076 | 4.078 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.31 uV) |
-| largest trim step | 27 C, 3.3 V, each corner's process | 64.18 | 64.20 | 64.23 (ff) | <= 65 | uV | `dac`, as above |
-| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 4.90 | 31.4 (mean) | 63.1 | <= 150 | uV | `trim`, extracted |
+| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 21.2 | 30.1 | 40.1 (ss_cold) | <= 100 | us | `startup`, extracted |
+| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.075 (ss) | 4.077 | 4.078 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.33 uV) |
+| largest trim step | 27 C, 3.3 V, each corner's process | 64.18 | 64.21 | 64.23 (ff) | <= 65 | uV | `dac`, as above |
+| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 2.15 | 30.8 (mean) | 63.5 | <= 150 | uV | `trim`, extracted |
 | untrimmed offset, sigma | tt, 40 samples | | 323.5 | | reported | uV | `trim`, extracted |
 | model's untrimmed sigma | tt | | 338.8 | | within 30 % of 323.5: 4.7 % | uV | `model`, model |
-| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.021 | 0.29 (mean) | 0.76 | <= 1 (stretch) | uV/C | `trim`, extracted |
+| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.017 | 0.29 (mean) | 0.76 | <= 1 (stretch) | uV/C | `trim`, extracted |
 | engine's self-checking bench, failed checks | 179 cases around the sign model | | 0 | | <= 0 | | `logic`, RTL |
 | engine's reset test, unknown outputs | inputs x until reset | | 0 | | <= 0 | | `logic`, RTL |
 | engine's OpenROAD flow: violations and slack | | | | | 0, >= 0 | | not built (pending) |
 
 Every row is met but the three rows of the engine's flow, which is not
-built; the stretch row of the drift is met by all 40 samples. The 40
-samples' untrimmed offsets have a mean of -14 uV (0.3 standard errors of
-the mean). Beside the run of af5077f, before the self-trim blocks, sw_in's
-series resistance adds 0.3 nV/rtHz at ss_hot (14.95 before) and the
-switches' and comparator's loads take 0.6 MHz of UGF and 1.7 deg of phase
-margin at the worst corners.
+built; the stretch row of the drift is met by all 40 samples. "Extracted"
+means the five amplifier blocks from their layouts; the self-trim blocks
+are netlists. Against the run on 18bcdb7, with the DAC a netlist, the
+drawn DAC took 0.3 deg of phase margin at ff_cold and moved the start-up
+from 36.7 to 40.1 us at ss_cold. Every sample's trimmed offset moved by a
+few uV (the worst from 63.1 to 63.5 uV, sample 7), as the DAC's 128
+reference fingers and its dummies now each draw their own mismatch; the
+untrimmed sigma stayed at 323.5 uV.
 
 ### 5.2 Reported figures
 
