@@ -201,7 +201,7 @@ def load_startup(spec):
 
 # ---- drawing ----------------------------------------------------------------
 def _title(ax, text, netlist):
-    ax.set_title(f"trimamp {text} ({netlist})", fontsize=9)
+    ax.set_title(f"trimamp {text}\n({netlist})", fontsize=8)
 
 
 def draw_ac(curves, netlist):
@@ -273,7 +273,7 @@ def draw_hist(data, netlist):
     ax2.set_xlabel(("trimmed offset" if data["signed"] else "|trimmed offset|") + " (uV)")
     ax2.set_title(f"trimmed at 27 C, 3.3 V, largest |.| {np.max(np.abs(v)):.0f} uV", fontsize=8)
     fig.suptitle(f"trimamp input offset of {n} mismatch samples at tt, "
-                 f"limit {OFFSET_LIMIT:g} uV dashed ({netlist})", fontsize=9)
+                 f"limit {OFFSET_LIMIT:g} uV dashed\n({netlist})", fontsize=8)
     return fig
 
 
@@ -320,8 +320,8 @@ def draw_startup(data, netlist):
                 ax.set_ylabel(label, fontsize=7)
         axes[0, col].set_title(f"{ramp['label']} ramp", fontsize=8)
         axes[-1, col].set_xlabel("time from the ramp's end (us)", fontsize=8)
-    fig.suptitle(f"trimamp start-up at tt, trim code 127, end values dashed ({netlist})",
-                 fontsize=9)
+    fig.suptitle(f"trimamp start-up at tt, trim code 127, end values dashed\n({netlist})",
+                 fontsize=8)
     return fig
 
 

@@ -77,33 +77,31 @@ check, and each run's deck and log beside them.
 
 ## Results
 
-Source: `.ci/run` in a fresh clone with nothing beside it and an empty
-HOME, on commit 3779f3c, 2026-12-26: 250 pytest tests passing; `make
-layout`; `make rtl`; `signoff run` on each configuration in `signoff/`.
-The four drawn blocks alone (`signoff/core.toml`, `bias.toml`,
-`stage2.toml`, `cmfb.toml`) end SIGNOFF PASS. `signoff/trimamp.toml` ends
-SIGNOFF OPEN: the only failing items are the three rows of the engine's
-OpenROAD flow (not built), which stand in `signoff/pending`. Every other
-row is met, the self-trim rows with vdd first on two mismatch samples and
-the stretch row of the trimmed drift too; the goal model_sigma_error is
-0.047 (within 0.3); all four planted faults are caught. CI took 1656 s on
-8 cores and 10218 CPU-s, over the 7200 CPU-s that a 2-core machine would
-need to stay inside CI's limit.
+Source: `CI=true bash .ci/run` in a fresh clone with nothing beside it
+and an empty HOME, on commit 287640f, 2026-12-26 (record:
+`runs/ci.md`): exit 0; 304 pytest tests passing; `make layout`; `make
+rtl`; `signoff run` on each configuration in `signoff/`. The five drawn
+blocks alone (`signoff/core.toml`, `bias.toml`, `stage2.toml`,
+`cmfb.toml`, `trimdac.toml`) end SIGNOFF PASS, with their rule, matching
+and abstract counts at zero and the faults of core and cmfb caught.
+`signoff/trimamp.toml`, every bench simulating the five blocks extracted,
+ends SIGNOFF OPEN: the only failing items are the three rows of the
+engine's OpenROAD flow (not built), which stand in `signoff/pending`.
+Every other row is met, the self-trim rows with vdd first on two mismatch
+samples too; the goal model_sigma_error is 0.047 (within 0.3); all four
+planted faults of the macro are caught.
 
-`.ci/run` ran again the same way on commit a744971, 2026-12-26 (the
-selftrim deck's step cap made a parameter, same value; the sample run's
-second pass; tests): 258 pytest tests passing, the same verdicts, and a
-table equal row for row to the one below. It ran beside `make
-selftrim-samples` (that run lowered in priority), so its times, 2811 s on
-8 cores and 13108 CPU-s, are not an idle machine's. On commit cc7f38b
-(documents and the sample record changed since a744971) it ran again on
-an otherwise idle machine: exit 0, 258 tests, the same verdicts and the
-same values.csv to the byte, 1117 s on 8 cores and 7110 CPU-s. That is
-inside the 7200 CPU-s budget by 90 s, where the run on 3779f3c measured
-10218 CPU-s for the same simulations, so the margin is not one to rely
-on: a further run on 18bcdb7 (a docstring changed), `CI=true bash .ci/run`
-in a fresh clone with the login environment, gave the same values.csv in 1173 s and
-7268 CPU-s, 68 s over the budget.
+CI's time is not inside its budget. The run took 1590 s on 8 cores
+(inside 1800 s) and 8526 CPU-s, over the 7200 CPU-s that a 2-core machine
+would need to stay inside CI's limit. The run before it, on ea3acfb (the
+same circuits and figures, one step cap less), took 1427 s and 7901
+CPU-s, so the machine's own speed moves the figure by about 8 %. The
+locked 40-sample trim search (2838 to 3079 CPU-s) and the self-trim rows
+with their fault (2800 to 3070 CPU-s) take 70 % of it; `runs/ci.md`
+gives the time of every bench, and the datasheet (section 12) what was
+cut. An earlier run on e8b3331 failed: a planted fault's layout build lost
+a race with another on a file of the kit's PCell library (failure log,
+section 23).
 
 Outside CI, `make selftrim-samples` (sims started on 20f0d60, the record
 written on a744971 with only documents changed; schematic, drawn blocks
@@ -117,79 +115,78 @@ The table holds the specification's rows and the self-trim rows of the
 project's own. Each row gives its limit, the worst value over the corners
 (or the mismatch samples) and where it fell, the least and greatest
 values, and the verdict. "On the schematic" is the command's wording for a
-row of a configuration of kind models; core, bias, stage2 and cmfb are
-simulated from their extracted layouts, the trim DAC and the self-trim
-blocks from their netlists. The full table is in the datasheet.
+row of a configuration of kind models; the five amplifier blocks are
+simulated from their extracted layouts, the self-trim blocks from their
+netlists. The table is `spec/table.md` of that run, kept in `runs/ci.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | DC differential gain (extracted core) | at least 80 | 89.572 | dB | ff_hot | 89.572 | 100.15 | met on the schematic |
-| Unity-gain frequency (extracted core) | at least 8 | 13.526 | MHz | ss_hot | 13.526 | 21.328 | met on the schematic |
-| Differential phase margin | at least 55 | 59.161 | deg | ff_cold | 59.161 | 76.902 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | 67.473 | deg | ff_cold | 67.473 | 73.986 | met on the schematic |
-| Input noise density at 100 kHz, DAC at full scale | at most 20 | 15.242 | nV/rtHz | ss_hot | 10.54 | 15.242 | met on the schematic |
+| Unity-gain frequency (extracted core) | at least 8 | 13.527 | MHz | ss_hot | 13.527 | 21.325 | met on the schematic |
+| Differential phase margin | at least 55 | 58.843 | deg | ff_cold | 58.843 | 76.656 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | 67.401 | deg | ff_cold | 67.401 | 73.923 | met on the schematic |
+| Input noise density at 100 kHz, DAC at full scale | at most 20 | 15.236 | nV/rtHz | ss_hot | 10.535 | 15.236 | met on the schematic |
 | Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.408 | nV/rtHz | tt | 30.639 | 47.156 | measured on the schematic (stretch) |
 | Supply current, idle, taken from a transient | at most 1.2 | 0.64494 | mA | tt | 0.64494 | 0.64494 | met on the schematic |
-| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.01984 | % | tt | 0.01984 | 0.01984 | met on the schematic |
-| Closed-loop gain error of the whole macro | at most 0.5 | 0.050225 | % | ff_hot | 0.016162 | 0.050225 | met on the schematic |
-| Output common mode from half the supply | at most 30 | 4.0278 | mV | ss_hot | 0.44179 | 4.0278 | met on the schematic |
-| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 36.651 | us | ss_cold | 19.275 | 36.651 | met on the schematic |
-| Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0745 | mV | ss_cold temp=27 vdd=3.3 | 4.0745 | 4.0778 | met on the schematic |
+| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.019834 | % | tt | 0.019834 | 0.019834 | met on the schematic |
+| Closed-loop gain error of the whole macro | at most 0.5 | 0.050222 | % | ff_hot | 0.016156 | 0.050222 | met on the schematic |
+| Output common mode from half the supply | at most 30 | 4.0277 | mV | ss_hot | 0.44244 | 4.0277 | met on the schematic |
+| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 40.095 | us | ss_cold | 21.193 | 40.095 | met on the schematic |
+| Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0749 | mV | ss_cold temp=27 vdd=3.3 | 4.0749 | 4.0782 | met on the schematic |
 | Largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.23 | uV | ff_cold temp=27 vdd=3.3 | 64.18 | 64.23 | met on the schematic |
-| Input offset after trim, magnitude, every sample | at most 150 | 63.068 | uV | tt sample 7 | 4.9033 | 63.068 | met on the schematic |
+| Input offset after trim, magnitude, every sample | at most 150 | 63.508 | uV | tt sample 7 | 2.1544 | 63.508 | met on the schematic |
 | Untrimmed input offset, sigma of 40 samples (reported) | no limit | 323.5 | uV | tt, sigma of 40 samples | 323.5 | 323.5 | measured on the schematic (stretch) |
-| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.75572 | uV/C | tt sample 25 | 0.020611 | 0.75572 | met on the schematic (stretch) |
+| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.76389 | uV/C | tt sample 30 | 0.017097 | 0.76389 | met on the schematic (stretch) |
 | Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 338.83 | uV | tt | 338.83 | 338.83 | measured on the schematic (stretch) |
 | Self-checking bench of the trim-search engine around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow of the engine: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| ac: differential output at the operating point, servo on | at most 20 | 0.035053 | mV | ff_hot | 0.029057 | 0.035053 | met on the schematic |
+| ac: differential output at the operating point, servo on | at most 20 | 0.035041 | mV | ff_hot | 0.029059 | 0.035041 | met on the schematic |
 | ac: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| cmloop: differential output at the operating point, servo on | at most 20 | 0.035053 | mV | ff_hot | 0.029057 | 0.035053 | met on the schematic |
+| cmloop: differential output at the operating point, servo on | at most 20 | 0.035041 | mV | ff_hot | 0.029059 | 0.035041 | met on the schematic |
 | cmloop: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| noise: differential output at the operating point, code 127, servo on | at most 20 | 4.4713 | mV | ff_hot | 3.6992 | 4.4713 | met on the schematic |
+| noise: differential output at the operating point, code 127, servo on | at most 20 | 4.4717 | mV | ff_hot | 3.6996 | 4.4717 | met on the schematic |
 | noise: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| dac: largest differential output over its ten operating points, servo on | at most 20 | 4.0818 | mV | ff_cold temp=27 vdd=3.3 | 4.0784 | 4.0818 | met on the schematic |
+| dac: largest differential output over its ten operating points, servo on | at most 20 | 4.0821 | mV | ff_cold temp=27 vdd=3.3 | 4.0788 | 4.0821 | met on the schematic |
 | dac: least bias current over its ten operating points | at least 5 | 9.2593 | uA | ss_cold temp=27 vdd=3.3 | 9.2593 | 11.88 | met on the schematic |
-| dac: step and range are judged on the sum of the single-bit points; its error at codes 63 and 127 | at most 8 | 0.3057 | uV | ss_cold temp=27 vdd=3.3 | 0.2718 | 0.3057 | met on the schematic |
+| dac: step and range are judged on the sum of the single-bit points; its error at codes 63 and 127 | at most 8 | 0.3278 | uV | ss_cold temp=27 vdd=3.3 | 0.273 | 0.3278 | met on the schematic |
 | supply: bias current while the current is measured | at least 5 | 10.426 | uA | tt | 10.426 | 10.426 | met on the schematic |
 | main: bias current while the loop is measured | at least 5 | 7.9575 | uA | ss_cold | 7.9575 | 15.132 | met on the schematic |
-| main: trim correction at code 127 seen at zero input, referred to the input | at least 3 | 3.695 | mV | ss_cold | 3.695 | 4.4648 | met on the schematic |
+| main: trim correction at code 127 seen at zero input, referred to the input | at least 3 | 3.6953 | mV | ss_cold | 3.6953 | 4.4652 | met on the schematic |
 | startup: the bias's end value at the full supply, against which both ramps are judged | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.4017 | uA | tt sample 35 | 8.4017 | 9.4476 | met on the schematic |
+| trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.3788 | uA | tt sample 35 | 8.3788 | 9.4721 | met on the schematic |
 | model: share of 20000 fixed-seed model samples trimmed within 150 uV | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
 | model: the replica's compression x = dV/(2 Vov) (DR13) | at most 0.2 | 0.1783 |  | ff_cold | 0.096507 | 0.1783 | met on the schematic |
 | model: least bias current of the block simulation's operating points | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
 | model: thermal input noise at 100 kHz with the bridge (beside noise_100k) | no limit | 11.938 | nV/rtHz | tt | 10.091 | 14.391 | measured on the schematic (stretch) |
 | model: thermal input noise at 100 kHz, amplifier alone (beside noise_amp) | no limit | 7.7227 | nV/rtHz | tt | 6.1196 | 9.8568 | measured on the schematic (stretch) |
-| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.6007 | nV/rtHz | tt | 6.8343 | 11.062 | measured on the schematic (stretch) |
+| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.594 | nV/rtHz | tt | 6.8273 | 11.055 | measured on the schematic (stretch) |
 | model: gm1 Rb, the pair's gm per side times Rb at the corner (DR5) | no limit | 7.4705 |  | tt | 6.9947 | 8.1086 | measured on the schematic (stretch) |
 | model: gm6 Rb, the second stage's gm times Rb at the corner (DR5) | no limit | 17.316 |  | tt | 16.494 | 17.991 | measured on the schematic (stretch) |
-| model: the trim step its block simulation reads at the corner | no limit | 64.191 | uV | tt | 58.2 | 70.345 | measured on the schematic (stretch) |
-| startup, typical corner: settling after the supply ramp, fast and slow ramps | at most 100 | 27.498 | us | tt | 27.498 | 27.498 | met on the schematic |
-| trim DAC, typical corner: largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.2 | uV | tt temp=27 vdd=3.3 | 64.2 | 64.2 | met on the schematic |
-| self-trim, dvdd first: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.377 | uV | ff_hot order=0 tramp=0.001 | 29.023 | 32.377 | met on the schematic |
+| model: the trim step its block simulation reads at the corner | no limit | 64.197 | uV | tt | 58.206 | 70.352 | measured on the schematic (stretch) |
+| startup, typical corner: settling after the supply ramp, fast and slow ramps | at most 100 | 30.108 | us | tt | 30.108 | 30.108 | met on the schematic |
+| trim DAC, typical corner: largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.21 | uV | tt temp=27 vdd=3.3 | 64.21 | 64.21 | met on the schematic |
+| self-trim, dvdd first: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.268 | uV | ff_hot order=0 tramp=0.001 | 29.026 | 32.268 | met on the schematic |
 | self-trim, dvdd first: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=0 tramp=0.001 | 143 | 143 | met on the schematic |
 | self-trim, dvdd first: done raised and held (1) | at least 1 | 1 |  | tt order=0 tramp=0.001 | 1 | 1 | met on the schematic |
-| self-trim, dvdd first: least bias current from the calibration's start to the reading | at least 5 | 7.9516 | uA | ss_cold order=0 tramp=0.001 | 7.9516 | 14.721 | met on the schematic |
-| self-trim, dvdd first: output common mode from half the supply while the offset is read | at most 30 | 4.0279 | mV | ss_hot order=0 tramp=0.001 | 0.44175 | 4.0279 | met on the schematic |
-| self-trim, vdd first, 2 mismatch samples: trimmed offset, magnitude, vod/11 after done | at most 150 | 16.484 | uV | tt order=1 tramp=0.001 sample 1 | 8.0703 | 16.484 | met on the schematic |
+| self-trim, dvdd first: least bias current from the calibration's start to the reading | at least 5 | 7.9513 | uA | ss_cold order=0 tramp=0.001 | 7.9513 | 14.718 | met on the schematic |
+| self-trim, dvdd first: output common mode from half the supply while the offset is read | at most 30 | 4.0271 | mV | ss_hot order=0 tramp=0.001 | 0.44238 | 4.0271 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: trimmed offset, magnitude, vod/11 after done | at most 150 | 12.769 | uV | tt order=1 tramp=0.001 sample 1 | 9.374 | 12.769 | met on the schematic |
 | self-trim, vdd first, 2 mismatch samples: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=1 tramp=0.001 sample 1 | 143 | 143 | met on the schematic |
 | self-trim, vdd first, 2 mismatch samples: done raised and held (1) | at least 1 | 1 |  | tt order=1 tramp=0.001 sample 1 | 1 | 1 | met on the schematic |
-| self-trim, vdd first, 2 mismatch samples: least bias current from the calibration's start to the reading | at least 5 | 10.25 | uA | tt order=1 tramp=0.001 sample 2 | 10.25 | 10.274 | met on the schematic |
-| self-trim, vdd first, 2 mismatch samples: output common mode from half the supply while the offset is read | at most 30 | 7.6319 | mV | tt order=1 tramp=0.001 sample 1 | 4.0482 | 7.6319 | met on the schematic |
-| self-trim, dvdd first, typical corner, vdd on a 50 us ramp: trimmed offset, magnitude | at most 150 | 32.011 | uV | tt order=0 tramp=5e-05 | 32.011 | 32.011 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: least bias current from the calibration's start to the reading | at least 5 | 10.197 | uA | tt order=1 tramp=0.001 sample 2 | 10.197 | 10.289 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: output common mode from half the supply while the offset is read | at most 30 | 7.6149 | mV | tt order=1 tramp=0.001 sample 1 | 4.1053 | 7.6149 | met on the schematic |
+| self-trim, dvdd first, typical corner: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.014 | uV | tt order=0 tramp=0.001 | 32.014 | 32.014 | met on the schematic |
 
 ![open-loop response](doc/img/ac.png)
 ![trimmed offset against temperature](doc/img/offset_temp.png)
 
-Drawn by `make plots` (`doc/plots.py`) from the tables of the run on
-af5077f, before the self-trim blocks joined the macro (not redrawn from
-the run above): the open-loop response at each corner, and the trimmed
+Drawn by `make plots` (`doc/plots.py`) from the tables of the CI run on
+287640f above: the open-loop response at each corner, and the trimmed
 offset of each of the 40 samples against temperature (trimmed once at
-27 C, 3.3 V).
+27 C, 3.3 V), the five amplifier blocks extracted.
 
 ## Integration
 
