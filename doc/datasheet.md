@@ -602,6 +602,12 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 
 | run | commit | result |
 |---|---|---|
+| `CI=true bash .ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | 287640f | exit 0; 304 tests; bias, cmfb, core, stage2 and trimdac SIGNOFF PASS (DRC, LVS, extraction, LEF, rule, matching and abstract counts at zero, the block rows; the faults core_load_via and cmfb_pair_swap caught); trimamp SIGNOFF OPEN with only the three flow rows failing, every bench on the five blocks extracted; 4 of 4 macro faults caught; the goal met (0.047); 1590 s on 8 cores, 8526 CPU-s, over the 7200 CPU-s budget (`runs/ci.md`) |
+| the same | ea3acfb | exit 0; the same verdicts and the same values.csv as on 287640f; 1427 s on 8 cores, 7901 CPU-s |
+| the same | e8b3331 | exit 2: the planted fault trimdac_divider_slip errored, its layout build having lost a race on a file of the kit's PCell library (failure log, section 23), so the trimdac configuration did not run; every other verdict as above; 1425 s, 8477 CPU-s |
+| `signoff run` on each block's configuration, one at a time, and in scratch copies: bias with XM1 swapped with a K unit, bias without its right dummy, stage2's LEF without x1p's USE, stage2 with M7/M8 at half width (netlist and layout), cmfb with its pair's inputs swapped | 1808eb8 to 31100a9 | each block SIGNOFF PASS; the scratch copies raised centroid_sets_off, end_dummies_missing and lef_pins_no_use to 1 each, failed stage2's supply row at every corner (201 to 202 uA) and x1 row at ff_hot (0.618 V), and failed cmfb's loop_sign (vcmfb rising 22.9 to 32.0 mV) |
+| `signoff sim` at tt while designing: the dac bench with the DAC extracted and as a netlist, the trim bench on 2 and 8 samples, selftrim, model, startup, pins, ac and cmloop at 6 and 10 pF | 8424ed6 to 287640f | the figures quoted in sections 3 and 8 and in the failure log, sections 21 to 23 |
+| `make model-sweep` and `make crossings` | see runs/ | runs/model-sweep.md, runs/crossings.md |
 | `CI=true bash .ci/run` in a fresh clone, the machine otherwise idle | 18bcdb7 | exit 0; 258 tests; the same verdicts and values.csv as on cc7f38b; 4 of 4 planted faults caught; 1173 s on 8 cores, 7268 CPU-s (over the 7200 CPU-s budget) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | cc7f38b | exit 0; 258 tests; the same verdicts and the same values.csv as on a744971; 4 of 4 planted faults caught; 1117 s on 8 cores, 7110 CPU-s (the run on 3779f3c measured 10218 CPU-s for the same simulations) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 258 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | a744971 | the same verdicts as on 3779f3c, and a table of rows equal to its row for row (the circuits are the same; the selftrim deck's step cap became a parameter of the same value); 4 of 4 planted faults caught; run beside `make selftrim-samples`, so its times (2811 s on 8 cores, 13108 CPU-s) are not an idle machine's |
@@ -615,29 +621,44 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
 
-The CPU time of the CI run on 3779f3c by bench, summed over its runs from
-the first to the last file each run folder holds (one ngspice thread a
-run, eight runs at once); `.ci/run` measured 10218 CPU-s for `make test`
-in all:
+The CPU time of the CI run on 287640f by configuration and bench, each
+bench's runs summed from the first to the last file of each run folder
+(one ngspice thread a run, eight runs at once); `.ci/run` measured 8524
+CPU-s for `make test` in all, and the layouts, the engine's build and
+pytest take the rest. The run on 3779f3c, before the cuts below and with
+the DAC a netlist, is given beside it:
 
-| configuration | bench | runs | CPU time (s) |
-|---|---|---|---|
-| trimamp | trim | 40 | 3538 |
-| trimamp | selftrim | 8 | 3344 |
-| trimamp | startup | 5 | 1160 |
-| trimamp | main | 5 | 376 |
-| trimamp | model | 5 | 342 |
-| trimamp | dac | 5 | 319 |
-| trimamp | noise | 5 | 217 |
-| trimamp | cmloop | 5 | 121 |
-| trimamp | ac | 5 | 100 |
-| trimamp | supply | 1 | 50 |
-| trimamp | logic | 1 | 1 |
-| trimamp, faults | cmp_output_node (selftrim_tt) | 1 | 268 |
-| trimamp, faults | bias_startup_open (startup_tt, with the bias's layout) | 1 | 229 |
-| trimamp, faults | trimdac_divider_slip (trim_step_tt) | 1 | 55 |
-| trimamp, faults | selftrim_keep_sign (logic) | 1 | 3 |
-| bias, cmfb, core, stage2 | DRC, LVS, extraction, benches, core's fault | | under 50 each (wall) |
+| configuration | bench | runs | CPU time (s), 287640f | CPU time (s), 3779f3c |
+|---|---|---|---|---|
+| trimamp | trim | 40 | 3079 | 3538 |
+| trimamp | selftrim | 7 (8 before) | 2708 | 3344 |
+| trimamp | startup | 5 | 567 | 1160 |
+| trimamp | model | 5 | 450 | 342 |
+| trimamp | noise | 5 | 309 | 217 |
+| trimamp | dac | 5 | 220 | 319 |
+| trimamp | cmloop | 5 | 166 | 121 |
+| trimamp | main | 5 | 141 | 376 |
+| trimamp | ac | 5 | 96 | 100 |
+| trimamp | supply | 1 | 18 | 50 |
+| trimamp | logic | 1 | 1 | 1 |
+| trimamp, faults | cmp_output_node (selftrim_tt) | 1 | 362 | 268 |
+| trimamp, faults | bias_startup_open (startup_tt) | 1 | 74 | 229 |
+| trimamp, faults | trimdac_divider_slip (trim_step_tt) | 1 | 45 | 55 |
+| trimamp, faults | selftrim_keep_sign (logic) | 1 | 2 | 3 |
+| trimdac | trimdac, rules | 5 each | 58 | |
+| bias, cmfb, core, stage2 | their benches, rules and faults | | 7 or less each | under 50 each (wall) |
+
+The cuts made for the budget: KLU and `alter` without `reset` at every
+operating point of trim and model (dac with KLU too), save lists and step
+caps in startup, main and supply, the self-trim clock started as vdd
+passes 2.55 V (about a fifth of the time points), and the comparator
+fault aimed at the typical point of the self-trim row instead of a run of
+its own. They were outweighed by the drawn DAC: its extraction returns
+552 devices and 2094 capacitors, where its netlist had one reference
+device of 128 fingers, and a self-trim run rose from about 270 to 390
+CPU-s before the cuts. The locked 40-sample trim and the self-trim rows
+now take 70 % of CI's CPU time, and the run stays over the budget by
+10 to 18 %.
 
 Also run on the self-trim blocks, while designing (schematic, one corner
 at a time with `signoff sim`): the design benches of calsw, ready, lshift,
