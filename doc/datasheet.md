@@ -410,12 +410,12 @@ tt.
 
 The whole macro calibrating itself, in the gain -10 loop of section 9 with
 the bridge balanced, from power-up on the 1 ms supply ramp (`selftrim`,
-CI run on 3779f3c, the amplifier's drawn blocks extracted): dvdd first at
+CI run on 287640f, the five amplifier blocks extracted): dvdd first at
 every corner without mismatch, the engine held in reset until the clock
-starts halfway up the ramp, and vdd first (dvdd at 600 us, the clock 10 us
-later) on two fixed-seed mismatch samples at tt. A shorter run at tt, vdd
-rising in 50 us, is the bench of the planted comparator fault. Each run
-ends 25 us after done:
+starts as vdd passes 2.55 V, and vdd first (dvdd at 600 us) on two
+fixed-seed mismatch samples at tt. The typical corner's dvdd-first run is
+also the bench of the planted comparator fault. Each run ends 25 us after
+done:
 
 | run | corner | code found | trimmed offset | calibration, start to done | output common mode | least bias current |
 |---|---|---|---|---|---|---|
@@ -423,10 +423,9 @@ ends 25 us after done:
 | dvdd first, no mismatch | ss_cold | 63 | 29.0 uV | 143 us | 0.44 mV | 7.95 uA |
 | dvdd first, no mismatch | ss_hot | 63 | 29.2 uV | 143 us | 4.03 mV | 11.50 uA |
 | dvdd first, no mismatch | ff_cold | 63 | 31.7 uV | 143 us | 0.51 mV | 10.07 uA |
-| dvdd first, no mismatch | ff_hot | 63 | 32.4 uV | 143 us | 3.47 mV | 14.72 uA |
-| vdd first, mismatch sample 1 | tt | 58 | 16.5 uV | 143 us | 7.63 mV | 10.27 uA |
-| vdd first, mismatch sample 2 | tt | 76 | 8.1 uV | 143 us | 4.05 mV | 10.25 uA |
-| dvdd first, vdd in 50 us, no mismatch | tt | 63 | 32.0 uV | 143 us | 1.54 mV | 10.42 uA |
+| dvdd first, no mismatch | ff_hot | 63 | 32.3 uV | 143 us | 3.48 mV | 14.72 uA |
+| vdd first, mismatch sample 1 | tt | 58 | 12.8 uV | 143 us | 7.61 mV | 10.29 uA |
+| vdd first, mismatch sample 2 | tt | 76 | 9.4 uV | 143 us | 4.11 mV | 10.20 uA |
 
 Without mismatch the offset is the systematic one of the extracted blocks
 plus the one-sided residual: the search ends on code 63, half a step
