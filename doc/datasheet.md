@@ -116,14 +116,14 @@ says otherwise:
 
 Source of every figure in this section, unless a row names another: the
 CI run (`.ci/run` in a fresh clone with nothing beside it, empty HOME) on
-commit 3779f3c, 2026-12-26, whose `signoff run signoff/trimamp.toml` ended
+commit 287640f, 2026-12-26, whose `signoff run signoff/trimamp.toml` ended
 SIGNOFF OPEN (every failing item in `signoff/pending`: the three rows of
 the engine's flow, not built), at the five corners of section 4 (tt 3.3 V
 27 C; ss_cold and ss_hot 3.0 V, -40 and 125 C; ff_cold and ff_hot 3.6 V,
 -40 and 125 C).
-"Extracted" means the core, the bias, stage 2 and the CMFB amplifier
-simulated from their extracted layouts (capacitance only), with the trim
-DAC and the self-trim mode's four analog blocks as transistor netlists with
+"Extracted" means the core, the bias, stage 2, the CMFB amplifier and the
+trim DAC simulated from their extracted layouts (capacitance only), with
+the self-trim mode's four analog blocks as transistor netlists with
 estimated wire loads; "model" means the error-and-noise model of section
 10, with its parameters from that run's block simulations. Min and max are
 over the corners (or the samples), typ is tt.
@@ -516,7 +516,7 @@ its module's docstring with its source:
 | model/noise.py | the thermal input-noise expression (N1 to N4): pair, loads, degeneration, DAC units, bridge |
 | model/dac.py | the DAC's bit weights from the block simulation, its group errors (D2) and LSB error (D3), the replica's compression |
 | model/trim.py | `sar_trim`, the same search the `trim` bench drives, and the model's trim of its samples |
-| model/netlist.py, model/sim.py | the block simulation: the macro's operating points at code 0 and each single-bit code through signoff's header and netlist (the core extracted); each device found by what it connects |
+| model/netlist.py, model/sim.py | the block simulation: the macro's operating points at code 0 and each single-bit code through signoff's header and netlist (the five amplifier blocks extracted); each device found by its gate and either end, and every macro node held within the rails |
 | model/report.py, benches/model.py | the `model` command bench and its figures |
 | model/sweep.py | `make model-sweep` |
 
