@@ -170,17 +170,17 @@ own; no row binds them. The noise figures, the trimmed offsets at -40 and
 125 C and the codes found come from the CI run above. The trimmed offsets
 at 3.0 and 3.6 V and each sample's step come from the CI run on 9347f91,
 whose trim bench still read them (they are now trim_curves of `make
-datasheet-benches`, not yet run); the circuits have changed since by
-capacitance only, so their operating points are the same. CMRR, PSRR,
-swing, slew and settling are not run in CI: their figures come from `make
-datasheet-benches` on a288840 (the circuits of 9347f91, before the
-comparator's added wire-load estimates; runs/datasheet-benches.md), at the
-same five corners:
+datasheet-benches`). CMRR, PSRR, swing, slew and settling are not run in
+CI: their figures come from `make datasheet-benches` on a288840
+(runs/datasheet-benches.md), at the same five corners. Both runs are of
+the circuits before the trim DAC was drawn: "extracted" there means the
+core, the bias, stage 2 and the CMFB amplifier, with the DAC as a
+netlist, and neither was repeated with the DAC drawn.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | input noise at 1 kHz | code 127, bridge included | 30.6 | 37.4 | 47.2 (ss_hot) | nV/rtHz | `noise`, extracted |
-| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.83 | 8.60 | 11.06 | nV/rtHz | `noise`, extracted |
+| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.83 | 8.59 | 11.06 | nV/rtHz | `noise`, extracted |
 | CMRR at DC (1 Hz) | code 64, no mismatch | 137.1 | 140.0 | 142.6 | dB | `make datasheet-benches`, extracted |
 | CMRR at 10 kHz | code 64, no mismatch | 137.3 | 140.1 | 142.1 | dB | `make datasheet-benches`, extracted |
 | CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.4 | dB | `make datasheet-benches`, extracted |
