@@ -510,7 +510,8 @@ core redrawn, and the repairs D1 to D6 that came with them:
      - ``.ci/run`` prints its wall and CPU time; the budget is 30 minutes on
        8 cores and 120 CPU-minutes.
      - ``.ci/run``'s last lines
-     - see DR26
+     - fixed: ``.ci/run`` prints the whole run's and ``make test``'s wall
+       and CPU time and leaves them for ``runs/ci.md``
    * - DR26
      - ``make test`` was near 120 CPU-minutes before the DAC was drawn.
      - high
@@ -521,7 +522,10 @@ core redrawn, and the repairs D1 to D6 that came with them:
        ``dac`` use KLU, and ``startup``, ``main`` and ``supply`` save only
        the nodes they read, with step caps.
      - ``runs/ci.md`` (time by bench); the datasheet's CPU table
-     - see the README's record of the CI run
+     - open: the CI run on 287640f took 1590 s (inside 1800) but 8526
+       CPU-s, and the one on ea3acfb 7901 CPU-s, over the 7200 budget; the
+       drawn DAC (552 devices, 2094 capacitors) outweighed the cuts, and
+       the locked 40-sample trim and the self-trim rows take 70 %
    * - DR27
      - The model took a device's first terminal as its drain and read the
        DAC's nets by names an extraction does not keep.
@@ -576,7 +580,7 @@ core redrawn, and the repairs D1 to D6 that came with them:
      - The bench loads pbias as the macro does: the 3 x 3 replica tail
        stack, the comparator's tail and ready's three mirrors.
      - ``signoff/bias.toml``
-     - fixed: 10.49 uA at tt
+     - fixed: 10.49 uA at tt (``signoff sim``, 8424ed6)
    * - D3
      - ``cells/bias.sp`` said 10 uA in 8u/2u is 1.25 uA/sq.
      - low
