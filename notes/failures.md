@@ -487,6 +487,19 @@ Each entry: what failed, in which run; the cause; the fix.
   10 nV, by up to 0.05 uV (0.3057 to 0.3546 uV at ss_cold, against 8 uV).
   KLU was tried in main's transient and stopped on a too-small time step
   at 15 us, so the transients keep the default solver.
+- With the trim DAC drawn, CI rose again: 8477 CPU-s on e8b3331. Further
+  cuts (the self-trim clock started as vdd passes 2.55 V, `alter` and
+  `option temp` for every trim and model point, KLU in the model, the
+  comparator fault on the typical self-trim run instead of a run of its
+  own, 2 us steps on startup's slow ramp) brought it to 7901 CPU-s on
+  ea3acfb, and the next run, on 287640f with one more cut, read 8526: the
+  machine's speed moves the figure by about 8 %. Not fixed: the locked
+  40-sample trim (about 71 CPU-s a sample, twelve operating points of
+  about 950 Newton iterations each) and the self-trim rows (about 350
+  CPU-s a run, some 28 time points a clock cycle) take 70 % of it.
+  Tried and dropped: a smooth clock without breakpoints (the solver
+  stepped over its edges and the engine never ran), other gmin-stepping
+  factors and tolerances (the same iteration counts), KLU in selftrim.
 
 ## 22 the self-trim run with the DAC drawn
 - With the extracted DAC in the macro, the vdd-first self-trim run of
