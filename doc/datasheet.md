@@ -560,6 +560,12 @@ degeneration and beta terms grow (section 5.3).
   125 C and 3.0 V. A supply-independent dV (a reference block) is the first step
   beyond the specification; it would also lift the PSRR at full-scale code
   above 58 dB.
+- The blocks' pins leave open points for the assembly: the core's outp
+  and outn (the CM detector's inputs) leave its right edge on Metal2 and
+  Metal3, which no matching count covers; the x1 pins are 11.4 um apart
+  on the core and 1.6 um on stage2, so equal x1 lengths need the two
+  pairs' centres aligned; the DAC's supply row holds at 19.74 uA against
+  20 uA at ff_cold.
 - gm1 Rb moves -6.4 to +8.5 % over the corners (DR5's target +-5 %).
 - The model's thermal noise leaves out flicker and the DAC reference; the
   40-sample transistor sigma has a relative spread near 11 %, so the
