@@ -437,9 +437,9 @@ the bias above 5 uA and the output common mode within 30 mV of vdd/2.
 Trimmed where it works, a part keeps the residual of the search at that
 supply and temperature: the model's yield row, which trims each of its
 20000 samples at the corner itself, reads 100 % within 150 uV at all five
-corners (`model`, CI run above), against 98.0 % at 125 C and 3.0 V for the
+corners (`model`, CI run above), against 98.1 % at 125 C and 3.0 V for the
 same parts trimmed once at 27 C and 3.3 V (tt, `make model-sweep` on
-1a81d75, section 10).
+f723167, section 10).
 
 On the transistors, `make selftrim-samples` (runs/selftrim-samples.md,
 sims started on 20f0d60, record written on a744971 with only documents
@@ -525,17 +525,17 @@ noise density of every device from the operating point at the corner; no
 figure is typed in. `make model-sweep` runs it on 100,000 fixed-seed
 samples at each process corner (tt; ss with wcs passives; ff with bcs
 passives), trimmed once at 27 C and 3.3 V and read at 3.0, 3.3, 3.6 V and
--40, 27, 125 C; runs/model-sweep.md (run on 1a81d75, the circuits of
-4843fed) records it. Its main lines, model figures:
+-40, 27, 125 C; runs/model-sweep.md (run on f723167, the five amplifier
+blocks extracted) records it. Its main lines, model figures:
 
 | corner | within 150 uV at 27 C, 3.3 V | at 125 C, 3.3 V | at 125 C, 3.0 V | at -40 C, 3.6 V | drift, median | drift, 99 % | drift above 1 uV/C |
 |---|---|---|---|---|---|---|---|
-| tt | 100.000 % | 99.800 % | 98.015 % | 99.125 % | 0.238 uV/C | 0.904 uV/C | 0.46 % |
-| ss, wcs passives | 100.000 % | 99.835 % | 98.196 % | 99.221 % | 0.232 uV/C | 0.881 uV/C | 0.37 % |
-| ff, bcs passives | 100.000 % | 99.748 % | 97.878 % | 99.004 % | 0.245 uV/C | 0.931 uV/C | 0.58 % |
+| tt | 100.000 % | 99.830 % | 98.053 % | 99.102 % | 0.238 uV/C | 0.907 uV/C | 0.45 % |
+| ss, wcs passives | 100.000 % | 99.836 % | 98.239 % | 99.185 % | 0.232 uV/C | 0.885 uV/C | 0.35 % |
+| ff, bcs passives | 100.000 % | 99.776 % | 97.820 % | 99.002 % | 0.245 uV/C | 0.933 uV/C | 0.57 % |
 
 The 40 transistor samples of the CI run agree as far as 40 samples can:
-none drifts above 1 uV/C (worst 0.75 uV/C) and none exceeds 150 uV at
+none drifts above 1 uV/C (worst 0.76 uV/C) and none exceeds 150 uV at
 any temperature or supply of the `trim` bench (section 5.2). That is a
 40-sample figure, which cannot resolve rates of 0.5 to 2 %: at the
 model's rates above, a few samples in a few hundred exceed 150 uV at
@@ -623,7 +623,7 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 | `signoff run` on signoff/core.toml, bias.toml, stage2.toml, cmfb.toml | bf26189 to 138aaa2 | SIGNOFF PASS each (DRC, LVS, LEF, extraction, the block's row, own rule counts; the core's layout fault caught) |
 | `make crossings` (the drawn blocks extracted) | e9297c7 | runs/crossings.md: every row held at the seven crossings (gain 89.3 dB, UGF 15.8 MHz, PM 65.6 deg, CM PM 68.8 deg, noise 14.70 nV/rtHz, start-up 36.5 us, trim step 64.03 to 64.29 uV and range 4.065 mV or more at the worst crossing) |
 | the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
-| `make model-sweep` | 1a81d75 | runs/model-sweep.md (the circuits before the blocks were drawn) |
+| `make model-sweep` | 1a81d75 | runs/model-sweep.md then (the circuits before the blocks were drawn; the record was regenerated on f723167) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
 
 The CPU time of the CI run on 287640f by configuration and bench, each
