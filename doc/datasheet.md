@@ -199,8 +199,8 @@ netlist, and neither was repeated with the DAC drawn.
 | 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.605 | 0.694 | 0.797 (ss_cold) | us | `make datasheet-benches`, extracted |
 | trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.7 | 35.5 (mean) | 120.5 | uV | `trim` on 9347f91, extracted |
 | trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 6.1 | 42.1 (mean) | 78.9 | uV | `trim` on 9347f91, extracted |
-| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -37.1 | | 89.9 | uV | `trim`, extracted |
-| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -62.1 | | 129.2 | uV | `trim`, extracted |
+| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -42.0 | | 86.4 | uV | `trim`, extracted |
+| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -64.5 | | 131.4 | uV | `trim`, extracted |
 | trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.72 | 64.21 (mean) | 64.52 | uV | `trim` on 9347f91, extracted; sigma 0.32 % |
 | largest single step of a sample | as above, with the carry DNL | 64.7 | 67.7 (mean) | 76.6 | uV | `trim` on 9347f91, extracted |
 | trim code found | as above | 54 | 63 (mean) | 75 | | `trim`, extracted |
@@ -556,7 +556,7 @@ degeneration and beta terms grow (section 5.3).
 - The offset limit of 150 uV is met at 27 C and 3.3 V, where the trim is
   made. Over temperature and supply the trimmed offset moves (sections 5.2
   and 9): the 40 transistor samples of the run stay within 150 uV (worst
-  129.3 uV at 125 C), while the model puts 2 % of parts above 150 uV at
+  131.4 uV at 125 C), while the model puts 2 % of parts above 150 uV at
   125 C and 3.0 V. A supply-independent dV (a reference block) is the first step
   beyond the specification; it would also lift the PSRR at full-scale code
   above 58 dB.
