@@ -265,13 +265,13 @@ sample is now 0.75 uV/C (run of section 5).
 ## 6 Typical curves
 
 Drawn by `make plots` (`python3 doc/plots.py SPEC CURVES`): SPEC the
-sign-off folder of the CI run on a744971 (section 12; the run on 3779f3c
-drew the same pictures to the byte), CURVES the folder of the trim_curves
-bench of `make selftrim-samples` (section 8, the same 40 seeds at tt),
-which gives the trimmed offset against supply; the drawn blocks by `make
-layout-png` (layout/png.py). Core, bias, stage 2 and CMFB extracted, the
-trim DAC a transistor netlist, the self-trim blocks in the macro and in
-mode 0.
+sign-off folder of the CI run on 287640f (section 12), with the five
+amplifier blocks extracted and the self-trim blocks as netlists in mode 0,
+as each picture's title says. The trimmed offset against supply comes
+from CURVES, the folder of the trim_curves bench of `make
+selftrim-samples` (section 8, the same 40 seeds at tt), and was drawn from
+the run on a744971, before the DAC was drawn; it was not redrawn. The
+drawn blocks are pictured by `make layout-png` (layout/png.py).
 
 Open-loop differential gain and phase at each corner (`ac`):
 
@@ -303,14 +303,16 @@ from the ramp's end (`startup`):
 
 ![start-up](img/startup.png)
 
-The drawn blocks, each from its script in `layout/`: the core (112.1 x
-231.1 um), the bias (48.1 x 38.1 um), stage 2 (170.1 x 127.6 um) and the
-CMFB amplifier (50.6 x 206.6 um):
+The drawn blocks, each from its script in `layout/`, with their sizes
+inside the boundary: the core (113 x 232 um), the bias (49 x 39 um),
+stage 2 (171 x 128.5 um), the CMFB amplifier (51.5 x 207.5 um) and the
+trim DAC (341 x 288 um):
 
 ![drawn core](img/core.png)
 ![drawn bias](img/bias.png)
 ![drawn stage 2](img/stage2.png)
 ![drawn CMFB amplifier](img/cmfb.png)
+![drawn trim DAC](img/trimdac.png)
 
 ## 7 Trim procedure
 
