@@ -529,3 +529,15 @@ Each entry: what failed, in which run; the cause; the fix.
   moment. Fix: `layout/draw.py` points Python's temp folder at a folder
   of its own while the library loads; three rounds of three layout
   scripts started together then all wrote their GDS.
+
+## 24 the self-trim run at the crossings
+- `make crossings` on f723167 ran the selftrim deck (vdd first, no
+  mismatch) at the seven crossings: three stopped on a too-small time step
+  as dvdd rose at 600 us (ss_hv_cold, ff_wcs: the stop of sections 17 and
+  22), one at 991 us inside the search (fs_hot), and at ss_bcs (ss MOS,
+  3.0 V, 125 C, low-resistance passives) the run reached its end with
+  done low and sw_short never closed: the search did not start. ready is
+  not saved in the deck, so whether its vdd threshold lies above 3.0 V at
+  that crossing is not known yet. Open: the crossings are outside the
+  lock's corners, and the rows of CI pass; the record keeps the four
+  misses.
