@@ -201,8 +201,9 @@ The findings DR11 to DR14, held on the revised plan after the first cut:
        compression x (row ``model_compression``, at most 0.2) and gm_r/gm1
        at every corner
      - fixed: ``dac.lsb_uv`` 64.07 to 64.15 uV at the five corners (run
-       of 8d9b59b) and 63.98 to 64.26 uV at the seven crossings (``make
-       crossings`` on 1a81d75, ``runs/crossings.md``); x 0.096 to 0.178
+       of 8d9b59b) and 64.07 to 64.31 uV at the seven crossings with the
+       DAC drawn (``make crossings`` on f723167, ``runs/crossings.md``);
+       x 0.096 to 0.178
        and gm_r/gm1 0.0686 to 0.0695 at the five corners (``model``, run of
        4843fed, model figures from the extracted core's block simulation)
    * - DR14
@@ -348,9 +349,10 @@ not yet:
        ``tests/test_gen_trimdac.py``
      - fixed: the LSB moves by less than 0.001 uV with +-10 nm (1.4 % with
        the mixed divider); ``dac`` range 4.071 to 4.076 mV and step 64.13
-       to 64.20 uV at the five corners (run of af5077f), LSB 64.01 to
-       64.28 uV at the seven crossings (``make crossings`` on e9297c7);
-       schematic DAC, the other blocks extracted
+       to 64.20 uV at the five corners (run of af5077f, schematic DAC);
+       with the DAC drawn, step 64.18 to 64.23 uV at the five corners (CI
+       run on 287640f) and LSB 64.07 to 64.31 uV at the seven crossings
+       (``make crossings`` on f723167)
    * - DR21
      - The drawn core's ports were labels on the text purpose (no pins in
        the LEF); inp/inn and x1p/x1n left from opposite sides; the loads

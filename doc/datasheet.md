@@ -568,6 +568,10 @@ degeneration and beta terms grow (section 5.3).
   on the core and 1.6 um on stage2, so equal x1 lengths need the two
   pairs' centres aligned; the DAC's supply row holds at 19.74 uA against
   20 uA at ff_cold.
+- At the corner crossings outside the lock, the vdd-first self-trim run
+  stopped on a too-small time step at three of seven (as dvdd rose, or in
+  the search) and did not start its search at ss with low-resistance
+  passives, 3.0 V and 125 C (failure log, section 24; runs/crossings.md).
 - gm1 Rb moves -6.4 to +8.5 % over the corners (DR5's target +-5 %).
 - The model's thermal noise leaves out flicker and the DAC reference; the
   40-sample transistor sigma has a relative spread near 11 %, so the
@@ -614,7 +618,8 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 | the same | e8b3331 | exit 2: the planted fault trimdac_divider_slip errored, its layout build having lost a race on a file of the kit's PCell library (failure log, section 23), so the trimdac configuration did not run; every other verdict as above; 1425 s, 8477 CPU-s |
 | `signoff run` on each block's configuration, one at a time, and in scratch copies: bias with XM1 swapped with a K unit, bias without its right dummy, stage2's LEF without x1p's USE, stage2 with M7/M8 at half width (netlist and layout), cmfb with its pair's inputs swapped | 1808eb8 to 31100a9 | each block SIGNOFF PASS; the scratch copies raised centroid_sets_off, end_dummies_missing and lef_pins_no_use to 1 each, failed stage2's supply row at every corner (201 to 202 uA) and x1 row at ff_hot (0.618 V), and failed cmfb's loop_sign (vcmfb rising 22.9 to 32.0 mV) |
 | `signoff sim` at tt while designing: the dac bench with the DAC extracted and as a netlist, the trim bench on 2 and 8 samples, selftrim, model, startup, pins, ac and cmloop at 6 and 10 pF | 8424ed6 to 287640f | the figures quoted in sections 3 and 8 and in the failure log, sections 21 to 23 |
-| `make model-sweep` and `make crossings` | see runs/ | runs/model-sweep.md, runs/crossings.md |
+| `make model-sweep` | f723167 | runs/model-sweep.md, the five blocks extracted (section 10) |
+| `make crossings` | f723167 (the record written with runs/model-sweep.md not yet committed) | runs/crossings.md, the five blocks extracted: every row of startup, ac, cmloop, dac, noise and main met at the seven crossings (trim step 64.08 to 64.32 uV, range 4.069 mV or more); the vdd-first self-trim run missed at four of them (failure log, section 24) |
 | `CI=true bash .ci/run` in a fresh clone, the machine otherwise idle | 18bcdb7 | exit 0; 258 tests; the same verdicts and values.csv as on cc7f38b; 4 of 4 planted faults caught; 1173 s on 8 cores, 7268 CPU-s (over the 7200 CPU-s budget) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | cc7f38b | exit 0; 258 tests; the same verdicts and the same values.csv as on a744971; 4 of 4 planted faults caught; 1117 s on 8 cores, 7110 CPU-s (the run on 3779f3c measured 10218 CPU-s for the same simulations) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 258 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | a744971 | the same verdicts as on 3779f3c, and a table of rows equal to its row for row (the circuits are the same; the selftrim deck's step cap became a parameter of the same value); 4 of 4 planted faults caught; run beside `make selftrim-samples`, so its times (2811 s on 8 cores, 13108 CPU-s) are not an idle machine's |
@@ -623,7 +628,7 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 246 tests; `make layout`; `make rtl`; `signoff run` on every configuration in signoff/) | 9347f91 | the four drawn blocks SIGNOFF PASS; trimamp SIGNOFF OPEN, with only the engine's three flow rows (not built) and the five vdd-first self-trim rows (sample 1 stops on a too-small time step) failing, all in `signoff/pending`; the goal met (0.047); 4 of 4 planted faults caught (bias start-up, divider slip, the engine's kept-bit sign, the comparator's output node); 1927 s on 8 cores, 11266 CPU-s |
 | `signoff run signoff/trimamp.toml` in a fresh clone with nothing beside it (after `make layout`), before the self-trim mode | af5077f | SIGNOFF OPEN: every row met but the five rows of the self-trim mode's logic (not built, in `signoff/pending`); the source of the curves of section 6; the goal met (model_sigma_error 0.047); 2 of 2 planted circuit faults caught; 27 min 12 s |
 | `signoff run` on signoff/core.toml, bias.toml, stage2.toml, cmfb.toml | bf26189 to 138aaa2 | SIGNOFF PASS each (DRC, LVS, LEF, extraction, the block's row, own rule counts; the core's layout fault caught) |
-| `make crossings` (the drawn blocks extracted) | e9297c7 | runs/crossings.md: every row held at the seven crossings (gain 89.3 dB, UGF 15.8 MHz, PM 65.6 deg, CM PM 68.8 deg, noise 14.70 nV/rtHz, start-up 36.5 us, trim step 64.03 to 64.29 uV and range 4.065 mV or more at the worst crossing) |
+| `make crossings` (the four blocks then drawn extracted) | e9297c7 | every row held at the seven crossings (gain 89.3 dB, UGF 15.8 MHz, PM 65.6 deg, CM PM 68.8 deg, noise 14.70 nV/rtHz, start-up 36.5 us, trim step 64.03 to 64.29 uV and range 4.065 mV or more at the worst crossing); the record was regenerated on f723167 |
 | the divider against a width bias | 22b72f7 | runs/divider-width.md: the LSB unchanged by +-10 nm on every bar |
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md then (the circuits before the blocks were drawn; the record was regenerated on f723167) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
