@@ -207,8 +207,8 @@ The macro's pins, in the order of `cells/trimamp.sp`:
 | vdd | supply | vdd | 3.0 to 3.6 V | 0.645 mA at tt, idle |
 | vss | ground | both | 0 V | the macro's only substrate tie; the engine's ground too |
 | dvdd | supply | dvdd | 1.08 to 1.32 V | the engine and the low side of the level shifters; leakage only from the analog cells |
-| inp, inn | analog input | vdd | common mode 0.35 to 2.55 V at tt (offset within one trim step of its value at vdd/2, gain within 6 dB) | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; 1.27 pF from inp to ground at 100 kHz, inn held (tt); each input reaches the gate of a 320u/2u PMOS pair side through sw_in (about 100 Ohm at tt, 201 Ohm at ss_hot) |
-| outp, outn | analog output | vdd | common mode vdd/2 (within 30 mV); 6.0 V peak to peak differential at tt | 5 pF each, as in the benches; at most 6 pF each keeps the differential phase margin at 55 deg at every corner (56.2 deg at ff_cold); the detector's 570 kOhm to vcms and the comparator's gates inside |
+| inp, inn | analog input | vdd | common mode 0.5 to 2.1 V at every corner, 0.35 to 2.55 V at tt (offset within one trim step of its value at vdd/2, gain within 6 dB) | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; 1.23 to 1.32 pF from inp to ground at 100 kHz, inn held; each input reaches the gate of a 320u/2u PMOS pair side through sw_in (about 100 Ohm at tt, 201 Ohm at ss_hot) |
+| outp, outn | analog output | vdd | common mode vdd/2 (within 30 mV); 6.0 V peak to peak differential at tt | 5 pF each, as in the benches; at most 6 pF each keeps the differential phase margin at 55 deg and the CM loop's at 45 deg at every corner (55.9 and 66.6 deg at ff_cold); the detector's 570 kOhm to vcms and the comparator's gates inside |
 | t0 .. t6 | digital input | dvdd | static CMOS levels, 0 or dvdd; offset binary, t6 the most significant bit | the engine's inputs, one standard-cell input each (2.3 fF for sg13g2_buf_1's A in the library) and its wire, once the engine is laid out. Inside, each bit's level shifter drives the DAC's inverter, one steering PMOS gate and the wire: 8.7 to 19.2 fF at tt (`dac_tpin`, extracted DAC) |
 | clk | digital input | dvdd | 1 MHz nominal, 0.5 to 2 MHz | the engine's clock |
 | rst_n | digital input | dvdd | low active, asynchronous | holds the engine in reset: sw_in closed, the other switches open, code 64; release it for mode 0 too |

@@ -82,15 +82,16 @@ The macro's ports, in the order of `cells/trimamp.sp`:
 | code_out0 .. code_out6 | output | the code the DAC takes |
 
 The loads and ranges that a chip sees at these pins are given in the table
-below. They come from `make datasheet-benches` (the `pins`, `ac` and
-`cmloop` benches, section 12) and the design bench `dac_tpin`, every one
-with the five amplifier blocks extracted.
+below. They come from the `pins`, `ac` and `cmloop` benches of `make
+datasheet-benches` at the five corners (runs/datasheet-pins-ac-cmloop.md,
+on 7048bda) and the design bench `dac_tpin` at tt, every one with the
+five amplifier blocks extracted.
 
 | pin | figure | value | run |
 |---|---|---|---|
-| inp, inn | input common-mode range: the offset within one trim step (64 uV) of its value at vdd/2 and the open-loop gain within 6 dB, 0.1 V steps | 0.35 to 2.55 V at tt | `pins`, tt |
-| inp | capacitance to ground at 100 kHz, inn held | 1.27 pF at tt | `pins`, tt |
-| outp, outn | largest load a side that keeps the differential phase margin at 55 deg and the CM loop's at 45 deg at every corner | 6 pF (56.2 deg at ff_cold; 47.9 deg at 10 pF) | `ac` at 6 and 10 pF |
+| inp, inn | input common-mode range: the offset within one trim step (64 uV) of its value at vdd/2 and the open-loop gain within 6 dB, 0.1 V steps | 0.5 to 2.1 V at every corner (0.35 to 2.55 V at tt; low end 0.3 to 0.5 V, high end 2.1 V at ss_cold to 3.0 V at ff_hot) | `pins` |
+| inp | capacitance to ground at 100 kHz, inn held | 1.23 to 1.32 pF (1.27 pF at tt) | `pins` |
+| outp, outn | largest load a side that keeps the differential phase margin at 55 deg and the CM loop's at 45 deg at every corner | 6 pF (55.9 and 66.6 deg at ff_cold; the differential margin is 53.7 deg there at 7 pF) | `ac`, `cmloop` at 6 pF; `ac` at 7 pF by hand at ff_cold |
 | t0 .. t6 | inside the macro, each level shifter's load: the DAC's bit inverter, one steering PMOS gate and the wire | 8.7 to 19.2 fF at tt | `dac_tpin`, tt |
 | t0 .. t6 | at the pin: the engine's input, one standard-cell input and its wire once the engine is laid out | 2.3 fF for the library's sg13g2_buf_1 A pin | library |
 
