@@ -59,7 +59,7 @@ The two commands:
   drawn blocks' GDS in `build/gds/` and their LEF in `build/lef/`), `make
   rtl` (the engine compiled by Icarus for ngspice's d_cosim, in
   `build/rtl/`), then `signoff run` on each configuration in `signoff/`.
-  28 minutes on 8 cores (170 CPU-minutes).
+  About 25 minutes on 8 cores and 130 to 140 CPU-minutes (`runs/ci.md`).
 - `make`: the layouts, then `signoff run signoff/trimamp.toml` and its
   table of results.
 

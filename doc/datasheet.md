@@ -91,7 +91,7 @@ five amplifier blocks extracted.
 |---|---|---|---|
 | inp, inn | input common-mode range: the offset within one trim step (64 uV) of its value at vdd/2 and the open-loop gain within 6 dB, 0.1 V steps | 0.5 to 2.1 V at every corner (0.35 to 2.55 V at tt; low end 0.3 to 0.5 V, high end 2.1 V at ss_cold to 3.0 V at ff_hot) | `pins` |
 | inp | capacitance to ground at 100 kHz, inn held | 1.23 to 1.32 pF (1.27 pF at tt) | `pins` |
-| outp, outn | largest load a side that keeps the differential phase margin at 55 deg and the CM loop's at 45 deg at every corner | 6 pF (55.9 and 66.6 deg at ff_cold; the differential margin is 53.7 deg there at 7 pF) | `ac`, `cmloop` at 6 pF; `ac` at 7 pF by hand at ff_cold |
+| outp, outn | largest load a side that keeps the differential phase margin at 55 deg and the CM loop's at 45 deg at every corner | 6 pF (55.9 and 66.6 deg at ff_cold; the differential margin is 53.7 deg there at 7 pF) | `ac`, `cmloop` at 6 pF; `ac` at 7 pF by hand at ff_cold, on 8424ed6 |
 | t0 .. t6 | inside the macro, each level shifter's load: the DAC's bit inverter, one steering PMOS gate and the wire | 8.7 to 19.2 fF at tt | `dac_tpin`, tt |
 | t0 .. t6 | at the pin: the engine's input, one standard-cell input and its wire once the engine is laid out | 2.3 fF for the library's sg13g2_buf_1 A pin | library |
 
