@@ -261,7 +261,9 @@ seeds, 40 samples at tt and 10 at each end of temperature and supply, a
 corner with a run stopped by the simulator run again with the step capped
 at 0.2 us: `runs/selftrim-samples.md`), `make ci-record` (`runs/ci.md`, the
 verdicts, checks, rows and time by bench of the last `make test` or
-`.ci/run` in this folder), `make plots` (the datasheet's curves from a
+`.ci/run` in this folder; `python3 benches/datasheet_runs.py pins ac
+cmloop` runs some of the datasheet benches alone, into their own record),
+`make plots` (the datasheet's curves from a
 sign-off run's folder, `SPEC=...`, and trim_curves' folder, `CURVES=...`),
 `make layout-png` (the drawn blocks' pictures), `make pending`. `.ci/run`
 installs what these use and runs `make test`.
@@ -335,4 +337,6 @@ installs what these use and runs `make test`.
   `plots.py` and `img/`.
   `notes/failures.md`: design failures, cause and fix. `runs/`: records of
   runs too long for CI (`model-sweep.md`, `crossings.md`,
-  `divider-width.md`, `datasheet-benches.md`, `selftrim-samples.md`).
+  `divider-width.md`, `datasheet-benches.md` and
+  `datasheet-pins-ac-cmloop.md`, `selftrim-samples.md`) and of the CI run
+  the README quotes (`ci.md`).
