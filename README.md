@@ -255,7 +255,8 @@ datasheet-benches` (the reported-only benches cmrr, psrr, swing, slew,
 settle, the 128-code sweep `dac_sweep`, `pins` (input capacitance and
 common-mode range), ac and cmloop with 6 pF a side, at every corner, and
 trim_curves, the trim bench with each sample's DAC and its trimmed code at
-3.0 and 3.6 V on the 40 samples at tt: `runs/datasheet-benches.md`), `make
+3.0 and 3.6 V on the 40 samples at tt: `runs/datasheet-benches.md`, whose
+whole run was last made on a288840, before the DAC was drawn), `make
 selftrim-samples` (the self-trim run against the tester's trim on the same
 seeds, 40 samples at tt and 10 at each end of temperature and supply, a
 corner with a run stopped by the simulator run again with the step capped
