@@ -525,7 +525,8 @@ core redrawn, and the repairs D1 to D6 that came with them:
        the nodes they read, with step caps.
      - ``runs/ci.md`` (time by bench); the datasheet's CPU table
      - open: the CI run on 287640f took 1590 s (inside 1800) but 8526
-       CPU-s, and the one on ea3acfb 7901 CPU-s, over the 7200 budget; the
+       CPU-s, the ones on ea3acfb and b15883b 7901 and 8156 CPU-s, over
+       the 7200 budget; the
        drawn DAC (552 devices, 2094 capacitors) outweighed the cuts, and
        the locked 40-sample trim and the self-trim rows take 70 %
    * - DR27

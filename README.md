@@ -99,7 +99,10 @@ CPU-s, so the machine's own speed moves the figure by about 8 %. The
 locked 40-sample trim search (2838 to 3079 CPU-s) and the self-trim rows
 with their fault (2800 to 3070 CPU-s) take 70 % of it; `runs/ci.md`
 gives the time of every bench, and the datasheet (section 12) what was
-cut. An earlier run on e8b3331 failed: a planted fault's layout build lost
+cut. The run was repeated the same way on b15883b (records, documents and the
+plots' titles changed since 287640f): exit 0, the same verdicts and the
+same values.csv, 1510 s and 8156 CPU-s. An earlier run on e8b3331
+failed: a planted fault's layout build lost
 a race with another on a file of the kit's PCell library (failure log,
 section 23).
 

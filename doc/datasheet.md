@@ -615,6 +615,7 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 | run | commit | result |
 |---|---|---|
 | `CI=true bash .ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | 287640f | exit 0; 304 tests; bias, cmfb, core, stage2 and trimdac SIGNOFF PASS (DRC, LVS, extraction, LEF, rule, matching and abstract counts at zero, the block rows; the faults core_load_via and cmfb_pair_swap caught); trimamp SIGNOFF OPEN with only the three flow rows failing, every bench on the five blocks extracted; 4 of 4 macro faults caught; the goal met (0.047); 1590 s on 8 cores, 8526 CPU-s, over the 7200 CPU-s budget (`runs/ci.md`) |
+| the same | b15883b | exit 0; 304 tests; the same verdicts and the same values.csv as on 287640f; 1510 s on 8 cores, 8156 CPU-s |
 | the same | ea3acfb | exit 0; the same verdicts and the same values.csv as on 287640f; 1427 s on 8 cores, 7901 CPU-s |
 | the same | e8b3331 | exit 2: the planted fault trimdac_divider_slip errored, its layout build having lost a race on a file of the kit's PCell library (failure log, section 23), so the trimdac configuration did not run; every other verdict as above; 1425 s, 8477 CPU-s |
 | `signoff run` on each block's configuration, one at a time, and in scratch copies: bias with XM1 swapped with a K unit, bias without its right dummy, stage2's LEF without x1p's USE, stage2 with M7/M8 at half width (netlist and layout), cmfb with its pair's inputs swapped | 1808eb8 to 31100a9 | each block SIGNOFF PASS; the scratch copies raised centroid_sets_off, end_dummies_missing and lef_pins_no_use to 1 each, failed stage2's supply row at every corner (201 to 202 uA) and x1 row at ff_hot (0.618 V), and failed cmfb's loop_sign (vcmfb rising 22.9 to 32.0 mV) |
