@@ -411,7 +411,7 @@ Each entry: what failed, in which run; the cause; the fix.
   selftrim-samples` runs a corner with a stopped sample again at 0.2 us,
   takes the second run's figures for the stopped samples and records how
   far the two runs agree on the others. The cause stays open.
-- A lead, read from every node of seed 6's run cut at 25 us (all 7140
+- A clue, read from every node of seed 6's run cut at 25 us (all 7140
   vectors saved): over the last two accepted steps before the stop, the
   largest moves were the setb and clrb nodes of all twelve level shifters
   (0.15 to 0.26 V a step, rising with vdd near 0.5 V) and the output of
@@ -505,7 +505,7 @@ Each entry: what failed, in which run; the cause; the fix.
 - With the extracted DAC in the macro, the vdd-first self-trim run of
   mismatch sample 2 at tt stopped on a too-small time step at 600.5 us,
   as dvdd came up and the twelve level shifters turned over (the other
-  three tt runs went through). The lead of section 17 pointed at the
+  three tt runs went through). The clue of section 17 pointed at the
   shifters' inner nodes, which carried no wire load. Fix: wire-load
   estimates on every inner node of `cells/lshift.sp` (x and y 3 fF, inb,
   setb and clrb 2 fF, the series nodes 1 fF); sample 2 then ran through
