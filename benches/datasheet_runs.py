@@ -4,9 +4,9 @@
 """Run by `make datasheet-benches` (outside CI). Each bench of
 benches/datasheet.toml (cmrr, psrr, swing, slew, settle, dac_sweep, pins,
 trim_curves, and ac and cmloop with 6 pF a side beside their own points)
-runs once with `signoff sim` (two benches at a time) at every corner of the lock (cmrr also on its
-20 fixed-seed mismatch samples at tt, trim_curves on its 40 at tt only),
-each with its own output folder under build/datasheet/.
+runs once with `signoff sim`, two benches at a time, at every corner of the
+lock (cmrr also on its 20 fixed-seed mismatch samples at tt, trim_curves on
+its 40 at tt only), each with its own output folder under build/datasheet/.
 runs/datasheet-benches.md gets the lines that signoff sim printed for each
 (figures and rows, misses too), the commit and the date; a run that fails
 is entered as failed with its last lines. The file is generated: it says

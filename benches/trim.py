@@ -47,7 +47,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas.figures import dac_by_superposition, trim_range_step  # noqa: E402
-from model.spice import IBIAS_MIN, Sample, Spice, macro_deck, run_bench, with_klu  # noqa: E402
+from model.spice import IBIAS_MIN, Sample, Spice, macro_deck, run_bench  # noqa: E402
 from model.trim import sar_trim  # noqa: E402
 
 # Sign readings: the servo at a gain of 1/1000 leaves a loop gain of about
@@ -74,9 +74,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     deck = d / "trim.sp"
-    text = macro_deck("trimamp trim search, one sample", header=os.environ["SIGNOFF_HEADER"],
-                      netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT)
-    deck.write_text(with_klu(text))
+    deck.write_text(macro_deck("trimamp trim search, one sample", header=os.environ["SIGNOFF_HEADER"],
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
     spice = Spice(deck, d)
     try:
         chip = Sample(spice, vdd)

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from . import netlist as nl
 from .point import Dev, Point, Res
-from .spice import Sample, Spice, macro_deck, with_klu
+from .spice import Sample, Spice, macro_deck
 
 CODES = [0, 1, 2, 4, 8, 16, 32, 64]
 READ_AT = 64              # devices are read at mid-scale
@@ -66,7 +66,7 @@ def simulate(header, netlist, root, workdir, vdd, temp):
     workdir = Path(workdir)
     roles = nl.roles(nl.read_cells(netlist))
     deck = workdir / "model.sp"
-    deck.write_text(with_klu(macro_deck("trimamp model, block simulation", header, netlist, root)))
+    deck.write_text(macro_deck("trimamp model, block simulation", header, netlist, root))
     pt = Point(temp=temp, vdd=vdd)
     core = roles["core"]
     nodes = {"rs_p": f"v({PATH['core']}.{core['rs_p'][0]})",

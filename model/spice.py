@@ -22,6 +22,9 @@ from pathlib import Path
 # failed there in one operating point of several samples (tt, sample 1,
 # code 58): rshunt puts 1 TOhm from every node to ground, which moved that
 # point's offset reading by 0.2 uV, and vntol is 10 nV (1 nV failed too).
+# KLU solves the operating points in about four fifths of the CPU time of
+# the default solver, the offsets the same within 2 nV; no .noise runs on
+# this deck (KLU breaks it).
 MACRO = """{title}
 .include {header}
 .include {netlist}
@@ -29,7 +32,7 @@ MACRO = """{title}
 .include {root}/benches/lib/rig.sp
 .param code=64 ks=0
 .options reltol=1e-5 vntol=1e-8
-.options noopiter rshunt=1e12
+.options noopiter rshunt=1e12 klu
 vdd vdd 0 {{vdd}}
 vbr vbr 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
@@ -257,17 +260,6 @@ class Sample:
     def offset(self, code, **kw):
         """Input-referred offset: the input the servo needs for a null output."""
         return -self.op(code, ks=SERVO_GAIN, **kw)["vin"]
-
-
-# KLU solves the macro's operating points in about four fifths of the CPU
-# time of the default sparse solver, and the offsets agree within 2 nV. It
-# is set here and not in the shared deck, because KLU breaks .noise.
-def with_klu(deck):
-    """The deck with `.options klu` before its .end line."""
-    body, end = deck.rstrip().rsplit("\n", 1)
-    if end.strip().lower() != ".end":
-        raise ValueError("the deck does not end with .end")
-    return f"{body}\n.options klu\n{end}\n"
 
 
 def run_bench(main, name):

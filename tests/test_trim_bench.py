@@ -207,8 +207,8 @@ def test_altered_point_checks_inner_nodes(monkeypatch):
         bench.Sample(Pipe(GOOD), 3.3).op(64, ks=1)
 
 
-def test_klu_option_goes_before_end():
-    bench = _trim_bench()
-    assert bench.with_klu("t\nr1 a 0 1\n.end\n").splitlines()[-2:] == [".options klu", ".end"]
-    with pytest.raises(ValueError):
-        bench.with_klu("t\nr1 a 0 1\n")
+def test_macro_deck_solves_with_klu():
+    deck = _trim_bench().macro_deck("t", "h.spice", "n.spice", "/root")
+    options = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert any("klu" in line.split() for line in options)
+    assert deck.rstrip().endswith(".end")
