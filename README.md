@@ -218,7 +218,7 @@ The macro's pins, in the order of `cells/trimamp.sp`:
 | mode | digital input | dvdd | 0: the DAC takes t6..t0; 1: the engine's code | |
 | cal | digital input | dvdd | a rising edge starts a calibration in mode 1 | waits for ready |
 | done | digital output | dvdd | high once a search has ended, until the next cal | 1 kOhm drive in the engine's simulation view |
-| ready | digital output | dvdd | the vdd domain is up: bias running, vdd above 2.63 to 2.86 V, settled 27 to 46 us | two hv inverters at dvdd |
+| ready | digital output | dvdd | the vdd domain is up: bias running, vdd above 2.63 to 2.86 V (at the five corners), settled 27 to 46 us | two hv inverters at dvdd |
 | code_out0 .. code_out6 | digital output | dvdd | the code the DAC takes | |
 
 At power-up the DAC's code follows the supplies: while dvdd is absent the

@@ -399,7 +399,7 @@ sign-off rows):
 | calsw | sw_in in series with each input, sw_short to an internal vdd/2 (rhigh divider), sw_x1 from x1p to x1n, sw_out from outp to outn; hv transmission gates | sw_in 103 Ohm at tt, 201 Ohm at ss_hot (at most 250); sw_x1 1.3 to 2.4 kOhm, sw_out 0.6 to 1.9 kOhm; 1.1 fF on each x1 node, equal on both; divider 1.7 to 5.1 uA |
 | cmp | PMOS-input clocked latch (one 10 uA pbias unit, switched) on outp and outn, a set-reset latch that holds the decision, an hv inverter at dvdd; a wire-load estimate on every inner node | offset sigma 1.36 mV (20 mismatch samples, tt), 1.13 mV from the pair's area; decisions within 28 to 87 ns; 41 to 74 fF per input while idle, 56 to 151 fF while the strobe is high (the pair's channels, more on the side left conducting); no static current |
 | lshift | dvdd to vdd, cross-coupled latch with clear and set inputs held by dvdd_low while dvdd is absent; twelve of them (seven code bits, four switches, the strobe) | 1.4 to 8.0 ns each edge from 1.08 V to 3.6 V and from 1.32 V to 3.0 V, every corner (with the inner nodes' wire-load estimates); at most 1.6 nA static |
-| ready | vdd threshold (rhigh divider against a degenerated NMOS), bias-running check, a 1.84 pF timer from pbias, output at dvdd; dvdd_low from an NMOS at dvdd | rises at vdd 2.63 to 2.86 V, 27 to 46 us later, falls within 1.3 us; low with a dead bias; dvdd_low falls at dvdd 0.73 to 0.92 V; 3.5 to 5.6 uA |
+| ready | vdd threshold (rhigh divider against a degenerated NMOS), bias-running check, a 1.84 pF timer from pbias, output at dvdd; dvdd_low from an NMOS at dvdd | rises at vdd 2.63 to 2.86 V at the five corners of section 4 (not at one crossing, section 11), 27 to 46 us later, falls within 1.3 us; low with a dead bias; dvdd_low falls at dvdd 0.73 to 0.92 V; 3.5 to 5.6 uA |
 
 The integrate-and-compare step was checked alone (design review DR15,
 `benches/blocks/cmp_step.sp`, schematic): after a +1 mV residual an
@@ -570,9 +570,18 @@ degeneration and beta terms grow (section 5.3).
   pairs' centres aligned; the DAC's supply row holds at 19.74 uA against
   20 uA at ff_cold.
 - At the corner crossings outside the lock, the vdd-first self-trim run
-  stopped on a too-small time step at three of seven (as dvdd rose, or in
-  the search) and did not start its search at ss with low-resistance
-  passives, 3.0 V and 125 C (failure log, section 24; runs/crossings.md).
+  stopped on a too-small time step at three of seven, as dvdd rose or in
+  the search (failure log, section 24; runs/crossings.md).
+- At ss MOS with low-resistance passives, 3.0 V and 125 C (a crossing
+  outside the lock), ready never rises, because the vdd threshold lies
+  above 3.0 V there. The self-trim search never starts, and a chip that
+  waits for ready before it uses the amplifier never sees it, in either
+  mode. This case fails and stays listed. Run: `ready_ramp` of
+  `benches/blocks/ready.toml` at that crossing (schematic of bias and
+  ready, scratch configuration with that one corner, on commit e6562fb),
+  where the bias starts 326 us into the 1 ms ramp and runs at 15.6 uA,
+  and the threshold's output stays low through the ramp, the 1 us return
+  from a dip to 2.4 V and the rest of the run.
 - gm1 Rb moves -6.4 to +8.5 % over the corners (DR5's target +-5 %).
 - The model's thermal noise leaves out flicker and the DAC reference; the
   40-sample transistor sigma has a relative spread near 11 %, so the

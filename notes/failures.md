@@ -537,7 +537,10 @@ Each entry: what failed, in which run; the cause; the fix.
   22), one at 991 us inside the search (fs_hot), and at ss_bcs (ss MOS,
   3.0 V, 125 C, low-resistance passives) the run reached its end with
   done low and sw_short never closed: the search did not start. ready is
-  not saved in the deck, so whether its vdd threshold lies above 3.0 V at
-  that crossing is not known yet. Open: the crossings are outside the
+  not saved in the deck. `ready_ramp` alone at ss_bcs (scratch
+  configuration, e6562fb) shows why: the bias runs (15.6 uA from 326 us)
+  but the threshold's output never rises, on the 1 ms ramp or on the
+  1 us return from a dip, so the threshold lies above 3.0 V there and
+  ready stays low in either mode. Open: the crossings are outside the
   lock's corners, and the rows of CI pass; the record keeps the four
-  misses.
+  misses, and the datasheet (section 11) lists the ready case as failing.
