@@ -14,6 +14,12 @@ Ipb   pbias 0     10u
 XMNB  nbias nbias 0  0  sg13_hv_nmos w=8u l=2u    ; nbias diode
 Inb   vb    nbias 10u
 
+* ---- reference stand-in: dV = 59.3 mV about 1.5 V, 15 kOhm a side ---------
+vna   nas   0  {1.5 + 29.65m}                ; reference stand-in
+vnb   nbs   0  {1.5 - 29.65m}
+rna   nas   na 15k                           ; the reference block's output resistance
+rnb   nbs   nb 15k
+
 * ---- x1 held at the core's operating level ---------------------------------
 * 0.82 V: stage2's bench servoes x1's common level to 0.816 V at tt
 * (vx1_v), the level that balances the second stage in the macro.
@@ -22,7 +28,7 @@ vx1n  x1n   0  0.82
 
 * ---- trim code: every bit from one source ----------------------------------
 vcode code  0  0
-xdut  vdd 0 code code code code code code code x1p x1n pbias nbias trimdac
+xdut  vdd 0 code code code code code code code x1p x1n pbias nbias na nb trimdac
 
 * ---- reference current: a bench copy of ND ---------------------------------
 * Both copies take their gate from db and an ideal follower holds their

@@ -71,6 +71,8 @@ PINS = {
         "x1n":   ("OUTPUT", "ANALOG"),
         "pbias": ("INPUT",  "ANALOG"),
         "nbias": ("INPUT",  "ANALOG"),
+        "na":    ("INPUT",  "ANALOG"),
+        "nb":    ("INPUT",  "ANALOG"),
     },
 }
 

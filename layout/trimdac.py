@@ -1,19 +1,10 @@
 # =============================================================================
 # trimdac.py - layout of the trim DAC from the kit's PCells
 # =============================================================================
-import importlib.util
-import os
-
 from draw import Drawing
 
 d = Drawing("trimdac")
 rect, cuts, via, pcell, mos, pin, text = d.rect, d.cuts, d.via, d.pcell, d.mos, d.pin, d.text
-
-# The bar counts come from the netlist's generator, so the two cannot drift.
-_spec = importlib.util.spec_from_file_location(
-    "gen_trimdac", os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "gen_trimdac.py"))
-gen = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(gen)
 
 
 # ---- floorplan --------------------------------------------------------------
@@ -59,11 +50,6 @@ XQ, YQ = 177.0 + DX, 196.0
 XQ_B = XQ + 68.0
 YQ_UP = YQ + 30.0                # upper quad row, an n-tap strip between the rows
 XT, YT = 180.0 + DX, 259.5
-
-# divider: two rows of bars, columns counted from the right
-BAR_PITCH = 2.0
-BAR_RIGHT = 308.0 + DX           # x of the right dummy bar
-YB, YA = 12.0, 48.0              # bodies of rows B (R_bot) and A (R_top)
 
 # switch slices, one a bit, and the t lines to the bottom edge
 YSW, SLICE = 22.0, 8.0
@@ -280,7 +266,10 @@ for x, y, drain, gate in QUAD:
         {"rt": [QBANDS["rt"]], drain: [QBANDS[drain]], gate: [QBANDS[gate]]})
 for y in (YQ, YQ_UP):
     for net, (b0, b1) in QBANDS.items():
-        rect("m3", XQ, y + b0, TRUNK[net] + 1.0, y + b1)
+        end = TRUNK[net] + 1.0
+        if y == YQ_UP and net in ("na", "nb"):
+            end = RX1                                    # on to the pins
+        rect("m3", XQ, y + b0, end, y + b1)
         via("m2", "m3", TRUNK[net], y + b0, TRUNK[net] + 1.0, y + b1)
 for yt in (YQ - 4.0, YQ + 25.0, YQ_UP + 24.0):          # n-taps at rt
     pcell("ntap1", XQ - 0.3, yt, w="134.4u", l="1u")
@@ -317,105 +306,13 @@ d.vdd_well(XT, YT, W_TAIL, TRUNK["vdd"])
 rect("m2", TRUNK["da"], YN + 1.0, TRUNK["da"] + 1.0, YQ_UP + 3.8)
 rect("m2", TRUNK["db"], YN + 13.6, TRUNK["db"] + 1.0, YQ_UP + 5.8)
 rect("m2", TRUNK["rt"], YQ - 4.0, TRUNK["rt"] + 1.0, YT + 3.8)
-rect("m2", TRUNK["vdd"], YA + 30.0, TRUNK["vdd"] + 1.0, TOP - 0.5)
+for net in ("na", "nb"):
+    b0, b1 = QBANDS[net]
+    rect("m2", TRUNK[net], YQ + b0, TRUNK[net] + 1.0, YQ_UP + b1)
+rect("m2", TRUNK["vdd"], YT - 2.4, TRUNK["vdd"] + 1.0, TOP - 0.5)
 via("m2", "m5", TRUNK["vdd"], VDD_STRAP[0] + 0.5, TRUNK["vdd"] + 1.0, TOP - 0.5)
 for net in ("da", "db", "rt"):
     text("m2", net, TRUNK[net] + 0.5, YQ + 20.0)
-
-
-# ---- divider: R_top in row A, R_mid in the middle of both rows, R_bot in B --
-def bar_x(col):
-    return BAR_RIGHT - (col + 1) * BAR_PITCH
-
-
-NBAR = gen.NTOP + gen.NMID // 2                 # bars a row: 111
-MID = NBAR // 2                                 # 55
-half = gen.NMID // 2
-path = ([("A", c) for c in range(0, MID - 1)] + [("A", c) for c in range(MID + 1, NBAR)]
-        + [("A", MID - 1), ("A", MID), ("B", MID), ("B", MID + 1)]
-        + [("B", c) for c in range(MID + 2, NBAR)] + [("B", c) for c in range(MID - 1, -1, -1)])
-assert len(path) == 2 * gen.NTOP + gen.NMID and half == 2
-for row, y0 in (("A", YA), ("B", YB)):
-    for col in range(-1, NBAR + 1):
-        pcell("rppd", bar_x(col), y0, w=f"{gen.WDIV:g}u", l=f"{gen.LDIV:g}u", b="0")
-
-BODY = {"A": YA, "B": YB}
-HEAD = {"bottom": (-0.43, -0.13), "top": (gen.LDIV + 0.13, gen.LDIV + 0.43)}
-TRACKS = {("A", "top"): [78.0 + 1.0 * i for i in range(4)],
-          ("A", "bottom"): [46.0 - 1.0 * i for i in range(5)],
-          ("B", "top"): [46.0 - 1.0 * i for i in range(5)],
-          ("B", "bottom"): [9.6 - 1.0 * i for i in range(3)]}
-used = {"between": 0, ("A", "top"): 0, ("B", "bottom"): 0}
-
-
-def region(row, side):
-    if (row, side) in (("A", "bottom"), ("B", "top")):
-        return "between"
-    return (row, side)
-
-
-def track(row, side):
-    key = region(row, side)
-    i = used[key]
-    used[key] += 1
-    return TRACKS[(row, side)][i]
-
-
-def stub(row, col, side, yt, dx=0.33):
-    """Via1 on a bar's head and a Metal2 stub to the track at yt."""
-    x, h = bar_x(col) + dx, BODY[row] + HEAD[side][0]
-    rect("m1", x - 0.05, h, x + 0.35, h + 0.3)
-    cuts("via1", 0.19, 0.22, 0.05, x, h, x + 0.3, h + 0.3)
-    rect("m2", x, min(h, yt), x + 0.3, max(h + 0.3, yt + 0.6))
-    via("m2", "m3", x, yt, x + 0.3, yt + 0.6)
-    return x
-
-
-def join(row, c0, c1, side):
-    lo, hi = min(bar_x(c0), bar_x(c1)), max(bar_x(c0), bar_x(c1))
-    h0, h1 = HEAD[side]
-    rect("m1", lo + 0.02, BODY[row] + h0, hi + 0.98, BODY[row] + h1)
-
-
-OPPOSITE = {"top": "bottom", "bottom": "top"}
-entry = "top"                                   # R_top's first bar, from vdd
-yt = track("A", "top")
-x = stub("A", 0, "top", yt)
-rect("m3", x, yt, TRUNK["vdd"] + 1.0, yt + 0.6)
-via("m2", "m3", TRUNK["vdd"], yt, TRUNK["vdd"] + 1.0, yt + 0.6)
-for i in range(len(path) - 1):
-    (r0, c0), (r1, c1) = path[i], path[i + 1]
-    out = OPPOSITE[entry]
-    if r0 == r1 and abs(c0 - c1) == 1:
-        join(r0, c0, c1, out)
-        entry = out
-    else:
-        into = out if r0 == r1 else ("top" if r1 == "B" else "bottom")
-        yt = track(r0, out)
-        xa, xb = stub(r0, c0, out, yt), stub(r1, c1, into, yt)
-        rect("m3", min(xa, xb), yt, max(xa, xb) + 0.3, yt + 0.6)
-        if i == gen.NTOP - 1:                    # na: R_top's end
-            rect("m3", max(xa, xb), yt, TRUNK["na"] + 1.0, yt + 0.6)
-            via("m2", "m3", TRUNK["na"], yt, TRUNK["na"] + 1.0, yt + 0.6)
-            text("m3", "na", max(xa, xb) + 2.0, yt + 0.3)
-        entry = into
-    if i == gen.NTOP + gen.NMID - 1:             # nb: R_mid's end
-        yt = track(r1, entry)
-        x = stub(r1, c1, entry, yt, dx=1.33)
-        rect("m3", x, yt, TRUNK["nb"] + 1.0, yt + 0.6)
-        via("m2", "m3", TRUNK["nb"], yt, TRUNK["nb"] + 1.0, yt + 0.6)
-        text("m3", "nb", x + 2.0, yt + 0.3)
-last = OPPOSITE[entry]                          # R_bot's end: vss, with the dummies
-h0, h1 = HEAD[last]
-rect("m1", bar_x(0) + 0.02, YB + h0, RX1 - 0.5, YB + h1)
-for row in ("A", "B"):
-    for side in ("top", "bottom"):
-        h0, h1 = HEAD[side]
-        rect("m1", bar_x(-1) + 0.02, BODY[row] + h0, RX1 - 0.5, BODY[row] + h1)
-        rect("m1", bar_x(NBAR) - 1.5, BODY[row] + h0, bar_x(NBAR) + 0.98, BODY[row] + h1)
-rect("m1", bar_x(NBAR) - 1.5, RY0 + 0.5, bar_x(NBAR) - 0.7, YA + HEAD["top"][1])
-rect("m2", TRUNK["na"], TRACKS[("A", "bottom")][-1], TRUNK["na"] + 1.0, YQ_UP + 8.8)
-rect("m2", TRUNK["nb"], TRACKS[("B", "top")][-1], TRUNK["nb"] + 1.0, YQ_UP + 10.8)
 
 
 # ---- steering pairs and bit inverters, one slice a bit ----------------------
@@ -514,5 +411,8 @@ b0, b1 = TBANDS["pbias"]
 pin("m3", "pbias", RX1 - 1.0, YT + b0, FX1, YT + b1)
 rect("m3", RX1 - 3.0, YT + 14.5, RX1, YT + 15.3)          # nbias: unused by this DAC
 pin("m3", "nbias", RX1 - 1.0, YT + 14.5, FX1, YT + 15.3)
+for net in ("na", "nb"):
+    b0, b1 = QBANDS[net]
+    pin("m3", net, RX1 - 1.0, YQ_UP + b0, FX1, YQ_UP + b1)
 
 d.write()

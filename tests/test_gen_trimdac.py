@@ -15,12 +15,16 @@ def test_committed_netlist_matches_generator():
     assert gen.netlist() == committed, "cells/trimdac.sp differs: rerun python3 cells/gen_trimdac.py"
 
 
-def test_divider_bars_are_one_size():
-    bars = [line.split() for line in gen.netlist().splitlines() if line.startswith("XRD")]
-    assert len(bars) == 2 * gen.NTOP + gen.NMID
-    assert {(b[5], b[6]) for b in bars} == {("w=1u", "l=28.7u")}
+def test_na_nb_are_ports_on_the_replica_gates_alone():
+    lines = gen.netlist().splitlines()
+    (subckt,) = [line.split() for line in lines if line.startswith(".subckt")]
+    assert subckt[-2:] == ["na", "nb"]
+    devices = [line.split() for line in lines if line[:1] == "X"]
+    on = {net: sorted(d[0] for d in devices if net in d[1:5]) for net in ("na", "nb")}
+    assert on == {"na": ["XRA1", "XRA2"], "nb": ["XRB1", "XRB2"]}
+    assert all(d[2] == net for net, names in on.items() for d in devices if d[0] in names)
 
 
 def test_changed_generator_is_caught(monkeypatch):
-    monkeypatch.setattr(gen, "NTOP", gen.NTOP + 1)
+    monkeypatch.setattr(gen, "NREF", gen.NREF * 2)
     assert gen.netlist() != (ROOT / "cells" / "trimdac.sp").read_text()

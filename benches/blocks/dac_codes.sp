@@ -17,6 +17,12 @@ Ipb  pbias 0     10u
 XMNB nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
 Inb  vb    nbias 10u
 
+* ---- reference stand-in: dV = 59.3 mV about 1.5 V, 15 kOhm a side ---------
+vna   nas   0  {1.5 + 29.65m}                ; reference stand-in
+vnb   nbs   0  {1.5 - 29.65m}
+rna   nas   na 15k                           ; the reference block's output resistance
+rnb   nbs   nb 15k
+
 * ---- bits: 0 or vdd through 1 kOhm each (set in the control loop) ----------
 Vt0  t0s   0     0
 Rt0  t0s   t0    1k
@@ -37,7 +43,7 @@ Rt6  t6s   t6    1k
 Vx1p x1p   0     0.85
 Vx1n x1n   0     0.85
 
-Xdut vdd   0     t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+Xdut vdd   0     t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias na nb trimdac
 
 .control
 op

@@ -15,6 +15,12 @@ Ipb   pbias 0     10u
 XMNB  nbias nbias 0     0     sg13_hv_nmos w=8u l=2u
 Inb   vb    nbias 10u
 
+* ---- reference stand-in: dV = 59.3 mV about 1.5 V, 15 kOhm a side ---------
+vna   nas   0  {1.5 + 29.65m}                ; reference stand-in
+vnb   nbs   0  {1.5 - 29.65m}
+rna   nas   na 15k                           ; the reference block's output resistance
+rnb   nbs   nb 15k
+
 * ---- code: every bit from vcode through 1 kOhm -----------------------------
 Vcode tc    0     {vdd}
 Rt0   tc    t0    1k
@@ -26,7 +32,7 @@ Rt5   tc    t5    1k
 Rt6   tc    t6    1k
 Vx1p  x1p   0     0.82
 Vx1n  x1n   0     0.82
-Xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+Xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias na nb trimdac
 
 * ---- copy of the core's tail and pair (its own supply) ---------------------
 * as in the core: inputs at vdd/2, drains held at VGS5 (0.82 V)
@@ -45,15 +51,30 @@ XM2U4 d2    icm   tail  tail  sg13_hv_pmos w=80u l=2u ng=4
 Vd1   d1    0     0.82
 Vd2   d2    0     0.82
 
+* ---- replica currents: bench copies of NA and ND ---------------------------
+* Each pair of copies takes its gate from da or db, and an ideal follower
+* holds its drain there, so it carries I_a or dI without loading the cell.
+* The extracted block renames its devices, which cannot then be probed.
+ega   ga    0     xdut.da 0 1
+efa   fa    0     xdut.da 0 1
+Via   fa    ar    0
+XMA1  ar    ga    0     0     sg13_hv_nmos w=9.6u l=80u
+XMA2  ar    ga    0     0     sg13_hv_nmos w=9.6u l=80u
+egd   gd    0     xdut.db 0 1
+efd   fd    0     xdut.db 0 1
+Vid   fd    dr    0
+XMD1  dr    gd    0     0     sg13_hv_nmos w=7.5u l=80u
+XMD2  dr    gd    0     0     sg13_hv_nmos w=7.5u l=80u
+
 .control
 * ---- code 127 --------------------------------------------------------------
 op
 let tfs = i(vx1p) - i(vx1n)
 let tdd = -i(vdd)
-let tdv = v(xdut.na) - v(xdut.nb)
+let tdv = v(na) - v(nb)
 let ti1 = abs(i(vd1))
-let tia = abs(@n.xdut.xra1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xra2.nsg13_hv_pmos[ids])
-let tib = abs(@n.xdut.xrb1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xrb2.nsg13_hv_pmos[ids])
+let tia = abs(i(via))
+let tib = abs(i(via)) + abs(i(vid))
 setplot const
 let dfs = op.tfs
 let idd = op.tdd

@@ -18,6 +18,12 @@ Vpac pbias pbd   dc 0 ac 1
 XMNB nbias nbias 0 0 sg13_hv_nmos w=8u l=2u
 Inb  vb    nbias 10u
 
+* ---- reference stand-in: dV = 59.3 mV about 1.5 V, 15 kOhm a side ---------
+vna   nas   0  {1.5 + 29.65m}                ; reference stand-in
+vnb   nbs   0  {1.5 - 29.65m}
+rna   nas   na 15k                           ; the reference block's output resistance
+rnb   nbs   nb 15k
+
 * ---- code 127: every bit at vdd through 1 kOhm -----------------------------
 Vt   t     0     {vdd}
 Rt0  t     t0    1k
@@ -33,7 +39,7 @@ Vx1n x1n   0     0.85
 * noiseless CCVS of 1e12 V/A: v(sense) in V is the current into x1p in pA
 Hs   sense 0     Vx1p 1e12
 
-Xdut vdd   0     t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+Xdut vdd   0     t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias na nb trimdac
 
 .control
 op

@@ -24,7 +24,16 @@ Rt6   vdd   t6    1k
 Vx1p  x1p   0     0.82
 Vx1n  x1n   0     0.82
 Xbias vdd 0 pbias nbias bias
-Xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+Xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias na nb trimdac
+
+* ---- reference stand-in: dV = 59.3 mV about 1.5 V, 15 kOhm a side ---------
+vna   nas   0  {1.5 + 29.65m}                ; reference stand-in
+vnb   nbs   0  {1.5 - 29.65m}
+rna   nas   na 15k                           ; the reference block's output resistance
+rnb   nbs   nb 15k
+* The stand-in holds its level from the start of each ramp; the reference
+* block's own start-up is not part of this bench.
+
 * ---- bias lines' load from the other blocks (estimate) ---------------------
 Cpb   pbias vdd   5p
 Cnb   nbias 0     1p

@@ -14,6 +14,12 @@ Inb   vb    nbias 10u
 vx1p  x1p   0  0.82
 vx1n  x1n   0  0.82
 
+* ---- reference stand-in: dV = 59.3 mV about 1.5 V, 15 kOhm a side ---------
+vna   nas   0  {1.5 + 29.65m}                ; reference stand-in
+vnb   nbs   0  {1.5 - 29.65m}
+rna   nas   na 15k                           ; the reference block's output resistance
+rnb   nbs   nb 15k
+
 * ---- every bit from its own source, one driven at a time ------------------
 vt0   t0    0  dc 0 ac 0
 vt1   t1    0  dc 0 ac 0
@@ -22,7 +28,7 @@ vt3   t3    0  dc 0 ac 0
 vt4   t4    0  dc 0 ac 0
 vt5   t5    0  dc 0 ac 0
 vt6   t6    0  dc 0 ac 0
-xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+xdut  vdd 0 t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias na nb trimdac
 
 .control
 let cmax = 0
