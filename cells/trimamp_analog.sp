@@ -14,7 +14,8 @@ xbias   vdd vss pbias nbias bias
 xcore   vdd vss inp_i inn_i x1p x1n pbias nbias vcmfb outp outn vcms core
 xstage2 vdd vss x1p x1n outp outn pbias stage2
 xcmfb   vdd vss vcms vcmfb pbias nbias cmfb
-xdac    vdd vss t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+xdac    vdd vss t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias na nb trimdac
+xvref   vdd vss na nb vref
 
 * ---- self-trim: switches, comparator, power state --------------------------
 xsw     vdd vss inp inn inp_i inn_i x1p x1n outp outn

@@ -72,7 +72,7 @@ def simulate(header, netlist, root, workdir, vdd, temp):
     nodes = {"rs_p": f"v({PATH['core']}.{core['rs_p'][0]})",
              "rs_n": f"v({PATH['core']}.{core['rs_n'][0]})",
              "nr": f"v({PATH['bias']}.{roles['bias']['nr']})",
-             "na": f"v({PATH['trimdac']}.na)", "nb": f"v({PATH['trimdac']}.nb)"}
+             "na": "v(xdut.na)", "nb": "v(xdut.nb)"}
     spice = Spice(deck, workdir, log="model.log")
     try:
         chip = Sample(spice, vdd)
