@@ -26,7 +26,8 @@ xbias   vdd  0    pbias nbias bias
 xcore   vdd  0    inp_i inn_i x1p x1n pbias nbias vcmx outp outn vcms core
 xstage2 vdd  0    x1p x1n outp outn pbias stage2
 xcmfb   vdd  0    vcms vcmy pbias nbias cmfb
-xdac    vdd  0    t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias trimdac
+xdac    vdd  0    t0 t1 t2 t3 t4 t5 t6 x1p x1n pbias nbias na nb trimdac
+xvref   vdd  0    na nb vref
 xsw     vdd  0    inp inn inp_i inn_i x1p x1n outp outn
 +       in_on in_onb short_on short_onb x1_on x1_onb out_on out_onb calsw
 xcmp    vdd  0    dvdd outp outn st stbar pbias nbias cmpq cmp

@@ -2,7 +2,7 @@
 # crossings.py - each block's shortest bench at the corner crossings
 # =============================================================================
 """Run by `make crossings` (outside CI). For each block's shortest bench
-(bias: startup; core and stage2: ac; cmfb: cmloop; trimdac: dac; the
+(bias: startup; core and stage2: ac; cmfb: cmloop; trimdac and vref: dac; the
 self-trim blocks: selftrim, vdd first on the 1 ms ramp, no mismatch; and
 the whole macro's noise and main) and each crossing corner of
 benches/crossings.toml, one `signoff sim` run with its own output folder
@@ -27,7 +27,7 @@ OUT = ROOT / "runs" / "crossings.md"
 
 # ---- what runs --------------------------------------------------------------
 BENCHES = [("bias", "startup"), ("core, stage2", "ac"), ("cmfb", "cmloop"),
-           ("trimdac", "dac"), ("whole macro", "noise"), ("whole macro", "main"),
+           ("trimdac, vref", "dac"), ("whole macro", "noise"), ("whole macro", "main"),
            ("calsw, cmp, lshift, ready", "selftrim")]
 # selftrim's rows hold three points (dvdd first, vdd first on two samples,
 # the short ramp): one of them here

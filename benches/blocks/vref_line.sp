@@ -15,19 +15,19 @@ Vbar  bar   0     1
 XRBAR bar   0     0     rppd w=1u l=28.7u b=0
 
 .control
-* core current: the current in R2 (22.5 bars), both sides of the core
+* core current: the current in R2 (21.5 bars), both sides of the core
 alterparam vdd = 3.0
 reset
 op
 let dv30 = v(na)-v(nb)
 let rbar = -1/i(vbar)
-let ic30 = v(xdut.e)/(22.5*rbar)
+let ic30 = v(xdut.e)/(21.5*rbar)
 alterparam vdd = 3.6
 reset
 op
 let dv36 = v(na)-v(nb)
 let rbar = -1/i(vbar)
-let ic36 = v(xdut.e)/(22.5*rbar)
+let ic36 = v(xdut.e)/(21.5*rbar)
 let dv_30_mv = op1.dv30*1e3
 let dv_36_mv = dv36*1e3
 let line_pct = abs(dv36/op1.dv30 - 1)*100

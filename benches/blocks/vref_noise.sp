@@ -18,10 +18,10 @@ Vbar  bar   0     1
 XRBAR bar   0     0     rppd w=1u l=28.7u b=0
 
 .control
-* core current: the current in R2 (22.5 bars), both sides of the core
+* core current: the current in R2 (21.5 bars), both sides of the core
 op
 let rbar = -1/i(vbar)
-let icore_ua = v(xdut.e)/(22.5*rbar)*1e6
+let icore_ua = v(xdut.e)/(21.5*rbar)*1e6
 let dv_mv = (v(na)-v(nb))*1e3
 echo "icore_ua = $&icore_ua"
 echo "dv_mv = $&dv_mv"
@@ -30,8 +30,13 @@ noise v(na,nb) vdd dec 10 100 1meg 1
 setplot noise1
 let f = frequency
 let vn = onoise_spectrum
-* R_mid's two bars: their own share, to show that the bars make noise
-let vrm = sqrt(onoise_n.xdut.xrm1.nr1^2 + onoise_n.xdut.xrm2.nr1^2)
+* R_mid's bars (three strings of six): their own share, to show that the
+* bars make noise
+let vrm2 = 0*f
+let vrm2 = vrm2 + onoise_n.xdut.xrm1_1.nr1^2 + onoise_n.xdut.xrm1_2.nr1^2 + onoise_n.xdut.xrm1_3.nr1^2 + onoise_n.xdut.xrm1_4.nr1^2 + onoise_n.xdut.xrm1_5.nr1^2 + onoise_n.xdut.xrm1_6.nr1^2
+let vrm2 = vrm2 + onoise_n.xdut.xrm2_1.nr1^2 + onoise_n.xdut.xrm2_2.nr1^2 + onoise_n.xdut.xrm2_3.nr1^2 + onoise_n.xdut.xrm2_4.nr1^2 + onoise_n.xdut.xrm2_5.nr1^2 + onoise_n.xdut.xrm2_6.nr1^2
+let vrm2 = vrm2 + onoise_n.xdut.xrm3_1.nr1^2 + onoise_n.xdut.xrm3_2.nr1^2 + onoise_n.xdut.xrm3_3.nr1^2 + onoise_n.xdut.xrm3_4.nr1^2 + onoise_n.xdut.xrm3_5.nr1^2 + onoise_n.xdut.xrm3_6.nr1^2
+let vrm = sqrt(vrm2)
 let n = length(f)
 let i = 0
 while i lt n

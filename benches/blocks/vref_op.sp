@@ -25,16 +25,16 @@ Es_g  sg    0     xdut.su 0 1
 XRS   sd    sg    0 0 sg13_hv_nmos w=0.3u l=4u
 
 .control
-* core current: the current in R2 (22.5 bars), both sides of the core
+* core current: the current in R2 (21.5 bars), both sides of the core
 op
 let rbar_kohm = -1/i(vbar)*1e-3
 let dv_mv = (v(na)-v(nb))*1e3
 let vcm_v = (v(na)+v(nb))/2
 let vbl_v = v(xdut.vbl)
 let idd_ua = i(vidd)*1e6
-let icore_ua = v(xdut.e)/(22.5*rbar_kohm*1e3)*1e6
-* chain current: the current in R_div (34.5 bars)
-let ichain_ua = v(xdut.vbl)/(34.5*rbar_kohm*1e3)*1e6
+let icore_ua = v(xdut.e)/(21.5*rbar_kohm*1e3)*1e6
+* chain current: the current in R_div (33.5 bars)
+let ichain_ua = v(xdut.vbl)/(33.5*rbar_kohm*1e3)*1e6
 let vsu_mv = v(xdut.su)*1e3
 let vc1_v = v(xdut.c1)
 echo "dv_mv = $&dv_mv"

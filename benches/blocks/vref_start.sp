@@ -24,14 +24,14 @@ XRBAR bar   0     0     rppd w=1u l=28.7u b=0
 * ---- options ---------------------------------------------------------------
 .options method=gear reltol=1e-4
 .control
-* core current: the current in R2 (22.5 bars), both sides of the core
+* core current: the current in R2 (21.5 bars), both sides of the core
 save v(na1) v(nb1) v(na2) v(nb2) v(x1.e) v(x2.e) v(x1.su) v(x2.su) i(vbar)
 op
 let dv1 = v(na1)-v(nb1)
 let dv2 = v(na2)-v(nb2)
 let rbar = -1/i(vbar)
-let ic1 = v(x1.e)/(22.5*rbar)
-let ic2 = v(x2.e)/(22.5*rbar)
+let ic1 = v(x1.e)/(21.5*rbar)
+let ic2 = v(x2.e)/(21.5*rbar)
 tran 0.1u 1.101m 0 0.5u
 let dvop1 = op1.dv1
 let dvop2 = op1.dv2
@@ -69,8 +69,8 @@ if op1.ic2 lt 0.5e-6
   let settle_1ms_us = 1e6
 end
 let icore_op_ua = op1.ic1*1e6
-let icore_end_1us_ua = v(x1.e)[n-1]/(22.5*rbar)*1e6
-let icore_end_1ms_ua = v(x2.e)[n-1]/(22.5*rbar)*1e6
+let icore_end_1us_ua = v(x1.e)[n-1]/(21.5*rbar)*1e6
+let icore_end_1ms_ua = v(x2.e)[n-1]/(21.5*rbar)*1e6
 let dv_op_mv = dvop1*1e3
 let dv_end_1us_mv = (v(na1)[n-1]-v(nb1)[n-1])*1e3
 let dv_end_1ms_mv = (v(na2)[n-1]-v(nb2)[n-1])*1e3
