@@ -18,6 +18,10 @@ trimamp startup: settling after 1 us and 1 ms supply ramps, in the main loop
 * 1 ms ramp stalled (timestep too small) at ff_cold near vdd = 1.2 V, where
 * the outputs snap to the rail while the CMFB has no headroom.
 .options method=gear reltol=1e-4
+* Straight to gmin stepping: with the reference block added, plain Newton
+* and then source stepping landed on the dead bias at ss_cold (a nodeset on
+* the reference's nodes did not help), and gmin stepping solves it.
+.options noopiter
 * The reference operating point at the full supply gets the bias's nodes
 * as a starting guess: with the extracted bias at ss_cold every stepping
 * method failed and ngspice fell back to a transient operating point at
@@ -73,8 +77,10 @@ wrdata startup_1us.txt vocm ib vsup vod
 alterparam tramp=1m
 reset
 * step 2 us: the bias and the CMFB follow the slow ramp, and the settle
-* time after it is read to a step
-tran 2u 1.2m
+* time after it is read to a step. Steps capped at 1 us: with the
+* reference's HBTs and gmin-stepped start, ff_cold stopped at 436 us on a
+* too-small time step in an HBT at 2 us steps.
+tran 2u 1.2m 0 1u
 let vocm = (v(outp)+v(outn))/2 - v(vdd)/2
 let ib = v(xdut.xbias.nr)/v(rb)*1e-6
 let vsup = v(vdd)

@@ -28,6 +28,13 @@ Pelgrom sum (offset.py), d_k bit k's group error and d_L the LSB's.
      e_X of a mirror side X = sum_{j in X} (gm_j dVT_j + I_j dbeta_j) / I_X;
      the replica tail is three stacks of three devices in series, each
      stack taken as one device of their mean error.
+  (D4) dV, the reference's: dV = vbl x (bar counts), vbl = VBE2 + G dVBE
+       (Brokaw; G = v(e) / dVBE, dVBE = v(e1) - v(e)). An HBT instance's
+       emitter area draw a_j moves its VBE by -UT a_j; Q1's group mean
+       raises dVBE, Q2's lowers it and VBE2 as well:
+       d(dV)/dV = UT (G mean(a_Q1) - (1 + G) mean(a_Q2)) / vbl
+     Left out: the PMOS mirror of the Brokaw (0.06 mV at vbl), the base
+     currents and the bars (ratios of counts of one bar).
 """
 
 import numpy as np
@@ -128,7 +135,31 @@ def lsb_error(pt):
     add(k, c)
     k, c = _rel_draws(pt.devs["tail"], sign=-0.5)
     add(k, c)
+    k, c = reference_draws(pt)
+    add(k, c)
     return Term("lsb", keys, np.array(coef))
+
+
+def reference_draws(pt):
+    """(D4): keys and coefficients of the HBT area draws in dV's relative error."""
+    if set(pt.hbt) != {"q1", "q2"} or not pt.hbt["q1"] or not pt.hbt["q2"]:
+        raise ValueError(f"the reference's HBT groups are not both read: {sorted(pt.hbt)}")
+    vbl, e, e1 = pt.volts["vbl"], pt.volts["e"], pt.volts["e1"]
+    if not 0 < e < e1 < vbl:
+        raise ValueError(f"the reference's nodes are not a Brokaw's: e {e}, e1 {e1}, vbl {vbl}")
+    g = e / (e1 - e)
+    ut = kit.thermal_voltage(pt.temp)
+    keys, coef = [], []
+    for group, gain in (("q1", g), ("q2", -(1 + g))):
+        n = len(pt.hbt[group])
+        keys += [f"{name}/area" for name in pt.hbt[group]]
+        coef += [ut * gain * kit.HBT_AREA_SIGMA / (n * vbl)] * n
+    return keys, coef
+
+
+def reference_sigma(pt):
+    """(D4): sigma of dV's relative error from the reference's HBTs."""
+    return float(np.sqrt(np.sum(np.square(reference_draws(pt)[1]))))
 
 
 def compression(pt):

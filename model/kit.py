@@ -10,6 +10,8 @@ Sources, typed in from the kit (IHP SG13G2, ngspice model library):
   rppd/rhigh the R3-CMC resistor model, "local variation" parameters:
              rsh with smm_rsh/sqrt(m L W) [%, L W in um], W with
              smm_w/sqrt(m L) and L with smm_l/sqrt(m W) [um, absolute].
+  npn13G2    "HBT mismatch": the emitter area of each instance drawn as
+             agauss(1, 0.1, 1), a 10 % sigma whatever its Nx.
 An instance with ng fingers or m copies draws once for its whole area.
 """
 
@@ -28,6 +30,17 @@ RES_MM = {
     "rppd":  (1.5, 0.01, 0.01, +0.006),
     "rhigh": (5.0, 0.01, 0.01, -0.04),
 }
+
+# ---- HBT: emitter area, per instance --------------------------------------------
+HBT_AREA_SIGMA = 0.10
+
+# ---- physics ------------------------------------------------------------------
+K_B, Q_E = 1.380649e-23, 1.602176634e-19
+
+
+def thermal_voltage(temp_c):
+    """kT/q at temp_c [V]."""
+    return K_B * (temp_c + 273.15) / Q_E
 
 
 def sigma_vt(kind, w, l, m=1.0):

@@ -22,6 +22,7 @@ Role of a MOS device, within its cell:
            mir_d     NMOS, gate db (ND diode and NS mirror)
            ref       PMOS, gate and drain vr (the 128-finger reference diode)
   bias     kpair     NMOS, gate nbias, source not vss (the K-pair, over Rb)
+  vref     q1, q2    npn13G2, emitter e1 (Q1, behind R1) or e (Q2)
 Devices in no role (dummies, switches, CMFB, bias mirror) set common
 mode only, or are switches; the model says which it leaves out.
 """
@@ -223,6 +224,13 @@ def dac_roles(insts):
     return r
 
 
+def vref_roles(insts):
+    """The Brokaw's HBT groups by emitter: Q1 on e1, behind R1; Q2 on e."""
+    q = [i for i in insts if i.model == "npn13g2"]
+    return {"q1": _need([i for i in q if i.nodes[2] == "e1"], "Q1 (emitter e1)", "vref"),
+            "q2": _need([i for i in q if i.nodes[2] == "e"], "Q2 (emitter e)", "vref")}
+
+
 def bias_roles(insts):
     mos = [i for i in insts if i.kind]
     k = _need([i for i in mos if i.kind == "n" and i.nodes[1] == "nbias" and i.nodes[2] != "vss"
@@ -235,8 +243,9 @@ def bias_roles(insts):
 
 def roles(cells):
     """Every role the model reads, keyed 'cell.role'."""
-    for c in ("core", "stage2", "trimdac", "bias"):
+    for c in ("core", "stage2", "trimdac", "bias", "vref"):
         if c not in cells:
             raise NetlistError(f"the netlist has no cell {c}")
     return {"core": core_roles(cells["core"][1]), "stage2": stage2_roles(cells["stage2"][1]),
-            "trimdac": dac_roles(cells["trimdac"][1]), "bias": bias_roles(cells["bias"][1])}
+            "trimdac": dac_roles(cells["trimdac"][1]), "bias": bias_roles(cells["bias"][1]),
+            "vref": vref_roles(cells["vref"][1])}

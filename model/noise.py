@@ -25,9 +25,9 @@ thermal figure is the flicker and what is left out).
 
 import math
 
+from .kit import K_B
 from .offset import degeneration, gm1
 
-K_B = 1.380649e-23
 R_BRIDGE = 2.5e3       # the benches' bridge: 5 kOhm arms, 2.5 kOhm Thevenin a side
 
 

@@ -38,7 +38,8 @@ class Point:
     vdd: float                                   # [V]
     devs: dict = field(default_factory=dict)     # role -> [Dev]; "unit" -> {bit: [Dev]}
     res: dict = field(default_factory=dict)      # role -> [Res] (a series chain)
-    volts: dict = field(default_factory=dict)    # name -> V (rs_p, rs_n, nr, na, nb)
+    volts: dict = field(default_factory=dict)    # name -> V (rs_p, rs_n, nr, na, nb, vbl, e, e1)
+    hbt: dict = field(default_factory=dict)      # vref's HBT groups q1, q2 -> [instance names]
     offsets: dict = field(default_factory=dict)  # code -> input-referred offset [V]
     ib: float = 0.0                              # least bias current of the runs [A]
 

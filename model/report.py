@@ -64,6 +64,7 @@ def figures(pt, n=MC_SAMPLES, seed=MC_SEED):
     groups = dac.group_errors(pt)
     carry = np.sqrt(sum((w[k] * groups[k].sigma) ** 2 for k in range(dac.BITS))) / lsb
     out += [("lsb_uv", lsb * 1e6), ("lsb_sigma_pct", dac.lsb_error(pt).sigma * 100),
+            ("dv_sigma_pct", dac.reference_sigma(pt) * 100),
             ("unit_sigma_pct", dac.unit_sigma(pt) * 100), ("carry_sigma_lsb", carry)]
 
     vos, codes, res = monte_carlo(pt, n, seed)

@@ -11,7 +11,8 @@ single-bit code 1, 2, ... 64: the input-referred offset at each (the
 input the servo needs, negated) gives the DAC's bit weights; at code 64 it
 reads every device the model's roles name (model/netlist.py): gm, gmb,
 gds, ids and sid, and the voltages of the degeneration nodes, of Rb's top
-(nr) and of the replica's inputs (na, nb). Every operating point also reads
+(nr), of the replica's inputs (na, nb) and of the reference's base line
+and emitters (vbl, e, e1). Every operating point also reads
 the bias current; a dead bias voids the run.
 """
 
@@ -23,7 +24,8 @@ from .spice import Sample, Spice, macro_deck
 
 CODES = [0, 1, 2, 4, 8, 16, 32, 64]
 READ_AT = 64              # devices are read at mid-scale
-PATH = {"core": "xdut.xcore", "stage2": "xdut.xstage2", "trimdac": "xdut.xdac", "bias": "xdut.xbias"}
+PATH = {"core": "xdut.xcore", "stage2": "xdut.xstage2", "trimdac": "xdut.xdac", "bias": "xdut.xbias",
+        "vref": "xdut.xvref"}
 VALUES = ("gm", "gmb", "gds", "ids", "sid")
 
 
@@ -32,9 +34,12 @@ def _vec(cell, inst, what):
 
 
 def _devices(roles):
-    """[(role, cell, Inst, bit or None)] of every MOS the model reads."""
+    """[(role, cell, Inst, bit or None)] of every MOS the model reads (the
+    reference's HBTs enter by their count and the node voltages alone)."""
     out = []
     for cell, rs in roles.items():
+        if cell == "vref":
+            continue
         for role, v in rs.items():
             if role == "unit":
                 out += [(role, cell, i, k) for k, insts in v.items() for i in insts]
@@ -72,7 +77,8 @@ def simulate(header, netlist, root, workdir, vdd, temp):
     nodes = {"rs_p": f"v({PATH['core']}.{core['rs_p'][0]})",
              "rs_n": f"v({PATH['core']}.{core['rs_n'][0]})",
              "nr": f"v({PATH['bias']}.{roles['bias']['nr']})",
-             "na": "v(xdut.na)", "nb": "v(xdut.nb)"}
+             "na": "v(xdut.na)", "nb": "v(xdut.nb)",
+             **{n: f"v({PATH['vref']}.{n})" for n in ("vbl", "e", "e1")}}
     spice = Spice(deck, workdir, log="model.log")
     try:
         chip = Sample(spice, vdd)
@@ -84,6 +90,7 @@ def simulate(header, netlist, root, workdir, vdd, temp):
         pt.ib = chip.ibmin
     finally:
         spice.close()
+    pt.hbt = {g: [f"vref.{i.name}" for i in roles["vref"][g]] for g in ("q1", "q2")}
     for side in ("p", "n"):
         pt.res[f"rs_{side}"] = [Res(f"core.{r.name}", r.model, r.p("w"), r.p("l"), r.p("m", 1.0))
                                 for r in core[f"rs_{side}"][1]]

@@ -72,7 +72,8 @@ def load_point(path):
             devs[role] = [Dev(**d) for d in v]
     res = {role: [Res(**r) for r in v] for role, v in raw["res"].items()}
     return Point(temp=raw["temp"], vdd=raw["vdd"], devs=devs, res=res, volts=raw["volts"],
-                 offsets={int(k): v for k, v in raw["offsets"].items()}, ib=raw["ib"])
+                 hbt=raw["hbt"], offsets={int(k): v for k, v in raw["offsets"].items()},
+                 ib=raw["ib"])
 
 
 def points(folder):

@@ -44,7 +44,9 @@ def point(temp=27.0, **over):
         "kpair": [dev("k", "n", ids=10e-6)],
     }
     pt.res = {"rs_p": [Res("rsp", "rppd", 2e-6, 35e-6)], "rs_n": [Res("rsn", "rppd", 2e-6, 35e-6)]}
-    pt.volts = {"rs_p": 0.3, "rs_n": 0.3, "nr": 0.1, "na": 1.68, "nb": 1.62}
+    pt.volts = {"rs_p": 0.3, "rs_n": 0.3, "nr": 0.1, "na": 1.68, "nb": 1.62,
+                "vbl": 1.0, "e": 0.35, "e1": 0.45}
+    pt.hbt = {"q1": [f"q1_{j}" for j in range(4)], "q2": ["q2_0", "q2_1"]}
     pt.offsets = {c: a - (c - 63.5) * lsb for c in [0] + [1 << k for k in range(7)]}
     for k, v in over.items():
         setattr(pt, k, v)
@@ -209,6 +211,31 @@ def test_lsb_error_of_the_replica_pair_and_the_mirrors():
     assert c["t0/vt"] == pytest.approx(0.0)
 
 
+def test_reference_draws_of_the_brokaw():
+    pt = point()
+    keys, coef = dac.reference_draws(pt)
+    c = dict(zip(keys, coef))
+    # G = v(e)/(v(e1) - v(e)) = 3.5; UT 25.9 mV at 27 C; 10 % area a unit
+    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
+    assert ut == pytest.approx(25.865e-3, rel=1e-4)
+    assert c["q1_0/area"] == pytest.approx(ut * 3.5 * 0.1 / 4 / 1.0)
+    assert c["q2_1/area"] == pytest.approx(-ut * 4.5 * 0.1 / 2 / 1.0)
+    assert dac.reference_sigma(pt) == pytest.approx(
+        ut * 0.1 * math.sqrt(3.5 ** 2 / 4 + 4.5 ** 2 / 2), rel=1e-9)
+    # they enter the step's error
+    t = dac.lsb_error(pt)
+    assert dict(zip(t.keys, t.coef))["q2_0/area"] == c["q2_0/area"]
+
+
+def test_reference_unread_or_garbled_fails():
+    with pytest.raises(ValueError):
+        dac.reference_draws(point(hbt={"q1": ["a"]}))
+    pt = point()
+    pt.volts = dict(pt.volts, e=0.5)                        # e above e1: no Brokaw
+    with pytest.raises(ValueError):
+        dac.reference_draws(pt)
+
+
 def test_compression_and_gm_ratio():
     x, r = dac.compression(point())
     # Vov = 2 I / gm = 2 * 5 uA / 40 uS = 0.25 V; x = 60 mV / 0.5 V
@@ -245,7 +272,7 @@ def test_monte_carlo_is_fixed_and_yields():
 def test_figures_name_every_line():
     names = [n for n, _ in report.figures(point(), n=200)]
     for want in ("sigma_uv", "en_100k_nv", "en_100k_amp_nv", "gm1_rb", "gm6_rb", "compression_x",
-                 "gmr_gm1", "lsb_uv", "yield_pct", "ib_ua"):
+                 "gmr_gm1", "lsb_uv", "dv_sigma_pct", "yield_pct", "ib_ua"):
         assert want in names
     assert len(names) == len(set(names))
 
@@ -357,6 +384,27 @@ def test_dac_role_missing_fails(tmp_path):
     assert len(r["unit"][3]) == 7                           # a unit off its group is not counted
 
 
+VREF = """.subckt vref vdd vss na nb
+XQ2_1 k2 vbl e vss npn13G2 Nx=1 selft=0
+XQ2_2 k2 vbl e vss npn13G2 Nx=1 selft=0
+XQ1_1 k1 vbl e1 vss npn13G2 Nx=8 selft=0
+XR1_1 e1 e vss rppd w=1u l=28.7u b=0
+XP1 k1 c2 vdd vdd sg13_hv_pmos w=8u l=20u
+.ends vref
+"""
+
+
+def test_vref_roles_by_emitter(tmp_path):
+    f = tmp_path / "v.spice"
+    f.write_text(VREF)
+    r = netlist.vref_roles(netlist.read_cells(f)["vref"][1])
+    assert [i.name for i in r["q1"]] == ["xq1_1"]
+    assert [i.name for i in r["q2"]] == ["xq2_1", "xq2_2"]
+    f.write_text(VREF.replace("XQ1_1 k1 vbl e1", "XQ1_1 k1 vbl e"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.vref_roles(netlist.read_cells(f)["vref"][1])
+
+
 def test_numbers_with_suffixes():
     assert netlist.number("0.2m") == pytest.approx(2e-4)
     assert netlist.number("20u") == pytest.approx(2e-5)
@@ -404,12 +452,14 @@ def test_many_reads_thousands_of_values(tmp_path):
 
 
 # ---- the sweep over supply and temperature ---------------------------------------------
-def _grid(scale=lambda v, t: 1.0):
+def _grid(scale=lambda v, t: 1.0, same=False):
+    """Points at every supply and temperature; same: the 27 C point at each,
+    whose reference draws (UT) then do not move with the grid's temperature."""
     from model import sweep
     pts = {}
     for v in sweep.VDDS:
         for t in sweep.TEMPS:
-            p = point(temp=float(t))
+            p = point(temp=27.0 if same else float(t))
             p.vdd = v
             p.offsets = {c: 30e-6 - (c - 63.5) * 64e-6 * scale(v, t) for c in p.offsets}
             pts[(v, t)] = p
@@ -418,7 +468,7 @@ def _grid(scale=lambda v, t: 1.0):
 
 def test_sweep_one_point_everywhere_has_no_drift():
     from model import sweep
-    res, untrimmed = sweep.run_corner(_grid(), n=300, seed=5)
+    res, untrimmed = sweep.run_corner(_grid(same=True), n=300, seed=5)
     assert np.allclose(res[(3.0, -40)], res[(3.3, 27)])
     assert np.all(sweep.drift(res) < 1e-12)
     assert np.all((res[(3.3, 27)] >= 0) & (res[(3.3, 27)] < 2 * 64e-6))

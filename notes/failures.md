@@ -544,3 +544,38 @@ Each entry: what failed, in which run; the cause; the fix.
   ready stays low in either mode. Open: the crossings are outside the
   lock's corners, and the rows of CI pass; the record keeps the four
   misses, and the datasheet (section 11) lists the ready case as failing.
+
+## 25 the trim step at 3.0 and 3.6 V
+- The DAC's range and step, taken at each corner's own supply and
+  temperature (rows trim_range_corner and trim_step_corner, `dac` on
+  e6562fb), missed: 3.70 mV at ss_cold and 3.74 mV at ss_hot (3.0 V), 69.47
+  and 70.39 uV at ff_cold and ff_hot (3.6 V). Cause: dV was 4/222 of vdd
+  from an rppd divider, so the step followed the supply, and no step
+  proportional to vdd meets both limits (the range needs 63.0 uV at 3.0 V,
+  which is 75.6 uV at 3.6 V). The locked rows judge 27 C and 3.3 V only, so
+  no bench had run the DAC at 3.0 or 3.6 V. Fix: the divider left the DAC
+  and a Brokaw reference (`vref`) drives na and nb, dV = vbl x 2/33.5 bars.
+- First cut of the reference: one Q2 unit against eight Q1 units. The kit
+  draws each npn13G2 instance's emitter area with a 10 % sigma whatever its
+  size (2.6 mV of VBE), and the PTAT gain of 6.4 carried it to dV: sigma
+  1.92 % over 20 samples, against 0.5 % for the whole step. Fix: 24 units
+  a side with an 8:1 PMOS mirror and Nx=8 on Q1 (density ratio 64, PTAT gain
+  3.5): 0.24 % over 20 samples, 0.34 % over 100.
+- Collectors at vdd - VSG put 1.6 V across the collector-base junction at
+  3.6 V, where the HBT model's weak avalanche sent 2 to 3 % of Ic into the
+  base line and dV fell 2.2 % at ff_hot. Fix: NMOS collector cascodes. With
+  their gates on na the avalanche closed a positive local loop at 125 C
+  (return ratio -97 at DC, ss_hot); with the gates on a PMOS follower of
+  vbl biased from c1, the 8:1 cut did the same through c1 (-720). Fix: the
+  follower's bias from c2, and a weak pull-up on the cascode gate node,
+  without which a 1 us ramp at ss_cold locked into a second state with
+  both HBT sides saturated and dV at 122 mV.
+- A 1.35 pF Miller capacitor and a strong start-up injector made a 1 us
+  ramp fall into a 16 us relaxation cycle (vbl kicked to 2 V, then the core
+  nearly off, then the start-up again). Fix: a weak injector and a larger
+  capacitor (0.86 pF in the 8:1 cut, whose Q1 side runs at a quarter of
+  the current).
+- With the reference in the macro, the startup bench's reference operating
+  point at ss_cold went through Newton and source stepping to the dead
+  bias (a nodeset on the reference's nodes did not help). Fix: straight to
+  gmin stepping (noopiter) for that deck.
