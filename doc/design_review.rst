@@ -15,7 +15,7 @@ beyond the specification and on the drawn core; its fourth round, DR22 to
 DR30, held on the drawn blocks as a chip team would take them). R2.1 is the
 case of the second review of the plan; S1 to S6 are those of the review of
 the signed-off design; D1 to D6 are the repairs that the fourth round asked
-of the drawn blocks.
+of the drawn blocks, and D7 a repair of the trim step found after them.
 
 A run names a bench of ``signoff/trimamp.toml`` (or of a block's
 configuration) and the run whose figures the README's table gives; a status
@@ -101,8 +101,9 @@ The findings DR1 to DR10, held on the plan before any circuit:
      - The cost is stated; ``trim`` prints the trimmed offset at 3.0 and
        3.6 V for every sample; a supply-independent dV is the first step
        beyond the specification.
-     - ``trim`` (``offset_3v0_uv``, ``offset_3v6_uv``)
-     - accepted and reported
+     - ``trim`` (``offset_3v0_uv``, ``offset_3v6_uv``); rows
+       ``trim_range_corner`` and ``trim_step_corner``
+     - fixed: dV from the reference block (D7)
    * - DR7
      - The core-alone row measures a first stage whose x1 common mode is
        set by nothing.
@@ -625,3 +626,11 @@ core redrawn, and the repairs D1 to D6 that came with them:
        named values.
      - reading of the files
      - fixed
+   * - D7
+     - The DAC's range and step followed vdd: 3.70 mV at 3.0 V, 70.4 uV
+       at 3.6 V, and no row judged either there.
+     - high
+     - A Brokaw reference sets dV; rows at each corner's own supply and
+       temperature.
+     - ``trim_range_corner``, ``trim_step_corner``
+     - fixed: 4.03 mV, 64.59 uV at worst

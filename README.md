@@ -9,7 +9,8 @@ at half the supply; each output carries 5 pF. Its datasheet is
 
 ```
  t6..t0 ──► trimdac ──(2c-127)·Iu──► x1p, x1n
-            Iu = gm_r·dV/128: replica of M1, dV = 4/222 of vdd (rppd)
+            Iu = gm_r·dV/128: replica of M1, dV from vref on na, nb
+ vref: Brokaw (npn13G2), vbl ~ 1.02 V, dV = vbl·2/33.5 (rppd bars) ──► na, nb
                               │
  inp ─┐   core: M0 tail, M1/M2 PMOS pair (2x4 common centroid, dummies),
  inn ─┴─► M3a/M4a loads (nbias) ‖ M3b/M4b loads (vcmfb) ──► x1p, x1n
@@ -199,7 +200,8 @@ amplifier blocks (core, bias, stage2, cmfb, trimdac) a GDS written by
 `make layout` (`build/gds/NAME.gds`) and its LEF abstract
 (`build/lef/NAME.lef`), each block signed off alone. Views that do not
 exist yet: the macro's own GDS and LEF (the top is not assembled), layouts
-of the self-trim blocks (calsw, cmp, lshift, ready) and of the engine (its
+of the reference (vref) and of the self-trim blocks (calsw, cmp, lshift,
+ready) and of the engine (its
 stock OpenROAD flow is not run), and any Liberty view (an analog macro is
 judged by its rows).
 
@@ -241,8 +243,8 @@ The table gives the rows that each configuration holds.
 | `signoff/trimdac.toml` | trimdac | unit current within 2 % of the reference current over 128, the reference current 1.4 to 5.6 uA, supply current at most 20 uA | 341 x 288 um |
 
 Every bench of the macro simulates these five blocks from their extracted
-netlists (capacitance only). The blocks of the self-trim mode are
-transistor netlists with estimated wire loads; the engine is RTL,
+netlists (capacitance only). The reference block (vref) and the blocks of
+the self-trim mode are transistor netlists with estimated wire loads; the engine is RTL,
 simulated through d_cosim, and not yet run through the stock OpenROAD flow
 (its three flow rows stand in `signoff/pending`). The top is not assembled
 in layout, so the wires between the blocks are not yet in any simulation.
@@ -276,8 +278,10 @@ installs what these use and runs `make test`.
 
 - `cells/`: the blocks and the levels above them. Blocks, one hand-written
   subcircuit a file: `bias`, `core`, `stage2`, `cmfb`, `trimdac` (typed out
-  by `cells/gen_trimdac.py`, which holds the reasons for its sizes), and
-  the self-trim mode's `calsw`, `cmp`, `lshift` and `ready`.
+  by `cells/gen_trimdac.py`, which holds the reasons for its sizes),
+  `vref` (the Brokaw reference that sets the trim step, typed out by
+  `cells/gen_vref.py`), and the self-trim mode's `calsw`, `cmp`, `lshift`
+  and `ready`.
   `cells/trimamp_analog.sp` is the vdd domain (every analog block and the
   twelve level shifters, the engine's side open); `cells/selftrim.sp` is
   the engine's simulation view (d_cosim running `build/rtl/selftrim_cosim`,
@@ -318,8 +322,8 @@ installs what these use and runs `make test`.
   procedure `sar_trim`, the block simulation it reads, and the sweep.
 - `tests/`: pytest tests of `meas/`, `model/`, the ngspice driver and its
   operating-point checks, the plots' readers, `layout/rules.py` and its
-  matching and abstract counts, the record of a CI run, the DAC
-  netlist's generator, the logic bench's reader and the engine's vectors
+  matching and abstract counts, the record of a CI run, the DAC's and the
+  reference's netlist generators, the logic bench's reader and the engine's vectors
   (`tests/cases/selftrim_vectors.txt`, written by
   `tests/cases/selftrim_vectors.py` from `sar_trim`); `tests/faults/`:
   planted faults (patches applied to a copy by signoff): `core_load_via`
@@ -329,9 +333,8 @@ installs what these use and runs `make test`.
   `selftrim_keep_sign` (the engine keeps a trial bit on the wrong sign,
   caught by `logic`), and three aimed at a row of one corner:
   `bias_startup_open` (the bias's start-up injector cut, caught by
-  `startup_tt`), `trimdac_divider_slip` (the count of the DAC divider's
-  outer bars typed 19 for 109, in the netlist and so in the layout,
-  caught by `trim_step_tt`) and
+  `startup_tt`), `vref_mid_count` (R_mid of the reference counted 6 bars
+  for 2, which triples dV and the step, caught by `trim_step_tt`) and
   `cmp_output_node` (the comparator's output taken from the latch's other
   node, caught by `selftrim_tt`, the typical corner's point of the
   self-trim run).

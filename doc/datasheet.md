@@ -12,15 +12,16 @@ trimamp amplifies the differential signal of a resistive Wheatstone bridge
 common-centroid PMOS input pair, a resistive-detector common-mode loop that
 holds both outputs at half the supply, a constant-gm bias, and a 7-bit
 offset-binary current trim DAC whose step is a ratio (a replica of the
-input pair driven by a fixed fraction of vdd), so that the step holds to
-64 uV +- 1.5 % over process and temperature. In mode 0 the seven trim
+input pair driven by a bandgap-referenced voltage from a Brokaw reference),
+so that the step holds to 64 uV +- 1.5 % over process, supply and
+temperature. In mode 0 the seven trim
 bits are static levels that the chip holds after a tester's trim; in mode 1
 an on-chip engine runs the same search itself, with a clocked comparator on
 the outputs and switches that disconnect the bridge while it calibrates
-(section 8). Four of its amplifier blocks (the core, the bias, the second
-stage and the common-mode amplifier) are drawn and simulated from their
-extracted layouts; the trim DAC and the self-trim mode's four analog blocks
-are transistor netlists, and the engine is RTL.
+(section 8). Five of its blocks (the core, the bias, the second stage,
+the common-mode amplifier and the trim DAC) are drawn and simulated from
+their extracted layouts; the reference and the self-trim mode's four
+analog blocks are transistor netlists, and the engine is RTL.
 
 Features, each with the section that gives its figure:
 - input offset after trim at most 150 uV at 27 C, 3.3 V (5.1);
@@ -29,8 +30,9 @@ Features, each with the section that gives its figure:
 - input noise, the bridge included, under 15 nV/rtHz at 100 kHz at every
   corner (5.1);
 - 0.64 mA from the supply at the typical corner (5.1);
-- a trim range beyond +-4 mV in 127 steps of 64 uV (5.1), searched by a
-  sign-only successive approximation (7);
+- a trim range beyond +-4 mV in 127 steps of 64 uV at every corner's own
+  supply and temperature (5.1), searched by a sign-only successive
+  approximation (7);
 - an error-and-noise model with parameters from block simulations (10);
 - a self-trim mode: an on-chip engine runs the same search at the supply
   and temperature the part sees (8).
@@ -39,7 +41,8 @@ Features, each with the section that gives its figure:
 
 ```
  t6..t0 ──► trimdac ──(2c-127)·Iu──► x1p, x1n
-            Iu = gm_r·dV/128: replica of M1, dV = 4/222 of vdd (rppd divider)
+            Iu = gm_r·dV/128: replica of M1, dV from vref on na, nb
+ vref: Brokaw (npn13G2), vbl ~ 1.02 V, dV = vbl·2/33.5 (rppd bars) ──► na, nb
                               │
  inp ─┐   core: M0 tail, M1/M2 PMOS pair (2x4 common centroid, dummies),
  inn ─┴─► M3a/M4a loads (nbias) ‖ M3b/M4b loads (vcmfb) ──► x1p, x1n
@@ -144,8 +147,10 @@ Each row of the specification, its limit, and what the run measured:
 | closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.050 (ff_hot) | <= 0.5 | % | `main`, extracted |
 | output common mode from vdd/2 | gain -10 loop | 0.44 | 1.54 | 4.03 (ss_hot) | <= 30 | mV | `main`, extracted |
 | start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 21.2 | 30.1 | 40.1 (ss_cold) | <= 100 | us | `startup`, extracted |
-| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.075 (ss) | 4.077 | 4.078 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.33 uV) |
-| largest trim step | 27 C, 3.3 V, each corner's process | 64.18 | 64.21 | 64.23 (ff) | <= 65 | uV | `dac`, as above |
+| trim range, each direction | 27 C, 3.3 V, each corner's process | 4.038 (ff) | 4.051 | 4.074 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.31 uV) |
+| largest trim step | 27 C, 3.3 V, each corner's process | 63.60 | 63.82 | 64.17 (ss) | <= 65 | uV | `dac`, as above |
+| trim range, each direction | each corner's own supply and temperature | 4.032 (ff_hot) | 4.051 | 4.099 | >= 4.0 | mV | `dac`, as above (error at most 0.51 uV) |
+| largest trim step | each corner's own supply and temperature | 63.54 | 63.82 | 64.59 (ss_hot) | <= 65 | uV | `dac`, as above |
 | input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 2.15 | 30.8 (mean) | 63.5 | <= 150 | uV | `trim`, extracted |
 | untrimmed offset, sigma | tt, 40 samples | | 323.5 | | reported | uV | `trim`, extracted |
 | model's untrimmed sigma | tt | | 338.8 | | within 30 % of 323.5: 4.7 % | uV | `model`, model |
@@ -337,18 +342,23 @@ Code c steers c DAC units into x1p and 127 - c into x1n; a larger code moves
 v(outp) - v(outn) down. An offset beyond the trim range (section 5.1) ends
 at code 0 or 127 and is not corrected: such a part fails the test.
 
-The trim step is a fixed fraction of vdd (the replica's gm times an rppd
-divider's share of vdd), so a correction C made at 3.3 V becomes
-C x 3.0/3.3 at 3.0 V and C x 3.6/3.3 at 3.6 V (design review DR6; section
-5.2). An application at a fixed supply other than 3.3 V trims best at that
-supply.
+The trim step is the replica's gm times dV from the reference block, a
+bandgap-referenced voltage that moves by less than 0.02 % from 3.0 to
+3.6 V (`vref_line`, schematic). The step therefore holds at every corner's
+own supply and temperature (63.5 to 64.6 uV, range at least 4.03 mV each
+way, section 5.1), and a correction made at 27 C and 3.3 V is the same
+correction at 3.0 and 3.6 V. What a part trimmed once still sees over
+supply and temperature is its residual drift (sections 5.2 and 9), which
+the self-trim mode (section 8) removes where it runs.
 
 ## 8 Self-trim mode
 
 In mode 1 the macro trims itself. An on-chip engine (`rtl/selftrim.sv`,
 synthesisable SystemVerilog at dvdd) runs the search of section 7 at the
 supply and temperature the part sees, at power-up or whenever cal rises,
-so that a part can be trimmed again in the field. The engine disconnects
+so that a part can be trimmed again in the field. The step it searches
+with is the one of section 5.1 at that corner's own supply and
+temperature (63.5 to 64.6 uV, range at least 4.03 mV each way). The engine disconnects
 the bridge (sw_in open), ties both core inputs to an internal vdd/2
 (sw_short), and for each bit from t6 down shorts the outputs and the first
 stage's outputs (sw_out, sw_x1), releases them so that the open-loop
@@ -551,8 +561,9 @@ degeneration and beta terms grow (section 5.3).
 - The five amplifier blocks (core, bias, stage 2, the CMFB amplifier and
   the trim DAC) are drawn, each signed off alone (DRC, LVS, its LEF
   abstract, the rule, matching and abstract counts, rows on the block),
-  and every macro bench simulates them extracted. The self-trim blocks are
-  transistor netlists with estimated wire loads, and the top is not
+  and every macro bench simulates them extracted. The reference block
+  (vref: 48 npn13G2 units, a PMOS mirror, rppd bars) and the self-trim
+  blocks are transistor netlists with estimated wire loads, and the top is not
   assembled in layout, so the wires between the blocks are in no
   simulation yet and the macro has no GDS or LEF of its own. No pads or
   ESD are part of the macro.
@@ -560,15 +571,14 @@ degeneration and beta terms grow (section 5.3).
   made. Over temperature and supply the trimmed offset moves (sections 5.2
   and 9): the 40 transistor samples of the run stay within 150 uV (worst
   131.4 uV at 125 C), while the model puts 2 % of parts above 150 uV at
-  125 C and 3.0 V. A supply-independent dV (a reference block) is the first step
-  beyond the specification; it would also lift the PSRR at full-scale code
-  above 58 dB.
+  125 C and 3.0 V. Those figures were taken with dV still a share of vdd
+  (section 9 names their runs); with the reference block a correction no
+  longer moves with the supply, and they have not been rerun.
 - The blocks' pins leave open points for the assembly: the core's outp
   and outn (the CM detector's inputs) leave its right edge on Metal2 and
   Metal3, which no matching count covers; the x1 pins are 11.4 um apart
   on the core and 1.6 um on stage2, so equal x1 lengths need the two
-  pairs' centres aligned; the DAC's supply row holds at 19.74 uA against
-  20 uA at ff_cold.
+  pairs' centres aligned.
 - At the corner crossings outside the lock, the vdd-first self-trim run
   stopped on a too-small time step at three of seven, as dvdd rose or in
   the search (failure log, section 24; runs/crossings.md).

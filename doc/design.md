@@ -37,14 +37,18 @@ Code c (t6..t0, offset binary) puts c units Iu into x1p and 127-c into x1n.
 The trim step referred to the input is 2·Iu/gm1; with gm1 ≈ 0.7 mS the
 64 uV target needs Iu ≈ 22.4 nA, 2.85 uA for all 127 units.
 
-The second cut sets Iu by a ratio, not by a mirror of the bias: a replica
-of M1 (sg13_hv_pmos at M1's 0.437 uA/sq, L = 16 um, bulk at its source,
-tail 10 uA from pbias) takes dV = 59.4 mV at 3.3 V from an rppd divider
-(4/222 of vdd, set by counts of one bar size) across its gates, and its difference current
-dI = gm_r·dV·sqrt(1 - x²) feeds a diode of 128 unit fingers, so
-Iu = dI/128 and LSB = 2·Iu/gm1 = 0.971·c·(Ir/I1)·dV/128: device ratios
-times a fraction of vdd, with Vov1 cancelled. `cells/gen_trimdac.py` holds
-each size's reason.
+The step is set by a ratio, not by a mirror of the bias: a replica of M1
+(sg13_hv_pmos at M1's 0.437 uA/sq, L = 16 um, bulk at its source, tail
+10 uA from pbias) takes dV across its gates (na, nb, input ports of the
+DAC), and its difference current dI = gm_r·dV·sqrt(1 - x²) feeds a diode
+of 128 unit fingers, so Iu = dI/128 and LSB = 2·Iu/gm1 =
+0.971·c·(Ir/I1)·dV/128: device ratios times dV, with Vov1 cancelled.
+`cells/gen_trimdac.py` holds each size's reason.
+
+dV comes from the reference block `vref` (section 4.1), so the step does
+not follow the supply. An earlier cut took dV as 4/222 of vdd from an rppd
+divider inside the DAC, which put the range below 4 mV at 3.0 V and the
+step above 65 uV at 3.6 V (failure log, section 25).
 
 The DAC is drawn in `layout/trimdac.py` (340 x 287 um). The 127 units and
 the 128 fingers of the reference diode form one array of three rows of 87
@@ -60,9 +64,8 @@ every unit within 20 um of a well tie (LU.a). The steering pairs and bit
 inverters stand in a column at the lower left, away from the gate line,
 which leaves the array on the right through the rhigh filter. The replica
 cross-quad, its tail stack and the NMOS mirror (NA NB NB NA, ND NS NS ND)
-are stacked on the right. The divider lies along the bottom as two rows of
-111 bars with a dummy at each end, R_top in the upper row and R_bot in the
-lower one, with R_mid's four bars at the centre of the two rows.
+are stacked on the right, and na and nb leave the right edge side by side
+from the quad's bands.
 
 The table below gives the pins.
 
@@ -71,7 +74,53 @@ The table below gives the pins.
 | t6..t0 | bottom, Metal4 |
 | x1p, x1n | top, Metal4, side by side about the cell's axis |
 | pbias, nbias | right, Metal3 |
+| na, nb | right, Metal3, side by side (1.2 um apart), equal trunks |
 | vdd, vss | Metal5 straps across the whole width at the top (vdd, 7 um) and the bottom (vss, 6 um) |
+
+### 4.1 Reference (vref)
+
+`vref` (ports vdd, vss, na, nb) is a Brokaw cell on npn13G2. Q2 and Q1 share
+the base line vbl; a PMOS mirror of 8:1 puts eight times Q1's current
+through Q2, and Q1's units are eight times as large (Nx = 8), so the
+density ratio is 64 and dVBE = UT ln 64 across R1. Pout, driven from Q1's
+collector, feeds one regulated string vdd → na → R_mid → nb → R_x → vbl →
+R_div → vss, so
+
+dV = v(na) − v(nb) = vbl · N_mid/N_div = vbl · 2/33.5,
+vbl = VBE2 + G·dVBE, G = (1 + 8)·N2/N1 ≈ 3.5.
+
+Every resistor is the same rppd bar (w = 1 um, l = 28.7 um), so dV is a
+bandgap voltage times a ratio of counts: the sheet corner, a width bias
+and tc1 cancel. N2/N1 leaves dV slightly falling with temperature, against
+the DAC chain's slightly rising one. The kit draws each HBT instance's
+emitter area with a 10 % sigma whatever its size, which a bandgap carries
+to vbl with its PTAT gain; 24 units a side and the mirror's share of the
+density ratio keep sigma(dV) at 0.24 % over 20 samples (0.34 % over 100),
+against 1.92 % for one unit against eight. NMOS cascodes, biased from a
+PMOS follower of vbl, hold the collectors near the base line, because the
+HBT model's weak avalanche at 1.6 V of collector-base voltage moved dV by
+2.2 % at ff_hot. A Miller capacitor of 0.86 pF from Q1's collector to na
+sets the loop's 36 to 56 kHz crossing, and a weak start-up pulls Q1's
+collector down until vbl rises. `cells/gen_vref.py` holds each size's
+reason and types out the cell and the loop bench's copy of it.
+
+The figures below come from the block's design benches
+(`benches/blocks/vref.toml`, schematic), each at the corner's own supply
+and temperature, with the DAC's replica quad and tail as the load.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| dV, mV | 59.06 | 59.98 | 59.40 | 59.55 | 58.39 | vref_op |
+| common level of na, nb, V | 1.520 | 1.544 | 1.526 | 1.533 | 1.502 | vref_op |
+| supply current, uA | 7.23 | 6.12 | 7.21 | 7.74 | 8.89 | vref_op |
+| dV from 3.0 to 3.6 V, % | 0.0009 | 0.0003 | 0.016 | 0.0007 | 0.009 | vref_line |
+| within 0.3 % after a 1 us ramp, us | 13.9 | 9.4 | 16.9 | 10.6 | 14.0 | vref_start |
+| loop phase margin, deg | 82 | 90 | 81 | 82 | 76 | vref_loop |
+| noise of dV at 100 kHz, nV/rtHz | 22.9 | 20.0 | 25.4 | 21.1 | 26.5 | vref_noise |
+
+The block is not drawn yet: its 48 HBT units would stand as a common-centroid
+array (Q1 and Q2 units interleaved), with R_mid's three strings and R_div
+as interdigitated bars, and it carries estimated wire loads until then.
 
 ## 5 Polarity and currents
 
@@ -91,7 +140,8 @@ The branch currents at tt that the blocks are sized for are listed below.
 | core loads, a side | 71.4 uA: about 12 uA in M3a (nbias), about 60 uA in M3b (vcmfb, set by the CM loop) |
 | stage 2, a side | 200 uA |
 | cmfb | 30 uA tail, 5.8 uA vref divider |
-| trim DAC | 17.6 uA from vdd at code 127 |
+| trim DAC | 15.7 uA from vdd at code 127 |
+| reference (vref) | 7.2 uA, about 4 uA of it in the output string |
 
 ## 6 Loops and references at design time
 
@@ -114,17 +164,15 @@ noted. They set the sizes; the signed-off figures are the datasheet's.
 | gm(XM1)·Rb over the corners | 0.82 to 0.90 | bias_op |
 | open-loop UGF and phase margin at tt, core and stage2 drawn and extracted | 17.3 MHz, 72.1 deg (61.8 deg at ff_cold) | amp_ac |
 | Rz·gm6, core and stage2 extracted | 3.08 at tt, 2.41 to 3.64 over the corners | amp_ac |
-| DAC LSB at tt, 27 C, 3.3 V, one-size divider | 64.08 uV | dac_lsb |
-| DAC LSB temperature coefficient, -40 to 125 C, tt (mixed divider) | +56 ppm/K | dac_lsb |
-| DAC LSB sigma, 40 mismatch samples, tt (mixed divider) | 0.32 % | dac_lsb |
-| trim correction within 0.5 LSB after a 1 us ramp (mixed divider) | 27.5 us tt, 36.6 us ss_cold | the macro's startup |
-| DAC and reference noise at the input, 100 kHz, code 127, tt (mixed divider) | 1.27 nV/rtHz | dac_noise |
-| gate-line filter corner | 62 kHz tt, 37 kHz ss_cold | dac_noise |
+| DAC step, tt, 27 C, 3.3 V, drawn DAC extracted, dV from a 59.3 mV stand-in (15 kOhm a side) | 63.92 uV | dac_lsb |
+| the same at each corner's own supply and temperature | 63.63 to 64.27 uV | dac_lsb |
+| DAC and reference-input noise at the input, 100 kHz, code 127, tt, extracted | 1.19 nV/rtHz | dac_noise |
+| gate-line filter corner, tt | 62.9 kHz | dac_noise |
+| DAC settled after a 1 us ramp, tt (the stand-in at full level from the start) | 33.1 us | dac_settle |
 
-"Mixed divider" marks a figure taken before the divider was rebuilt from
-one bar size; the change moves dV by 0.07 % and was not run again for
-these figures.
-
+The DAC's own benches drive na and nb from a stand-in of the reference,
+so their step carries no reference error; the macro's benches carry the
+reference itself.
 
 ## 7 Benches
 
