@@ -58,8 +58,12 @@ vref_op over 20 samples at tt: sigma(dV)/dV 0.24 %; over 100 samples
 """
 
 import pathlib
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "cells"))
+
+from gen_trimdac import Deck, um  # noqa: E402  (the DAC's generator: one deck writer)
 OUT_CELL = ROOT / "cells" / "vref.sp"
 OUT_LOOP = ROOT / "benches" / "blocks" / "vref_loop.sp"
 
@@ -163,29 +167,6 @@ WIRES = [("c1", "5f"), ("c2", "5f"), ("k1", "5f"), ("k2", "5f"),
          ("su", "2f"), ("na", "10f"), ("nb", "10f")]
 
 
-def um(x):
-    return f"{x:g}u"
-
-
-class Deck:
-    """Lines of the netlist, instance fields in aligned columns."""
-
-    def __init__(self):
-        self.lines = []
-
-    def text(self, s=""):
-        self.lines.append(s)
-
-    def title(self, s):
-        self.lines.append(("* ---- " + s + " ").ljust(78, "-"))
-
-    def dev(self, name, nodes, model, params, note=""):
-        s = f"{name:<9} {' '.join(f'{n:<5}' for n in nodes)} {model:<13} {params}"
-        if note:
-            s = f"{s:<72} ; {note}"
-        self.lines.append(s.rstrip())
-
-
 def string(d, prefix, inner, a, b, n, note):
     """n bars in series from a to b, inner nodes inner1..; a half bar at
     the end of the string is two bars in parallel. The first bar carries
@@ -227,7 +208,7 @@ def body(d, bases):
     d.dev("XPF", ["vss", bases, "cg", "cg"], "sg13_hv_pmos", WPF,
           "cg = vbl + VSG: VCB held, not moved by the loop")
     d.dev("XPB", ["cg", "c2", "vdd", "vdd"], "sg13_hv_pmos", WPB,
-          "follower bias, two P2 units, gate off c1")
+          "follower bias, two P2 units, gate on c2")
     d.dev("XPK", ["cg", "vss", "vdd", "vdd"], "sg13_hv_pmos", SU_UP,
           "keeps the follower on while c2 is high")
 

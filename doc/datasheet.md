@@ -524,10 +524,10 @@ its module's docstring with its source:
 
 | module | what it holds |
 |---|---|
-| model/kit.py | the kit's mismatch coefficients, one draw per instance (MOS VT, mobility, W, L; resistors' sheet, W, L) |
+| model/kit.py | the kit's mismatch coefficients, one draw per instance (MOS VT, mobility, W, L; resistors' sheet, W, L; the HBT's emitter area) |
 | model/offset.py | the Pelgrom sum (E1 to E4): pair, both load halves, the degeneration resistors, stage 2 referred to the input, each as its own draws |
 | model/noise.py | the thermal input-noise expression (N1 to N4): pair, loads, degeneration, DAC units, bridge |
-| model/dac.py | the DAC's bit weights from the block simulation, its group errors (D2) and LSB error (D3), the replica's compression |
+| model/dac.py | the DAC's bit weights from the block simulation, its group errors (D2) and LSB error (D3) with the reference's HBT area draws in it (D4), the replica's compression |
 | model/trim.py | `sar_trim`, the same search the `trim` bench drives, and the model's trim of its samples |
 | model/netlist.py, model/sim.py | the block simulation: the macro's operating points at code 0 and each single-bit code through signoff's header and netlist (the five amplifier blocks extracted); each device found by its gate and either end, and every macro node held within the rails |
 | model/report.py, benches/model.py | the `model` command bench and its figures |

@@ -293,6 +293,8 @@ along its edge, from the boundary's lower or left corner.
 | trimdac | x1n | top | Metal4 | 1.00 | 171.75 | OUTPUT | ANALOG |
 | trimdac | pbias | right | Metal3 | 0.80 | 272.40 | INPUT | ANALOG |
 | trimdac | nbias | right | Metal3 | 0.80 | 274.90 | INPUT | ANALOG |
+| trimdac | na | right | Metal3 | 0.80 | 234.90 | INPUT | ANALOG |
+| trimdac | nb | right | Metal3 | 0.80 | 236.90 | INPUT | ANALOG |
 
 The trim DAC's x1p and x1n leave its top edge 2.5 um apart, mirrored about
 its axis, so that the DAC placed under the x1 nets between core and stage2
