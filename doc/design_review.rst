@@ -529,7 +529,9 @@ core redrawn, and the repairs D1 to D6 that came with them:
        CPU-s, the ones on ea3acfb and b15883b 7901 and 8156 CPU-s, over
        the 7200 budget; the
        drawn DAC (552 devices, 2094 capacitors) outweighed the cuts, and
-       the locked 40-sample trim and the self-trim rows take 70 %
+       the locked 40-sample trim and the self-trim rows take 70 %; with
+       the reference block (D7) the run on f6301ef took 1984 s and
+       11393 CPU-s, over both budgets
    * - DR27
      - The model took a device's first terminal as its drain and read the
        DAC's nets by names an extraction does not keep.

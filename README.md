@@ -79,110 +79,110 @@ check, and each run's deck and log beside them.
 ## Results
 
 Source: `CI=true bash .ci/run` in a fresh clone with nothing beside it
-and an empty HOME, on commit 287640f, 2026-12-26 (record:
-`runs/ci.md`): exit 0; 304 pytest tests passing; `make layout`; `make
+and an empty HOME, on commit f6301ef, 2026-12-27 (record:
+`runs/ci.md`): exit 0; 311 pytest tests passing; `make layout`; `make
 rtl`; `signoff run` on each configuration in `signoff/`. The five drawn
 blocks alone (`signoff/core.toml`, `bias.toml`, `stage2.toml`,
 `cmfb.toml`, `trimdac.toml`) end SIGNOFF PASS, with their rule, matching
 and abstract counts at zero and the faults of core and cmfb caught.
-`signoff/trimamp.toml`, every bench simulating the five blocks extracted,
-ends SIGNOFF OPEN: the only failing items are the three rows of the
-engine's OpenROAD flow (not built), which stand in `signoff/pending`.
-Every other row is met, the self-trim rows with vdd first on two mismatch
-samples too; the goal model_sigma_error is 0.047 (within 0.3); all four
-planted faults of the macro are caught.
+`signoff/trimamp.toml`, every bench simulating the five blocks extracted
+and the reference and self-trim blocks as netlists, ends SIGNOFF OPEN:
+the only failing items are the three rows of the engine's OpenROAD flow
+(not built), which stand in `signoff/pending` with the reference's
+layout (not drawn). Every other row is met, the DAC's range and step at
+each corner's own supply and temperature too (4.032 mV and 64.59 uV at
+worst), and the self-trim rows with vdd first on two mismatch samples;
+the goal model_sigma_error is 0.047 (within 0.3); all four planted faults
+of the macro are caught.
 
-CI's time is not inside its budget. The run took 1590 s on 8 cores
-(inside 1800 s) and 8526 CPU-s, over the 7200 CPU-s that a 2-core machine
-would need to stay inside CI's limit. The run before it, on ea3acfb (the
-same circuits and figures, one step cap less), took 1427 s and 7901
-CPU-s, so the machine's own speed moves the figure by about 8 %. The
-locked 40-sample trim search (2838 to 3079 CPU-s) and the self-trim rows
-with their fault (2800 to 3070 CPU-s) take 70 % of it; `runs/ci.md`
+CI's time is not inside its budget. The run took 1984 s on 8 cores (over
+1800 s) and 11393 CPU-s (over 7200). The run on b15883b, before the
+reference block, took 1510 s and 8156 CPU-s. Each operating point of the
+macro starts from scratch through gmin stepping, and with the reference's
+Brokaw loop it takes about 960 Newton iterations against 520 (the `dac`
+bench at tt, `rusage`), at the same time per iteration; the trim search
+(4652 CPU-s) and the dac bench, now run at 27 C and 3.3 V and at each
+corner's own supply and temperature (722 CPU-s), grew most. `runs/ci.md`
 gives the time of every bench, and the datasheet (section 12) what was
-cut. The run was repeated the same way on b15883b (records, documents and the
-plots' titles changed since 287640f): exit 0, the same verdicts and the
-same values.csv, 1510 s and 8156 CPU-s. An earlier run on e8b3331
-failed: a planted fault's layout build lost
-a race with another on a file of the kit's PCell library (failure log,
-section 23).
+cut before.
 
-Outside CI, `make selftrim-samples` (sims started on 20f0d60, the record
-written on a744971 with only documents changed; schematic, drawn blocks
+Outside CI, `make selftrim-samples` (sims started on 20f0d60, before the
+reference block and the drawn DAC; schematic, the other drawn blocks
 extracted): 80 of 80 mismatch samples trimmed themselves within 150 uV
 (40 at tt, 10 at each of -40 C, 125 C, 3.0 V and 3.6 V; worst 68.0 uV at
-125 C), 76 on the code that the tester's search finds for the same seed;
-the same samples trimmed once at 27 C and 3.3 V reach up to 120.5 uV at
-3.0 V (`runs/selftrim-samples.md`, datasheet section 8).
+125 C), 76 on the code that the tester's search finds for the same seed
+(`runs/selftrim-samples.md`, datasheet section 8).
 
 The table holds the specification's rows and the self-trim rows of the
 project's own. Each row gives its limit, the worst value over the corners
 (or the mismatch samples) and where it fell, the least and greatest
 values, and the verdict. "On the schematic" is the command's wording for a
 row of a configuration of kind models; the five amplifier blocks are
-simulated from their extracted layouts, the self-trim blocks from their
-netlists. The table is `spec/table.md` of that run, kept in `runs/ci.md`.
+simulated from their extracted layouts, the reference and the self-trim
+blocks from their netlists. The table is `spec/table.md` of that run, kept in `runs/ci.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DC differential gain (extracted core) | at least 80 | 89.572 | dB | ff_hot | 89.572 | 100.15 | met on the schematic |
+| DC differential gain (extracted core) | at least 80 | 89.63 | dB | ff_hot | 89.63 | 100.14 | met on the schematic |
 | Unity-gain frequency (extracted core) | at least 8 | 13.527 | MHz | ss_hot | 13.527 | 21.325 | met on the schematic |
-| Differential phase margin | at least 55 | 58.843 | deg | ff_cold | 58.843 | 76.656 | met on the schematic |
-| Common-mode feedback loop phase margin | at least 45 | 67.401 | deg | ff_cold | 67.401 | 73.923 | met on the schematic |
-| Input noise density at 100 kHz, DAC at full scale | at most 20 | 15.236 | nV/rtHz | ss_hot | 10.535 | 15.236 | met on the schematic |
-| Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.408 | nV/rtHz | tt | 30.639 | 47.156 | measured on the schematic (stretch) |
-| Supply current, idle, taken from a transient | at most 1.2 | 0.64494 | mA | tt | 0.64494 | 0.64494 | met on the schematic |
-| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.019834 | % | tt | 0.019834 | 0.019834 | met on the schematic |
-| Closed-loop gain error of the whole macro | at most 0.5 | 0.050222 | % | ff_hot | 0.016156 | 0.050222 | met on the schematic |
-| Output common mode from half the supply | at most 30 | 4.0277 | mV | ss_hot | 0.44244 | 4.0277 | met on the schematic |
-| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 40.095 | us | ss_cold | 21.193 | 40.095 | met on the schematic |
-| Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0749 | mV | ss_cold temp=27 vdd=3.3 | 4.0749 | 4.0782 | met on the schematic |
-| Largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.23 | uV | ff_cold temp=27 vdd=3.3 | 64.18 | 64.23 | met on the schematic |
-| Input offset after trim, magnitude, every sample | at most 150 | 63.508 | uV | tt sample 7 | 2.1544 | 63.508 | met on the schematic |
-| Untrimmed input offset, sigma of 40 samples (reported) | no limit | 323.5 | uV | tt, sigma of 40 samples | 323.5 | 323.5 | measured on the schematic (stretch) |
-| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.76389 | uV/C | tt sample 30 | 0.017097 | 0.76389 | met on the schematic (stretch) |
-| Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 338.83 | uV | tt | 338.83 | 338.83 | measured on the schematic (stretch) |
+| Differential phase margin | at least 55 | 58.844 | deg | ff_cold | 58.844 | 76.655 | met on the schematic |
+| Common-mode feedback loop phase margin | at least 45 | 67.394 | deg | ff_cold | 67.394 | 73.917 | met on the schematic |
+| Input noise density at 100 kHz, DAC at full scale | at most 20 | 15.245 | nV/rtHz | ss_hot | 10.525 | 15.245 | met on the schematic |
+| Input noise density at 1 kHz (reported, binds nothing) | no limit | 37.454 | nV/rtHz | tt | 30.667 | 47.223 | measured on the schematic (stretch) |
+| Supply current, idle, taken from a transient | at most 1.2 | 0.65014 | mA | tt | 0.65014 | 0.65014 | met on the schematic |
+| Closed-loop gain error of the whole macro, typical corner | at most 0.5 | 0.019828 | % | tt | 0.019828 | 0.019828 | met on the schematic |
+| Closed-loop gain error of the whole macro | at most 0.5 | 0.049887 | % | ff_hot | 0.016183 | 0.049887 | met on the schematic |
+| Output common mode from half the supply | at most 30 | 3.7915 | mV | ff_hot | 0.43586 | 3.7915 | met on the schematic |
+| Settling after the supply ramp, fast and slow ramps (bias start-up and CMFB) | at most 100 | 41.486 | us | ss_cold | 22.117 | 41.486 | met on the schematic |
+| Trim range referred to the input, each direction (at 27 C, 3.3 V) | at least 4 | 4.0379 | mV | ff_cold temp=27 vdd=3.3 | 4.0379 | 4.074 | met on the schematic |
+| Largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.17 | uV | ss_cold temp=27 vdd=3.3 | 63.6 | 64.17 | met on the schematic |
+| Input offset after trim, magnitude, every sample | at most 150 | 63.193 | uV | tt sample 7 | 2.094 | 63.193 | met on the schematic |
+| Untrimmed input offset, sigma of 40 samples (reported) | no limit | 323.49 | uV | tt, sigma of 40 samples | 323.49 | 323.49 | measured on the schematic (stretch) |
+| Trimmed offset drift, -40 to 125 C, trimmed once at 27 C (stretch) | at most 1 | 0.81749 | uV/C | tt sample 30 | 0.020433 | 0.81749 | met on the schematic (stretch) |
+| Untrimmed offset sigma from the model (reported; judged by the goal) | no limit | 338.82 | uV | tt | 338.82 | 338.82 | measured on the schematic (stretch) |
 | Self-checking bench of the trim-search engine around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stock OpenROAD flow of the engine: routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup and hold slack at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup and hold slack at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| ac: differential output at the operating point, servo on | at most 20 | 0.035041 | mV | ff_hot | 0.029059 | 0.035041 | met on the schematic |
+| ac: differential output at the operating point, servo on | at most 20 | 0.032129 | mV | ss_hot | 0.031626 | 0.032129 | met on the schematic |
 | ac: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| cmloop: differential output at the operating point, servo on | at most 20 | 0.035041 | mV | ff_hot | 0.029059 | 0.035041 | met on the schematic |
+| cmloop: differential output at the operating point, servo on | at most 20 | 0.032129 | mV | ss_hot | 0.031626 | 0.032129 | met on the schematic |
 | cmloop: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| noise: differential output at the operating point, code 127, servo on | at most 20 | 4.4717 | mV | ff_hot | 3.6996 | 4.4717 | met on the schematic |
+| noise: differential output at the operating point, code 127, servo on | at most 20 | 4.103 | mV | ss_hot | 4.0362 | 4.103 | met on the schematic |
 | noise: bias current at the operating point | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| dac: largest differential output over its ten operating points, servo on | at most 20 | 4.0821 | mV | ff_cold temp=27 vdd=3.3 | 4.0788 | 4.0821 | met on the schematic |
+| dac: largest differential output over its ten operating points, servo on | at most 20 | 4.0779 | mV | ss_cold temp=27 vdd=3.3 | 4.0418 | 4.0779 | met on the schematic |
 | dac: least bias current over its ten operating points | at least 5 | 9.2593 | uA | ss_cold temp=27 vdd=3.3 | 9.2593 | 11.88 | met on the schematic |
-| dac: step and range are judged on the sum of the single-bit points; its error at codes 63 and 127 | at most 8 | 0.3278 | uV | ss_cold temp=27 vdd=3.3 | 0.273 | 0.3278 | met on the schematic |
+| dac: step and range are judged on the sum of the single-bit points; its error at codes 63 and 127 | at most 8 | 0.3107 | uV | ss_cold temp=27 vdd=3.3 | 0.2769 | 0.3107 | met on the schematic |
+| Trim range referred to the input, each direction, at the corner's own supply and temperature | at least 4 | 4.0323 | mV | ff_hot | 4.0323 | 4.099 | met on the schematic |
+| Largest trim step referred to the input, at the corner's own supply and temperature | at most 65 | 64.59 | uV | ss_hot | 63.54 | 64.59 | met on the schematic |
 | supply: bias current while the current is measured | at least 5 | 10.426 | uA | tt | 10.426 | 10.426 | met on the schematic |
 | main: bias current while the loop is measured | at least 5 | 7.9575 | uA | ss_cold | 7.9575 | 15.132 | met on the schematic |
-| main: trim correction at code 127 seen at zero input, referred to the input | at least 3 | 3.6953 | mV | ss_cold | 3.6953 | 4.4652 | met on the schematic |
+| main: trim correction at code 127 seen at zero input, referred to the input | at least 3 | 4.0304 | mV | ff_hot | 4.0304 | 4.0977 | met on the schematic |
 | startup: the bias's end value at the full supply, against which both ramps are judged | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.3788 | uA | tt sample 35 | 8.3788 | 9.4721 | met on the schematic |
+| trim: least bias current of every operating point the search and the measurements read | at least 5 | 8.3794 | uA | tt sample 35 | 8.3794 | 9.5235 | met on the schematic |
 | model: share of 20000 fixed-seed model samples trimmed within 150 uV | at least 99.9 | 100 | % | tt | 100 | 100 | met on the schematic |
-| model: the replica's compression x = dV/(2 Vov) (DR13) | at most 0.2 | 0.1783 |  | ff_cold | 0.096507 | 0.1783 | met on the schematic |
+| model: the replica's compression x = dV/(2 Vov) (DR13) | at most 0.2 | 0.17675 |  | ss_cold | 0.097527 | 0.17675 | met on the schematic |
 | model: least bias current of the block simulation's operating points | at least 5 | 7.9576 | uA | ss_cold | 7.9576 | 15.132 | met on the schematic |
-| model: thermal input noise at 100 kHz with the bridge (beside noise_100k) | no limit | 11.938 | nV/rtHz | tt | 10.091 | 14.391 | measured on the schematic (stretch) |
-| model: thermal input noise at 100 kHz, amplifier alone (beside noise_amp) | no limit | 7.7227 | nV/rtHz | tt | 6.1196 | 9.8568 | measured on the schematic (stretch) |
-| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.594 | nV/rtHz | tt | 6.8273 | 11.055 | measured on the schematic (stretch) |
+| model: thermal input noise at 100 kHz with the bridge (beside noise_100k) | no limit | 11.938 | nV/rtHz | tt | 10.09 | 14.392 | measured on the schematic (stretch) |
+| model: thermal input noise at 100 kHz, amplifier alone (beside noise_amp) | no limit | 7.7226 | nV/rtHz | tt | 6.1182 | 9.8587 | measured on the schematic (stretch) |
+| noise: input noise at 100 kHz, amplifier alone (bridge noiseless) | no limit | 8.5899 | nV/rtHz | tt | 6.8109 | 11.066 | measured on the schematic (stretch) |
 | model: gm1 Rb, the pair's gm per side times Rb at the corner (DR5) | no limit | 7.4705 |  | tt | 6.9947 | 8.1086 | measured on the schematic (stretch) |
 | model: gm6 Rb, the second stage's gm times Rb at the corner (DR5) | no limit | 17.316 |  | tt | 16.494 | 17.991 | measured on the schematic (stretch) |
-| model: the trim step its block simulation reads at the corner | no limit | 64.197 | uV | tt | 58.206 | 70.352 | measured on the schematic (stretch) |
-| startup, typical corner: settling after the supply ramp, fast and slow ramps | at most 100 | 30.108 | us | tt | 30.108 | 30.108 | met on the schematic |
-| trim DAC, typical corner: largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 64.21 | uV | tt temp=27 vdd=3.3 | 64.21 | 64.21 | met on the schematic |
-| self-trim, dvdd first: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.268 | uV | ff_hot order=0 tramp=0.001 | 29.026 | 32.268 | met on the schematic |
+| model: the trim step its block simulation reads at the corner | no limit | 63.799 | uV | tt | 63.501 | 64.551 | measured on the schematic (stretch) |
+| startup, typical corner: settling after the supply ramp, fast and slow ramps | at most 100 | 29.454 | us | tt | 29.454 | 29.454 | met on the schematic |
+| trim DAC, typical corner: largest trim step referred to the input (at 27 C, 3.3 V) | at most 65 | 63.82 | uV | tt temp=27 vdd=3.3 | 63.82 | 63.82 | met on the schematic |
+| self-trim, dvdd first: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.087 | uV | ss_hot order=0 tramp=0.001 | 31.647 | 32.087 | met on the schematic |
 | self-trim, dvdd first: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=0 tramp=0.001 | 143 | 143 | met on the schematic |
 | self-trim, dvdd first: done raised and held (1) | at least 1 | 1 |  | tt order=0 tramp=0.001 | 1 | 1 | met on the schematic |
-| self-trim, dvdd first: least bias current from the calibration's start to the reading | at least 5 | 7.9513 | uA | ss_cold order=0 tramp=0.001 | 7.9513 | 14.718 | met on the schematic |
-| self-trim, dvdd first: output common mode from half the supply while the offset is read | at most 30 | 4.0271 | mV | ss_hot order=0 tramp=0.001 | 0.44238 | 4.0271 | met on the schematic |
-| self-trim, vdd first, 2 mismatch samples: trimmed offset, magnitude, vod/11 after done | at most 150 | 12.769 | uV | tt order=1 tramp=0.001 sample 1 | 9.374 | 12.769 | met on the schematic |
+| self-trim, dvdd first: least bias current from the calibration's start to the reading | at least 5 | 7.9521 | uA | ss_cold order=0 tramp=0.001 | 7.9521 | 14.72 | met on the schematic |
+| self-trim, dvdd first: output common mode from half the supply while the offset is read | at most 30 | 3.6129 | mV | ff_hot order=0 tramp=0.001 | 0.5468 | 3.6129 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: trimmed offset, magnitude, vod/11 after done | at most 150 | 62.745 | uV | tt order=1 tramp=0.001 sample 2 | 17.55 | 62.745 | met on the schematic |
 | self-trim, vdd first, 2 mismatch samples: calibration time, its start to done, 1 MHz clock | at most 500 | 143 | us | tt order=1 tramp=0.001 sample 1 | 143 | 143 | met on the schematic |
 | self-trim, vdd first, 2 mismatch samples: done raised and held (1) | at least 1 | 1 |  | tt order=1 tramp=0.001 sample 1 | 1 | 1 | met on the schematic |
-| self-trim, vdd first, 2 mismatch samples: least bias current from the calibration's start to the reading | at least 5 | 10.197 | uA | tt order=1 tramp=0.001 sample 2 | 10.197 | 10.289 | met on the schematic |
-| self-trim, vdd first, 2 mismatch samples: output common mode from half the supply while the offset is read | at most 30 | 7.6149 | mV | tt order=1 tramp=0.001 sample 1 | 4.1053 | 7.6149 | met on the schematic |
-| self-trim, dvdd first, typical corner: trimmed offset, magnitude, vod/11 after done | at most 150 | 32.014 | uV | tt order=0 tramp=0.001 | 32.014 | 32.014 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: least bias current from the calibration's start to the reading | at least 5 | 10.206 | uA | tt order=1 tramp=0.001 sample 2 | 10.206 | 10.325 | met on the schematic |
+| self-trim, vdd first, 2 mismatch samples: output common mode from half the supply while the offset is read | at most 30 | 7.6562 | mV | tt order=1 tramp=0.001 sample 1 | 4.0197 | 7.6562 | met on the schematic |
+| self-trim, dvdd first, typical corner: trimmed offset, magnitude, vod/11 after done | at most 150 | 31.818 | uV | tt order=0 tramp=0.001 | 31.818 | 31.818 | met on the schematic |
 
 ![open-loop response](doc/img/ac.png)
 ![trimmed offset against temperature](doc/img/offset_temp.png)
@@ -209,7 +209,7 @@ The macro's pins, in the order of `cells/trimamp.sp`:
 
 | pin | direction | domain | levels | load or source |
 |---|---|---|---|---|
-| vdd | supply | vdd | 3.0 to 3.6 V | 0.645 mA at tt, idle |
+| vdd | supply | vdd | 3.0 to 3.6 V | 0.650 mA at tt, idle |
 | vss | ground | both | 0 V | the macro's only substrate tie; the engine's ground too |
 | dvdd | supply | dvdd | 1.08 to 1.32 V | the engine and the low side of the level shifters; leakage only from the analog cells |
 | inp, inn | analog input | vdd | common mode 0.5 to 2.1 V at every corner, 0.35 to 2.55 V at tt (offset within one trim step of its value at vdd/2, gain within 6 dB) | a 5 kOhm bridge, 2.5 kOhm Thevenin a side; 1.23 to 1.32 pF from inp to ground at 100 kHz, inn held; each input reaches the gate of a 320u/2u PMOS pair side through sw_in (about 100 Ohm at tt, 201 Ohm at ss_hot) |

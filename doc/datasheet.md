@@ -29,7 +29,7 @@ Features, each with the section that gives its figure:
   (5.1), 5 pF on each output;
 - input noise, the bridge included, under 15 nV/rtHz at 100 kHz at every
   corner (5.1);
-- 0.64 mA from the supply at the typical corner (5.1);
+- 0.65 mA from the supply at the typical corner (5.1);
 - a trim range beyond +-4 mV in 127 steps of 64 uV at every corner's own
   supply and temperature (5.1), searched by a sign-only successive
   approximation (7);
@@ -120,15 +120,15 @@ says otherwise:
 
 Source of every figure in this section, unless a row names another: the
 CI run (`.ci/run` in a fresh clone with nothing beside it, empty HOME) on
-commit 287640f, 2026-12-26, whose `signoff run signoff/trimamp.toml` ended
+commit f6301ef, 2026-12-27, whose `signoff run signoff/trimamp.toml` ended
 SIGNOFF OPEN (every failing item in `signoff/pending`: the three rows of
 the engine's flow, not built), at the five corners of section 4 (tt 3.3 V
 27 C; ss_cold and ss_hot 3.0 V, -40 and 125 C; ff_cold and ff_hot 3.6 V,
 -40 and 125 C).
 "Extracted" means the core, the bias, stage 2, the CMFB amplifier and the
 trim DAC simulated from their extracted layouts (capacitance only), with
-the self-trim mode's four analog blocks as transistor netlists with
-estimated wire loads; "model" means the error-and-noise model of section
+the reference and the self-trim mode's four analog blocks as transistor
+netlists with estimated wire loads; "model" means the error-and-noise model of section
 10, with its parameters from that run's block simulations. Min and max are
 over the corners (or the samples), typ is tt.
 
@@ -142,32 +142,34 @@ Each row of the specification, its limit, and what the run measured:
 | unity-gain frequency | open loop | 13.53 (ss_hot) | 17.18 | 21.33 | >= 8 | MHz | `ac`, extracted |
 | phase margin | open loop | 58.8 (ff_cold) | 68.7 | 76.7 | >= 55 | deg | `ac`, extracted |
 | CMFB loop phase margin | double injection at vcmfb | 67.4 (ff_cold) | 70.8 | 73.9 | >= 45 | deg | `cmloop`, extracted |
-| input noise at 100 kHz | code 127, bridge included | 10.54 | 12.52 | 15.24 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
-| supply current | idle, tt | | 0.645 | | <= 1.2 | mA | `supply`, extracted |
+| input noise at 100 kHz | code 127, bridge included | 10.53 | 12.52 | 15.25 (ss_hot) | <= 20 | nV/rtHz | `noise`, extracted |
+| supply current | idle, tt | | 0.650 | | <= 1.2 | mA | `supply`, extracted |
 | closed-loop gain error | gain -10 loop, +-5 mV bridge steps | 0.016 | 0.020 | 0.050 (ff_hot) | <= 0.5 | % | `main`, extracted |
-| output common mode from vdd/2 | gain -10 loop | 0.44 | 1.54 | 4.03 (ss_hot) | <= 30 | mV | `main`, extracted |
-| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 21.2 | 30.1 | 40.1 (ss_cold) | <= 100 | us | `startup`, extracted |
+| output common mode from vdd/2 | gain -10 loop | 0.44 | 1.59 | 3.79 (ff_hot) | <= 30 | mV | `main`, extracted |
+| start-up | 1 us and 1 ms supply ramps, code 127, from the ramp's end | 22.1 | 29.5 | 41.5 (ss_cold) | <= 100 | us | `startup`, extracted |
 | trim range, each direction | 27 C, 3.3 V, each corner's process | 4.038 (ff) | 4.051 | 4.074 | >= 4.0 | mV | `dac`, extracted, by superposition of 10 points (error at most 0.31 uV) |
 | largest trim step | 27 C, 3.3 V, each corner's process | 63.60 | 63.82 | 64.17 (ss) | <= 65 | uV | `dac`, as above |
 | trim range, each direction | each corner's own supply and temperature | 4.032 (ff_hot) | 4.051 | 4.099 | >= 4.0 | mV | `dac`, as above (error at most 0.51 uV) |
 | largest trim step | each corner's own supply and temperature | 63.54 | 63.82 | 64.59 (ss_hot) | <= 65 | uV | `dac`, as above |
-| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 2.15 | 30.8 (mean) | 63.5 | <= 150 | uV | `trim`, extracted |
+| input offset after trim | tt, 27 C, 3.3 V, 40 mismatch samples | 2.09 | 29.8 (mean) | 63.2 | <= 150 | uV | `trim`, extracted |
 | untrimmed offset, sigma | tt, 40 samples | | 323.5 | | reported | uV | `trim`, extracted |
 | model's untrimmed sigma | tt | | 338.8 | | within 30 % of 323.5: 4.7 % | uV | `model`, model |
-| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.017 | 0.29 (mean) | 0.76 | <= 1 (stretch) | uV/C | `trim`, extracted |
+| trimmed offset drift (stretch) | -40 to 125 C, trimmed at 27 C | 0.020 | 0.30 (mean) | 0.82 | <= 1 (stretch) | uV/C | `trim`, extracted |
 | engine's self-checking bench, failed checks | 179 cases around the sign model | | 0 | | <= 0 | | `logic`, RTL |
 | engine's reset test, unknown outputs | inputs x until reset | | 0 | | <= 0 | | `logic`, RTL |
 | engine's OpenROAD flow: violations and slack | | | | | 0, >= 0 | | not built (pending) |
 
 Every row is met but the three rows of the engine's flow, which is not
 built; the stretch row of the drift is met by all 40 samples. "Extracted"
-means the five amplifier blocks from their layouts; the self-trim blocks
-are netlists. Against the run on 18bcdb7, with the DAC a netlist, the
-drawn DAC took 0.3 deg of phase margin at ff_cold and moved the start-up
-from 36.7 to 40.1 us at ss_cold. Every sample's trimmed offset moved by a
-few uV (the worst from 63.1 to 63.5 uV, sample 7), as the DAC's 128
-reference fingers and its dummies now each draw their own mismatch; the
-untrimmed sigma stayed at 323.5 uV.
+means the five amplifier blocks from their layouts; the reference and the
+self-trim blocks are netlists. Against the run on b15883b, with dV a share
+of vdd, the reference moved the start-up from 40.1 to 41.5 us at ss_cold,
+the worst drift from 0.76 to 0.82 uV/C (sample 30, whose step now also
+carries the reference's own mismatch draws), the supply current from
+0.645 to 0.650 mA, the gain at ff_hot from 89.57 to 89.63 dB and the noise
+at ss_hot from 15.24 to 15.25 nV/rtHz; the bandwidth and both phase
+margins moved by 0.01 or less. Each sample's trimmed offset moved by a few
+uV (the worst from 63.5 to 63.2 uV, sample 7).
 
 ### 5.2 Reported figures
 
@@ -176,17 +178,20 @@ own; no row binds them. The noise figures, the trimmed offsets at -40 and
 125 C and the codes found come from the CI run above. The trimmed offsets
 at 3.0 and 3.6 V and each sample's step come from the CI run on 9347f91,
 whose trim bench still read them (they are now trim_curves of `make
-datasheet-benches`). CMRR, PSRR, swing, slew and settling are not run in
-CI: their figures come from `make datasheet-benches` on a288840
-(runs/datasheet-benches.md), at the same five corners. Both runs are of
-the circuits before the trim DAC was drawn: "extracted" there means the
-core, the bias, stage 2 and the CMFB amplifier, with the DAC as a
-netlist, and neither was repeated with the DAC drawn.
+datasheet-benches`). CMRR, swing, slew and settling are not run in CI:
+their figures come from `make datasheet-benches` on a288840
+(runs/datasheet-benches.md), at the same five corners. Those runs are of
+the circuits before the trim DAC was drawn and before the reference block
+(dV a share of vdd): "extracted" there means the core, the bias, stage 2
+and the CMFB amplifier, with the DAC as a netlist. The rows at 3.0 and
+3.6 V show the cost of that old step and were not repeated with the
+reference. PSRR comes from `signoff sim benches/datasheet.toml psrr` on
+532b29f, with the reference.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| input noise at 1 kHz | code 127, bridge included | 30.6 | 37.4 | 47.2 (ss_hot) | nV/rtHz | `noise`, extracted |
-| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.83 | 8.59 | 11.06 | nV/rtHz | `noise`, extracted |
+| input noise at 1 kHz | code 127, bridge included | 30.7 | 37.5 | 47.2 (ss_hot) | nV/rtHz | `noise`, extracted |
+| input noise at 100 kHz, amplifier alone | bridge noiseless | 6.81 | 8.59 | 11.07 | nV/rtHz | `noise`, extracted |
 | CMRR at DC (1 Hz) | code 64, no mismatch | 137.1 | 140.0 | 142.6 | dB | `make datasheet-benches`, extracted |
 | CMRR at 10 kHz | code 64, no mismatch | 137.3 | 140.1 | 142.1 | dB | `make datasheet-benches`, extracted |
 | CMRR at DC (1 Hz) | code 127, no mismatch | 95.0 | 97.9 | 100.4 | dB | `make datasheet-benches`, extracted |
@@ -203,13 +208,13 @@ netlist, and neither was repeated with the DAC drawn.
 | slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 13.8 | 16.7 | 20.8 | V/us | `make datasheet-benches`, extracted |
 | slew rate, 20 to 80 %, slower edge | as above | 10.5 | 13.9 | 18.2 | V/us | `make datasheet-benches`, extracted |
 | 0.1 % settling, worse edge | gain -10 loop, 100 mV output step | 0.605 | 0.694 | 0.797 (ss_cold) | us | `make datasheet-benches`, extracted |
-| trimmed offset at 3.0 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 1.7 | 35.5 (mean) | 120.5 | uV | `trim` on 9347f91, extracted |
-| trimmed offset at 3.6 V, magnitude | trimmed at 3.3 V, 27 C, 40 samples | 6.1 | 42.1 (mean) | 78.9 | uV | `trim` on 9347f91, extracted |
-| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -42.0 | | 86.4 | uV | `trim`, extracted |
-| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -64.5 | | 131.4 | uV | `trim`, extracted |
-| trim step of a sample | tt, 27 C, 3.3 V, 40 samples | 63.72 | 64.21 (mean) | 64.52 | uV | `trim` on 9347f91, extracted; sigma 0.32 % |
-| largest single step of a sample | as above, with the carry DNL | 64.7 | 67.7 (mean) | 76.6 | uV | `trim` on 9347f91, extracted |
-| trim code found | as above | 54 | 63 (mean) | 75 | | `trim`, extracted |
+| trimmed offset at 3.0 V, magnitude, dV a share of vdd | trimmed at 3.3 V, 27 C, 40 samples | 1.7 | 35.5 (mean) | 120.5 | uV | `trim` on 9347f91, extracted |
+| trimmed offset at 3.6 V, magnitude, dV a share of vdd | trimmed at 3.3 V, 27 C, 40 samples | 6.1 | 42.1 (mean) | 78.9 | uV | `trim` on 9347f91, extracted |
+| trimmed offset at -40 C, signed | 3.3 V, 40 samples | -42.0 | | 91.0 | uV | `trim`, extracted |
+| trimmed offset at 125 C, signed | 3.3 V, 40 samples | -70.4 | | 133.8 | uV | `trim`, extracted |
+| trim step of a sample, dV a share of vdd | tt, 27 C, 3.3 V, 40 samples | 63.72 | 64.21 (mean) | 64.52 | uV | `trim` on 9347f91, extracted; sigma 0.32 % |
+| largest single step of a sample, dV a share of vdd | as above, with the carry DNL | 64.7 | 67.7 (mean) | 76.6 | uV | `trim` on 9347f91, extracted |
+| trim code found | tt, 27 C, 3.3 V, 40 samples | 54 | 62.8 (mean) | 75 | | `trim`, extracted |
 
 CMRR at code 127 is set by the DAC itself: at full scale all 127 units feed
 x1p, and the common-mode current then reaches the two sides unequally, so
@@ -271,12 +276,14 @@ sample is now 0.75 uV/C (run of section 5).
 ## 6 Typical curves
 
 Drawn by `make plots` (`python3 doc/plots.py SPEC CURVES`): SPEC the
-sign-off folder of the CI run on 287640f (section 12), with the five
-amplifier blocks extracted and the self-trim blocks as netlists in mode 0,
+sign-off folder of the CI run on f6301ef (section 12), with the five
+amplifier blocks extracted and the reference and self-trim blocks as
+netlists in mode 0,
 as each picture's title says. The trimmed offset against supply comes
 from CURVES, the folder of the trim_curves bench of `make
 selftrim-samples` (section 8, the same 40 seeds at tt), and was drawn from
-the run on a744971, before the DAC was drawn; it was not redrawn. The
+the run on a744971, before the DAC was drawn and before the reference
+block (dV then a share of vdd); it was not redrawn. The
 drawn blocks are pictured by `make layout-png` (layout/png.py).
 
 Open-loop differential gain and phase at each corner (`ac`):
@@ -423,7 +430,7 @@ tt.
 
 The whole macro calibrating itself, in the gain -10 loop of section 9 with
 the bridge balanced, from power-up on the 1 ms supply ramp (`selftrim`,
-CI run on 287640f, the five amplifier blocks extracted): dvdd first at
+CI run on f6301ef, the five amplifier blocks extracted): dvdd first at
 every corner without mismatch, the engine held in reset until the clock
 starts as vdd passes 2.55 V, and vdd first (dvdd at 600 us) on two
 fixed-seed mismatch samples at tt. The typical corner's dvdd-first run is
@@ -432,17 +439,17 @@ done:
 
 | run | corner | code found | trimmed offset | calibration, start to done | output common mode | least bias current |
 |---|---|---|---|---|---|---|
-| dvdd first, no mismatch | tt | 63 | 32.0 uV | 143 us | 1.54 mV | 10.24 uA |
-| dvdd first, no mismatch | ss_cold | 63 | 29.0 uV | 143 us | 0.44 mV | 7.95 uA |
-| dvdd first, no mismatch | ss_hot | 63 | 29.2 uV | 143 us | 4.03 mV | 11.50 uA |
-| dvdd first, no mismatch | ff_cold | 63 | 31.7 uV | 143 us | 0.51 mV | 10.07 uA |
-| dvdd first, no mismatch | ff_hot | 63 | 32.3 uV | 143 us | 3.48 mV | 14.72 uA |
-| vdd first, mismatch sample 1 | tt | 58 | 12.8 uV | 143 us | 7.61 mV | 10.29 uA |
-| vdd first, mismatch sample 2 | tt | 76 | 9.4 uV | 143 us | 4.11 mV | 10.20 uA |
+| dvdd first, no mismatch | tt | 63 | 31.8 uV | 143 us | 1.59 mV | 10.24 uA |
+| dvdd first, no mismatch | ss_cold | 63 | 32.1 uV | 143 us | 1.21 mV | 7.95 uA |
+| dvdd first, no mismatch | ss_hot | 63 | 32.1 uV | 143 us | 3.31 mV | 11.50 uA |
+| dvdd first, no mismatch | ff_cold | 63 | 32.0 uV | 143 us | 0.55 mV | 10.07 uA |
+| dvdd first, no mismatch | ff_hot | 63 | 31.6 uV | 143 us | 3.61 mV | 14.72 uA |
+| vdd first, mismatch sample 1 | tt | 58 | 17.6 uV | 143 us | 7.66 mV | 10.33 uA |
+| vdd first, mismatch sample 2 | tt | 75 | 62.7 uV | 143 us | 4.02 mV | 10.21 uA |
 
 Without mismatch the offset is the systematic one of the extracted blocks
 plus the one-sided residual: the search ends on code 63, half a step
-(29 to 32 uV, with the step at each corner's supply) above zero, as
+(31.6 to 32.1 uV, half of each corner's own step) above zero, as
 `sar_trim` does for a zero offset. The rows of the project's own hold the
 trimmed offset within 150 uV, the calibration within 500 us, done at 1,
 the bias above 5 uA and the output common mode within 30 mV of vdd/2.
@@ -548,7 +555,7 @@ blocks extracted) records it. Its main lines, model figures:
 | ff, bcs passives | 100.000 % | 99.776 % | 97.820 % | 99.002 % | 0.245 uV/C | 0.933 uV/C | 0.57 % |
 
 The 40 transistor samples of the CI run agree as far as 40 samples can:
-none drifts above 1 uV/C (worst 0.76 uV/C) and none exceeds 150 uV at
+none drifts above 1 uV/C (worst 0.82 uV/C) and none exceeds 150 uV at
 any temperature or supply of the `trim` bench (section 5.2). That is a
 40-sample figure, which cannot resolve rates of 0.5 to 2 %: at the
 model's rates above, a few samples in a few hundred exceed 150 uV at
@@ -570,7 +577,7 @@ degeneration and beta terms grow (section 5.3).
 - The offset limit of 150 uV is met at 27 C and 3.3 V, where the trim is
   made. Over temperature and supply the trimmed offset moves (sections 5.2
   and 9): the 40 transistor samples of the run stay within 150 uV (worst
-  131.4 uV at 125 C), while the model puts 2 % of parts above 150 uV at
+  133.8 uV at 125 C), while the model puts 2 % of parts above 150 uV at
   125 C and 3.0 V. Those figures were taken with dV still a share of vdd
   (section 9 names their runs); with the reference block a correction no
   longer moves with the supply, and they have not been rerun.
@@ -629,10 +636,12 @@ degeneration and beta terms grow (section 5.3).
 
 ## 12 Sign-off record
 
-What was run for this datasheet, on 2026-12-25 and 2026-12-26:
+What was run for this datasheet, on 2026-12-25 to 2026-12-27:
 
 | run | commit | result |
 |---|---|---|
+| `CI=true bash .ci/run` in a fresh clone with nothing beside it, empty HOME | f6301ef | exit 0; 311 tests; bias, cmfb, core, stage2 and trimdac SIGNOFF PASS (trimdac now without its divider, na and nb pins); trimamp SIGNOFF OPEN with only the three flow rows failing, every bench on the five blocks extracted and the reference as a netlist; the corner rows of the DAC met (4.032 mV, 64.59 uV); 4 of 4 macro faults caught (vref_mid_count in place of the divider's); the goal met (0.047); 1984 s on 8 cores and 11393 CPU-s, over both budgets (`runs/ci.md`) |
+| `signoff sim` while designing the reference: `benches/blocks/vref.toml` (vref_op, vref_loop, vref_line, vref_start, vref_noise at the five corners, vref_op on 20 samples at tt), the DAC's block decks at the five corners with a stand-in, the macro's dac, ac, cmloop, noise, main, startup, supply, model and selftrim at the five corners, trim and model on 2 samples at tt, the planted fault's dac at tt in a copy | 8fe5678 to 532b29f | the figures of design notes 4.1, failure log 25, and sections 5.1 and 7 before the CI run; the dac bench's iterations by `rusage` (section 12, CPU) |
 | `CI=true bash .ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | 287640f | exit 0; 304 tests; bias, cmfb, core, stage2 and trimdac SIGNOFF PASS (DRC, LVS, extraction, LEF, rule, matching and abstract counts at zero, the block rows; the faults core_load_via and cmfb_pair_swap caught); trimamp SIGNOFF OPEN with only the three flow rows failing, every bench on the five blocks extracted; 4 of 4 macro faults caught; the goal met (0.047); 1590 s on 8 cores, 8526 CPU-s, over the 7200 CPU-s budget (`runs/ci.md`) |
 | the same | b15883b | exit 0; 304 tests; the same verdicts and the same values.csv as on 287640f; 1510 s on 8 cores, 8156 CPU-s |
 | the same | ea3acfb | exit 0; the same verdicts and the same values.csv as on 287640f; 1427 s on 8 cores, 7901 CPU-s |
@@ -654,32 +663,43 @@ What was run for this datasheet, on 2026-12-25 and 2026-12-26:
 | `make model-sweep` | 1a81d75 | runs/model-sweep.md then (the circuits before the blocks were drawn; the record was regenerated on f723167) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME (pytest: 209 tests; `make layout`; `signoff run` on every configuration in signoff/) | d1e7dee | the four blocks SIGNOFF PASS; trimamp SIGNOFF OPEN as above, the same values.csv as the run on af5077f (the circuits, benches and layouts are the same); 32 min 4 s |
 
-The CPU time of the CI run on 287640f by configuration and bench, each
+The CPU time of the CI run on f6301ef by configuration and bench, each
 bench's runs summed from the first to the last file of each run folder
-(one ngspice thread a run, eight runs at once); `.ci/run` measured 8524
+(one ngspice thread a run, eight runs at once); `.ci/run` measured 11391
 CPU-s for `make test` in all, and the layouts, the engine's build and
-pytest take the rest. The run on 3779f3c, before the cuts below and with
-the DAC a netlist, is given beside it:
+pytest take the rest. The run on 287640f, before the reference block (dV
+a share of vdd inside the DAC, the DAC's rows at 27 C and 3.3 V only), is
+given beside it:
 
-| configuration | bench | runs | CPU time (s), 287640f | CPU time (s), 3779f3c |
+| configuration | bench | runs | CPU time (s), f6301ef | CPU time (s), 287640f |
 |---|---|---|---|---|
-| trimamp | trim | 40 | 3079 | 3538 |
-| trimamp | selftrim | 7 (8 before) | 2708 | 3344 |
-| trimamp | startup | 5 | 567 | 1160 |
-| trimamp | model | 5 | 450 | 342 |
-| trimamp | noise | 5 | 309 | 217 |
-| trimamp | dac | 5 | 220 | 319 |
-| trimamp | cmloop | 5 | 166 | 121 |
-| trimamp | main | 5 | 141 | 376 |
-| trimamp | ac | 5 | 96 | 100 |
-| trimamp | supply | 1 | 18 | 50 |
+| trimamp | trim | 40 | 4652 | 3079 |
+| trimamp | selftrim | 7 | 3035 | 2708 |
+| trimamp | startup | 5 | 664 | 567 |
+| trimamp | model | 5 | 534 | 450 |
+| trimamp | noise | 5 | 434 | 309 |
+| trimamp | dac | 10 (5 before) | 722 | 220 |
+| trimamp | cmloop | 5 | 190 | 166 |
+| trimamp | main | 5 | 140 | 141 |
+| trimamp | ac | 5 | 121 | 96 |
+| trimamp | supply | 1 | 22 | 18 |
 | trimamp | logic | 1 | 1 | 1 |
-| trimamp, faults | cmp_output_node (selftrim_tt) | 1 | 362 | 268 |
-| trimamp, faults | bias_startup_open (startup_tt) | 1 | 74 | 229 |
-| trimamp, faults | trimdac_divider_slip (trim_step_tt) | 1 | 45 | 55 |
-| trimamp, faults | selftrim_keep_sign (logic) | 1 | 2 | 3 |
-| trimdac | trimdac, rules | 5 each | 58 | |
-| bias, cmfb, core, stage2 | their benches, rules and faults | | 7 or less each | under 50 each (wall) |
+| trimamp, faults | cmp_output_node (selftrim_tt) | 1 | 422 | 362 |
+| trimamp, faults | bias_startup_open (startup_tt) | 1 | 122 | 74 |
+| trimamp, faults | vref_mid_count (trim_step_tt; trimdac_divider_slip before) | 1 | 94 | 45 |
+| trimamp, faults | selftrim_keep_sign (logic) | 1 | 2 | 2 |
+| trimdac | trimdac, rules | 5 each | 22 | 58 |
+| bias, cmfb, core, stage2 | their benches, rules and faults | | 6 or less each | 7 or less each |
+
+The reference made every operating point dearer: each is solved from
+scratch through gmin stepping, and the dac bench at tt took 960 Newton
+iterations a point against 520 before (`rusage`, 75 s against 43 s for
+its ten points, at the same time per iteration). Neither a nodeset on the
+reference's nodes nor another gmin factor (3 or 100) moved the count. The
+dac bench also runs twice a corner now, at 27 C and 3.3 V for the locked
+rows and at the corner's own supply and temperature for the corner rows.
+The run is over both budgets (1984 s against 1800 s on 8 cores, 11393
+against 7200 CPU-s).
 
 The cuts made for the budget: KLU and `alter` without `reset` at every
 operating point of trim and model (dac with KLU too), save lists and step

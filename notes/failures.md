@@ -579,3 +579,12 @@ Each entry: what failed, in which run; the cause; the fix.
   point at ss_cold went through Newton and source stepping to the dead
   bias (a nodeset on the reference's nodes did not help). Fix: straight to
   gmin stepping (noopiter) for that deck.
+- CI's time with the reference (run on f6301ef): 1984 s on 8 cores and
+  11393 CPU-s, against 1510 s and 8156 CPU-s before, so over both budgets.
+  Cause: every operating point of the macro is solved from scratch through
+  gmin stepping, and with the Brokaw loop a point takes about 960 Newton
+  iterations against 520 (`rusage` in the dac bench at tt), at the same
+  time per iteration; twelve HBT units in place of 48 cost nearly the
+  same, and a nodeset on the reference's nodes or gmin factors of 3 and
+  100 moved nothing. Open: the trim search (4652 CPU-s) and the dac bench,
+  now run at two conditions a corner (722 CPU-s), grew most.
