@@ -216,9 +216,10 @@ The findings DR11 to DR14, held on the revised plan after the first cut:
        first step beyond the specification.
      - ``psrr`` (``psrr_dc_c64_db``, ``psrr_10k_c64_db``,
        ``psrr_dc_c127_db``, ``psrr_10k_c127_db``) at every corner
-     - accepted and reported: DC rejection 58.3 to 58.6 dB at code 127
-       and 100.4 to 100.7 dB at code 64 over the corners, 10 kHz 58.4 to
-       59.0 and 100.5 to 101.1 dB (run of 8d9b59b, extracted core)
+     - fixed by the reference block (D7): at code 127 103.6 to 117.1 dB
+       at DC and 66.6 to 70.6 dB at 10 kHz over the corners, at code 64
+       144 dB or more and 110.5 to 115.3 dB (``psrr`` on 532b29f; 58.3 to
+       59.0 dB at code 127 before)
 
 3 Second review of the plan
 ---------------------------

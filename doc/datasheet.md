@@ -199,10 +199,10 @@ reference. PSRR comes from `signoff sim benches/datasheet.toml psrr` on
 | CMRR at DC, code 64 | tt, 20 mismatch samples | 118.7 | | 159.4 | dB | `make datasheet-benches`, extracted |
 | CMRR at 10 kHz, code 64 | tt, 20 mismatch samples | 116.2 | | 147.2 | dB | `make datasheet-benches`, extracted |
 | CMRR at DC, worse of codes 64 and 127 | tt, 20 mismatch samples | 97.4 | | 98.8 | dB | `make datasheet-benches`, extracted |
-| PSRR at DC (1 Hz), referred to the input | code 64 | 100.4 | 100.5 | 100.7 | dB | `make datasheet-benches`, extracted |
-| PSRR at 10 kHz | code 64 | 100.5 | 100.8 | 101.1 | dB | `make datasheet-benches`, extracted |
-| PSRR at DC (1 Hz) | code 127 (full-scale correction) | 58.3 | 58.5 | 58.6 | dB | `make datasheet-benches`, extracted |
-| PSRR at 10 kHz | code 127 | 58.4 | 58.7 | 59.0 | dB | `make datasheet-benches`, extracted |
+| PSRR at DC (1 Hz), referred to the input | code 64 | 144.3 | 170.0 | 170.0 | dB | `psrr` on 532b29f, extracted |
+| PSRR at 10 kHz | code 64 | 110.5 | 112.8 | 115.3 | dB | `psrr` on 532b29f, extracted |
+| PSRR at DC (1 Hz) | code 127 (full-scale correction) | 103.6 | 107.3 | 117.1 | dB | `psrr` on 532b29f, extracted |
+| PSRR at 10 kHz | code 127 | 66.6 | 68.5 | 70.6 | dB | `psrr` on 532b29f, extracted |
 | differential output swing | gain -10 loop, incremental gain within 1 % | 5.17 (ss_hot) | 6.01 | 6.70 | Vpp | `make datasheet-benches`, extracted |
 | single-ended output at the swing's ends | gain -10 loop | 0.11 to 2.80 | 0.15 to 3.15 | 0.26 to 3.47 | V | `make datasheet-benches`, extracted |
 | slew rate, largest dV/dt, slower edge | gain -10 loop, 4 V differential output step | 13.8 | 16.7 | 20.8 | V/us | `make datasheet-benches`, extracted |
@@ -219,9 +219,11 @@ reference. PSRR comes from `signoff sim benches/datasheet.toml psrr` on
 CMRR at code 127 is set by the DAC itself: at full scale all 127 units feed
 x1p, and the common-mode current then reaches the two sides unequally, so
 about 97 dB holds even without mismatch; at code 64 mismatch sets it. PSRR
-at code 127 is the cost of the ratio step (design review DR14): the
-correction is a fraction of vdd, so a full-scale correction C moves by
-C/3.3 V per volt, 20 log(3.3 V/4.07 mV) = 58.2 dB. The slew rate is the
+at code 127 follows the reference: at DC its dV moves by less than 0.02 %
+from 3.0 to 3.6 V, while at 10 kHz the Brokaw loop, whose crossing lies
+at 36 to 56 kHz, rejects ripple less, and a full-scale correction carries
+it (68.5 dB at tt). With dV a share of vdd both figures were 58 dB
+(design review DR14). The slew rate is the
 gain -10 loop's for the 4 V step of the `slew` bench: within the output
 swing the pair steers its whole tail only in part, so the figure is not
 I_tail/Cc (17.5 V/us), and it grows with the step.
