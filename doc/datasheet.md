@@ -459,9 +459,9 @@ the bias above 5 uA and the output common mode within 30 mV of vdd/2.
 Trimmed where it works, a part keeps the residual of the search at that
 supply and temperature: the model's yield row, which trims each of its
 20000 samples at the corner itself, reads 100 % within 150 uV at all five
-corners (`model`, CI run above), against 98.1 % at 125 C and 3.0 V for the
-same parts trimmed once at 27 C and 3.3 V (tt, `make model-sweep` on
-f723167, section 10).
+corners (`model`, CI run above), against 99.81 % at 125 C and 3.0 V for
+the same parts trimmed once at 27 C and 3.3 V (tt, `make model-sweep` on
+c527599, section 10).
 
 On the transistors, `make selftrim-samples` (runs/selftrim-samples.md,
 sims started on 20f0d60, record written on a744971 with only documents
@@ -547,14 +547,15 @@ noise density of every device from the operating point at the corner; no
 figure is typed in. `make model-sweep` runs it on 100,000 fixed-seed
 samples at each process corner (tt; ss with wcs passives; ff with bcs
 passives), trimmed once at 27 C and 3.3 V and read at 3.0, 3.3, 3.6 V and
--40, 27, 125 C; runs/model-sweep.md (run on f723167, the five amplifier
-blocks extracted) records it. Its main lines, model figures:
+-40, 27, 125 C; runs/model-sweep.md (run on c527599, the five amplifier
+blocks extracted, the reference as a netlist) records it. Its main lines,
+model figures:
 
 | corner | within 150 uV at 27 C, 3.3 V | at 125 C, 3.3 V | at 125 C, 3.0 V | at -40 C, 3.6 V | drift, median | drift, 99 % | drift above 1 uV/C |
 |---|---|---|---|---|---|---|---|
-| tt | 100.000 % | 99.830 % | 98.053 % | 99.102 % | 0.238 uV/C | 0.907 uV/C | 0.45 % |
-| ss, wcs passives | 100.000 % | 99.836 % | 98.239 % | 99.185 % | 0.232 uV/C | 0.885 uV/C | 0.35 % |
-| ff, bcs passives | 100.000 % | 99.776 % | 97.820 % | 99.002 % | 0.245 uV/C | 0.933 uV/C | 0.57 % |
+| tt | 100.000 % | 99.787 % | 99.812 % | 99.998 % | 0.246 uV/C | 0.942 uV/C | 0.63 % |
+| ss, wcs passives | 100.000 % | 99.839 % | 99.855 % | 99.999 % | 0.237 uV/C | 0.907 uV/C | 0.46 % |
+| ff, bcs passives | 100.000 % | 99.713 % | 99.738 % | 99.998 % | 0.257 uV/C | 0.982 uV/C | 0.86 % |
 
 The 40 transistor samples of the CI run agree as far as 40 samples can:
 none drifts above 1 uV/C (worst 0.82 uV/C) and none exceeds 150 uV at
@@ -562,8 +563,11 @@ any temperature or supply of the `trim` bench (section 5.2). That is a
 40-sample figure, which cannot resolve rates of 0.5 to 2 %: at the
 model's rates above, a few samples in a few hundred exceed 150 uV at
 125 C or drift above 1 uV/C (case S4 of the review table). Off the trim point the offset grows mainly
-where the supply moves the correction (DR6) and at 125 C, where the
-degeneration and beta terms grow (section 5.3).
+at 125 C, where the degeneration and beta terms grow (section 5.3); the
+supply no longer moves the correction (against 98.1 % within 150 uV at
+125 C and 3.0 V at tt when dV was a share of vdd, run on f723167), while
+the reference's own mismatch spreads each part's step and so its drift a
+little (0.63 % above 1 uV/C at tt, from 0.45 %).
 
 ## 11 Limits and what is not yet built
 
@@ -578,11 +582,9 @@ degeneration and beta terms grow (section 5.3).
   ESD are part of the macro.
 - The offset limit of 150 uV is met at 27 C and 3.3 V, where the trim is
   made. Over temperature and supply the trimmed offset moves (sections 5.2
-  and 9): the 40 transistor samples of the run stay within 150 uV (worst
-  133.8 uV at 125 C), while the model puts 2 % of parts above 150 uV at
-  125 C and 3.0 V. Those figures were taken with dV still a share of vdd
-  (section 9 names their runs); with the reference block a correction no
-  longer moves with the supply, and they have not been rerun.
+  and 10): the 40 transistor samples of the run stay within 150 uV (worst
+  133.8 uV at 125 C), while the model puts 0.2 to 0.3 % of parts above
+  150 uV at 125 C at any supply (`make model-sweep` on c527599).
 - The blocks' pins leave open points for the assembly: the core's outp
   and outn (the CM detector's inputs) leave its right edge on Metal2 and
   Metal3, which no matching count covers; the x1 pins are 11.4 um apart
@@ -650,7 +652,7 @@ What was run for this datasheet, on 2026-12-25 to 2026-12-27:
 | the same | e8b3331 | exit 2: the planted fault trimdac_divider_slip errored, its layout build having lost a race on a file of the kit's PCell library (failure log, section 23), so the trimdac configuration did not run; every other verdict as above; 1425 s, 8477 CPU-s |
 | `signoff run` on each block's configuration, one at a time, and in scratch copies: bias with XM1 swapped with a K unit, bias without its right dummy, stage2's LEF without x1p's USE, stage2 with M7/M8 at half width (netlist and layout), cmfb with its pair's inputs swapped | 1808eb8 to 31100a9 | each block SIGNOFF PASS; the scratch copies raised centroid_sets_off, end_dummies_missing and lef_pins_no_use to 1 each, failed stage2's supply row at every corner (201 to 202 uA) and x1 row at ff_hot (0.618 V), and failed cmfb's loop_sign (vcmfb rising 22.9 to 32.0 mV) |
 | `signoff sim` at tt while designing: the dac bench with the DAC extracted and as a netlist, the trim bench on 2 and 8 samples, selftrim, model, startup, pins, ac and cmloop at 6 and 10 pF | 8424ed6 to 287640f | the figures quoted in sections 3 and 8 and in the failure log, sections 21 to 23 |
-| `make model-sweep` | f723167 | runs/model-sweep.md, the five blocks extracted (section 10) |
+| `make model-sweep` | c527599 | runs/model-sweep.md, the five blocks extracted and the reference a netlist (section 10) |
 | `make crossings` | f723167 (the record written with runs/model-sweep.md not yet committed) | runs/crossings.md, the five blocks extracted: every row of startup, ac, cmloop, dac, noise and main met at the seven crossings (trim step 64.08 to 64.32 uV, range 4.069 mV or more); the vdd-first self-trim run missed at four of them (failure log, section 24) |
 | `CI=true bash .ci/run` in a fresh clone, the machine otherwise idle | 18bcdb7 | exit 0; 258 tests; the same verdicts and values.csv as on cc7f38b; 4 of 4 planted faults caught; 1173 s on 8 cores, 7268 CPU-s (over the 7200 CPU-s budget) |
 | `.ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | cc7f38b | exit 0; 258 tests; the same verdicts and the same values.csv as on a744971; 4 of 4 planted faults caught; 1117 s on 8 cores, 7110 CPU-s (the run on 3779f3c measured 10218 CPU-s for the same simulations) |
