@@ -360,6 +360,17 @@ correction at 3.0 and 3.6 V. What a part trimmed once still sees over
 supply and temperature is its residual drift (sections 5.2 and 9), which
 the self-trim mode (section 8) removes where it runs.
 
+The range and the largest step at each corner's own supply and
+temperature (`dac`, CI run on f6301ef, extracted, no mismatch):
+
+| corner | vdd | temp | range each way | largest step |
+|---|---|---|---|---|
+| tt | 3.3 V | 27 C | 4.051 mV | 63.82 uV |
+| ss_cold | 3.0 V | -40 C | 4.084 mV | 64.33 uV |
+| ss_hot | 3.0 V | 125 C | 4.099 mV | 64.59 uV |
+| ff_cold | 3.6 V | -40 C | 4.066 mV | 64.05 uV |
+| ff_hot | 3.6 V | 125 C | 4.032 mV | 63.54 uV |
+
 ## 8 Self-trim mode
 
 In mode 1 the macro trims itself. An on-chip engine (`rtl/selftrim.sv`,
