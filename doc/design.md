@@ -118,6 +118,12 @@ and temperature, with the DAC's replica quad and tail as the load.
 | loop phase margin, deg | 82 | 90 | 81 | 82 | 76 | vref_loop |
 | noise of dV at 100 kHz, nV/rtHz | 22.9 | 20.0 | 25.4 | 21.1 | 26.5 | vref_noise |
 
+At the seven corner crossings of `benches/crossings.toml` (vref_op and
+vref_start, the same benches) dV stays within 58.38 to 59.98 mV and
+settles within 17.1 us after a 1 us ramp; the macro's `dac` there keeps
+the range at 4.031 mV or more and the step at 64.38 uV or less, at 27 C
+and 3.3 V and at each crossing's own supply and temperature (on 7ce68c2).
+
 The block is not drawn yet: its 48 HBT units would stand as a common-centroid
 array (Q1 and Q2 units interleaved), with R_mid's three strings and R_div
 as interdigitated bars, and it carries estimated wire loads until then.
