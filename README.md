@@ -95,16 +95,14 @@ worst), and the self-trim rows with vdd first on two mismatch samples;
 the goal model_sigma_error is 0.047 (within 0.3); all four planted faults
 of the macro are caught.
 
-CI's time is not inside its budget. The run took 1984 s on 8 cores (over
-1800 s) and 11393 CPU-s (over 7200). The run on b15883b, before the
-reference block, took 1510 s and 8156 CPU-s. Each operating point of the
-macro starts from scratch through gmin stepping, and with the reference's
-Brokaw loop it takes about 960 Newton iterations against 520 (the `dac`
-bench at tt, `rusage`), at the same time per iteration; the trim search
-(4652 CPU-s) and the dac bench, now run at 27 C and 3.3 V and at each
-corner's own supply and temperature (722 CPU-s), grew most. `runs/ci.md`
-gives the time of every bench, and the datasheet (section 12) what was
-cut before.
+CI's time is not inside its budget: the run took 1984 s on 8 cores (over
+1800 s) and 11393 CPU-s (over 7200). Each operating point of the macro is
+solved from scratch through gmin stepping, and the reference's Brokaw
+loop nearly doubles its Newton iterations (failure log, section 25); the
+trim search (4652 CPU-s) and the dac bench, run at 27 C and 3.3 V and at
+each corner's own supply and temperature (722 CPU-s), take the most after
+the self-trim rows. `runs/ci.md` gives the time of every bench, and the
+datasheet (section 12) what was cut before.
 
 Outside CI, `make selftrim-samples` (sims started on 20f0d60, before the
 reference block and the drawn DAC; schematic, the other drawn blocks

@@ -162,14 +162,9 @@ Each row of the specification, its limit, and what the run measured:
 Every row is met but the three rows of the engine's flow, which is not
 built; the stretch row of the drift is met by all 40 samples. "Extracted"
 means the five amplifier blocks from their layouts; the reference and the
-self-trim blocks are netlists. Against the run on b15883b, with dV a share
-of vdd, the reference moved the start-up from 40.1 to 41.5 us at ss_cold,
-the worst drift from 0.76 to 0.82 uV/C (sample 30, whose step now also
-carries the reference's own mismatch draws), the supply current from
-0.645 to 0.650 mA, the gain at ff_hot from 89.57 to 89.63 dB and the noise
-at ss_hot from 15.24 to 15.25 nV/rtHz; the bandwidth and both phase
-margins moved by 0.01 or less. Each sample's trimmed offset moved by a few
-uV (the worst from 63.5 to 63.2 uV, sample 7).
+self-trim blocks are netlists. Each sample's step carries the reference's
+own mismatch draws (the model's sigma of the step is 0.43 % at tt, 0.31 %
+of it from the reference's HBTs).
 
 ### 5.2 Reported figures
 
@@ -222,8 +217,7 @@ about 97 dB holds even without mismatch; at code 64 mismatch sets it. PSRR
 at code 127 follows the reference: at DC its dV moves by less than 0.02 %
 from 3.0 to 3.6 V, while at 10 kHz the Brokaw loop, whose crossing lies
 at 36 to 56 kHz, rejects ripple less, and a full-scale correction carries
-it (68.5 dB at tt). With dV a share of vdd both figures were 58 dB
-(design review DR14). The slew rate is the
+it (68.5 dB at tt). The slew rate is the
 gain -10 loop's for the 4 V step of the `slew` bench: within the output
 swing the pair steers its whole tail only in part, so the figure is not
 I_tail/Cc (17.5 V/us), and it grows with the step.
@@ -575,10 +569,8 @@ any temperature or supply of the `trim` bench (section 5.2). That is a
 model's rates above, a few samples in a few hundred exceed 150 uV at
 125 C or drift above 1 uV/C (case S4 of the review table). Off the trim point the offset grows mainly
 at 125 C, where the degeneration and beta terms grow (section 5.3); the
-supply no longer moves the correction (against 98.1 % within 150 uV at
-125 C and 3.0 V at tt when dV was a share of vdd, run on f723167), while
-the reference's own mismatch spreads each part's step and so its drift a
-little (0.63 % above 1 uV/C at tt, from 0.45 %).
+supply does not move the correction, while the reference's own mismatch
+spreads each part's step and so its drift.
 
 ## 11 Limits and what is not yet built
 

@@ -46,9 +46,7 @@ of 128 unit fingers, so Iu = dI/128 and LSB = 2·Iu/gm1 =
 `cells/gen_trimdac.py` holds each size's reason.
 
 dV comes from the reference block `vref` (section 4.1), so the step does
-not follow the supply. An earlier cut took dV as 4/222 of vdd from an rppd
-divider inside the DAC, which put the range below 4 mV at 3.0 V and the
-step above 65 uV at 3.6 V (failure log, section 25).
+not follow the supply.
 
 The DAC is drawn in `layout/trimdac.py` (340 x 287 um). The 127 units and
 the 128 fingers of the reference diode form one array of three rows of 87
