@@ -163,8 +163,8 @@ Every row is met but the three rows of the engine's flow, which is not
 built; the stretch row of the drift is met by all 40 samples. "Extracted"
 means the five amplifier blocks from their layouts; the reference and the
 self-trim blocks are netlists. Each sample's step carries the reference's
-own mismatch draws (the model's sigma of the step is 0.43 % at tt, 0.31 %
-of it from the reference's HBTs).
+own mismatch draws (the model's sigma of the step is 0.43 % at tt; the
+reference's HBTs alone give 0.31 %).
 
 ### 5.2 Reported figures
 
