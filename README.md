@@ -102,7 +102,11 @@ loop nearly doubles its Newton iterations (failure log, section 25); the
 trim search (4652 CPU-s) and the dac bench, run at 27 C and 3.3 V and at
 each corner's own supply and temperature (722 CPU-s), take the most after
 the self-trim rows. `runs/ci.md` gives the time of every bench, and the
-datasheet (section 12) what was cut before.
+datasheet (section 12) what was cut before. The run was repeated the same
+way on 8fb47e2 (documents and records changed since, and gen_vref's deck
+writer shared with the DAC's generator, the netlist the same but for one
+comment): exit 0, the same verdicts and the same values.csv, 2204 s and
+13081 CPU-s, so the machine's own speed moves the time by about a tenth.
 
 Outside CI, `make selftrim-samples` (sims started on 20f0d60, before the
 reference block and the drawn DAC; schematic, the other drawn blocks

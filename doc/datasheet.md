@@ -648,6 +648,7 @@ What was run for this datasheet, on 2026-12-25 to 2026-12-27:
 | run | commit | result |
 |---|---|---|
 | `CI=true bash .ci/run` in a fresh clone with nothing beside it, empty HOME | f6301ef | exit 0; 311 tests; bias, cmfb, core, stage2 and trimdac SIGNOFF PASS (trimdac now without its divider, na and nb pins); trimamp SIGNOFF OPEN with only the three flow rows failing, every bench on the five blocks extracted and the reference as a netlist; the corner rows of the DAC met (4.032 mV, 64.59 uV); 4 of 4 macro faults caught (vref_mid_count in place of the divider's); the goal met (0.047); 1984 s on 8 cores and 11393 CPU-s, over both budgets (`runs/ci.md`) |
+| the same `.ci/run` | 8fb47e2 | exit 0; the same verdicts and the same values.csv as on f6301ef; 2204 s on 8 cores and 13081 CPU-s |
 | `signoff sim benches/crossings.toml dac` and the reference's vref_op and vref_start at the seven crossings (scratch configuration on `benches/blocks/vref.toml` with the crossings' corners) | 7ce68c2 | every DAC row met at the seven crossings, at 27 C and 3.3 V and at each crossing's own supply and temperature: range 4.031 mV or more (ff_lv_hot), step 64.38 uV or less (ss_hv_cold); dV 58.38 to 59.98 mV, settled within 17.1 us after a 1 us ramp, no dead state |
 | `signoff sim` while designing the reference: `benches/blocks/vref.toml` (vref_op, vref_loop, vref_line, vref_start, vref_noise at the five corners, vref_op on 20 samples at tt), the DAC's block decks at the five corners with a stand-in, the macro's dac, ac, cmloop, noise, main, startup, supply, model and selftrim at the five corners, trim and model on 2 samples at tt, the planted fault's dac at tt in a copy | 8fe5678 to 532b29f | the figures of design notes 4.1, failure log 25, and sections 5.1 and 7 before the CI run; the dac bench's iterations by `rusage` (section 12, CPU) |
 | `CI=true bash .ci/run` in a fresh clone with nothing beside it, empty HOME, the machine otherwise idle | 287640f | exit 0; 304 tests; bias, cmfb, core, stage2 and trimdac SIGNOFF PASS (DRC, LVS, extraction, LEF, rule, matching and abstract counts at zero, the block rows; the faults core_load_via and cmfb_pair_swap caught); trimamp SIGNOFF OPEN with only the three flow rows failing, every bench on the five blocks extracted; 4 of 4 macro faults caught; the goal met (0.047); 1590 s on 8 cores, 8526 CPU-s, over the 7200 CPU-s budget (`runs/ci.md`) |
